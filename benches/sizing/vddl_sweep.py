@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Lowest input supply, delay and static current of the imshift_dvf4 schematic per corner."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "sizing" / "dvf4_schematic.sp"
+SCHEMATIC = ROOT / "schematics" / "imshift_dvf4.spice"
+BUILD = ROOT / "build" / "sizing"
+
+STEP_MV = 10
+FLOOR_MV = 100
+RUN_TIMEOUT_S = 600
+MAX_JOBS = 2
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    vddh: float
+    temp: int
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("tt", "mos_tt", 1.20, 3.30, 25),
+        Corner("ss", "mos_ss", 1.08, 3.00, 125),
+        Corner("ss_m40", "mos_ss", 1.08, 3.00, -40),
+    )
+}
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: str
+    model: str
+    width: float
+    length: float
+    fingers: int
+
+    def line(self):
+        return (f"{self.name} {self.nodes} {self.model} "
+                f"w={self.width:.2f}u l={self.length:.2f}u ng={self.fingers}")
+
+    def label(self):
+        text = f"{self.width:.2f}/{self.length:.2f}"
+        return text if self.fingers == 1 else f"{text}x{self.fingers}"
+
+
+class SweepError(Exception):
+    pass
+
+
+DEVICE_LINE = re.compile(
+    r"^(XM[1-4]) (\S+ \S+ \S+ \S+) (sg13_hv_nmos|sg13_hv_pmos) "
+    r"w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$", re.MULTILINE)
+MIN_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
+MIN_WIDTH = 0.15
+MAX_FINGER_WIDTH = 4.0
+GRID_NM = 5
+
+
+def core_devices(text):
+    devices = {}
+    for match in DEVICE_LINE.finditer(text):
+        name, nodes, model, width, length, fingers = match.groups()
+        devices[name] = Device(name, nodes, model, float(width), float(length), int(fingers))
+    missing = sorted({"XM1", "XM2", "XM3", "XM4"} - devices.keys())
+    if missing:
+        raise SweepError(f"{SCHEMATIC.name}: no device line for {', '.join(missing)}")
+    return devices
+
+
+def parse_size(text):
+    match = re.fullmatch(r"(M[1-4])=([0-9.]+)/([0-9.]+)(?:/([0-9]+))?", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"size '{text}' is not Mn=W/L or Mn=W/L/NG (um)")
+    name, width, length, fingers = match.groups()
+    return "X" + name, float(width), float(length), int(fingers or 1)
+
+
+def check_rules(device):
+    problems = []
+    if device.length < MIN_LENGTH[device.model] - 1e-9:
+        problems.append(f"L {device.length} um below {MIN_LENGTH[device.model]} um")
+    if device.width < MIN_WIDTH - 1e-9:
+        problems.append(f"W {device.width} um below {MIN_WIDTH} um")
+    if device.fingers < 1 or device.width / device.fingers > MAX_FINGER_WIDTH + 1e-9:
+        problems.append(f"W {device.width} um on {device.fingers} finger(s) exceeds "
+                        f"{MAX_FINGER_WIDTH} um a finger")
+    for value in (device.width, device.length):
+        nanometres = value * 1000
+        if abs(nanometres - round(nanometres / GRID_NM) * GRID_NM) > 1e-6:
+            problems.append(f"{value} um is off the {GRID_NM} nm grid")
+    if problems:
+        raise SweepError(f"{device.name}: " + ", ".join(problems))
+
+
+def substitute(text, pattern, replacement):
+    result, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError(f"{DECK.name}: expected one line matching '{pattern}', found {count}")
+    return result
+
+
+def run_deck(corner, folder, vdd_mv):
+    deck = DECK.read_text()
+    deck = substitute(deck, r"^\.lib cornerMOSlv\.lib \w+$", f".lib cornerMOSlv.lib {corner.section}")
+    deck = substitute(deck, r"^\.lib cornerMOShv\.lib \w+$", f".lib cornerMOShv.lib {corner.section}")
+    deck = substitute(deck, r"^\.include \S*imshift_dvf4\.spice$", ".include imshift_dvf4.spice")
+    deck = substitute(deck, r"^\.param vdd = .*$", f".param vdd = {vdd_mv / 1000:.3f}")
+    deck = substitute(deck, r"^\.param vddh = .*$", f".param vddh = {corner.vddh:.3f}")
+    deck = substitute(deck, r"^\.temp .*$", f".temp {corner.temp}")
+
+    stem = f"vdd_{vdd_mv:04d}mv"
+    deck_path = folder / f"{stem}.sp"
+    deck_path.write_text(deck)
+    try:
+        process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                 capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{corner.name} at {vdd_mv} mV: ngspice ran longer than {RUN_TIMEOUT_S} s")
+    log_path = folder / f"{stem}.log"
+    log_path.write_text(process.stdout + process.stderr)
+
+    # ngspice can exit 0 after an aborted analysis, so the end marker and the last
+    # sample are required as well
+    results = {}
+    for match in re.finditer(r"^result (\w+) ?(\S*)$", process.stdout, re.MULTILINE):
+        name, value = match.groups()
+        results[name] = float(value) if value else None
+    where = f"{corner.name} at {vdd_mv} mV ({log_path.relative_to(ROOT)})"
+    if process.returncode != 0:
+        raise SweepError(f"{where}: ngspice exited with status {process.returncode}")
+    if results.get("done") is None:
+        raise SweepError(f"{where}: the deck did not run to its end")
+    for name in ("t_end", "static_a0_pa", "static_a1_pa", "x_a0", "x_a1"):
+        if results.get(name) is None:
+            raise SweepError(f"{where}: measure {name} failed")
+    return results
+
+
+def swings(corner, results):
+    held = (results["x_a0"] < 0.1 * corner.vddh and results["x_a1"] > 0.9 * corner.vddh)
+    return held and results.get("high_ns") is not None and results.get("low_ns") is not None
+
+
+def sweep(corner, devices, label):
+    folder = BUILD / label / corner.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    shutil.copy(pdk_root / os.environ["PDK"] / "libs.tech" / "ngspice" / ".spiceinit", folder)
+
+    schematic = SCHEMATIC.read_text()
+    for device in devices.values():
+        schematic = re.sub(rf"^{device.name} .*$", device.line(), schematic, flags=re.MULTILINE)
+    (folder / SCHEMATIC.name).write_text(schematic)
+
+    nominal_mv = round(corner.vdd * 1000)
+    nominal = run_deck(corner, folder, nominal_mv)
+    row = {
+        "corner": corner,
+        "devices": devices,
+        "nominal": nominal,
+        "vddl_min_mv": None,
+        "failures": [],
+    }
+    for name in ("rise_ps", "fall_ps", "high_ns", "low_ns"):
+        if nominal.get(name) is None:
+            row["failures"].append(f"{corner.name}: measure {name} failed at {nominal_mv} mV")
+    if not swings(corner, nominal):
+        row["failures"].append(f"{corner.name}: no full swing at the nominal {nominal_mv} mV")
+        return row
+
+    passing_mv = nominal_mv
+    for vdd_mv in range(nominal_mv - STEP_MV, FLOOR_MV - 1, -STEP_MV):
+        if not swings(corner, run_deck(corner, folder, vdd_mv)):
+            row["vddl_min_mv"] = passing_mv
+            return row
+        passing_mv = vdd_mv
+    raise SweepError(f"{corner.name}: still switching at {FLOOR_MV} mV, so the bench itself is suspect")
+
+
+def number(value, digits):
+    return "failed" if value is None else f"{value:.{digits}f}"
+
+
+def print_table(rows):
+    header = ["corner", "vdd", "vddh", "temp", "M1", "M2", "M3", "M4",
+              "vddl_min_mv", "rise_ps", "fall_ps", "static_a0_pa", "static_a1_pa"]
+    lines = []
+    for row in rows:
+        corner, nominal, devices = row["corner"], row["nominal"], row["devices"]
+        lines.append([
+            corner.name, f"{corner.vdd:.2f}", f"{corner.vddh:.2f}", str(corner.temp),
+            *(devices[name].label() for name in ("XM1", "XM2", "XM3", "XM4")),
+            "failed" if row["vddl_min_mv"] is None else str(row["vddl_min_mv"]),
+            number(nominal.get("rise_ps"), 0), number(nominal.get("fall_ps"), 0),
+            number(nominal["static_a0_pa"], 1), number(nominal["static_a1_pa"], 1),
+        ])
+    widths = [max(len(cells[column]) for cells in [header, *lines]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    print("  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip())
+    print(rule)
+    for cells in lines:
+        print("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    print(rule)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ss_m40"],
+                        help=f"corners to run, from {', '.join(CORNERS)} (default: all)")
+    parser.add_argument("--size", action="append", type=parse_size, default=[], metavar="Mn=W/L[/NG]",
+                        help="override a core device of the schematic, W and L in um")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, at most {MAX_JOBS}")
+    args = parser.parse_args()
+
+    try:
+        unknown = [name for name in args.corners if name not in CORNERS]
+        if unknown:
+            raise SweepError(f"unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
+        if not 1 <= args.jobs <= MAX_JOBS:
+            raise SweepError(f"--jobs must be 1 to {MAX_JOBS}")
+        if shutil.which("ngspice") is None:
+            raise SweepError("ngspice not found on PATH")
+        if "PDK_ROOT" not in os.environ:
+            raise SweepError("PDK_ROOT is not set")
+        # the kit's init file loads the models through $PDK, whatever the shell had
+        os.environ["PDK"] = "ihp-sg13g2"
+        spiceinit = Path(os.environ["PDK_ROOT"]) / os.environ["PDK"] / "libs.tech" / "ngspice" / ".spiceinit"
+        if not spiceinit.is_file():
+            raise SweepError(f"no ngspice init file at $PDK_ROOT/{os.environ['PDK']}/libs.tech/ngspice/.spiceinit")
+
+        devices = core_devices(SCHEMATIC.read_text())
+        for name, width, length, fingers in args.size:
+            devices[name].width, devices[name].length, devices[name].fingers = width, length, fingers
+        for device in devices.values():
+            check_rules(device)
+        label = "schematic"
+        if args.size:
+            label = "-".join(f"{name[1:]}_{devices[name].label().replace('/', '_')}"
+                             for name in sorted({name for name, *_ in args.size}))
+
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            rows = list(pool.map(lambda name: sweep(CORNERS[name], devices, label), args.corners))
+    except SweepError as error:
+        sys.exit(f"vddl_sweep: {error}")
+
+    print_table(rows)
+    failures = [failure for row in rows for failure in row["failures"]]
+    if failures:
+        sys.exit("vddl_sweep: " + "; ".join(failures))
+
+
+if __name__ == "__main__":
+    main()

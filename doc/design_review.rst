@@ -1,0 +1,211 @@
+Design review findings
+======================
+
+This table follows each finding of *the design review of the plan* (R1 to R13)
+into *the imshift architecture*, with the failing case, its severity, the fix or
+the reason there is none, and the test or signoff run that covers it.
+Figures in the failing cases are quoted from *the design review of the plan*,
+and step numbers refer to the section Order of work of *the imshift
+architecture*, where step 1 is the current one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 29 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - In the paper's base bench (*A Four-Transistor Level Converter for
+       Dual-Voltage Low-Power Design*, section 3, Figure 4), sg13g2_inv_4 on
+       1.2 V drives the 3.3 V load directly and the load never switches.
+       Its output stays at 3.10 V and it draws 183 uA at tt, so the base
+       delay measurement fails and takes the whole deck with it.
+       The subtracted energy also turns negative (-72 pJ over 100 vectors
+       at tt).
+     - high
+     - The base bench replaces the converter with an ideal translator, a
+       voltage-controlled source of gain vddh/vdd that takes no supply
+       current, and the cell gets its own VDD and VDDH sources.
+       Delay is measured a second time directly from A to X, and energy a
+       second time from the cell's own supply charge.
+       A check that the base load swings from rail to rail protects the
+       bench (*the imshift architecture*, Benches and figures).
+     - A bench test will check that the base load swings rail to rail and
+       will compare direct and subtracted delay at tt, tightly enough to
+       catch a factor of 2 or a swapped edge.
+       The benches come in step 4, so this test is not built yet.
+       It is listed in ``signoff/pending``.
+   * - R2
+     - The lowest input supply misses the 900 mV row.
+       The standard converter at the kit's LevelUp sizes stops working below
+       0.93 V at both tt and ss.
+       DVF4 at its first sizing reaches 0.89 to 0.90 V, which leaves only
+       10 mV, and with M3 at 0.8 um it fails at 0.95 V.
+       At ss and -40 C it sticks at 0.90 V.
+       Of the locked corners, tt is harder than ss.
+     - high
+     - The sizing loop throws out every point whose lowest input supply is
+       above 850 mV at tt or at ss, and only then ranks the rest on
+       power-delay product.
+       It sweeps M2 along with M3 and M4.
+       The standard converter gets a sizing of its own instead of the kit's.
+       Until the temperature corners exist, the loop also prints ss at
+       -40 C as a study condition (*the imshift architecture*, Sizing loop).
+     - The spec rows std_vddl_min and dvf4_vddl_min, and the sizing report.
+       The spec rows come with the benches in step 4 and the sizing loop in
+       step 5, and neither is built yet.
+       Both are listed in ``signoff/pending``.
+   * - R3
+     - The first isolation clamp took A from the 1.2 V domain into an hv
+       NAND2 on VDDH.
+       The hv PMOS is left with 2.1 V of gate drive, so the cell draws 11 to
+       87 uA and gives the wrong output at ss.
+     - high
+     - imshift_iso takes both A and EN in the VDDH domain and is placed after
+       a converter to clamp its output.
+       Clamping a core-level input is the job of a separate cell,
+       imshift_dvf4en (*the imshift architecture*, Cells).
+     - The spec row iso_static and the logic check.
+       imshift_iso comes in step 2, so neither is built yet.
+       Both are listed in ``signoff/pending``.
+   * - R4
+     - With EN low and the core powered, the always-on M2 of imshift_dvf4en
+       passes A onto X against the EN pull-down and draws about 100 uA
+       from A. M4 fighting M1 adds another 19 uA from VDDH.
+       X still reads low, so the logic check does not notice.
+     - high
+     - EN drives hv NMOS switches in series with M2 and with M1, as well as
+       the pull-down on X.
+       Static rows cover all four (A, EN) states and also EN low with VDD
+       at 0 (*the imshift architecture*, Cells).
+     - The spec rows for imshift_dvf4en, added together with the cell in
+       step 7.
+       They are not built yet and are listed in ``signoff/pending``.
+   * - R5
+     - The static and reverse figures added up only the VDD and VDDH pin
+       currents.
+       Current flowing in through A, along the pass device's path into the
+       driver, was left out.
+     - high
+     - The static and reverse figures include the current of the source
+       that holds A.
+       Reverse current is the current into the 1.2 V network (the VDD pin
+       and the A pin), clipped at zero when the net flow leaves it, and the
+       signed value is printed next to it (*the imshift architecture*,
+       Benches and figures).
+     - A bench test with the source reversed.
+       It comes with the benches in step 4 and is not built yet.
+       It is listed in ``signoff/pending``.
+   * - R6
+     - The input of DVF4 is a pass transistor.
+       Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
+       from sg13g2_inv_1, and at 0.95 V the cell does not fall at all when
+       driven from inv_1.
+       Neither the NLDM tables nor the ideal-ramp arcs in signoff see this.
+     - medium
+     - imshift_dvf4 has its own lv input stage of two inverters, the second
+       sized like sg13g2_inv_4, so A drives a gate.
+       This stage is built in step 1.
+       The sizing loop and the paper's bench still study the bare
+       four-device core (*the imshift architecture*, Cells).
+     - The arcs check, and a lowest-supply bench driven through the cell's
+       own stage.
+       The arcs check comes with characterisation in step 3 and the bench
+       in step 4, and neither is built yet.
+       Both are listed in ``signoff/pending``.
+   * - R7
+     - Kit standard-cell rails reach 0.22 um past the row edge.
+       A VDDH Metal1 rail on the core edge of the slice would merge with the
+       VSS rail of the abutting core stub, and DRC cannot see that short.
+     - high
+     - VSS runs along the top (core) edge of the slice, where it matches a
+       stub row placed R0.
+       VDDH runs along the bottom (pad) edge, where the pad has no Metal1
+       within 12 um.
+       The demonstrator tile goes through LVS as well as DRC
+       (*the imshift architecture*, Slice template and Demonstrator).
+     - In part by a test in ``tests/test_template.py``, added in step 1, that
+       checks VSS is on the core (top) edge and VDDH on the pad (bottom) edge
+       of the drawn slice.
+       The rest is LVS of the demonstrator in
+       ``signoff run signoff/demo.toml``, which comes in step 6.
+       That run is not built yet and is listed in ``signoff/pending``.
+   * - R8
+     - Leakage figures in the pA range (DVF4 static 0.07 to 25 pA, reverse
+       about 1e-16 A) are where signoff takes a figure as printed without
+       its unit prefix.
+       Those rows then fail with no value.
+     - medium
+     - Each bench lists its leakage figures under ``as_printed`` with the
+       reason.
+       Every pA figure is backed by a second computation, the DC operating
+       point compared with the end of the transient, and by an off-current
+       estimate (*the imshift architecture*, Benches and figures).
+     - A bench test, and the cross-check of each figure against its second
+       computation.
+       Both come with the benches in step 4 and are not built yet.
+       They are listed in ``signoff/pending``.
+   * - R9
+     - On the demonstrator tile the pads alone cover Metal3 to Metal5 at
+       59 % against a 60 % maximum.
+       A 2 um Metal3 VDD stripe 800 um long would break M3.k, and Metal2 and
+       GatPoly need fill over the pad footprints to reach their minimums.
+     - medium
+     - VDD is on Metal1, and the core stub is at least 30 um tall.
+       No fill is drawn on Metal3 to TopMetal1.
+       Metal2, GatPoly and Activ fill is placed over the free area of the
+       pads in the top cell.
+       The template documentation gives the density budget for each layer,
+       and ``make demo`` runs the density rules first
+       (*the imshift architecture*, Demonstrator).
+     - In part by a test in ``tests/test_template.py``, added in step 1, that
+       checks VDD is on Metal1.
+       The rest is DRC with density in ``signoff run signoff/demo.toml``,
+       which comes with the demonstrator in step 6.
+       That run is not built yet and is listed in ``signoff/pending``.
+   * - R10
+     - The kit's output pad expects c2p in the core domain, because c2p
+       drives an sg13_lv inverter gate inside sg13g2_GateLevelUpInv.
+       A 3.3 V X on c2p overstresses a thin gate oxide.
+     - high
+     - No fix is possible with this pad.
+       The demonstrator only shows pitch, abutment and density.
+       Its electrical use stays open for this reason until the tile has a
+       pad whose input is in the 3.3 V domain, and the report states the
+       limit (*the imshift architecture*, Known limits).
+     - The row ``demo:c2p`` in ``signoff/pending``, which stays open.
+   * - R11
+     - With a 2 ps transient step the random-vector benches alone take about
+       50 minutes of CI, and the latch setup and hold searches add about 10
+       more.
+     - medium
+     - The benches cap the transient step at 10 ps, which keeps delays
+       within 0.2 ps of the 2 ps result.
+       The CI budget has its own lines for the 2 x 2 sizing test and the
+       latch searches (*the imshift architecture*, CI budget).
+     - The CI duration given in the closing note.
+       The benches that set it come in step 4 and are not built yet.
+       They are listed in ``signoff/pending``.
+   * - R12
+     - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
+       takes 95 um2, so slice area cannot rank the converters.
+     - low
+     - The report gives slice area together with the drawn device area (the
+       bounding box of the devices and their local wiring), next to the
+       kit's cell (*the imshift architecture*, Benches and figures).
+     - The report table, which comes with the report in step 4.
+       It is not built yet and is listed in ``signoff/pending``.
+   * - R13
+     - The fault that swaps enable and data on imshift_dvf4en is caught only
+       because 1.2 V on the enable input reads as low.
+       Since X = A & EN is symmetric, the logic alone cannot tell the two
+       inputs apart.
+     - low
+     - Left as it is.
+       The catch rests on the cell's own EN stage on VDDH, and the
+       powered-down row (VDD at 0, EN low) gives a second catch.
+     - The fault dvf4en_swap, added with imshift_dvf4en in step 7.
+       It is not built yet and is listed in ``signoff/pending``.

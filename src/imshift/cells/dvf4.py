@@ -1,0 +1,163 @@
+"""imshift_dvf4: lv input stage on VDD and the DVF4 core on VDDH."""
+from .. import tech
+from ..pcells.mos import draw_mos
+from ..pcells.ties import draw_rail, draw_tie, draw_via1
+from .frame import draw_frame
+
+NAME = "imshift_dvf4"
+PORTS = ("A", "X", "VDD", "VDDH", "VSS")
+
+# device sizes in um, matching schematics/imshift_dvf4.spice
+M1 = dict(w=2.00, l=0.45, nf=1)
+M2 = dict(w=12.00, l=0.45, nf=6)
+M3 = dict(w=0.40, l=0.60, nf=1)
+M4 = dict(w=0.30, l=1.50, nf=1)
+I1P = dict(w=1.12, l=0.13, nf=1)
+I1N = dict(w=0.74, l=0.13, nf=1)
+I2P = dict(w=4.48, l=0.13, nf=4)
+I2N = dict(w=2.96, l=0.13, nf=4)
+
+# lower-left Activ x of each column of devices
+X_M4 = 26.00
+X_M3 = 30.00
+X_M1 = 28.00
+X_M2 = 36.20
+X_I1 = 44.00
+X_I2 = 46.00
+
+WIRE2 = 0.24     # Metal2 wire width
+PAD = tech.V1_A + 2 * tech.V1_C1
+HEAD_PAD = 0.40  # Metal1 length on a head via, for M1.d
+
+
+def head_via(canvas, head, x):
+    """Via1 on a gate contact head; the Metal1 is stretched along y to meet M1.d."""
+    y = tech.snap((head[1] + head[3]) / 2)
+    draw_via1(canvas, x, y)
+    canvas.box("Metal1", x - PAD / 2, y - HEAD_PAD / 2, x + PAD / 2, y + HEAD_PAD / 2)
+    return y
+
+
+def finger_width(size):
+    return tech.snap(size["w"] / size["nf"])
+
+
+def draw(canvas, template):
+    draw_frame(canvas, template)
+    track_low, track_high = template["rows.track"]
+    vddh_top = template["rails.VDDH"][1]
+    vdd_low, vdd_high = template["rails.VDD"]
+    vss_low = template["rails.VSS"][0]
+    height = template.height
+
+    # hv PMOS row, in the VDDH well
+    p_bottom = template["rows.hv_pmos_bottom"]
+    m4 = draw_mos(canvas, "p", True, finger_width(M4), M4["l"], M4["nf"], strap="top", head="right",
+                  x=X_M4, y=p_bottom, wells=False)
+    m3 = draw_mos(canvas, "p", True, finger_width(M3), M3["l"], M3["nf"], strap="top", head="left",
+                  x=X_M3, y=p_bottom, wells=False)
+    for source in (m4.strips[1], m3.strips[0]):
+        canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1)
+
+    # hv NMOS row
+    n_width = finger_width(M2)
+    n_bottom = tech.snap(template["rows.hv_nmos_top"] - n_width)
+    m1 = draw_mos(canvas, "n", True, finger_width(M1), M1["l"], M1["nf"], strap="top", head="right",
+                  x=X_M1, y=tech.snap(template["rows.hv_nmos_top"] - finger_width(M1)))
+    m2 = draw_mos(canvas, "n", True, n_width, M2["l"], M2["nf"], strap="top",
+                  head="right", x=X_M2, y=n_bottom)
+
+    # node n: M1 drain, M4 drain, M3 gate
+    n_drain = m1.strips[1]
+    m4_drain = m4.strips[0]
+    m3_gate = m3.head
+    canvas.box("Metal1", m4_drain.x1, track_low, m3_gate[2], track_high)
+    canvas.box("Metal1", m4_drain.x1, m4_drain.y2 - 0.01, m4_drain.x2, track_low)
+    canvas.box("Metal1", m3_gate[0], m3_gate[3] - 0.01, m3_gate[2], track_low)
+    canvas.box("Metal1", n_drain.x1, track_high, n_drain.x2, n_drain.y1 + 0.01)
+
+    # output X: M2 drains, M3 drain, M4 gate, the pin spine on Metal2
+    x_low, x_high = template["pins.X"]
+    m3_drain = m3.strips[1]
+    m2_drains = m2.strips[1::2]
+    canvas.box("Metal1", m3_drain.x1, track_low, m2_drains[-1].x2, track_high)
+    canvas.box("Metal1", m3_drain.x1, m3_drain.y2 - 0.01, m3_drain.x2, track_low)
+    for drain in m2_drains:
+        canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
+    spine_x = tech.snap((x_low + x_high) / 2)
+    track_y = tech.snap((track_low + track_high) / 2)
+    draw_via1(canvas, spine_x, track_y)
+    canvas.box("Metal2", x_low, 0, x_high, track_y + PAD / 2)
+    draw_rail(canvas, "X", "Metal2", x_low, 0, x_high, template["pins.X_height"])
+    head = m4.head
+    head_y = head_via(canvas, head, head[0] + PAD / 2)
+    canvas.box("Metal2", head[0], head_y - WIRE2 / 2, x_low + 0.01, head_y + WIRE2 / 2)
+
+    # M2 gate on VDD
+    head = m2.head
+    canvas.box("Metal1", head[0], head[3] - 0.01, head[2], vdd_low + 0.01)
+
+    # M1 source to VSS on Metal2, over the VDD rail
+    source = m1.strips[0]
+    via_y = tech.snap(template["rows.hv_nmos_top"] - 0.50)
+    vss_y = tech.snap((vss_low + height) / 2)
+    draw_via1(canvas, source.x, via_y)
+    draw_via1(canvas, source.x, vss_y)
+    canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
+
+    # lv input stage: P and N share the gate strap, and only the P device draws the head
+    lv_p = template["rows.lv_pmos_bottom"]
+    lv_n = template["rows.lv_nmos_bottom"]
+    i1p = draw_mos(canvas, "p", False, finger_width(I1P), I1P["l"], I1P["nf"], strap="top", head="left",
+                   x=X_I1, y=lv_p, wells=False)
+    i1n = draw_mos(canvas, "n", False, finger_width(I1N), I1N["l"], I1N["nf"], strap="bottom", head="none",
+                   x=X_I1, y=lv_n)
+    i2p = draw_mos(canvas, "p", False, finger_width(I2P), I2P["l"], I2P["nf"], strap="top", head="left",
+                   x=X_I2, y=lv_p, wells=False)
+    i2n = draw_mos(canvas, "n", False, finger_width(I2N), I2N["l"], I2N["nf"], strap="bottom", head="none",
+                   x=X_I2, y=lv_n)
+    for p_device, n_device in ((i1p, i1n), (i2p, i2n)):
+        for strip in p_device.source_strips():
+            canvas.box("Metal1", strip.x1, vdd_high - 0.01, strip.x2, strip.y1 + 0.01)
+        for strip in n_device.source_strips():
+            canvas.box("Metal1", strip.x1, strip.y2 - 0.01, strip.x2, vss_low + 0.01)
+        for top, bottom in zip(p_device.drain_strips(), n_device.drain_strips()):
+            canvas.box("Metal1", top.x1, top.y2 - 0.01, top.x2, bottom.y1 + 0.01)
+
+    # VDD island with its own tie
+    strap_low, strap_high = template["rows.lv_strap"]
+    island_low, island_high = template["wells.vdd_nwell"]
+    island_x1 = tech.snap(i1p.activ[0] - tech.NW_C)
+    island_x2 = tech.snap(i2p.activ[2] + tech.NW_C)
+    canvas.box("NWell", island_x1, island_low, island_x2, island_high)
+    tie_low, tie_high = template["ties.vdd"]
+    draw_tie(canvas, "ntap", tech.snap(island_x2 - island_x1 - 2 * tech.NW_E), tech.snap(tie_high - tie_low),
+             tech.snap(island_x1 + tech.NW_E), tie_low, wells=False)
+
+    # ab: I1 drain to I2 gate
+    ab = i1p.drain_strips()[0]
+    canvas.box("Metal1", ab.x1, strap_low + 0.02, i2p.head[2], strap_high - 0.02)
+
+    # in: I2 drains, M2 sources and M1 gate on a Metal2 bus
+    drains = i2p.drain_strips()
+    canvas.box("Metal1", drains[0].x1, strap_low + 0.02, drains[-1].x2, strap_high - 0.02)
+    strap_y = tech.snap((strap_low + strap_high) / 2)
+    bus_y = tech.snap((n_bottom + template["rows.hv_nmos_top"]) / 2)
+    draw_via1(canvas, drains[0].x, strap_y)
+    canvas.box("Metal2", drains[0].x - WIRE2 / 2, bus_y, drains[0].x + WIRE2 / 2, strap_y)
+    for strip in m2.source_strips():
+        draw_via1(canvas, strip.x, bus_y)
+    head = m1.head
+    head_x = tech.snap(head[0] + PAD / 2)
+    head_y = head_via(canvas, head, head_x)
+    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y, head_x + WIRE2 / 2, head_y)
+    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, drains[0].x + WIRE2 / 2, bus_y + WIRE2 / 2)
+
+    # A from the core edge down to the I1 gate
+    head = i1p.head
+    head_x = tech.snap(head[2] - PAD / 2)
+    head_y = head_via(canvas, head, head_x)
+    a_width = template["pins.A_width"]
+    canvas.box("Metal2", head_x - a_width / 2, head_y, head_x + a_width / 2, height)
+    draw_rail(canvas, "A", "Metal2", head_x - a_width / 2, height - template["pins.A_height"],
+              head_x + a_width / 2, height)

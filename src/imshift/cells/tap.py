@@ -1,0 +1,9 @@
+"""imshift_tap: tap and fill slice, ties and rails only."""
+from .frame import draw_frame
+
+NAME = "imshift_tap"
+PORTS = ("VDD", "VDDH", "VSS")
+
+
+def draw(canvas, template):
+    draw_frame(canvas, template)
