@@ -58,6 +58,11 @@ architecture*, where step 1 is the current one.
        The spec rows come with the benches in step 4 and the sizing loop in
        step 5, and neither is built yet.
        Both are listed in ``signoff/pending``.
+       Until then the schematic sweep in ``doc/dvf4.rst`` chose the first
+       sizing. With M2 at 12.0/0.45 in six fingers it gives 760 mV at tt,
+       750 mV at ss and 840 mV at ss and -40 C. With M2 at 4.0/0.45 it gives
+       860 mV at tt, so our own run does not reproduce the 0.89 to 0.90 V
+       quoted above.
    * - R3
      - The first isolation clamp took A from the 1.2 V domain into an hv
        NAND2 on VDDH.
@@ -127,9 +132,9 @@ architecture*, where step 1 is the current one.
        within 12 um.
        The demonstrator tile goes through LVS as well as DRC
        (*the imshift architecture*, Slice template and Demonstrator).
-     - In part by a test in ``tests/test_template.py``, added in step 1, that
-       checks VSS is on the core (top) edge and VDDH on the pad (bottom) edge
-       of the drawn slice.
+     - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
+       added in step 1, which checks that VSS is on the core (top) edge and
+       VDDH on the pad (bottom) edge of the drawn slice.
        The rest is LVS of the demonstrator in
        ``signoff run signoff/demo.toml``, which comes in step 6.
        That run is not built yet and is listed in ``signoff/pending``.
@@ -161,8 +166,8 @@ architecture*, where step 1 is the current one.
        The template documentation gives the density budget for each layer,
        and ``make demo`` runs the density rules first
        (*the imshift architecture*, Demonstrator).
-     - In part by a test in ``tests/test_template.py``, added in step 1, that
-       checks VDD is on Metal1.
+     - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
+       added in step 1, which checks that VDD is on Metal1.
        The rest is DRC with density in ``signoff run signoff/demo.toml``,
        which comes with the demonstrator in step 6.
        That run is not built yet and is listed in ``signoff/pending``.
@@ -176,7 +181,7 @@ architecture*, where step 1 is the current one.
        Its electrical use stays open for this reason until the tile has a
        pad whose input is in the 3.3 V domain, and the report states the
        limit (*the imshift architecture*, Known limits).
-     - The row ``demo:c2p`` in ``signoff/pending``, which stays open.
+     - The row ``demonstrator:c2p`` in ``signoff/pending``, which stays open.
    * - R11
      - With a 2 ps transient step the random-vector benches alone take about
        50 minutes of CI, and the latch setup and hold searches add about 10
@@ -209,3 +214,63 @@ architecture*, where step 1 is the current one.
        powered-down row (VDD at 0, EN low) gives a second catch.
      - The fault dvf4en_swap, added with imshift_dvf4en in step 7.
        It is not built yet and is listed in ``signoff/pending``.
+
+Second reading of the plan
+--------------------------
+
+Two more cases came from a second reading of the plan and the specification.
+Both held for the plan as it then stood.
+The R15 figures come from ``ngspice -b`` on the decks in ``benches/review/``,
+run with PDK=ihp-sg13g2 from a folder that holds the kit's ``.spiceinit``.
+The ss run swaps the tt model sections for ss and sets vdd 1.08 V, vddh 3.0 V
+and 125 C; the low-supply run sets vdd to 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 29 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - The template put X over c2p of sg13g2_IOPadOut4mA so that the two
+       meet by abutment.
+       In the kit's ``sg13g2_io.spi`` c2p reaches the input of
+       sg13g2_LevelUpInv inside sg13g2_GateLevelUpInv, which is the gate of
+       an sg13_lv_nmos and an sg13_lv_pmos, so X high puts 3.3 V across thin
+       oxide while DRC, LVS and density all pass.
+       Parking it in ``signoff/pending`` blocks every release, and a pad
+       chosen later would move X and redo every slice.
+       This was read from the kit's files; nothing was simulated.
+     - high
+     - X moves over padres of sg13g2_IOPadAnalog, the one kit pad whose
+       core side takes a 3.3 V signal, while only two slices exist.
+       That move is issue 8 and is not made yet.
+     - The row ``demonstrator:c2p`` in ``signoff/pending``, open until X
+       has moved.
+   * - R15
+     - The half-latch converter as planned (hv NMOS pass with its gate on
+       VDD from A to node P, hv inverter from P to X, hv PMOS half-latch
+       gated by X) does not switch in any useful time.
+       In ``benches/review/halflatch_planned.sp`` at tt, with A high, P
+       stalls at 0.61 V and X stays at 3.28 V with 2.8 uA from VDDH after
+       20 ns. The pass NMOS keeps charging P below threshold, and X falls
+       only after 0.32 ms.
+       Had it switched, it would give X = !A.
+     - high
+     - An lv inverter at the input. The pass NMOS carries its output to P,
+       the hv inverter's NMOS gate takes the same full-swing output
+       directly, and only its PMOS gate sits on P, which gives X = A.
+       ``benches/review/halflatch_fixed.sp`` at tt swings rail to rail
+       (X reaches 10 % of VDDH 2.3 ns after A falls and 90 % 0.45 ns after
+       it rises, pA static current).
+       At its trial sizes it does not meet ss (X reaches only 2.38 V in
+       20 ns, drawing 50 uA from VDDH), and at tt with a 0.9 V input supply
+       X stays at 3.07 V with 41 uA.
+       The cell is not built yet, so its own sizing is still to come.
+     - The logic check and the stretch rows of imshift_halflatch, which come
+       with the cell in step 7.
+       The row ``library:imshift_halflatch`` in ``signoff/pending`` carries
+       the fix and the ss result.

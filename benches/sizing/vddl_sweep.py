@@ -11,6 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from imshift import tech
+from imshift.pcells import mos
+
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "sizing" / "dvf4_schematic.sp"
 SCHEMATIC = ROOT / "schematics" / "imshift_dvf4.spice"
@@ -52,11 +55,18 @@ class Device:
 
     def line(self):
         return (f"{self.name} {self.nodes} {self.model} "
-                f"w={self.width:.2f}u l={self.length:.2f}u ng={self.fingers}")
+                f"w={microns(self.width)}u l={microns(self.length)}u ng={self.fingers}")
 
     def label(self):
-        text = f"{self.width:.2f}/{self.length:.2f}"
+        text = f"{microns(self.width)}/{microns(self.length)}"
         return text if self.fingers == 1 else f"{text}x{self.fingers}"
+
+
+def microns(value):
+    # Print a third decimal where it is set, because two would round a 5 nm grid
+    # size (0.745) to another device than the one check_rules passed.
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
 
 
 class SweepError(Exception):
@@ -66,10 +76,10 @@ class SweepError(Exception):
 DEVICE_LINE = re.compile(
     r"^(XM[1-4]) (\S+ \S+ \S+ \S+) (sg13_hv_nmos|sg13_hv_pmos) "
     r"w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$", re.MULTILINE)
-MIN_LENGTH = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40}
-MIN_WIDTH = 0.15
+MIN_LENGTH = {"sg13_hv_nmos": tech.GAT_A3, "sg13_hv_pmos": tech.GAT_A4}
+MIN_WIDTH = mos.MIN_WIDTH[0]
 MAX_FINGER_WIDTH = 4.0
-GRID_NM = 5
+GRID_NM = round(tech.GRID * 1000)
 
 
 def core_devices(text):
@@ -84,7 +94,7 @@ def core_devices(text):
 
 
 def parse_size(text):
-    match = re.fullmatch(r"(M[1-4])=([0-9.]+)/([0-9.]+)(?:/([0-9]+))?", text)
+    match = re.fullmatch(r"(M[1-4])=([0-9]+(?:\.[0-9]+)?)/([0-9]+(?:\.[0-9]+)?)(?:/([0-9]+))?", text)
     if not match:
         raise argparse.ArgumentTypeError(f"size '{text}' is not Mn=W/L or Mn=W/L/NG (um)")
     name, width, length, fingers = match.groups()
@@ -95,12 +105,15 @@ def check_rules(device):
     problems = []
     if device.length < MIN_LENGTH[device.model] - 1e-9:
         problems.append(f"L {device.length} um below {MIN_LENGTH[device.model]} um")
-    if device.width < MIN_WIDTH - 1e-9:
-        problems.append(f"W {device.width} um below {MIN_WIDTH} um")
-    if device.fingers < 1 or device.width / device.fingers > MAX_FINGER_WIDTH + 1e-9:
+    if device.fingers < 1:
+        raise SweepError(f"{device.name}: {device.fingers} fingers")
+    finger = device.width / device.fingers
+    if finger < MIN_WIDTH - 1e-9:
+        problems.append(f"W {device.width} um on {device.fingers} finger(s) is below {MIN_WIDTH} um a finger")
+    if finger > MAX_FINGER_WIDTH + 1e-9:
         problems.append(f"W {device.width} um on {device.fingers} finger(s) exceeds "
                         f"{MAX_FINGER_WIDTH} um a finger")
-    for value in (device.width, device.length):
+    for value in (device.width, device.length, finger):
         nanometres = value * 1000
         if abs(nanometres - round(nanometres / GRID_NM) * GRID_NM) > 1e-6:
             problems.append(f"{value} um is off the {GRID_NM} nm grid")

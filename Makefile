@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CELLS = imshift_tap imshift_dvf4
+APT_PACKAGES = make patch
+
+.PHONY: all setup gds lef extract signoff test
+
+all: signoff
+
+# apt needs root; elsewhere the packages must already be there
+setup:
+	if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
+		apt-get update && apt-get install -y --no-install-recommends $(APT_PACKAGES); fi
+	$(PYTHON) -m pip install -e '.[test]'
+
+gds:
+	$(PYTHON) -m imshift.cli gds $(CELLS)
+
+# the committed views; signoff compares them with build/lef
+lef: gds
+	$(PYTHON) -m imshift.cli lef $(CELLS)
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+extract: gds
+	signoff extract signoff/imshift.toml $(CELLS)
+
+signoff: gds
+	$(PYTHON) -m imshift.cli lef $(CELLS)
+	signoff run signoff/imshift.toml
+
+test:
+	$(PYTHON) -m pytest -q tests

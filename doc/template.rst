@@ -1,0 +1,168 @@
+Slice template
+==============
+
+Every imshift cell is a slice of the same outline, drawn to sit on the core side
+of one I/O pad.
+Any slice abuts any other along the inner edge of the pad ring, and a row of
+kit standard cells placed R0 above a slice shares its VSS rail.
+The numbers below are read by the generators from ``src/imshift/template.toml``,
+which is the single copy; ``tests/test_slices.py`` draws imshift_tap and
+imshift_dvf4 and reads every outline, rail, well, tie row and pin value back
+from the layout.
+All values are in um, with y = 0 on the pad edge and y = 11.34 on the core edge.
+
+Outline
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Item
+     - Value
+     - Set by
+   * - Width
+     - 80.00
+     - ``SIZE 80.000 BY 180.000`` of sg13g2_IOPadOut4mA in the kit's
+       ``sg13g2_io.lef``, so one slice sits on one pad.
+   * - Height
+     - 11.34
+     - Three rows of the kit's standard cells (``SIZE 1.44 BY 3.78`` of
+       sg13g2_inv_1 in ``sg13g2_stdcell.lef``). It holds the hv PMOS row in
+       the VDDH well, the hv NMOS row, the VDD island and an lv NMOS row with
+       their ties, and stays under the 15.12 um of four rows.
+
+Rails
+-----
+
+All three rails are Metal1 pins that run the full width, so abutting slices
+join them without any wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Net
+     - y span
+     - Set by
+   * - VDDH
+     - 0.00 to 0.90
+     - The pad edge. The analog and output pads of ``sg13g2_io.gds`` have no
+       Metal1 above y = 167.145 in their own frame, 12.855 um inside their
+       180 um edge, so the rail faces no pad metal. It covers the NWell tie
+       row below it.
+   * - VDD
+     - 7.26 to 7.86
+     - Its own Metal1 track over the VDD NWell tie. VDD is never routed on
+       Metal3, because the pads already fill Metal3 to Metal5 close to the
+       60 % maximum of M3.k.
+   * - VSS
+     - 10.80 to 11.34
+     - The core edge. The kit's standard-cell rails run from -0.22 to 0.22
+       about the row edge (``sg13g2_stdcell.lef``), so the VSS rail of a stub
+       row placed R0 above the slice overlaps this one and the two merge as
+       the same net. A VDDH rail here would short to the stub's VSS.
+
+Wells, oxide and ties
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Item
+     - y span
+     - Set by
+   * - VDDH NWell
+     - 0.00 to 3.00
+     - One band over the full width. Its top edge is 0.69 above the hv PMOS
+       row's highest Activ (2.31), which meets NW.c1 (0.62).
+   * - VDD NWell
+     - 7.12 to 9.53
+     - An island per cell around the lv PMOS of the input stage, x from the
+       PMOS Activ less NW.c (0.31). It lies 4.12 above the VDDH band, clear
+       of NW.b1 (1.80 between NWells of different nets), and 0.62 above the
+       hv NMOS row, which meets NW.d1 (0.62).
+   * - ThickGateOx
+     - 0.97 to 7.05
+     - One band over the full width, so every hv device is covered and the
+       oxide of abutting slices merges. It encloses the hv PMOS Activ by 0.34
+       (TGO.c) and keeps 1.05 from the lv PMOS Activ.
+   * - NWell tie row
+     - 0.30 to 0.70
+     - Under the VDDH rail, x from 0.24 to 79.76. The 0.24 at each end is
+       NW.e, so a lone slice's well still encloses the tie.
+   * - Substrate tie row
+     - 10.95 to 11.25
+     - Under the VSS rail, over the same x span.
+   * - VDD NWell tie
+     - 7.36 to 7.76
+     - Under the VDD rail, inside each VDD island.
+
+Tap policy: every slice carries both full-width tie rows and a tie in each
+VDD island, so no slice leans on its neighbours.
+No diffusion may lie farther than 20 um from a contacted tie of its own well
+(LU.a for P+ in an NWell, LU.b for N+ in the substrate).
+``imshift.checks.tie_distance`` measures this on each drawn slice in
+``tests/test_checks.py``.
+With the rows above, every N+ diffusion lies within 6.5 um of the substrate
+tie row and every hv P+ diffusion within 1.7 um of the NWell tie row.
+
+Device rows
+-----------
+
+These are the rows a converter is drawn on.
+The PCells in ``src/imshift/pcells`` take their sizes from the cell module, and
+the rows fix only where each kind of device sits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Value
+     - Note
+   * - hv PMOS Activ bottom
+     - 1.31
+     - Activ at most 1.00 tall, inside the VDDH band.
+   * - Local Metal1 track
+     - 3.00 to 3.30
+     - Internal nodes between the hv PMOS and hv NMOS rows.
+   * - hv NMOS Activ top
+     - 6.50
+     - Fingers up to 2.00 wide grow downwards from here.
+   * - lv PMOS Activ bottom
+     - 8.10
+     - Up to 1.12 wide, in the VDD island.
+   * - lv gate strap
+     - 9.40 to 9.70
+     - Shared gate strap and the Metal1 between the input inverters.
+   * - lv NMOS Activ bottom
+     - 9.88
+     - Up to 0.74 wide, below the substrate tie row.
+
+Pins
+----
+
+Signal pins are Metal2, 1.00 tall, and touch the slice edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 62
+
+   * - Pin
+     - Place
+     - Set by
+   * - A
+     - Core edge, 0.40 wide, y 10.34 to 11.34
+     - x follows the input device of each cell; the core stub routes to it.
+   * - X
+     - Pad edge, x 38.145 to 41.855, y 0.00 to 1.00
+     - The Metal2 span of pin c2p of sg13g2_IOPadOut4mA in ``sg13g2_io.lef``,
+       so X meets c2p by abutment. ``imshift.template`` reads that span from
+       the kit's LEF at every build and refuses a template that differs.
+
+X over c2p is not the final place. c2p drives thin-oxide gates inside the
+output pad, so a 3.3 V X there overstresses them (finding R10), and the pin is
+to move over padres of sg13g2_IOPadAnalog. Until then the row
+``demonstrator:c2p`` stays in ``signoff/pending``.

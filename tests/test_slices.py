@@ -1,0 +1,140 @@
+import klayout.db as db
+import pytest
+
+from imshift import build, draw, tech, template
+from imshift.pcells.mos import draw_mos
+from imshift.pcells.ties import draw_tie
+
+
+def canvas():
+    layout = draw.new_layout()
+    return draw.Canvas(layout, layout.create_cell("top"))
+
+
+LENGTHS = [("n", False, 0.13, "Gat.a1", "sg13_lv_nmos"), ("p", False, 0.13, "Gat.a2", "sg13_lv_pmos"),
+           ("n", True, 0.45, "Gat.a3", "sg13_hv_nmos"), ("p", True, 0.40, "Gat.a4", "sg13_hv_pmos")]
+
+
+@pytest.mark.parametrize("polarity, hv, length, rule, model", LENGTHS)
+def test_mos_at_minimum_length(polarity, hv, length, rule, model):
+    assert draw_mos(canvas(), polarity, hv, 1.0, length, 1).model == model
+
+
+@pytest.mark.parametrize("polarity, hv, length, rule, model", LENGTHS)
+def test_mos_one_step_below_minimum_length(polarity, hv, length, rule, model):
+    with pytest.raises(draw.RuleError, match=rule):
+        draw_mos(canvas(), polarity, hv, 1.0, tech.snap(length - tech.GRID), 1)
+
+
+def test_mos_width_at_and_below_minimum():
+    minimum = tech.CNT_A + 2 * tech.CNT_C
+    draw_mos(canvas(), "n", False, minimum, 0.13, 1)
+    with pytest.raises(draw.RuleError, match="w = "):
+        draw_mos(canvas(), "n", False, tech.snap(minimum - tech.GRID), 0.13, 1)
+
+
+def test_garbled_width():
+    with pytest.raises(draw.RuleError, match="not a number"):
+        draw_mos(canvas(), "n", False, "wide", 0.13, 1)
+
+
+def test_hv_devices_carry_thick_oxide():
+    for polarity in ("n", "p"):
+        target = canvas()
+        device = draw_mos(target, polarity, True, 1.0, 0.45, 2)
+        oxide = target.region("ThickGateOx")
+        activ = target.region("Activ")
+        assert device.oxide is not None
+        assert (activ - oxide).is_empty()
+
+
+def test_kit_nokit_refused():
+    with pytest.raises(tech.KitError, match="nokit"):
+        tech.kit_root("nokit")
+
+
+def test_template_missing_value():
+    text = template.SOURCE.read_text().replace("height = 11.34\n", "")
+    with pytest.raises(draw.RuleError, match="slice.height"):
+        template.parse(text)
+
+
+def test_template_garbled_value():
+    text = template.SOURCE.read_text().replace("height = 11.34", 'height = "tall"')
+    with pytest.raises(draw.RuleError, match="not a number"):
+        template.parse(text)
+
+
+def test_tie_at_and_below_minimum_width():
+    target = canvas()
+    draw_tie(target, "ptap", 2.0, tech.CNT_A + 2 * tech.CNT_C)
+    with pytest.raises(draw.RuleError, match="ptap width"):
+        draw_tie(target, "ptap", 2.0, tech.snap(tech.CNT_A + 2 * tech.CNT_C - tech.GRID))
+
+
+def spans(layout, cell, name):
+    """y spans of the merged shapes of one layer, lowest first."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+    boxes = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.bottom)
+    return [pytest.approx((box.bottom * layout.dbu, box.top * layout.dbu)) for box in boxes]
+
+
+def pin_box(layout, cell, metal, net):
+    for text in cell.shapes(layout.layer(*tech.LAYERS[metal + ".text"])).each():
+        if text.text_string == net:
+            point = text.text.trans.disp
+            pins = db.Region(cell.shapes(layout.layer(*tech.LAYERS[metal + ".pin"])))
+            box = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).bbox()
+            return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
+    raise AssertionError(f"no {net} label on {metal}")
+
+
+def rails_of(layout, cell):
+    rails = {}
+    for text in cell.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each():
+        pins = db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal1.pin"])))
+        point = text.text.trans.disp
+        hit = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+        box = hit.bbox()
+        rails[text.text_string] = (box.bottom * layout.dbu, box.top * layout.dbu)
+    return rails
+
+
+def test_template_read_back_from_tap():
+    numbers = template.load()
+    layout, cell = build.layout_of("imshift_tap", numbers)
+    boundary = cell.bbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+    assert boundary.width() * layout.dbu == pytest.approx(numbers.width)
+    assert boundary.height() * layout.dbu == pytest.approx(numbers.height)
+    rails = rails_of(layout, cell)
+    for net in ("VDDH", "VDD", "VSS"):
+        assert rails[net] == pytest.approx(numbers[f"rails.{net}"])
+    assert spans(layout, cell, "NWell") == [numbers["wells.vddh_nwell"]]
+    assert spans(layout, cell, "ThickGateOx") == [numbers["wells.thick_oxide"]]
+    assert spans(layout, cell, "Activ") == [numbers["ties.ntap"], numbers["ties.ptap"]]
+    edge = numbers["ties.edge"]
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Activ"]))).bbox()
+    assert (activ.left * layout.dbu, activ.right * layout.dbu) == pytest.approx((edge, numbers.width - edge))
+
+
+def test_template_read_back_from_dvf4():
+    numbers = template.load()
+    layout, cell = build.layout_of("imshift_dvf4", numbers)
+    assert spans(layout, cell, "NWell") == [numbers["wells.vddh_nwell"], numbers["wells.vdd_nwell"]]
+    assert numbers["wells.vdd_nwell"][0] - numbers["wells.vddh_nwell"][1] >= tech.NW_B1
+    x_pin = pin_box(layout, cell, "Metal2", "X")
+    assert (x_pin[0], x_pin[2]) == pytest.approx(numbers["pins.X"])
+    assert (x_pin[1], x_pin[3]) == pytest.approx((0.0, numbers["pins.X_height"]))
+    a_pin = pin_box(layout, cell, "Metal2", "A")
+    assert a_pin[2] - a_pin[0] == pytest.approx(numbers["pins.A_width"])
+    assert (a_pin[1], a_pin[3]) == pytest.approx((numbers.height - numbers["pins.A_height"], numbers.height))
+
+
+def test_rails_on_their_edges():
+    # R7: VSS on the core edge, VDDH on the pad edge; R9: VDD on Metal1
+    numbers = template.load()
+    layout, cell = build.layout_of("imshift_dvf4", numbers)
+    rails = rails_of(layout, cell)
+    assert rails["VSS"][1] == pytest.approx(numbers.height)
+    assert rails["VDDH"][0] == pytest.approx(0.0)
+    assert "VDD" in rails

@@ -1,0 +1,57 @@
+# imshift
+
+Level-up shifters for IHP SG13G2, from the 1.2 V core to 3.3 V I/O, drawn as
+slices at the 80 um pitch of the kit's pad cells. Each slice is extracted,
+characterised and compared with the kit's own sg13g2_LevelUp, so an I/O team
+can pick the converter to tape out.
+
+Every layout is generated with klayout.db from our own PCells in
+`src/imshift/pcells`. No kit cell or kit PCell is placed inside a library cell.
+
+## Cells
+
+| Cell | Function | State |
+| --- | --- | --- |
+| imshift_tap | tap and fill slice | drawn, DRC and LVS clean |
+| imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean |
+
+The cells still to come, and every check that cannot pass yet, are listed with
+their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
+given in `doc/template.rst`, and the design review table in
+`doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine, from the repository's root, as root (the set-up installs
+Debian packages with apt and the package with pip):
+
+    make setup all     # draw every slice and run signoff
+    make setup test    # run the tests
+
+`make setup` needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
+ngspice, KLayout, Magic and Netgen on the PATH.
+Other targets: `make gds` draws the slices into `build/gds`, `make lef`
+rewrites the committed LEF in `lef/`, and `make extract` writes the extracted
+netlists to `build/extracted`.
+
+## PCells in the KLayout GUI
+
+The PCells are also a KLayout library named imshift (MOS devices with fingers,
+tie rows, Via1 arrays and rails). Start KLayout with the repository's macro
+folder on its path and the library appears in the cell browser:
+
+    KLAYOUT_PATH=$PWD/klayout klayout
+
+A parameter that breaks a rule gives an empty cell with the message on
+KLayout's error layer. From Python, `imshift.pcells.library.place()` raises it
+as an error instead.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the kit's DRC and LVS,
+extraction, the LEF checks and the specification's rows on what `make` has
+just built. Its configuration is `signoff/imshift.toml`, and
+`signoff/imshift.limits.toml` is the specification's locked part, which is
+never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list in
+`signoff/pending`, which CI prints.
