@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from imshift import build, draw, tech, template
+from imshift import build, draw, lef, tech, template
 from imshift.pcells.mos import draw_mos
 from imshift.pcells.ties import draw_tie
 
@@ -80,24 +80,16 @@ def spans(layout, cell, name):
 
 
 def pin_box(layout, cell, metal, net):
-    for text in cell.shapes(layout.layer(*tech.LAYERS[metal + ".text"])).each():
-        if text.text_string == net:
-            point = text.text.trans.disp
-            pins = db.Region(cell.shapes(layout.layer(*tech.LAYERS[metal + ".pin"])))
-            box = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).bbox()
-            return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
-    raise AssertionError(f"no {net} label on {metal}")
+    """Bounding box in um of the pin shape that a label names on one metal."""
+    shapes = [region for layer, region in lef.pins_of(layout, cell).get(net, []) if layer == metal]
+    assert shapes, f"no {net} pin on {metal}"
+    box = shapes[0].bbox()
+    return tuple(value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
 
 
 def rails_of(layout, cell):
-    rails = {}
-    for text in cell.shapes(layout.layer(*tech.LAYERS["Metal1.text"])).each():
-        pins = db.Region(cell.shapes(layout.layer(*tech.LAYERS["Metal1.pin"])))
-        point = text.text.trans.disp
-        hit = pins.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
-        box = hit.bbox()
-        rails[text.text_string] = (box.bottom * layout.dbu, box.top * layout.dbu)
-    return rails
+    return {net: pin_box(layout, cell, "Metal1", net)[1::2]
+            for net, entries in lef.pins_of(layout, cell).items() if any(layer == "Metal1" for layer, _ in entries)}
 
 
 def test_template_read_back_from_tap():
@@ -122,6 +114,7 @@ def test_template_read_back_from_dvf4():
     layout, cell = build.layout_of("imshift_dvf4", numbers)
     assert spans(layout, cell, "NWell") == [numbers["wells.vddh_nwell"], numbers["wells.vdd_nwell"]]
     assert numbers["wells.vdd_nwell"][0] - numbers["wells.vddh_nwell"][1] >= tech.NW_B1
+    assert pytest.approx(numbers["ties.vdd"]) in [span.expected for span in spans(layout, cell, "Activ")]
     x_pin = pin_box(layout, cell, "Metal2", "X")
     assert (x_pin[0], x_pin[2]) == pytest.approx(numbers["pins.X"])
     assert (x_pin[1], x_pin[3]) == pytest.approx((0.0, numbers["pins.X_height"]))

@@ -84,6 +84,11 @@ def test_swings_full():
     assert vddl_sweep.swings(TT, FULL_SWING)
 
 
+@pytest.mark.parametrize("name, value", [("x_a0", 0.099 * TT.vddh), ("x_a1", 0.901 * TT.vddh)])
+def test_swings_just_inside_limit(name, value):
+    assert vddl_sweep.swings(TT, {**FULL_SWING, name: value})
+
+
 @pytest.mark.parametrize("name, value", [("x_a0", 0.1 * TT.vddh), ("x_a1", 0.9 * TT.vddh),
                                          ("high_ns", None), ("low_ns", None)])
 def test_swings_past_limit(name, value):
@@ -116,6 +121,12 @@ def test_run_deck(fake_ngspice, tmp_path):
 def test_run_deck_missing_measure(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN.replace("result x_a1 3.3\n", "result x_a1 \n"))
     with pytest.raises(vddl_sweep.SweepError, match="measure x_a1 failed"):
+        vddl_sweep.run_deck(TT, tmp_path, 1200)
+
+
+def test_run_deck_garbled_figure(fake_ngspice, tmp_path):
+    fake_ngspice(GOOD_RUN.replace("result x_a1 3.3\n", "result x_a1 3.3V\n"))
+    with pytest.raises(vddl_sweep.SweepError, match="not a number"):
         vddl_sweep.run_deck(TT, tmp_path, 1200)
 
 

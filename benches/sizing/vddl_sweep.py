@@ -150,11 +150,14 @@ def run_deck(corner, folder, vdd_mv):
 
     # ngspice can exit 0 after an aborted analysis, so the end marker and the last
     # sample are required as well
+    where = f"{corner.name} at {vdd_mv} mV ({log_path.relative_to(ROOT)})"
     results = {}
     for match in re.finditer(r"^result (\w+) ?(\S*)$", process.stdout, re.MULTILINE):
         name, value = match.groups()
-        results[name] = float(value) if value else None
-    where = f"{corner.name} at {vdd_mv} mV ({log_path.relative_to(ROOT)})"
+        try:
+            results[name] = float(value) if value else None
+        except ValueError:
+            raise SweepError(f"{where}: result {name} = {value!r} is not a number") from None
     if process.returncode != 0:
         raise SweepError(f"{where}: ngspice exited with status {process.returncode}")
     if results.get("done") is None:
