@@ -176,12 +176,13 @@ architecture*, where step 1 is the current one.
        drives an sg13_lv inverter gate inside sg13g2_GateLevelUpInv.
        A 3.3 V X on c2p overstresses a thin gate oxide.
      - high
-     - No fix is possible with this pad.
-       The demonstrator only shows pitch, abutment and density.
-       Its electrical use stays open for this reason until the tile has a
-       pad whose input is in the 3.3 V domain, and the report states the
-       limit (*the imshift architecture*, Known limits).
-     - The row ``demonstrator:c2p`` in ``signoff/pending``, which stays open.
+     - No fix is possible with that pad, so the slices leave it: X sits over
+       padres of sg13g2_IOPadAnalog, whose core side takes 3.3 V (R14, R17),
+       and the demonstrator is built on analog pads.
+       The README and ``doc/template.rst`` say why c2p is never used.
+     - test_x_read_back_over_padres and test_x_moved_outside_padres_fails in
+       ``tests/test_slices.py``; the template check in ``imshift.template``,
+       which every build runs.
    * - R11
      - With a 2 ps transient step the random-vector benches alone take about
        50 minutes of CI, and the latch setup and hold searches add about 10
@@ -218,8 +219,9 @@ architecture*, where step 1 is the current one.
 Second reading of the plan
 --------------------------
 
-Two more cases came from a second reading of the plan and the specification.
-Both held for the plan as it then stood.
+Two more cases came from a second reading of the plan and the specification
+(R14, R15), and four from a review of the move to the analog pad (R16 to R19).
+All held for the plan as it then stood.
 The R15 figures come from ``ngspice -b`` on the decks in ``benches/review/``,
 run with PDK=ihp-sg13g2 from a folder that holds the kit's ``.spiceinit``.
 The ss run swaps the tt model sections for ss and sets vdd 1.08 V, vddh 3.0 V
@@ -245,11 +247,13 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        chosen later would move X and redo every slice.
        This was read from the kit's files; nothing was simulated.
      - high
-     - X moves over padres of sg13g2_IOPadAnalog, the one kit pad whose
-       core side takes a 3.3 V signal, while only two slices exist.
-       That move is issue 8 and is not made yet.
-     - The row ``demonstrator:c2p`` in ``signoff/pending``, open until X
-       has moved.
+     - Fixed while only two slices exist: the template takes its width and
+       X from sg13g2_IOPadAnalog, the one kit pad whose core side takes a
+       3.3 V signal, and X sits over its padres (R17). imshift_tap and
+       imshift_dvf4 were redrawn on it and their LEF regenerated.
+     - The template tests named under R17; ``signoff run
+       signoff/imshift.toml`` (drc, lvs, lef) on the redrawn slices.
+       LVS of the tile with the pad comes with the demonstrator (R16).
    * - R15
      - The half-latch converter as planned (hv NMOS pass with its gate on
        VDD from A to node P, hv inverter from P to X, hv PMOS half-latch
@@ -274,3 +278,56 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        with the cell in step 7.
        The row ``library:imshift_halflatch`` in ``signoff/pending`` carries
        the fix and the ss result.
+   * - R16
+     - A tile of analog pads fails LVS in three ways. The kit's CDL netlist
+       holds ideal resistors, which signoff refuses. With the SPICE
+       netlist, vss and iovss meet in the substrate. Inside one pad the two
+       iovdd bands (y = 66 to 91.5 and 93.5 to 119) and the iovss band at
+       y = 34.5 to 60 are not joined; only the kit's IOVdd and IOVss pads join
+       them in a ring.
+       The review found this with signoff lvs on the bare kit pad; it was
+       not run here.
+     - high
+     - The tile's schematic includes the pad from ``sg13g2_io.spi`` with
+       VSS, vss and iovss as one net, and Metal3 to Metal5 straps in the free
+       area under the two end tap slices join the bands. Power pads there
+       would raise Metal3 to about 67 % against the 60 % maximum.
+     - Not built yet: LVS in ``signoff run signoff/demo.toml``, which comes
+       with the demonstrator. The row ``demonstrator:tile`` in
+       ``signoff/pending`` carries the fix.
+   * - R17
+     - On the analog pad's pin pad, X would put M4's gate straight on the
+       bond pad, behind only the primary clamps and diodes. In the kit's
+       ``sg13g2_io.spi`` the pad's padres, and the kit's sg13g2_LevelDown,
+       reach the bond pad through sg13g2_SecondaryProtection (an rppd of
+       l = 2.0 um and w = 1.0 um, which the review gives as 587 ohm, and two
+       diodes).
+     - high
+     - X sits over padres: Metal2 x = 57.355 to 57.855 at the pad's core
+       edge, the span that ``sg13g2_io.gds`` draws. Every other Metal2 of a
+       slice keeps 0.21 from the pad's Metal2 at that edge, plain and
+       mirrored. The resistor is small beside the on-resistance of M3.
+     - test_x_read_back_over_padres (X of the drawn imshift_dvf4 against
+       the padres span read from ``sg13g2_io.lef``),
+       test_x_moved_outside_padres_fails and test_x_narrower_than_padres_fails
+       in ``tests/test_slices.py``; test_slices_clear_the_pad_edge and the
+       cases either side of each limit in ``tests/test_checks.py``.
+       LVS of slice and pad together comes with the demonstrator (R16).
+   * - R18
+     - A passing ``make demo`` on analog pads does not meet the brief's
+       "eight sg13g2_io output pads" as written, and nothing said so.
+     - medium
+     - The README states the departure and the c2p reason. The
+       demonstrator's page and its closing note will repeat it.
+     - The README, section Cells. The demonstrator's page is not built yet
+       (row ``demonstrator:tile``).
+   * - R19
+     - The analog pads give Metal1 only 28 % of the tile against M1.j's
+       35 % minimum, and kit fill cells in the core stub add only about 8 %,
+       so the plan's fill list (Metal2, GatPoly, Activ) fails M1.j.
+       These figures are the review's; nothing was measured here.
+     - medium
+     - Metal1 joins the fill over the pads' free area and the two end
+       areas, and ``doc/template.rst`` gives its line in the density budget.
+     - Not built yet: DRC with density in ``signoff run signoff/demo.toml``.
+       The row ``demonstrator:tile`` in ``signoff/pending`` carries the fix.

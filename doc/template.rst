@@ -23,8 +23,10 @@ Outline
      - Set by
    * - Width
      - 80.00
-     - ``SIZE 80.000 BY 180.000`` of sg13g2_IOPadOut4mA in the kit's
-       ``sg13g2_io.lef``, so one slice sits on one pad.
+     - ``SIZE 80.000 BY 180.000`` of sg13g2_IOPadAnalog in the kit's
+       ``sg13g2_io.lef``, so one slice sits on one pad. The kit's other pads
+       have the same size. ``imshift.template`` reads it at every build and
+       refuses a template that differs.
    * - Height
      - 11.34
      - Three rows of the kit's standard cells (``SIZE 1.44 BY 3.78`` of
@@ -157,12 +159,44 @@ Signal pins are Metal2, 1.00 tall, and touch the slice edge.
      - Core edge, 0.40 wide, y 10.34 to 11.34
      - x follows the input device of each cell; the core stub routes to it.
    * - X
-     - Pad edge, x 38.145 to 41.855, y 0.00 to 1.00
-     - The Metal2 span of pin c2p of sg13g2_IOPadOut4mA in ``sg13g2_io.lef``,
-       so X meets c2p by abutment. ``imshift.template`` reads that span from
-       the kit's LEF at every build and refuses a template that differs.
+     - Pad edge, x 57.355 to 57.855, y 0.00 to 1.00
+     - Pin padres of sg13g2_IOPadAnalog, so X meets padres by abutment.
+       In the kit's ``sg13g2_io.lef`` the padres rectangles that reach the
+       pad's core edge (y = 180) are Metal2 57.460 to 57.750 and Metal3
+       57.355 to 57.855; ``sg13g2_io.gds`` draws Metal2 over 57.355 to 57.855
+       at that edge, with the pin shape (Metal2.pin) the narrower 57.460 to
+       57.750. X covers the whole drawn span, so the two Metal2 shapes meet
+       without a step. ``imshift.template`` reads the widest padres rectangle
+       on the core edge from the LEF at every build and refuses a template
+       whose X differs from it, wider, narrower or moved.
 
-X over c2p is not the final place. c2p drives thin-oxide gates inside the
-output pad, so a 3.3 V X there overstresses them (finding R10), and the pin is
-to move over padres of sg13g2_IOPadAnalog. Until then the row
-``demonstrator:c2p`` stays in ``signoff/pending``.
+Why padres and never c2p
+------------------------
+
+Every digital pad of the kit (sg13g2_IOPadOut4mA and its kin) takes c2p in the
+core domain: in the kit's ``sg13g2_io.spi`` c2p reaches the input of
+sg13g2_LevelUpInv, the gates of an sg13_lv_nmos and an sg13_lv_pmos, and the pad
+carries its own level-up converter behind it. A 3.3 V X there puts 3.3 V across
+thin gate oxide, so no slice drives c2p (findings R10 and R14).
+sg13g2_IOPadAnalog is the one pad of the kit whose core side takes a 3.3 V
+signal. Its pin pad is the bond pad behind only the primary diodes and clamps;
+padres reaches it through sg13g2_SecondaryProtection (an rppd of l = 2.0 um and
+w = 1.0 um, and a diode to each of iovss and iovdd, in ``sg13g2_io.spi``), the
+same path by which the kit's sg13g2_LevelDown meets its pad. X sits over padres, so
+no gate of ours faces the bare pad (finding R17).
+
+Metal at the pad edge
+---------------------
+
+Only X may meet the pad's metal. Every other Metal2 shape of a slice keeps
+M2.b (0.21) from the pad's Metal2 at its core edge, which ``sg13g2_io.gds``
+draws over x = 26.105 to 50.875 (pin pad) and 57.355 to 57.855 (padres). A slice
+may also be placed mirrored about its vertical axis, where these spans fall on
+x = 29.125 to 53.895 and 22.145 to 22.645, so the same clearance holds from
+those. ``imshift.checks.pad_edge_clearance`` judges each slice, plain and
+mirrored, against the pad's Metal2 read from the kit's GDS; ``make gds``
+refuses a slice that fails it, and ``tests/test_checks.py`` runs it on every
+drawn slice and on cases 0.005 um either side of each limit. The keep-out is
+measured with Euclidean distance, the DRC deck's metric. The pad has no Metal1
+within 12.855 of its core edge, and the slices draw no Metal3, so Metal2 is the
+only layer that meets across this edge.

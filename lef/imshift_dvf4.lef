@@ -13,7 +13,7 @@ MACRO imshift_dvf4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 43.545 10.340 43.945 11.340 ;
+        RECT 61.150 10.340 61.550 11.340 ;
     END
   END A
   PIN X
@@ -21,7 +21,7 @@ MACRO imshift_dvf4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 38.145 0.000 41.855 1.000 ;
+        RECT 57.355 0.000 57.855 1.000 ;
     END
   END X
   PIN VDD
@@ -53,78 +53,78 @@ MACRO imshift_dvf4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 27.950 0.900 28.110 1.590 ;
-      RECT 30.070 0.900 30.230 1.640 ;
-      RECT 28.290 1.740 28.580 2.140 ;
-      RECT 28.070 4.520 28.230 5.855 ;
-      RECT 28.005 5.855 28.295 6.145 ;
-      RECT 28.070 6.145 28.230 6.480 ;
-      RECT 26.070 1.330 26.230 3.000 ;
-      RECT 29.630 1.910 29.890 3.000 ;
-      RECT 26.070 3.000 29.890 3.300 ;
-      RECT 28.900 3.300 29.060 6.480 ;
-      RECT 36.270 4.520 36.430 5.355 ;
-      RECT 36.205 5.355 36.495 5.645 ;
-      RECT 36.270 5.645 36.430 6.480 ;
-      RECT 37.930 4.520 38.090 5.355 ;
-      RECT 37.865 5.355 38.155 5.645 ;
-      RECT 37.930 5.645 38.090 6.480 ;
-      RECT 39.590 4.520 39.750 5.355 ;
-      RECT 39.525 5.355 39.815 5.645 ;
-      RECT 39.590 5.645 39.750 6.480 ;
-      RECT 31.050 1.380 31.210 3.000 ;
-      RECT 31.050 3.000 40.580 3.300 ;
-      RECT 37.100 3.300 37.260 6.480 ;
-      RECT 38.760 3.300 38.920 6.480 ;
-      RECT 40.420 3.300 40.580 6.480 ;
-      RECT 41.250 4.520 41.410 5.355 ;
-      RECT 41.185 5.355 41.475 5.645 ;
-      RECT 41.250 5.645 41.410 6.480 ;
-      RECT 29.240 6.630 29.530 7.030 ;
-      RECT 41.590 6.700 41.850 7.260 ;
-      RECT 44.070 7.860 44.230 9.130 ;
-      RECT 46.070 7.860 46.230 9.130 ;
-      RECT 47.090 7.860 47.250 9.130 ;
-      RECT 48.110 7.860 48.270 9.130 ;
-      RECT 43.600 9.350 43.890 9.750 ;
-      RECT 44.580 8.190 44.740 9.420 ;
-      RECT 44.580 9.420 45.890 9.680 ;
-      RECT 44.580 9.680 44.740 10.550 ;
-      RECT 46.580 8.190 46.740 9.405 ;
-      RECT 46.515 9.405 46.805 9.420 ;
-      RECT 47.600 8.190 47.760 9.420 ;
-      RECT 46.515 9.420 47.760 9.680 ;
-      RECT 46.515 9.680 46.805 9.695 ;
-      RECT 46.580 9.695 46.740 10.550 ;
-      RECT 47.600 9.680 47.760 10.550 ;
-      RECT 44.070 9.950 44.230 10.800 ;
-      RECT 46.070 9.950 46.230 10.800 ;
-      RECT 47.090 9.950 47.250 10.800 ;
-      RECT 48.110 9.950 48.270 10.800 ;
+      RECT 45.555 0.900 45.715 1.590 ;
+      RECT 47.675 0.900 47.835 1.640 ;
+      RECT 45.895 1.740 46.185 2.140 ;
+      RECT 45.675 4.520 45.835 5.855 ;
+      RECT 45.610 5.855 45.900 6.145 ;
+      RECT 45.675 6.145 45.835 6.480 ;
+      RECT 43.675 1.330 43.835 3.000 ;
+      RECT 47.235 1.910 47.495 3.000 ;
+      RECT 43.675 3.000 47.495 3.300 ;
+      RECT 46.505 3.300 46.665 6.480 ;
+      RECT 53.875 4.520 54.035 5.355 ;
+      RECT 53.810 5.355 54.100 5.645 ;
+      RECT 53.875 5.645 54.035 6.480 ;
+      RECT 55.535 4.520 55.695 5.355 ;
+      RECT 55.470 5.355 55.760 5.645 ;
+      RECT 55.535 5.645 55.695 6.480 ;
+      RECT 57.195 4.520 57.355 5.355 ;
+      RECT 57.130 5.355 57.420 5.645 ;
+      RECT 57.195 5.645 57.355 6.480 ;
+      RECT 48.655 1.380 48.815 3.000 ;
+      RECT 48.655 3.000 58.185 3.300 ;
+      RECT 54.705 3.300 54.865 6.480 ;
+      RECT 56.365 3.300 56.525 6.480 ;
+      RECT 58.025 3.300 58.185 6.480 ;
+      RECT 58.855 4.520 59.015 5.355 ;
+      RECT 58.790 5.355 59.080 5.645 ;
+      RECT 58.855 5.645 59.015 6.480 ;
+      RECT 46.845 6.630 47.135 7.030 ;
+      RECT 59.195 6.700 59.455 7.260 ;
+      RECT 61.675 7.860 61.835 9.130 ;
+      RECT 63.675 7.860 63.835 9.130 ;
+      RECT 64.695 7.860 64.855 9.130 ;
+      RECT 65.715 7.860 65.875 9.130 ;
+      RECT 61.205 9.350 61.495 9.750 ;
+      RECT 62.185 8.190 62.345 9.420 ;
+      RECT 62.185 9.420 63.495 9.680 ;
+      RECT 62.185 9.680 62.345 10.550 ;
+      RECT 64.185 8.190 64.345 9.405 ;
+      RECT 64.120 9.405 64.410 9.420 ;
+      RECT 65.205 8.190 65.365 9.420 ;
+      RECT 64.120 9.420 65.365 9.680 ;
+      RECT 64.120 9.680 64.410 9.695 ;
+      RECT 64.185 9.695 64.345 10.550 ;
+      RECT 65.205 9.680 65.365 10.550 ;
+      RECT 61.675 9.950 61.835 10.800 ;
+      RECT 63.675 9.950 63.835 10.800 ;
+      RECT 64.695 9.950 64.855 10.800 ;
+      RECT 65.715 9.950 65.875 10.800 ;
     LAYER Metal2 ;
-      RECT 28.290 1.795 28.580 1.820 ;
-      RECT 38.145 1.000 41.855 1.820 ;
-      RECT 28.290 1.820 41.855 2.060 ;
-      RECT 28.290 2.060 28.580 2.085 ;
-      RECT 38.145 2.060 41.855 3.295 ;
-      RECT 36.205 5.355 36.495 5.380 ;
-      RECT 37.865 5.355 38.155 5.380 ;
-      RECT 39.525 5.355 39.815 5.380 ;
-      RECT 41.185 5.355 41.475 5.380 ;
-      RECT 29.265 5.380 46.780 5.620 ;
-      RECT 36.205 5.620 36.495 5.645 ;
-      RECT 37.865 5.620 38.155 5.645 ;
-      RECT 39.525 5.620 39.815 5.645 ;
-      RECT 41.185 5.620 41.475 5.645 ;
-      RECT 29.265 5.620 29.505 6.685 ;
-      RECT 29.240 6.685 29.530 6.975 ;
-      RECT 46.540 5.620 46.780 9.405 ;
-      RECT 46.515 9.405 46.805 9.695 ;
-      RECT 43.600 9.405 43.890 9.550 ;
-      RECT 43.545 9.550 43.945 10.340 ;
-      RECT 28.005 5.855 28.295 6.145 ;
-      RECT 28.030 6.145 28.270 10.925 ;
-      RECT 28.005 10.925 28.295 11.215 ;
+      RECT 45.895 1.795 46.185 1.820 ;
+      RECT 57.355 1.000 57.855 1.820 ;
+      RECT 45.895 1.820 57.855 2.060 ;
+      RECT 45.895 2.060 46.185 2.085 ;
+      RECT 57.355 2.060 57.855 3.295 ;
+      RECT 53.810 5.355 54.100 5.380 ;
+      RECT 55.470 5.355 55.760 5.380 ;
+      RECT 57.130 5.355 57.420 5.380 ;
+      RECT 58.790 5.355 59.080 5.380 ;
+      RECT 46.870 5.380 64.385 5.620 ;
+      RECT 53.810 5.620 54.100 5.645 ;
+      RECT 55.470 5.620 55.760 5.645 ;
+      RECT 57.130 5.620 57.420 5.645 ;
+      RECT 58.790 5.620 59.080 5.645 ;
+      RECT 46.870 5.620 47.110 6.685 ;
+      RECT 46.845 6.685 47.135 6.975 ;
+      RECT 64.145 5.620 64.385 9.405 ;
+      RECT 64.120 9.405 64.410 9.695 ;
+      RECT 61.205 9.405 61.495 9.550 ;
+      RECT 61.150 9.550 61.550 10.340 ;
+      RECT 45.610 5.855 45.900 6.145 ;
+      RECT 45.635 6.145 45.875 10.925 ;
+      RECT 45.610 10.925 45.900 11.215 ;
   END
 END imshift_dvf4
 

@@ -131,3 +131,52 @@ def test_rails_on_their_edges():
     assert rails["VSS"][1] == pytest.approx(numbers.height)
     assert rails["VDDH"][0] == pytest.approx(0.0)
     assert "VDD" in rails
+
+
+# R17: X sits over padres of the analog pad, so it reaches the bond pad through the
+# pad's secondary protection
+PAD_LEF = tech.kit_root() / template.PAD_LEF
+
+
+def test_x_read_back_over_padres():
+    _, _, padres = template.pad_geometry(PAD_LEF.read_text(), "sg13g2_IOPadAnalog", "padres")
+    layout, cell = build.layout_of("imshift_dvf4")
+    x_pin = pin_box(layout, cell, "Metal2", "X")
+    assert (x_pin[0], x_pin[2]) == pytest.approx(padres)
+    assert padres == pytest.approx((57.355, 57.855))
+
+
+@pytest.mark.parametrize("span", ["[57.345, 57.845]", "[57.365, 57.865]", "[57.345, 57.855]",
+                                  "[57.355, 57.865]"])
+def test_x_moved_outside_padres_fails(span):
+    text = template.SOURCE.read_text().replace("X = [57.355, 57.855]", f"X = {span}")
+    with pytest.raises(draw.RuleError, match="padres"):
+        template.check_pad(template.parse(text), PAD_LEF.read_text())
+
+
+def test_x_narrower_than_padres_fails():
+    # the pad's Metal2 would leave a 0.01 um step at the joint
+    text = template.SOURCE.read_text().replace("X = [57.355, 57.855]", "X = [57.365, 57.845]")
+    with pytest.raises(draw.RuleError, match="padres"):
+        template.check_pad(template.parse(text), PAD_LEF.read_text())
+
+
+def test_pad_lef_garbled_pin_line():
+    text = PAD_LEF.read_text().replace("RECT 57.355 179.710 57.855 180.000 ;", "RECT 57.355 179.710 57.8x5 180.000 ;")
+    with pytest.raises(draw.RuleError, match="cannot be read"):
+        template.pad_geometry(text, "sg13g2_IOPadAnalog", "padres")
+
+
+def test_pad_lef_pin_off_the_core_edge():
+    text = PAD_LEF.read_text()
+    start = text.index("MACRO sg13g2_IOPadAnalog")
+    end = text.index("END sg13g2_IOPadAnalog")
+    macro = text[start:end].replace("57.750 180.000 ;", "57.750 179.000 ;").replace("57.855 180.000 ;",
+                                                                                     "57.855 179.000 ;")
+    with pytest.raises(draw.RuleError, match="no rectangle on the core edge"):
+        template.pad_geometry(text[:start] + macro + text[end:], "sg13g2_IOPadAnalog", "padres")
+
+
+def test_pad_lef_unknown_pin():
+    with pytest.raises(draw.RuleError, match="no pin c2x"):
+        template.pad_geometry(PAD_LEF.read_text(), "sg13g2_IOPadAnalog", "c2x")

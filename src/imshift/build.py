@@ -1,7 +1,7 @@
 """Draws the library's slices into GDS files."""
 from pathlib import Path
 
-from . import draw, template as template_
+from . import checks, draw, template as template_
 from .cells import dvf4, tap
 
 CELLS = {module.NAME: module for module in (tap, dvf4)}
@@ -17,13 +17,24 @@ def layout_of(name, template=None):
     return layout, cell
 
 
+def check(name, layout, cell, template, pad_metal):
+    """Refuses a slice that breaks the tie distance or the metal clearance at the pad edge."""
+    pin = "X" if "X" in CELLS[name].PORTS else None
+    problems = checks.tie_distance(layout, cell)
+    problems += checks.pad_edge_clearance(layout, cell, pad_metal, template["pins.X"], pin=pin)
+    if problems:
+        raise draw.RuleError("\n".join(problems))
+
+
 def write_gds(names, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     template = template_.load()
+    pad_metal = checks.pad_edge_metal(template.pad)
     paths = []
     for name in names:
         layout, cell = layout_of(name, template)
+        check(name, layout, cell, template, pad_metal)
         path = folder / f"{name}.gds"
         layout.write(str(path))
         paths.append(path)

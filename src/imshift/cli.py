@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, draw, lef, tech
+from . import build, checks, draw, lef, tech
 
 
 def main(argv=None):
@@ -29,7 +29,7 @@ def main(argv=None):
                 path = folder / f"{name}.lef"
                 path.write_text(lef.write_lef(layout, cell, build.CELLS[name].PORTS))
                 print(f"imshift: wrote {path}")
-    except (draw.RuleError, tech.KitError, ValueError) as error:
+    except (draw.RuleError, checks.CheckError, tech.KitError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

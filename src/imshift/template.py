@@ -96,7 +96,12 @@ def parse(text):
 
 
 def pad_geometry(lef_text, pad, pin):
-    """SIZE of the pad macro and the x span of its core-side pin on Metal2."""
+    """SIZE of the pad macro and the x span of its pin at the core edge.
+
+    The span is the widest of the pin's rectangles, on any layer, whose top lies
+    on the core edge (y = the SIZE height). For padres of sg13g2_IOPadAnalog the
+    Metal2 rectangle is 57.460 to 57.750 and the Metal3 one 57.355 to 57.855;
+    sg13g2_io.gds draws Metal2 over 57.355 to 57.855 at that edge."""
     macro = re.search(rf"^MACRO {re.escape(pad)}\s*$(.*?)^END {re.escape(pad)}\s*$",
                       lef_text, re.MULTILINE | re.DOTALL)
     if not macro:
@@ -104,23 +109,32 @@ def pad_geometry(lef_text, pad, pin):
     size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.MULTILINE)
     if not size:
         raise RuleError(f"pad LEF macro {pad} has no SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
     body = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$",
                      macro.group(1), re.MULTILINE | re.DOTALL)
     if not body:
         raise RuleError(f"pad LEF macro {pad} has no pin {pin}")
-    metal2 = re.search(r"LAYER Metal2 ;\s*RECT\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s*;", body.group(1))
-    if not metal2:
-        raise RuleError(f"pad LEF pin {pad}/{pin} has no Metal2 rectangle")
-    x1, _, x2, _ = (float(value) for value in metal2.groups())
-    return float(size.group(1)), float(size.group(2)), (x1, x2)
+    lines = [line.strip() for line in body.group(1).splitlines() if line.strip().startswith("RECT")]
+    rects = []
+    for line in lines:
+        numbers = re.fullmatch(r"RECT\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s*;", line)
+        if not numbers:
+            raise RuleError(f"pad LEF pin {pad}/{pin} has a line that cannot be read: {line!r}")
+        rects.append(tuple(float(value) for value in numbers.groups()))
+    edge = [rect for rect in rects if abs(rect[3] - height) < 1e-6]
+    if not edge:
+        raise RuleError(f"pad LEF pin {pad}/{pin} has no rectangle on the core edge y = {height}")
+    return width, height, (min(rect[0] for rect in edge), max(rect[2] for rect in edge))
 
 
 def check_pad(template, lef_text):
+    """The slice is as wide as the pad, and X covers exactly the pad pin's span at the core edge."""
     width, _, span = pad_geometry(lef_text, template.pad, template.pad_pin)
     if abs(width - template.width) > 1e-6:
         raise RuleError(f"slice width {template.width} differs from {template.pad} width {width}")
     if any(abs(a - b) > 1e-6 for a, b in zip(span, template["pins.X"])):
-        raise RuleError(f"pin X {list(template['pins.X'])} differs from {template.pad}/{template.pad_pin} {list(span)}")
+        raise RuleError(f"pin X {list(template['pins.X'])} differs from the span {list(span)} "
+                        f"of {template.pad}/{template.pad_pin} at the core edge")
 
 
 def load(path=SOURCE, kit=tech.KIT):

@@ -1,5 +1,6 @@
 """imshift_dvf4: lv input stage on VDD and the DVF4 core on VDDH."""
 from .. import tech
+from ..draw import RuleError
 from ..pcells.mos import draw_mos
 from ..pcells.ties import draw_rail, draw_tie, draw_via1
 from .frame import draw_frame
@@ -17,13 +18,13 @@ I1N = dict(w=0.74, l=0.13, nf=1)
 I2P = dict(w=4.48, l=0.13, nf=4)
 I2N = dict(w=2.96, l=0.13, nf=4)
 
-# lower-left Activ x of each column of devices
-X_M4 = 26.00
-X_M3 = 30.00
-X_M1 = 28.00
-X_M2 = 36.20
-X_I1 = 44.00
-X_I2 = 46.00
+# lower-left Activ x of each column of devices, from the centre of the X pin
+X_M4 = -14.00
+X_M3 = -10.00
+X_M1 = -12.00
+X_M2 = -3.80
+X_I1 = 4.00
+X_I2 = 6.00
 
 WIRE2 = 0.24     # Metal2 wire width
 PAD = tech.V1_A + 2 * tech.V1_C1
@@ -49,13 +50,18 @@ def draw(canvas, template):
     vdd_low, vdd_high = template["rails.VDD"]
     vss_low = template["rails.VSS"][0]
     height = template.height
+    x_low, x_high = template["pins.X"]
+    spine_x = tech.snap((x_low + x_high) / 2)
+
+    def column(offset):
+        return tech.snap(spine_x + offset)
 
     # hv PMOS row, in the VDDH well
     p_bottom = template["rows.hv_pmos_bottom"]
     m4 = draw_mos(canvas, "p", True, finger_width(M4), M4["l"], M4["nf"], strap="top", head="right",
-                  x=X_M4, y=p_bottom, wells=False)
+                  x=column(X_M4), y=p_bottom, wells=False)
     m3 = draw_mos(canvas, "p", True, finger_width(M3), M3["l"], M3["nf"], strap="top", head="left",
-                  x=X_M3, y=p_bottom, wells=False)
+                  x=column(X_M3), y=p_bottom, wells=False)
     for source in (m4.strips[1], m3.strips[0]):
         canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1)
 
@@ -63,9 +69,9 @@ def draw(canvas, template):
     n_width = finger_width(M2)
     n_bottom = tech.snap(template["rows.hv_nmos_top"] - n_width)
     m1 = draw_mos(canvas, "n", True, finger_width(M1), M1["l"], M1["nf"], strap="top", head="right",
-                  x=X_M1, y=tech.snap(template["rows.hv_nmos_top"] - finger_width(M1)))
+                  x=column(X_M1), y=tech.snap(template["rows.hv_nmos_top"] - finger_width(M1)))
     m2 = draw_mos(canvas, "n", True, n_width, M2["l"], M2["nf"], strap="top",
-                  head="right", x=X_M2, y=n_bottom)
+                  head="right", x=column(X_M2), y=n_bottom)
 
     # node n: M1 drain, M4 drain, M3 gate
     n_drain = m1.strips[1]
@@ -77,15 +83,16 @@ def draw(canvas, template):
     canvas.box("Metal1", n_drain.x1, track_high, n_drain.x2, n_drain.y1 + 0.01)
 
     # output X: M2 drains, M3 drain, M4 gate, the pin spine on Metal2
-    x_low, x_high = template["pins.X"]
     m3_drain = m3.strips[1]
     m2_drains = m2.strips[1::2]
     canvas.box("Metal1", m3_drain.x1, track_low, m2_drains[-1].x2, track_high)
     canvas.box("Metal1", m3_drain.x1, m3_drain.y2 - 0.01, m3_drain.x2, track_low)
     for drain in m2_drains:
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
-    spine_x = tech.snap((x_low + x_high) / 2)
     track_y = tech.snap((track_low + track_high) / 2)
+    if not m3_drain.x1 + PAD / 2 <= spine_x <= m2_drains[-1].x2 - PAD / 2:
+        raise RuleError(f"X spine at x = {spine_x} lies off the output track "
+                        f"({m3_drain.x1} to {m2_drains[-1].x2}); move the device columns")
     draw_via1(canvas, spine_x, track_y)
     canvas.box("Metal2", x_low, 0, x_high, track_y + PAD / 2)
     draw_rail(canvas, "X", "Metal2", x_low, 0, x_high, template["pins.X_height"])
@@ -109,13 +116,13 @@ def draw(canvas, template):
     lv_p = template["rows.lv_pmos_bottom"]
     lv_n = template["rows.lv_nmos_bottom"]
     i1p = draw_mos(canvas, "p", False, finger_width(I1P), I1P["l"], I1P["nf"], strap="top", head="left",
-                   x=X_I1, y=lv_p, wells=False)
+                   x=column(X_I1), y=lv_p, wells=False)
     i1n = draw_mos(canvas, "n", False, finger_width(I1N), I1N["l"], I1N["nf"], strap="bottom", head="none",
-                   x=X_I1, y=lv_n)
+                   x=column(X_I1), y=lv_n)
     i2p = draw_mos(canvas, "p", False, finger_width(I2P), I2P["l"], I2P["nf"], strap="top", head="left",
-                   x=X_I2, y=lv_p, wells=False)
+                   x=column(X_I2), y=lv_p, wells=False)
     i2n = draw_mos(canvas, "n", False, finger_width(I2N), I2N["l"], I2N["nf"], strap="bottom", head="none",
-                   x=X_I2, y=lv_n)
+                   x=column(X_I2), y=lv_n)
     for p_device, n_device in ((i1p, i1n), (i2p, i2n)):
         for strip in p_device.source_strips():
             canvas.box("Metal1", strip.x1, vdd_high - 0.01, strip.x2, strip.y1 + 0.01)

@@ -15,6 +15,14 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_tap | tap and fill slice | drawn, DRC and LVS clean |
 | imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean |
 
+The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
+the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
+and which reaches the bond pad through the pad's secondary protection. They
+never drive c2p of the kit's output pads (sg13g2_IOPadOut4mA and its kin): c2p
+is a core-domain input that drives thin-oxide gates of the pad's own level-up
+converter, so 3.3 V there overstresses them. For that reason the demonstrator,
+which the brief puts on eight output pads, is to be built on analog pads.
+
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
 given in `doc/template.rst`, and the design review table in
