@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS = imshift_tap imshift_dvf4
+CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso
 APT_PACKAGES = make patch
 
 .PHONY: all setup gds lef extract signoff test

@@ -63,6 +63,9 @@ architecture*, where step 1 is the current one.
        750 mV at ss and 840 mV at ss and -40 C. With M2 at 4.0/0.45 it gives
        860 mV at tt, so our own run does not reproduce the 0.89 to 0.90 V
        quoted above.
+       The standard converter has its own sizing from the same sweep
+       (``doc/std.rst``): 730 mV at tt and ss and 810 mV at ss and -40 C,
+       on the schematic.
    * - R3
      - The first isolation clamp took A from the 1.2 V domain into an hv
        NAND2 on VDDH.
@@ -73,9 +76,12 @@ architecture*, where step 1 is the current one.
        a converter to clamp its output.
        Clamping a core-level input is the job of a separate cell,
        imshift_dvf4en (*the imshift architecture*, Cells).
-     - The spec row iso_static and the logic check.
-       imshift_iso comes in step 2, so neither is built yet.
-       Both are listed in ``signoff/pending``.
+     - imshift_iso is built with A and EN on VDDH and no device on VDD
+       (``schematics/imshift_iso.spice``); test_iso_all_thick_oxide in
+       ``tests/test_slices.py`` checks that every one of its devices is
+       thick-oxide. The spec row iso_static and the logic check need the
+       clamp's bench and its Liberty, which are not built yet; both are
+       listed in ``signoff/pending``.
    * - R4
      - With EN low and the core powered, the always-on M2 of imshift_dvf4en
        passes A onto X against the EN pull-down and draws about 100 uA
@@ -134,7 +140,7 @@ architecture*, where step 1 is the current one.
        (*the imshift architecture*, Slice template and Demonstrator).
      - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
        added in step 1, which checks that VSS is on the core (top) edge and
-       VDDH on the pad (bottom) edge of the drawn slice.
+       VDDH on the pad (bottom) edge of every drawn slice.
        The rest is LVS of the demonstrator in
        ``signoff run signoff/demo.toml``, which comes in step 6.
        That run is not built yet and is listed in ``signoff/pending``.

@@ -57,13 +57,14 @@ First sizing
 ------------
 
 The sizes come from ``benches/sizing/vddl_sweep.py``, which runs
-``benches/sizing/dvf4_schematic.sp`` on the schematic (no layout parasitics)
+``benches/sizing/converter_schematic.sp`` on the schematic (no layout parasitics)
 with the load of four unit hv inverters.
 It steps VDD down by 10 mV from the corner's value and reports the lowest VDD
 at which X still crosses 10 % and 90 % of VDDH within 20 ns of each input edge.
 Delays are from A at VDD/2 to X at VDDH/2 at the corner's own VDD.
 
-Command: ``python3 benches/sizing/vddl_sweep.py tt ss ss_m40 --jobs 1``
+Command: ``python3 benches/sizing/vddl_sweep.py tt ss ss_m40 --jobs 1`` (the
+default ``--cell dvf4``)
 (2 min 9 s on this machine).
 
 ======  ====  ====  ====  ===========  =======  =======  ============  ============

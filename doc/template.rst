@@ -8,7 +8,7 @@ kit standard cells placed R0 above a slice shares its VSS rail.
 The numbers below are read by the generators from ``src/imshift/template.toml``,
 which is the single copy; ``tests/test_slices.py`` draws imshift_tap and
 imshift_dvf4 and reads every outline, rail, well, tie row and pin value back
-from the layout.
+from the layout, and reads the rails and pins back from every other slice.
 All values are in um, with y = 0 on the pad edge and y = 11.34 on the core edge.
 
 Outline
@@ -155,9 +155,10 @@ Signal pins are Metal2, 1.00 tall, and touch the slice edge.
    * - Pin
      - Place
      - Set by
-   * - A
+   * - A, EN
      - Core edge, 0.40 wide, y 10.34 to 11.34
      - x follows the input device of each cell; the core stub routes to it.
+       EN of imshift_iso is drawn the same way.
    * - X
      - Pad edge, x 57.355 to 57.855, y 0.00 to 1.00
      - Pin padres of sg13g2_IOPadAnalog, so X meets padres by abutment.

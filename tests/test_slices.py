@@ -1,9 +1,16 @@
+import re
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from imshift import build, draw, lef, tech, template
+from imshift import build, cells, draw, lef, tech, template
+from imshift.cells import iso, std  # noqa: F401, loaded for monkeypatch
 from imshift.pcells.mos import draw_mos
 from imshift.pcells.ties import draw_tie
+
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def canvas():
@@ -123,10 +130,11 @@ def test_template_read_back_from_dvf4():
     assert (a_pin[1], a_pin[3]) == pytest.approx((numbers.height - numbers["pins.A_height"], numbers.height))
 
 
-def test_rails_on_their_edges():
+@pytest.mark.parametrize("name", list(build.CELLS))
+def test_rails_on_their_edges(name):
     # R7: VSS on the core edge, VDDH on the pad edge; R9: VDD on Metal1
     numbers = template.load()
-    layout, cell = build.layout_of("imshift_dvf4", numbers)
+    layout, cell = build.layout_of(name, numbers)
     rails = rails_of(layout, cell)
     assert rails["VSS"][1] == pytest.approx(numbers.height)
     assert rails["VDDH"][0] == pytest.approx(0.0)
@@ -138,9 +146,13 @@ def test_rails_on_their_edges():
 PAD_LEF = tech.kit_root() / template.PAD_LEF
 
 
-def test_x_read_back_over_padres():
+CONVERTERS = [name for name, module in build.CELLS.items() if "X" in module.PORTS]
+
+
+@pytest.mark.parametrize("name", CONVERTERS)
+def test_x_read_back_over_padres(name):
     _, _, padres = template.pad_geometry(PAD_LEF.read_text(), "sg13g2_IOPadAnalog", "padres")
-    layout, cell = build.layout_of("imshift_dvf4")
+    layout, cell = build.layout_of(name)
     x_pin = pin_box(layout, cell, "Metal2", "X")
     assert (x_pin[0], x_pin[2]) == pytest.approx(padres)
     assert padres == pytest.approx((57.355, 57.855))
@@ -180,3 +192,77 @@ def test_pad_lef_pin_off_the_core_edge():
 def test_pad_lef_unknown_pin():
     with pytest.raises(draw.RuleError, match="no pin c2x"):
         template.pad_geometry(PAD_LEF.read_text(), "sg13g2_IOPadAnalog", "c2x")
+
+
+@pytest.mark.parametrize("name", [name for name in CONVERTERS if name != "imshift_dvf4"])
+def test_inputs_on_the_core_edge(name):
+    numbers = template.load()
+    layout, cell = build.layout_of(name, numbers)
+    inputs = [port for port in build.CELLS[name].PORTS if port not in ("X", "VDD", "VDDH", "VSS")]
+    for port in inputs:
+        box = pin_box(layout, cell, "Metal2", port)
+        assert box[2] - box[0] == pytest.approx(numbers["pins.A_width"])
+        assert (box[1], box[3]) == pytest.approx((numbers.height - numbers["pins.A_height"], numbers.height))
+
+
+# every device on the 3.3 V side is thick-oxide: channels are GatPoly over Activ,
+# and hv channels are counted against the schematic's fingers
+def channels(layout, cell):
+    region = lambda name: db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS[name]))).merged()
+    gates = region("GatPoly") & region("Activ")
+    oxide = region("ThickGateOx")
+    inside = [gate for gate in gates.each() if (db.Region(gate) - oxide).is_empty()]
+    outside = [gate for gate in gates.each() if (db.Region(gate) & oxide).is_empty()]
+    assert len(inside) + len(outside) == gates.count(), "a channel lies across the oxide edge"
+    return inside, outside
+
+
+def fingers(name, hv):
+    text = (ROOT / "schematics" / f"{name}.spice").read_text()
+    models = ("sg13_hv_nmos", "sg13_hv_pmos") if hv else ("sg13_lv_nmos", "sg13_lv_pmos")
+    return sum(int(match) for model in models for match in re.findall(rf" {model} .*ng=(\d+)", text))
+
+
+def test_iso_all_thick_oxide():
+    layout, cell = build.layout_of("imshift_iso")
+    inside, outside = channels(layout, cell)
+    assert outside == []
+    assert len(inside) == fingers("imshift_iso", True) == 9
+
+
+def test_std_hv_side_thick_oxide():
+    layout, cell = build.layout_of("imshift_std")
+    inside, outside = channels(layout, cell)
+    assert len(inside) == fingers("imshift_std", True) == 12
+    # only the lv input inverter lies outside the oxide, at the lv rows
+    assert len(outside) == fingers("imshift_std", False) == 4
+    lv_low = template.load()["wells.vdd_nwell"][0]
+    assert all(gate.bbox().bottom * layout.dbu > lv_low for gate in outside)
+
+
+# the cells' sizing tables: at the rule minimum, one step past it, and garbled
+SIZES = [("std", "MP1", "l", 0.40, "Gat.a4"), ("std", "MN1", "l", 0.45, "Gat.a3"),
+         ("iso", "MNA", "l", 0.45, "Gat.a3"), ("iso", "MPI", "l", 0.40, "Gat.a4")]
+
+
+@pytest.mark.parametrize("module, device, key, minimum, rule", SIZES)
+def test_sizing_table_at_minimum(monkeypatch, module, device, key, minimum, rule):
+    cell = getattr(cells, module)
+    monkeypatch.setattr(cell, device, {**getattr(cell, device), key: minimum})
+    build.layout_of(cell.NAME)
+
+
+@pytest.mark.parametrize("module, device, key, minimum, rule", SIZES)
+def test_sizing_table_past_minimum(monkeypatch, module, device, key, minimum, rule):
+    cell = getattr(cells, module)
+    monkeypatch.setattr(cell, device, {**getattr(cell, device), key: tech.snap(minimum - tech.GRID)})
+    with pytest.raises(draw.RuleError, match=rule):
+        build.layout_of(cell.NAME)
+
+
+@pytest.mark.parametrize("module, device", [("std", "MN2"), ("iso", "MPE")])
+def test_sizing_table_garbled(monkeypatch, module, device):
+    cell = getattr(cells, module)
+    monkeypatch.setattr(cell, device, {**getattr(cell, device), "w": "wide"})
+    with pytest.raises(draw.RuleError, match="not a number"):
+        build.layout_of(cell.NAME)

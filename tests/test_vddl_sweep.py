@@ -13,6 +13,8 @@ vddl_sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(vddl_sweep)
 
 TT = vddl_sweep.CORNERS["tt"]
+DVF4 = vddl_sweep.CONVERTERS["dvf4"]
+STD = vddl_sweep.CONVERTERS["std"]
 FULL_SWING = {"x_a0": 0.0, "x_a1": TT.vddh, "high_ns": 1.7, "low_ns": 0.4}
 GOOD_RUN = """\
 result static_a0_pa 282.5
@@ -39,7 +41,7 @@ def test_parse_size():
     assert vddl_sweep.parse_size("M3=0.4/0.6") == ("XM3", 0.4, 0.6, 1)
 
 
-@pytest.mark.parametrize("text", ["M2=8.0x0.45", "M5=1.0/0.45", "M2=wide/0.45/4", "M2=8..0/0.45"])
+@pytest.mark.parametrize("text", ["M2=8.0x0.45", "m2=1.0/0.45", "M2=wide/0.45/4", "M2=8..0/0.45"])
 def test_parse_size_garbled(text):
     with pytest.raises(argparse.ArgumentTypeError):
         vddl_sweep.parse_size(text)
@@ -110,7 +112,7 @@ def fake_ngspice(monkeypatch, tmp_path):
 
 def test_run_deck(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN)
-    results = vddl_sweep.run_deck(vddl_sweep.CORNERS["ss"], tmp_path, 800)
+    results = vddl_sweep.run_deck(vddl_sweep.CORNERS["ss"], tmp_path, 800, DVF4)
     assert results["x_a1"] == 3.3
     assert results["low_ns"] == 0.371
     deck = (tmp_path / "vdd_0800mv.sp").read_text()
@@ -121,18 +123,18 @@ def test_run_deck(fake_ngspice, tmp_path):
 def test_run_deck_missing_measure(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN.replace("result x_a1 3.3\n", "result x_a1 \n"))
     with pytest.raises(vddl_sweep.SweepError, match="measure x_a1 failed"):
-        vddl_sweep.run_deck(TT, tmp_path, 1200)
+        vddl_sweep.run_deck(TT, tmp_path, 1200, DVF4)
 
 
 def test_run_deck_garbled_figure(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN.replace("result x_a1 3.3\n", "result x_a1 3.3V\n"))
     with pytest.raises(vddl_sweep.SweepError, match="not a number"):
-        vddl_sweep.run_deck(TT, tmp_path, 1200)
+        vddl_sweep.run_deck(TT, tmp_path, 1200, DVF4)
 
 
 def test_run_deck_missing_high_ns_is_kept(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN.replace("result high_ns 1.69\n", "result high_ns \n"))
-    results = vddl_sweep.run_deck(TT, tmp_path, 1200)
+    results = vddl_sweep.run_deck(TT, tmp_path, 1200, DVF4)
     assert results["high_ns"] is None
     assert not vddl_sweep.swings(TT, results)
 
@@ -140,24 +142,44 @@ def test_run_deck_missing_high_ns_is_kept(fake_ngspice, tmp_path):
 def test_run_deck_cut_short(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN.replace("result done 1\n", ""))
     with pytest.raises(vddl_sweep.SweepError, match="did not run to its end"):
-        vddl_sweep.run_deck(TT, tmp_path, 1200)
+        vddl_sweep.run_deck(TT, tmp_path, 1200, DVF4)
 
 
 def test_run_deck_exit_status(fake_ngspice, tmp_path):
     fake_ngspice(GOOD_RUN, returncode=1)
     with pytest.raises(vddl_sweep.SweepError, match="status 1"):
-        vddl_sweep.run_deck(TT, tmp_path, 1200)
+        vddl_sweep.run_deck(TT, tmp_path, 1200, DVF4)
 
 
 # schematic parsing
 
 def test_core_devices():
-    devices = vddl_sweep.core_devices(vddl_sweep.SCHEMATIC.read_text())
+    devices = vddl_sweep.core_devices(DVF4.schematic.read_text(), DVF4)
     assert devices["XM2"].label() == "12.00/0.45x6"
 
 
 def test_core_devices_missing_device():
-    text = "\n".join(line for line in vddl_sweep.SCHEMATIC.read_text().splitlines()
+    text = "\n".join(line for line in DVF4.schematic.read_text().splitlines()
                      if not line.startswith("XM3 "))
     with pytest.raises(vddl_sweep.SweepError, match="XM3"):
-        vddl_sweep.core_devices(text)
+        vddl_sweep.core_devices(text, DVF4)
+
+
+def test_core_devices_of_std():
+    devices = vddl_sweep.core_devices(STD.schematic.read_text(), STD)
+    assert sorted(devices) == ["XMN1", "XMN2", "XMP1", "XMP2"]
+    assert devices["XMP1"].label() == "0.30/2.00"
+
+
+def test_size_of_unknown_device_refused():
+    devices = vddl_sweep.core_devices(STD.schematic.read_text(), STD)
+    with pytest.raises(vddl_sweep.SweepError, match="no device M2"):
+        vddl_sweep.apply_sizes(devices, [vddl_sweep.parse_size("M2=8.0/0.45/4")], STD)
+
+
+def test_run_deck_sets_the_converter(fake_ngspice, tmp_path):
+    fake_ngspice(GOOD_RUN)
+    vddl_sweep.run_deck(TT, tmp_path, 1200, STD)
+    deck = (tmp_path / "vdd_1200mv.sp").read_text()
+    assert ".include imshift_std.spice\n" in deck
+    assert "XDUT a x vdd_cell vddh_cell 0 imshift_std\n" in deck

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lowest input supply, delay and static current of the imshift_dvf4 schematic per corner."""
+"""Lowest input supply, delay and static current of a converter schematic per corner."""
 
 import argparse
 import os
@@ -15,8 +15,7 @@ from imshift import tech
 from imshift.pcells import mos
 
 ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches" / "sizing" / "dvf4_schematic.sp"
-SCHEMATIC = ROOT / "schematics" / "imshift_dvf4.spice"
+DECK = ROOT / "benches" / "sizing" / "converter_schematic.sp"
 BUILD = ROOT / "build" / "sizing"
 
 STEP_MV = 10
@@ -41,6 +40,22 @@ CORNERS = {
         Corner("ss", "mos_ss", 1.08, 3.00, 125),
         Corner("ss_m40", "mos_ss", 1.08, 3.00, -40),
     )
+}
+
+
+@dataclass(frozen=True)
+class Converter:
+    cell: str
+    devices: tuple  # the hv devices that --size may set
+
+    @property
+    def schematic(self):
+        return ROOT / "schematics" / f"{self.cell}.spice"
+
+
+CONVERTERS = {
+    "dvf4": Converter("imshift_dvf4", ("XM1", "XM2", "XM3", "XM4")),
+    "std": Converter("imshift_std", ("XMN1", "XMN2", "XMP1", "XMP2")),
 }
 
 
@@ -74,7 +89,7 @@ class SweepError(Exception):
 
 
 DEVICE_LINE = re.compile(
-    r"^(XM[1-4]) (\S+ \S+ \S+ \S+) (sg13_hv_nmos|sg13_hv_pmos) "
+    r"^(X\w+) (\S+ \S+ \S+ \S+) (sg13_hv_nmos|sg13_hv_pmos) "
     r"w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)$", re.MULTILINE)
 MIN_LENGTH = {"sg13_hv_nmos": tech.GAT_A3, "sg13_hv_pmos": tech.GAT_A4}
 MIN_WIDTH = mos.MIN_WIDTH[0]
@@ -82,23 +97,32 @@ MAX_FINGER_WIDTH = 4.0
 GRID_NM = round(tech.GRID * 1000)
 
 
-def core_devices(text):
+def core_devices(text, converter):
     devices = {}
     for match in DEVICE_LINE.finditer(text):
         name, nodes, model, width, length, fingers = match.groups()
-        devices[name] = Device(name, nodes, model, float(width), float(length), int(fingers))
-    missing = sorted({"XM1", "XM2", "XM3", "XM4"} - devices.keys())
+        if name in converter.devices:
+            devices[name] = Device(name, nodes, model, float(width), float(length), int(fingers))
+    missing = [name for name in converter.devices if name not in devices]
     if missing:
-        raise SweepError(f"{SCHEMATIC.name}: no device line for {', '.join(missing)}")
+        raise SweepError(f"{converter.schematic.name}: no hv device line for {', '.join(missing)}")
     return devices
 
 
 def parse_size(text):
-    match = re.fullmatch(r"(M[1-4])=([0-9]+(?:\.[0-9]+)?)/([0-9]+(?:\.[0-9]+)?)(?:/([0-9]+))?", text)
+    match = re.fullmatch(r"([A-Z]+[0-9]+)=([0-9]+(?:\.[0-9]+)?)/([0-9]+(?:\.[0-9]+)?)(?:/([0-9]+))?", text)
     if not match:
-        raise argparse.ArgumentTypeError(f"size '{text}' is not Mn=W/L or Mn=W/L/NG (um)")
+        raise argparse.ArgumentTypeError(f"size '{text}' is not NAME=W/L or NAME=W/L/NG (um)")
     name, width, length, fingers = match.groups()
     return "X" + name, float(width), float(length), int(fingers or 1)
+
+
+def apply_sizes(devices, sizes, converter):
+    for name, width, length, fingers in sizes:
+        if name not in devices:
+            known = ", ".join(device[1:] for device in converter.devices)
+            raise SweepError(f"{converter.cell} has no device {name[1:]} to size; it has {known}")
+        devices[name].width, devices[name].length, devices[name].fingers = width, length, fingers
 
 
 def check_rules(device):
@@ -128,11 +152,12 @@ def substitute(text, pattern, replacement):
     return result
 
 
-def run_deck(corner, folder, vdd_mv):
+def run_deck(corner, folder, vdd_mv, converter):
     deck = DECK.read_text()
     deck = substitute(deck, r"^\.lib cornerMOSlv\.lib \w+$", f".lib cornerMOSlv.lib {corner.section}")
     deck = substitute(deck, r"^\.lib cornerMOShv\.lib \w+$", f".lib cornerMOShv.lib {corner.section}")
-    deck = substitute(deck, r"^\.include \S*imshift_dvf4\.spice$", ".include imshift_dvf4.spice")
+    deck = substitute(deck, r"^\.include \S*schematics/\w+\.spice$", f".include {converter.cell}.spice")
+    deck = substitute(deck, r"^(XDUT a x vdd_cell vddh_cell 0) \w+$", rf"\1 {converter.cell}")
     deck = substitute(deck, r"^\.param vdd = .*$", f".param vdd = {vdd_mv / 1000:.3f}")
     deck = substitute(deck, r"^\.param vddh = .*$", f".param vddh = {corner.vddh:.3f}")
     deck = substitute(deck, r"^\.temp .*$", f".temp {corner.temp}")
@@ -173,21 +198,21 @@ def swings(corner, results):
     return held and results.get("high_ns") is not None and results.get("low_ns") is not None
 
 
-def sweep(corner, devices, label):
-    folder = BUILD / label / corner.name
+def sweep(corner, converter, devices, label):
+    folder = BUILD / converter.cell / label / corner.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     pdk_root = Path(os.environ["PDK_ROOT"])
     shutil.copy(pdk_root / os.environ["PDK"] / "libs.tech" / "ngspice" / ".spiceinit", folder)
 
-    schematic = SCHEMATIC.read_text()
+    schematic = converter.schematic.read_text()
     for device in devices.values():
         schematic = re.sub(rf"^{device.name} .*$", device.line(), schematic, flags=re.MULTILINE)
-    (folder / SCHEMATIC.name).write_text(schematic)
+    (folder / converter.schematic.name).write_text(schematic)
 
     nominal_mv = round(corner.vdd * 1000)
-    nominal = run_deck(corner, folder, nominal_mv)
+    nominal = run_deck(corner, folder, nominal_mv, converter)
     row = {
         "corner": corner,
         "devices": devices,
@@ -204,7 +229,7 @@ def sweep(corner, devices, label):
 
     passing_mv = nominal_mv
     for vdd_mv in range(nominal_mv - STEP_MV, FLOOR_MV - 1, -STEP_MV):
-        if not swings(corner, run_deck(corner, folder, vdd_mv)):
+        if not swings(corner, run_deck(corner, folder, vdd_mv, converter)):
             row["vddl_min_mv"] = passing_mv
             return row
         passing_mv = vdd_mv
@@ -215,15 +240,15 @@ def number(value, digits):
     return "failed" if value is None else f"{value:.{digits}f}"
 
 
-def print_table(rows):
-    header = ["corner", "vdd", "vddh", "temp", "M1", "M2", "M3", "M4",
+def print_table(rows, converter):
+    header = ["corner", "vdd", "vddh", "temp", *(name[1:] for name in converter.devices),
               "vddl_min_mv", "rise_ps", "fall_ps", "static_a0_pa", "static_a1_pa"]
     lines = []
     for row in rows:
         corner, nominal, devices = row["corner"], row["nominal"], row["devices"]
         lines.append([
             corner.name, f"{corner.vdd:.2f}", f"{corner.vddh:.2f}", str(corner.temp),
-            *(devices[name].label() for name in ("XM1", "XM2", "XM3", "XM4")),
+            *(devices[name].label() for name in converter.devices),
             "failed" if row["vddl_min_mv"] is None else str(row["vddl_min_mv"]),
             number(nominal.get("rise_ps"), 0), number(nominal.get("fall_ps"), 0),
             number(nominal["static_a0_pa"], 1), number(nominal["static_a1_pa"], 1),
@@ -242,8 +267,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ss_m40"],
                         help=f"corners to run, from {', '.join(CORNERS)} (default: all)")
-    parser.add_argument("--size", action="append", type=parse_size, default=[], metavar="Mn=W/L[/NG]",
-                        help="override a core device of the schematic, W and L in um")
+    parser.add_argument("--cell", choices=sorted(CONVERTERS), default="dvf4", help="converter to sweep")
+    parser.add_argument("--size", action="append", type=parse_size, default=[], metavar="NAME=W/L[/NG]",
+                        help="override an hv device of the schematic, W and L in um")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, at most {MAX_JOBS}")
     args = parser.parse_args()
 
@@ -263,9 +289,9 @@ def main():
         if not spiceinit.is_file():
             raise SweepError(f"no ngspice init file at $PDK_ROOT/{os.environ['PDK']}/libs.tech/ngspice/.spiceinit")
 
-        devices = core_devices(SCHEMATIC.read_text())
-        for name, width, length, fingers in args.size:
-            devices[name].width, devices[name].length, devices[name].fingers = width, length, fingers
+        converter = CONVERTERS[args.cell]
+        devices = core_devices(converter.schematic.read_text(), converter)
+        apply_sizes(devices, args.size, converter)
         for device in devices.values():
             check_rules(device)
         label = "schematic"
@@ -274,11 +300,11 @@ def main():
                              for name in sorted({name for name, *_ in args.size}))
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            rows = list(pool.map(lambda name: sweep(CORNERS[name], devices, label), args.corners))
+            rows = list(pool.map(lambda name: sweep(CORNERS[name], converter, devices, label), args.corners))
     except SweepError as error:
         sys.exit(f"vddl_sweep: {error}")
 
-    print_table(rows)
+    print_table(rows, converter)
     failures = [failure for row in rows for failure in row["failures"]]
     if failures:
         sys.exit("vddl_sweep: " + "; ".join(failures))

@@ -2,9 +2,9 @@
 from pathlib import Path
 
 from . import checks, draw, template as template_
-from .cells import dvf4, tap
+from .cells import dvf4, iso, std, tap
 
-CELLS = {module.NAME: module for module in (tap, dvf4)}
+CELLS = {module.NAME: module for module in (tap, dvf4, std, iso)}
 
 
 def layout_of(name, template=None):

@@ -2,8 +2,9 @@
 from .. import tech
 from ..draw import RuleError
 from ..pcells.mos import draw_mos
-from ..pcells.ties import draw_rail, draw_tie, draw_via1
+from ..pcells.ties import draw_rail, draw_via1
 from .frame import draw_frame
+from .parts import PAD, WIRE2, finger_width, head_via, lv_inverter, vdd_island
 
 NAME = "imshift_dvf4"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
@@ -26,28 +27,11 @@ X_M2 = -3.80
 X_I1 = 4.00
 X_I2 = 6.00
 
-WIRE2 = 0.24     # Metal2 wire width
-PAD = tech.V1_A + 2 * tech.V1_C1
-HEAD_PAD = 0.40  # Metal1 length on a head via, for M1.d
-
-
-def head_via(canvas, head, x):
-    """Via1 on a gate contact head; the Metal1 is stretched along y to meet M1.d."""
-    y = tech.snap((head[1] + head[3]) / 2)
-    draw_via1(canvas, x, y)
-    canvas.box("Metal1", x - PAD / 2, y - HEAD_PAD / 2, x + PAD / 2, y + HEAD_PAD / 2)
-    return y
-
-
-def finger_width(size):
-    return tech.snap(size["w"] / size["nf"])
-
-
 def draw(canvas, template):
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
-    vdd_low, vdd_high = template["rails.VDD"]
+    vdd_low = template["rails.VDD"][0]
     vss_low = template["rails.VSS"][0]
     height = template.height
     x_low, x_high = template["pins.X"]
@@ -112,34 +96,11 @@ def draw(canvas, template):
     draw_via1(canvas, source.x, vss_y)
     canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
 
-    # lv input stage: P and N share the gate strap, and only the P device draws the head
-    lv_p = template["rows.lv_pmos_bottom"]
-    lv_n = template["rows.lv_nmos_bottom"]
-    i1p = draw_mos(canvas, "p", False, finger_width(I1P), I1P["l"], I1P["nf"], strap="top", head="left",
-                   x=column(X_I1), y=lv_p, wells=False)
-    i1n = draw_mos(canvas, "n", False, finger_width(I1N), I1N["l"], I1N["nf"], strap="bottom", head="none",
-                   x=column(X_I1), y=lv_n)
-    i2p = draw_mos(canvas, "p", False, finger_width(I2P), I2P["l"], I2P["nf"], strap="top", head="left",
-                   x=column(X_I2), y=lv_p, wells=False)
-    i2n = draw_mos(canvas, "n", False, finger_width(I2N), I2N["l"], I2N["nf"], strap="bottom", head="none",
-                   x=column(X_I2), y=lv_n)
-    for p_device, n_device in ((i1p, i1n), (i2p, i2n)):
-        for strip in p_device.source_strips():
-            canvas.box("Metal1", strip.x1, vdd_high - 0.01, strip.x2, strip.y1 + 0.01)
-        for strip in n_device.source_strips():
-            canvas.box("Metal1", strip.x1, strip.y2 - 0.01, strip.x2, vss_low + 0.01)
-        for top, bottom in zip(p_device.drain_strips(), n_device.drain_strips()):
-            canvas.box("Metal1", top.x1, top.y2 - 0.01, top.x2, bottom.y1 + 0.01)
-
-    # VDD island with its own tie
+    # lv input stage
+    i1p, i1n = lv_inverter(canvas, template, I1P, I1N, column(X_I1))
+    i2p, i2n = lv_inverter(canvas, template, I2P, I2N, column(X_I2))
+    vdd_island(canvas, template, i1p, i2p)
     strap_low, strap_high = template["rows.lv_strap"]
-    island_low, island_high = template["wells.vdd_nwell"]
-    island_x1 = tech.snap(i1p.activ[0] - tech.NW_C)
-    island_x2 = tech.snap(i2p.activ[2] + tech.NW_C)
-    canvas.box("NWell", island_x1, island_low, island_x2, island_high)
-    tie_low, tie_high = template["ties.vdd"]
-    draw_tie(canvas, "ntap", tech.snap(island_x2 - island_x1 - 2 * tech.NW_E), tech.snap(tie_high - tie_low),
-             tech.snap(island_x1 + tech.NW_E), tie_low, wells=False)
 
     # ab: I1 drain to I2 gate
     ab = i1p.drain_strips()[0]

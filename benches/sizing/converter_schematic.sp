@@ -1,4 +1,5 @@
-imshift_dvf4 schematic bench: output swing, delay and static current at one input supply
+converter schematic bench: output swing, delay and static current at one input supply
+* vddl_sweep.py sets the converter in the .include line and on XDUT
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt

@@ -14,6 +14,8 @@ Every layout is generated with klayout.db from our own PCells in
 | --- | --- | --- |
 | imshift_tap | tap and fill slice | drawn, DRC and LVS clean |
 | imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean |
+| imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean |
+| imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean |
 
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
@@ -25,7 +27,8 @@ which the brief puts on eight output pads, is to be built on analog pads.
 
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
-given in `doc/template.rst`, and the design review table in
+given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
+`doc/std.rst` and `doc/iso.rst`, and the design review table in
 `doc/design_review.rst`.
 
 ## Set-up
