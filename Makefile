@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso
 APT_PACKAGES = make patch
 
-.PHONY: all setup gds lef extract signoff test
+.PHONY: all setup gds lef extract views lib signoff test
 
 all: signoff
 
@@ -23,9 +23,22 @@ lef: gds
 extract: gds
 	signoff extract signoff/imshift.toml $(CELLS)
 
-signoff: gds
+# characterisation on build/extracted, then Liberty, Verilog and datasheets in build/
+views: extract
+	$(PYTHON) -m imshift.cli characterise $(CELLS)
+	$(PYTHON) -m imshift.cli verilog
+	$(PYTHON) -m imshift.cli datasheets
+
+# the committed views; signoff compares them with build/
+lib: views
+	mkdir -p lib doc/datasheets
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.rst doc/datasheets/
+
+signoff: views
 	$(PYTHON) -m imshift.cli lef $(CELLS)
 	signoff run signoff/imshift.toml
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests

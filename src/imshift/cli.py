@@ -1,9 +1,50 @@
-"""imshift command line: gds and lef views of the slices."""
+"""imshift command line: gds and lef views, characterisation, Liberty, Verilog and datasheets."""
 import argparse
 import sys
 from pathlib import Path
 
-from . import build, checks, draw, lef, tech
+from . import build, characterise, checks, datasheet, draw, lef, liberty, tech, template, verilog
+
+
+def corners_named(names):
+    found = characterise.corners()
+    if names:
+        unknown = [name for name in names if name not in {corner.name for corner in found}]
+        if unknown:
+            raise characterise.CharError(f"no corner {', '.join(unknown)} in {characterise.LIMITS}")
+        found = [corner for corner in found if corner.name in names]
+    return found
+
+
+def modules(names):
+    unknown = [name for name in names if name not in build.CELLS]
+    if unknown:
+        raise draw.RuleError(f"no cell {', '.join(unknown)}; the library has {', '.join(build.CELLS)}")
+    return [build.CELLS[name] for name in names]
+
+
+def write_libraries(corners):
+    """build/lib/*.lib from the results of every cell at each corner."""
+    numbers = template.load()
+    area = round(numbers.width * numbers.height, 4)
+    cells = [characterise.cell_of(module) for module in build.CELLS.values()]
+    for corner in corners:
+        results = [characterise.load_results(cell.name, corner.name) for cell in cells]
+        text = liberty.write(corner, cells, results, {cell.name: area for cell in cells})
+        path = Path(corner.lib)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"imshift: wrote {path}")
+
+
+def libraries():
+    found = []
+    for corner in characterise.corners():
+        path = Path(corner.lib)
+        if not path.is_file():
+            raise characterise.CharError(f"{path} does not exist: run imshift characterise (make lib) first")
+        found.append((corner.name, str(path), liberty.read(path.read_text())))
+    return found
 
 
 def main(argv=None):
@@ -15,13 +56,22 @@ def main(argv=None):
     lef_ = commands.add_parser("lef", help="write the LEF of slices")
     lef_.add_argument("cells", nargs="*", default=list(build.CELLS))
     lef_.add_argument("--out", default="build/lef")
+    char = commands.add_parser("characterise", help="ngspice runs on build/extracted, then build/lib")
+    char.add_argument("cells", nargs="*", default=list(build.CELLS))
+    char.add_argument("--corner", action="append", default=[], help="a corner of the specification (default: all)")
+    char.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    commands.add_parser("liberty", help="write build/lib from the last characterisation")
+    ver = commands.add_parser("verilog", help="Verilog models with delays from the typical Liberty")
+    ver.add_argument("--out", default="build/verilog")
+    sheets = commands.add_parser("datasheets", help="datasheets from the Liberty of every corner")
+    sheets.add_argument("--out", default="build/datasheets")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "gds":
             for path in build.write_gds(args.cells, args.out):
                 print(f"imshift: wrote {path}")
-        else:
+        elif args.command == "lef":
             folder = Path(args.out)
             folder.mkdir(parents=True, exist_ok=True)
             for name in args.cells:
@@ -29,7 +79,32 @@ def main(argv=None):
                 path = folder / f"{name}.lef"
                 path.write_text(lef.write_lef(layout, cell, build.CELLS[name].PORTS))
                 print(f"imshift: wrote {path}")
-    except (draw.RuleError, checks.CheckError, tech.KitError, ValueError) as error:
+        elif args.command == "characterise":
+            chosen = corners_named(args.corner)
+            if args.jobs is not None and args.jobs < 1:
+                raise characterise.CharError("--jobs must be at least 1")
+            characterise.characterise(modules(args.cells), chosen, args.jobs)
+            write_libraries(chosen)
+        elif args.command == "liberty":
+            write_libraries(characterise.corners())
+        elif args.command == "verilog":
+            label, source, library = libraries()[0]
+            folder = Path(args.out)
+            folder.mkdir(parents=True, exist_ok=True)
+            for name in build.CELLS:
+                path = folder / f"{name}.v"
+                path.write_text(verilog.model(name, library, source))
+                print(f"imshift: wrote {path}")
+        elif args.command == "datasheets":
+            found = libraries()
+            folder = Path(args.out)
+            folder.mkdir(parents=True, exist_ok=True)
+            for name, module in build.CELLS.items():
+                about = " ".join(module.__doc__.split())
+                path = folder / f"{name}.rst"
+                path.write_text(datasheet.sheet(name, found, about))
+                print(f"imshift: wrote {path}")
+    except (draw.RuleError, checks.CheckError, characterise.CharError, tech.KitError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

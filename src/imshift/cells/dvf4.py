@@ -8,6 +8,10 @@ from .parts import PAD, WIRE2, finger_width, head_via, lv_inverter, vdd_island
 
 NAME = "imshift_dvf4"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
+# signal pins and the rail each swings to; the function in Liberty syntax
+INPUTS = {"A": "VDD"}
+OUTPUTS = {"X": ("VDDH", "A")}
+ROLE = "level_shifter"
 
 # device sizes in um, matching schematics/imshift_dvf4.spice
 M1 = dict(w=2.00, l=0.45, nf=1)

@@ -9,6 +9,11 @@ from .parts import PAD, WIRE2, finger_width, head_via, mos
 
 NAME = "imshift_iso"
 PORTS = ("A", "EN", "X", "VDD", "VDDH", "VSS")
+# signal pins and the rail each swings to; the function in Liberty syntax
+INPUTS = {"A": "VDDH", "EN": "VDDH"}
+OUTPUTS = {"X": ("VDDH", "A & EN")}
+ROLE = "isolation"
+ENABLE = "EN"
 
 # device sizes in um, w the total width, matching schematics/imshift_iso.spice
 MPA = dict(w=1.00, l=0.45, nf=1)

@@ -8,6 +8,10 @@ from .parts import PAD, WIRE2, finger_width, head_via, lv_inverter, mos, probe, 
 
 NAME = "imshift_std"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
+# signal pins and the rail each swings to; the function in Liberty syntax
+INPUTS = {"A": "VDD"}
+OUTPUTS = {"X": ("VDDH", "A")}
+ROLE = "level_shifter"
 
 # device sizes in um, w the total width, matching schematics/imshift_std.spice
 MN1 = dict(w=4.00, l=0.45, nf=2)

@@ -3,6 +3,10 @@ from .frame import draw_frame
 
 NAME = "imshift_tap"
 PORTS = ("VDD", "VDDH", "VSS")
+# no signal pins
+INPUTS = {}
+OUTPUTS = {}
+ROLE = "tap"
 
 
 def draw(canvas, template):

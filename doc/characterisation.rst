@@ -1,0 +1,81 @@
+Characterisation
+================
+
+``make lib`` (``imshift characterise``, then ``imshift verilog`` and
+``imshift datasheets``) writes the timing and power views of every slice from
+ngspice runs on the netlists that ``signoff extract`` writes to
+``build/extracted``, at each corner of the specification (tt: VDD 1.20 V,
+VDDH 3.30 V, 25 C; ss: VDD 1.08 V, VDDH 3.00 V, 125 C, with the kit's mos_ss,
+res_wcs, cap_wcs and hbt_wcs sections). Every run is ``ngspice -b`` with one
+thread in a folder of its own under ``build/char/runs``; the runs are spread
+over the cores. ``make signoff`` does the same into ``build/`` only, and the
+``[[rebuilt]]`` entries of ``signoff/imshift.toml`` compare the committed
+``lib/*.lib``, ``verilog/*.v`` and ``doc/datasheets/*.rst`` with what it wrote.
+
+What is measured
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - Delay and transition tables
+     - The input is a straight ramp, rising and then falling, whose 10 % to
+       90 % time is the table's input transition; the output carries a
+       capacitor to ground. Delays run from 50 % of the input's rail to 50 %
+       of the output's rail, transitions from 10 % to 90 % of the output's
+       rail. Input transitions 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns; loads
+       0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF. Where several states of the
+       other inputs let an input move the output, each table point is the
+       slowest of them.
+   * - Between grid points
+     - At the five points halfway along the grid's diagonal, every arc's
+       delay and transition is simulated again and compared with the bilinear
+       interpolation of its tables; a difference over 5 % or 2 ps stops the
+       run. In the run of this commit's tables the largest difference was
+       6.5 ps on 3.80 ns (imshift_dvf4 rise transition at ss), and the largest
+       share 3.2 % (2.1 ps on 65.6 ps, imshift_iso A to X rise transition at
+       tt).
+   * - Internal power
+     - The energy that VDD and VDDH deliver over each output edge's window,
+       less the load's C VDDH^2 on a rising output and the leakage of the
+       state after the edge over the window.
+   * - Pin capacitance
+     - Charge drawn from the input's source over a 0.1 ns edge with no load,
+       over the swing; the largest over the other inputs' states.
+   * - Leakage
+     - An operating point in every input state; the power that every source
+       delivers, the inputs' sources included, since a driver pays for the
+       current its pin takes. ``cell_leakage_power`` is the largest state.
+
+Each figure that a run prints is required: a missing netlist, a measure that
+failed, a line that cannot be read, ngspice ending with an error or an output
+that has not settled within 2 % of its rail at the end of its window stops the
+run with a message naming the run's folder.
+
+The Liberty files carry ``voltage_map`` for VDD, VDDH and VSS, a ``pg_pin``
+for each, ``related_power_pin`` on every signal pin, ``is_level_shifter``,
+``level_shifter_type : LH``, ``level_shifter_data_pin`` and
+``input_signal_level`` on the converters, and ``is_isolation_cell``,
+``isolation_cell_enable_pin`` and ``isolation_cell_data_pin`` on imshift_iso.
+The Verilog models' specify delays are read from the tt library at 0.1 ns and
+0.01 pF by ``imshift verilog``.
+
+Checks of this method
+---------------------
+
+``tests/test_characterise.py`` holds the tests of the characteriser and the
+writers. One arc is compared with a second simulation set up in the test
+apart from the characteriser (a pulse source, hand-written model lines, WHEN
+measures): imshift_std A to X at tt, 0.1 ns and 0.01 pF, where the tables give
+489.1 ps rise and 162.5 ps fall and the second simulation 490.0 ps and
+162.6 ps; the test allows 3 %. The edge energy is checked against a hand
+calculation on given charges.
+
+``signoff run signoff/imshift.toml`` re-simulates one grid point of every
+table, the pin capacitances, the leakage states and each pin's energy (the
+arcs check). On this machine the whole characterisation at tt and ss took
+18 s with 8 runs at a time and 91 s with ``--jobs 2``, as on the 2-core CI
+machine.

@@ -1,0 +1,617 @@
+"""Characterisation of the slices: ngspice in batch mode on the netlists that
+`signoff extract` writes, at each corner of the specification.
+
+Each run has its own folder and one ngspice thread; runs are spread over the
+cores. Every figure a run prints is required: a missing netlist, a failed
+measure, a line that cannot be read or an output that does not settle ends in
+CharError, never in a zero.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from . import tech
+
+LIMITS = Path("signoff/imshift.limits.toml")
+EXTRACTED = Path("build/extracted")
+RUNS = Path("build/char/runs")
+RESULTS = Path("build/char")
+
+# the grid: input transition (ns, between the slew thresholds) and output load (pF)
+SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
+LOADS_PF = (0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9   # slew thresholds, as the kit's I/O Liberty
+DELAY_AT = 0.5                   # delay thresholds, share of each pin's swing
+SETTLED = 0.02                   # an output within 2 % of its rail at a window's end has settled
+CAP_SLEW_NS = 0.1                # input edge of the capacitance runs
+MAX_STEP_PS = 20
+MIN_STEP_PS = 2
+# between grid points the tables must agree with ngspice as the arcs check asks at them
+BETWEEN_SHARE, BETWEEN_NS = 0.05, 0.002
+
+
+class CharError(RuntimeError):
+    """A characterisation run failed or printed something that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddh: float
+    temp: float
+    res: str
+    cap: str
+    hbt: str
+    lib: str
+
+    def rail(self, name):
+        volts = {"VDD": self.vdd, "VDDH": self.vddh, "VSS": 0.0}
+        if name not in volts:
+            raise CharError(f"no rail {name!r}; the slices have VDD, VDDH and VSS")
+        return volts[name]
+
+
+def corners(path=LIMITS):
+    """The corners of the specification, with their supply, temperature and Liberty path."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path} cannot be read: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            libs = entry["lib"]
+            if len(libs) != 1:
+                raise CharError(f"{path}: corner {entry['name']} names {len(libs)} Liberty files, not one")
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                float(entry["params"]["vddh"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                libs[0]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharError(f"{path}: a corner lacks or garbles {error}") from None
+    if not found:
+        raise CharError(f"{path} has no [[corner]]")
+    return found
+
+
+def header(corner, kit=tech.KIT):
+    """Model sections, temperature and supplies of one corner, as the kit's ngspice files name them."""
+    models = tech.kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise CharError(f"corner {corner.name}: process {corner.process!r} is not one of the kit's")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {models}/cornerDIO.lib dio_{corner.process}",
+        f".temp {corner.temp:g}",
+    ]
+    return "\n".join(lines)
+
+
+# the function of an output, in Liberty syntax: names, !, &, | and parentheses
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+def evaluate(function, state):
+    """Value (0 or 1) of a Liberty function for a dict of input levels."""
+    text = ""
+    position = 0
+    while position < len(function):
+        match = TOKEN.match(function, position)
+        if not match or match.end() == position:
+            raise CharError(f"function {function!r} cannot be read at {function[position:]!r}")
+        name, operator = match.groups()
+        if name:
+            if name not in state:
+                raise CharError(f"function {function!r} names {name}, which is no input")
+            text += f" {bool(state[name])} "
+        else:
+            text += {"!": " not ", "&": " and ", "|": " or ", "(": "(", ")": ")"}[operator]
+        position = match.end()
+    try:
+        return int(bool(eval(text, {"__builtins__": {}}, {})))  # only True, False and operators remain
+    except SyntaxError:
+        raise CharError(f"function {function!r} cannot be read") from None
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    inputs: dict    # pin: rail
+    outputs: dict   # pin: (rail, function)
+    role: str
+    enable: str = None
+
+
+def cell_of(module):
+    return Cell(module.NAME, module.PORTS, dict(module.INPUTS), dict(module.OUTPUTS), module.ROLE,
+                getattr(module, "ENABLE", None))
+
+
+def states(cell):
+    """Every input state of a cell, as dicts, in a fixed order."""
+    pins = list(cell.inputs)
+    return [dict(zip(pins, levels)) for levels in product((0, 1), repeat=len(pins))]
+
+
+def arcs(cell):
+    """(input, output, sense, side states) for every input that can move an output."""
+    found = []
+    for output, (_, function) in cell.outputs.items():
+        for pin in cell.inputs:
+            others = [name for name in cell.inputs if name != pin]
+            sides, senses = [], set()
+            for levels in product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = evaluate(function, {**side, pin: 0})
+                high = evaluate(function, {**side, pin: 1})
+                if low != high:
+                    sides.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if sides:
+                if len(senses) != 1:
+                    raise CharError(f"{cell.name}: {pin} to {output} is not unate")
+                found.append((pin, output, senses.pop(), sides))
+    return found
+
+
+def netlist(cell, folder=EXTRACTED):
+    """The extracted netlist and its port order, which must be the cell's."""
+    path = Path(folder) / f"{cell.name}.spice"
+    if not path.is_file():
+        raise CharError(f"{path} does not exist: run signoff extract (make extract) first")
+    match = re.search(rf"^\.subckt {re.escape(cell.name)} (.*)$", path.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharError(f"{path} has no .subckt {cell.name}")
+    ports = tuple(match.group(1).split())
+    if ports != cell.ports:
+        raise CharError(f"{path} has ports {' '.join(ports)}, not {' '.join(cell.ports)}")
+    return path.resolve()
+
+
+# decks
+
+def supplies(corner):
+    return "\n".join([f"VVDD VDD 0 {corner.vdd:g}", f"VVDDH VDDH 0 {corner.vddh:g}", "VVSS VSS 0 0"])
+
+
+def ramp(rise_start, fall_start, swing, slew_ns):
+    """PWL of one rising then one falling input edge, a straight ramp whose slew is slew_ns."""
+    full = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    points = [(0, 0), (rise_start, 0), (rise_start + full, swing), (fall_start, swing), (fall_start + full, 0)]
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def window_ns(slew_ns, load_pf):
+    """Time left for each edge to settle, in whole ns; generous, since a slow keeper output needs it."""
+    return float(math.ceil(2.0 + 2.0 * slew_ns / (SLEW_HIGH - SLEW_LOW) + 250.0 * load_pf))
+
+
+def step_ps(slew_ns):
+    full_ps = 1000 * slew_ns / (SLEW_HIGH - SLEW_LOW)
+    return max(MIN_STEP_PS, min(MAX_STEP_PS, full_ps / 5))
+
+
+def sources(cell, corner, levels, switching=None, waveform=None):
+    lines = []
+    for pin, rail in cell.inputs.items():
+        if pin == switching:
+            lines.append(f"V{pin} {pin} 0 {waveform}")
+        else:
+            lines.append(f"V{pin} {pin} 0 {corner.rail(rail) * levels[pin]:g}")
+    return lines
+
+
+def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, kit=tech.KIT):
+    """One grid point: the input rises, then falls; delay, transition and supply energy of each output edge."""
+    vin = corner.rail(cell.inputs[pin])
+    vout = corner.rail(cell.outputs[output][0])
+    start = 0.5
+    window = window_ns(slew_ns, load_pf)
+    fall_start = start + window
+    stop = start + 2 * window
+    end = stop + 0.5  # the last window closes before the run ends
+    first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+    lines = [
+        f"* imshift characterisation: {cell.name} {pin} to {output} at {corner.name}, "
+        f"side {side}, slew {slew_ns} ns, load {load_pf} pF",
+        header(corner, kit),
+        f".include {path}",
+        supplies(corner),
+        *sources(cell, corner, side, pin, ramp(start, fall_start, vin, slew_ns)),
+        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        f"CLOAD {output} 0 {load_pf:g}p",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {end:.6g}n 0 {step_ps(slew_ns):.3g}p",
+    ]
+    for edge, (a, b) in (("rise", (start, fall_start)), ("fall", (fall_start, stop))):
+        cross = "rise=1" if edge == "rise" else "fall=1"
+        out_edge = first if edge == "rise" else second
+        out_cross = "rise=1" if out_edge == "rise" else "fall=1"
+        low, high = SLEW_LOW * vout, SLEW_HIGH * vout
+        tran = (f"trig v({output}) val={low:g} rise=1 targ v({output}) val={high:g} rise=1" if out_edge == "rise"
+                else f"trig v({output}) val={high:g} fall=1 targ v({output}) val={low:g} fall=1")
+        lines += [
+            f"meas tran delay_{out_edge} trig v({pin}) val={DELAY_AT * vin:g} {cross} "
+            f"targ v({output}) val={DELAY_AT * vout:g} {out_cross}",
+            f"meas tran transition_{out_edge} {tran}",
+            f"meas tran qvdd_{out_edge} integ i(vvdd) from={a:.6g}n to={b:.6g}n",
+            f"meas tran qvddh_{out_edge} integ i(vvddh) from={a:.6g}n to={b:.6g}n",
+            f"meas tran end_{out_edge} find v({output}) at={b:.6g}n",
+        ]
+    names = [f"{kind}_{edge}" for edge in ("rise", "fall")
+             for kind in ("delay", "transition", "qvdd", "qvddh", "end")]
+    lines += [f'echo "result {name} $&{name}"' for name in names]
+    lines += ['echo "result done 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n", names, window
+
+
+def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT):
+    """The input rises, then falls, with no load; charge drawn from its source over each edge."""
+    vin = corner.rail(cell.inputs[pin])
+    start, window = 0.5, 5.0
+    lines = [
+        f"* imshift characterisation: {cell.name} capacitance of {pin} at {corner.name}, side {side}",
+        header(corner, kit),
+        f".include {path}",
+        supplies(corner),
+        *sources(cell, corner, side, pin, ramp(start, start + window, vin, CAP_SLEW_NS)),
+        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {start + 2 * window + 0.1:.6g}n 0 {MAX_STEP_PS}p",
+        f"meas tran q_rise integ i(v{pin.lower()}) from={start:.6g}n to={start + window:.6g}n",
+        f"meas tran q_fall integ i(v{pin.lower()}) from={start + window:.6g}n to={start + 2 * window:.6g}n",
+        'echo "result q_rise $&q_rise"',
+        'echo "result q_fall $&q_fall"',
+        'echo "result done 1"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ["q_rise", "q_fall"]
+
+
+def leakage_deck(cell, corner, path, kit=tech.KIT):
+    """An operating point in every input state; the current each supply and each input's source delivers."""
+    all_states = states(cell)
+    lines = [
+        f"* imshift characterisation: {cell.name} leakage at {corner.name}",
+        header(corner, kit),
+        f".include {path}",
+        supplies(corner),
+        *sources(cell, corner, all_states[0]),
+        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        ".control",
+        "set num_threads=1",
+    ]
+    names = []
+    for index, state in enumerate(all_states):
+        for pin, level in state.items():
+            lines.append(f"alter v{pin.lower()} dc = {corner.rail(cell.inputs[pin]) * level:g}")
+        lines.append("op")
+        for source in ("vdd", "vddh", *(pin.lower() for pin in cell.inputs)):
+            lines += [f"let i{source}_{index} = i(v{source})", f'echo "result i{source}_{index} $&i{source}_{index}"']
+            names.append(f"i{source}_{index}")
+    lines += ['echo "result done 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n", names, all_states
+
+
+# runs
+
+RESULT = re.compile(r"^result (\w+) ?(.*)$", re.MULTILINE)
+
+
+def parse(text, names, where):
+    """The figures a deck echoed; every name must be there, once, as a number."""
+    found = {}
+    for name, value in RESULT.findall(text):
+        value = value.strip()
+        if name in found:
+            raise CharError(f"{where}: result {name} printed twice")
+        if name == "done":
+            found[name] = value
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            if value == "":
+                raise CharError(f"{where}: measure {name} failed") from None
+            raise CharError(f"{where}: result {name} = {value!r} is not a number") from None
+        if number != number or number in (float("inf"), float("-inf")):
+            raise CharError(f"{where}: result {name} = {value!r} is not a finite number")
+        found[name] = number
+    if found.get("done") != "1":
+        raise CharError(f"{where}: the deck did not run to its end")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharError(f"{where}: measure {', '.join(missing)} failed")
+    return {name: found[name] for name in names}
+
+
+def run(deck, names, folder, kit=tech.KIT):
+    """ngspice -b on one deck in its own folder, one thread; the figures it printed."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit = tech.kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharError(f"{spiceinit} does not exist")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise CharError("ngspice is not on the PATH")
+    environment = {**os.environ, "PDK": kit, "OMP_NUM_THREADS": "1"}
+    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             env=environment)
+    (folder / "deck.log").write_text(process.stdout + process.stderr)
+    where = str(folder / "deck.log")
+    if process.returncode != 0:
+        raise CharError(f"{where}: ngspice exited with status {process.returncode}")
+    return parse(process.stdout, names, where)
+
+
+# figures from the raw results
+
+def edge_figures(raw, edge, corner, load_pf, window, vout):
+    """Delay and transition in ns, and the energy in pJ that the supplies deliver over the
+    edge's window less the load's C V^2 on a rising output; leakage is taken off later."""
+    end = raw[f"end_{edge}"]
+    target = vout if edge == "rise" else 0.0
+    if abs(end - target) > SETTLED * vout:
+        raise CharError(f"output at {end:.4g} V, not {target:g} V, {window:.4g} ns after the {edge} edge began")
+    for name in ("delay", "transition"):
+        if raw[f"{name}_{edge}"] <= 0:
+            raise CharError(f"{name} of the {edge} edge is {raw[f'{name}_{edge}']:.4g} s, not positive")
+    # sources deliver negative current; charge in C, energy in J
+    energy = -(corner.vdd * raw[f"qvdd_{edge}"] + corner.vddh * raw[f"qvddh_{edge}"])
+    if edge == "rise":
+        energy -= load_pf * 1e-12 * vout ** 2
+    return raw[f"delay_{edge}"] * 1e9, raw[f"transition_{edge}"] * 1e9, energy * 1e12
+
+
+def leakage_of(leakage, state):
+    """Leakage power in pW of one input state, from the leakage run."""
+    found = [entry["power_pw"] for entry in leakage if entry["state"] == state]
+    if len(found) != 1:
+        raise CharError(f"no leakage figure for the state {state}")
+    return found[0]
+
+
+def worst(tables):
+    """Element by element, the greatest of several equal-shaped tables (the slowest side state)."""
+    if not tables:
+        raise CharError("no table to pick the worst of")
+    shape = [len(row) for row in tables[0]]
+    if any([len(row) for row in table] != shape for table in tables):
+        raise CharError("tables of different shapes cannot be compared")
+    return [[max(table[i][j] for table in tables) for j in range(shape[i])] for i in range(len(shape))]
+
+
+def greatest(values, what):
+    if not values:
+        raise CharError(f"no {what} to pick the greatest of")
+    return max(values)
+
+
+def midpoints():
+    """Points halfway between grid points, along the grid's diagonal."""
+    return [((SLEWS_NS[k] + SLEWS_NS[k + 1]) / 2, (LOADS_PF[k] + LOADS_PF[k + 1]) / 2)
+            for k in range(min(len(SLEWS_NS), len(LOADS_PF)) - 1)]
+
+
+def bracket(axis, value, what):
+    for k in range(len(axis) - 1):
+        if axis[k] <= value <= axis[k + 1]:
+            return k
+    raise CharError(f"{what} {value} lies outside the grid {axis[0]} to {axis[-1]}")
+
+
+def interpolate(slews, loads, table, slew, load):
+    """Bilinear interpolation in a table, as a timing tool reads it between grid points."""
+    i, j = bracket(slews, slew, "slew"), bracket(loads, load, "load")
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def agrees(table_ns, simulated_ns):
+    """Within 5 % or 2 ps, whichever is wider."""
+    return abs(table_ns - simulated_ns) <= max(BETWEEN_SHARE * abs(simulated_ns), BETWEEN_NS)
+
+
+@dataclass(frozen=True)
+class Job:
+    kind: str          # point, capacitance, leakage
+    cell: Cell
+    corner: Corner
+    key: tuple
+
+    @property
+    def folder(self):
+        return RUNS / self.corner.name / self.cell.name / "_".join(str(part) for part in self.key)
+
+
+def jobs_of(cell, corner):
+    found = [Job("leakage", cell, corner, ("leakage",))]
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for levels in product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            found.append(Job("capacitance", cell, corner, ("cap", pin, *(f"{n}{v}" for n, v in side))))
+    for pin, output, sense, sides in arcs(cell):
+        for side in sides:
+            tag = tuple(f"{n}{v}" for n, v in side.items())
+            for i, slew in enumerate(SLEWS_NS):
+                for j, load in enumerate(LOADS_PF):
+                    found.append(Job("point", cell, corner, ("arc", pin, output, *tag, i, j)))
+            for k in range(len(midpoints())):
+                found.append(Job("point", cell, corner, ("mid", pin, output, *tag, k)))
+    return found
+
+
+def side_of(key, cell, pin):
+    others = [name for name in cell.inputs if name != pin]
+    return {name: int(part[len(name):]) for name, part in zip(others, key)}
+
+
+def execute(job, kit=tech.KIT):
+    path = netlist(job.cell)
+    cell, corner = job.cell, job.corner
+    if job.kind == "leakage":
+        deck, names, all_states = leakage_deck(cell, corner, path, kit)
+        raw = run(deck, names, job.folder, kit)
+        found = []
+        for i, state in enumerate(all_states):
+            # every source counts, the inputs' too: a driver pays for the current its pin takes
+            power = -(corner.vdd * raw[f"ivdd_{i}"] + corner.vddh * raw[f"ivddh_{i}"])
+            power -= sum(corner.rail(rail) * state[pin] * raw[f"i{pin.lower()}_{i}"]
+                         for pin, rail in cell.inputs.items())
+            found.append({"state": state, "power_pw": power * 1e12})
+        return found
+    if job.kind == "capacitance":
+        pin = job.key[1]
+        side = side_of(job.key[2:], cell, pin)
+        deck, names = capacitance_deck(cell, corner, path, pin, side, kit)
+        raw = run(deck, names, job.folder, kit)
+        swing = corner.rail(cell.inputs[pin])
+        rise, fall = -raw["q_rise"] / swing * 1e12, raw["q_fall"] / swing * 1e12
+        for name, value in (("rise", rise), ("fall", fall)):
+            if value <= 0:
+                raise CharError(f"{job.folder}: {name} capacitance of {pin} is {value:.4g} pF, not positive")
+        return {"rise": rise, "fall": fall}
+    pin, output = job.key[1], job.key[2]
+    if job.key[0] == "mid":
+        slew, load = midpoints()[job.key[-1]]
+        side = side_of(job.key[3:-1], cell, pin)
+    else:
+        slew, load = SLEWS_NS[job.key[-2]], LOADS_PF[job.key[-1]]
+        side = side_of(job.key[3:-2], cell, pin)
+    sense = next(s for p, o, s, _ in arcs(cell) if p == pin and o == output)
+    deck, names, window = point_deck(cell, corner, path, pin, output, sense, side, slew, load, kit)
+    raw = run(deck, names, job.folder, kit)
+    vout = corner.rail(cell.outputs[output][0])
+    figures = {"window_ns": window}
+    for edge in ("rise", "fall"):
+        try:
+            figures[edge] = edge_figures(raw, edge, corner, load, window, vout)
+        except CharError as error:
+            raise CharError(f"{job.folder}: {error}") from None
+    return figures
+
+
+def assemble(cell, corner, done):
+    """Liberty-ready figures of one cell at one corner from the finished jobs {key: result}."""
+    result = {"cell": cell.name, "corner": corner.name, "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
+              "leakage": done[("leakage",)], "pins": {}, "arcs": [], "between": []}
+    for pin in cell.inputs:
+        runs = [value for key, value in done.items() if key[0] == "cap" and key[1] == pin]
+        rise = greatest([value["rise"] for value in runs], f"rise capacitance of {pin}")
+        fall = greatest([value["fall"] for value in runs], f"fall capacitance of {pin}")
+        result["pins"][pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+    for pin, output, sense, sides in arcs(cell):
+        tables = {name: [] for name in ("cell_rise", "rise_transition", "rise_power",
+                                        "cell_fall", "fall_transition", "fall_power")}
+        for side in sides:
+            tag = tuple(f"{n}{v}" for n, v in side.items())
+            grid = {(i, j): done[("arc", pin, output, *tag, i, j)]
+                    for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))}
+            for edge in ("rise", "fall"):
+                # edge is the output's; the input ends high after it on a positive rise or a negative fall
+                after = {**side, pin: 1 if (edge == "rise") == (sense == "positive_unate") else 0}
+                leak_pj_per_ns = leakage_of(result["leakage"], after) * 1e-9
+                for index, name in enumerate((f"cell_{edge}", f"{edge}_transition", f"{edge}_power")):
+                    table = [[grid[(i, j)][edge][index] for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+                    if name.endswith("_power"):
+                        table = [[value - leak_pj_per_ns * grid[(i, j)]["window_ns"] for j, value in enumerate(row)]
+                                 for i, row in enumerate(table)]
+                    tables[name].append(table)
+        arc = {"pin": pin, "output": output, "sense": sense, "sides": sides}
+        for name, candidates in tables.items():
+            arc[name] = worst(candidates)
+        result["arcs"].append(arc)
+        for k, (slew, load) in enumerate(midpoints()):
+            runs = [done[("mid", pin, output, *(f"{n}{v}" for n, v in side.items()), k)] for side in sides]
+            for edge in ("rise", "fall"):
+                for index, name in enumerate((f"cell_{edge}", f"{edge}_transition")):
+                    simulated = max(figures[edge][index] for figures in runs)
+                    table = interpolate(SLEWS_NS, LOADS_PF, arc[name], slew, load)
+                    result["between"].append({"arc": f"{pin}-{output}", "table": name, "slew_ns": slew,
+                                              "load_pf": load, "table_ns": table, "ngspice_ns": simulated,
+                                              "agrees": agrees(table, simulated)})
+    return result
+
+
+def characterise(modules, chosen_corners, jobs=None, kit=tech.KIT, log=print):
+    """Runs every job of every cell and corner; writes build/char/CORNER/CELL.json and returns the results."""
+    jobs = jobs or os.cpu_count() or 1
+    cells = [cell_of(module) for module in modules]
+    for cell in cells:
+        netlist(cell)
+    plan = {(cell.name, corner.name): (cell, corner, jobs_of(cell, corner))
+            for corner in chosen_corners for cell in cells}
+    started = time.monotonic()
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: [(job, pool.submit(execute, job, kit)) for job in work]
+                   for key, (_, _, work) in plan.items()}
+        try:
+            collect(plan, futures, results, started, log)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    checks = [entry for result in results.values() for entry in result["between"]]
+    if checks:
+        largest = max(checks, key=lambda entry: abs(entry["table_ns"] - entry["ngspice_ns"]))
+        log(f"imshift: between grid points, the largest difference is {1000 * largest['table_ns']:.1f} ps "
+            f"against {1000 * largest['ngspice_ns']:.1f} ps in ngspice ({largest['arc']} {largest['table']})")
+    missed = [(key, entry) for key, result in results.items() for entry in result["between"] if not entry["agrees"]]
+    if missed:
+        raise CharError("between grid points the tables miss ngspice by more than 5 % or 2 ps: " + "; ".join(
+            f"{key[0]} at {key[1]} {entry['arc']} {entry['table']} at {entry['slew_ns']} ns, {entry['load_pf']} pF: "
+            f"{1000 * entry['table_ns']:.1f} ps against {1000 * entry['ngspice_ns']:.1f} ps" for key, entry in missed))
+    return results
+
+
+def collect(plan, futures, results, started, log):
+    for key, pairs in futures.items():
+        cell, corner, _ = plan[key]
+        done = {job.key: future.result() for job, future in pairs}
+        result = assemble(cell, corner, done)
+        folder = RESULTS / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{cell.name}.json").write_text(json.dumps(result, indent=1))
+        results[key] = result
+        log(f"imshift: characterised {cell.name} at {corner.name}, {len(pairs)} runs, "
+            f"{time.monotonic() - started:.0f} s so far", flush=True)
+
+
+def load_results(cell_name, corner_name, folder=RESULTS):
+    path = Path(folder) / corner_name / f"{cell_name}.json"
+    if not path.is_file():
+        raise CharError(f"{path} does not exist: run imshift characterise (make lib) first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharError(f"{path} cannot be read: {error}") from None

@@ -1,0 +1,287 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from imshift import build, characterise as ch, datasheet, liberty, tech, verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.limits.toml")}
+TT = CORNERS["tt"]
+ISO = ch.cell_of(build.CELLS["imshift_iso"])
+STD = ch.cell_of(build.CELLS["imshift_std"])
+
+
+# functions and arcs
+
+def test_evaluate_and():
+    assert [ch.evaluate("A & EN", {"A": a, "EN": e}) for a in (0, 1) for e in (0, 1)] == [0, 0, 0, 1]
+    assert ch.evaluate("!A | (A & EN)", {"A": 0, "EN": 0}) == 1
+
+
+@pytest.mark.parametrize("function", ["A && EN", "A + EN", "A &", "import os"])
+def test_evaluate_garbled(function):
+    with pytest.raises(ch.CharError):
+        ch.evaluate(function, {"A": 1, "EN": 1})
+
+
+def test_iso_arcs_need_the_other_input_high():
+    assert ch.arcs(ISO) == [("A", "X", "positive_unate", [{"EN": 1}]),
+                            ("EN", "X", "positive_unate", [{"A": 1}])]
+
+
+# inputs that must exist
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(ch.CharError, match="does not exist"):
+        ch.netlist(STD, tmp_path)
+
+
+def test_netlist_with_other_ports(tmp_path):
+    (tmp_path / "imshift_std.spice").write_text(".subckt imshift_std X A VDD VDDH VSS\n.ends\n")
+    with pytest.raises(ch.CharError, match="ports"):
+        ch.netlist(STD, tmp_path)
+
+
+def test_missing_limits(tmp_path):
+    with pytest.raises(ch.CharError, match="does not exist"):
+        ch.corners(tmp_path / "none.toml")
+
+
+def test_garbled_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\n')
+    with pytest.raises(ch.CharError, match="lacks or garbles"):
+        ch.corners(path)
+
+
+def test_missing_results(tmp_path):
+    with pytest.raises(ch.CharError, match="does not exist"):
+        ch.load_results("imshift_std", "tt", tmp_path)
+
+
+# ngspice output
+
+GOOD = "result a 1.5E-09\nresult b -2\nresult done 1\n"
+
+
+def test_parse_good():
+    assert ch.parse(GOOD, ["a", "b"], "here") == {"a": 1.5e-9, "b": -2.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("1.5E-09", "1.5E-0x"), "not a number"),
+    (GOOD.replace("result a 1.5E-09", "result a "), "measure a failed"),
+    (GOOD.replace("result a 1.5E-09\n", ""), "measure a failed"),
+    (GOOD.replace("result done 1\n", ""), "did not run to its end"),
+    (GOOD + "result a 2\n", "printed twice"),
+    (GOOD.replace("1.5E-09", "nan"), "not a finite number"),
+])
+def test_parse_refuses(text, message):
+    with pytest.raises(ch.CharError, match=message):
+        ch.parse(text, ["a", "b"], "here")
+
+
+def test_run_exit_status(monkeypatch, tmp_path):
+    def fake(command, **options):
+        return subprocess.CompletedProcess(command, 1, stdout=GOOD, stderr="")
+    monkeypatch.setattr(ch.subprocess, "run", fake)
+    with pytest.raises(ch.CharError, match="status 1"):
+        ch.run("* deck\n", ["a"], tmp_path / "run")
+
+
+# figures of one edge
+
+RAW = {"delay_rise": 1e-9, "transition_rise": 2e-9, "qvdd_rise": -1e-14, "qvddh_rise": -1e-13,
+       "end_rise": 3.3, "delay_fall": 5e-10, "transition_fall": 3e-10, "qvdd_fall": -1e-14,
+       "qvddh_fall": -2e-14, "end_fall": 0.0}
+
+
+def test_edge_energy_by_hand():
+    # rise: 1.2 V x 10 fC + 3.3 V x 100 fC = 342 fJ, less 10 fF x 3.3 V^2 = 108.9 fJ
+    delay, transition, energy = ch.edge_figures(RAW, "rise", TT, 0.01, 5.0, 3.3)
+    assert (delay, transition) == pytest.approx((1.0, 2.0))
+    assert energy == pytest.approx(0.342 - 0.1089)
+    # fall: the load's charge goes to ground, so nothing is taken off
+    assert ch.edge_figures(RAW, "fall", TT, 0.01, 5.0, 3.3)[2] == pytest.approx(0.012 + 0.066)
+
+
+@pytest.mark.parametrize("end, settled", [(3.3 * (1 - 0.0199), True), (3.3 * (1 - 0.0201), False)])
+def test_edge_settled_limit(end, settled):
+    raw = {**RAW, "end_rise": end}
+    if settled:
+        ch.edge_figures(raw, "rise", TT, 0.01, 5.0, 3.3)
+    else:
+        with pytest.raises(ch.CharError, match="not 3.3 V"):
+            ch.edge_figures(raw, "rise", TT, 0.01, 5.0, 3.3)
+
+
+def test_edge_negative_delay():
+    with pytest.raises(ch.CharError, match="not positive"):
+        ch.edge_figures({**RAW, "delay_fall": -1e-12}, "fall", TT, 0.01, 5.0, 3.3)
+
+
+# picks of a worst or greatest value
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_side_state_in_either_order(order):
+    slow = [[3.0, 1.0], [1.0, 5.0]]
+    fast = [[2.0, 4.0], [1.0, 0.5]]
+    tables = [slow, fast] if order == 0 else [fast, slow]
+    assert ch.worst(tables) == [[3.0, 4.0], [1.0, 5.0]]
+
+
+def test_worst_refuses_shapes_and_nothing():
+    with pytest.raises(ch.CharError, match="shapes"):
+        ch.worst([[[1.0, 2.0]], [[1.0]]])
+    with pytest.raises(ch.CharError, match="no table"):
+        ch.worst([])
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_greatest_capacitance_in_either_order(values):
+    assert ch.greatest(values, "capacitance") == 2.0
+
+
+def test_greatest_of_nothing():
+    with pytest.raises(ch.CharError):
+        ch.greatest([], "capacitance")
+
+
+def test_leakage_of_a_state_that_was_not_run():
+    with pytest.raises(ch.CharError, match="no leakage"):
+        ch.leakage_of([{"state": {"A": 0}, "power_pw": 1.0}], {"A": 1})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cell_leakage_is_the_greatest_state(order):
+    cell = ch.cell_of(build.CELLS["imshift_tap"])
+    leakage = [{"state": {}, "power_pw": 5.0}, {"state": {}, "power_pw": 9.0}]
+    result = {"cell": cell.name, "corner": "tt", "leakage": leakage[::-1] if order else leakage, "pins": {},
+              "arcs": [], "slews_ns": [0.1], "loads_pf": [0.01]}
+    text = "\n".join(liberty.cell_lines(cell, TT, result, 907.2))
+    assert "cell_leakage_power : 9;" in text
+
+
+# between grid points
+
+def test_interpolate_at_and_between_points():
+    table = [[1.0, 3.0], [5.0, 7.0]]
+    assert ch.interpolate([0.1, 0.2], [1.0, 2.0], table, 0.1, 2.0) == pytest.approx(3.0)
+    assert ch.interpolate([0.1, 0.2], [1.0, 2.0], table, 0.15, 1.5) == pytest.approx(4.0)
+    with pytest.raises(ch.CharError, match="outside the grid"):
+        ch.interpolate([0.1, 0.2], [1.0, 2.0], table, 0.25, 1.5)
+
+
+@pytest.mark.parametrize("table, simulated, agrees", [
+    (1.049, 1.0, True), (1.051, 1.0, False), (0.951, 1.0, True), (0.949, 1.0, False),
+    (0.0119, 0.010, True), (0.0121, 0.010, False), (0.0081, 0.010, True), (0.0079, 0.010, False)])
+def test_agrees_just_past_each_limit(table, simulated, agrees):
+    assert ch.agrees(table, simulated) is agrees
+
+
+# Liberty writer and reader
+
+def test_writer_refuses_nokit():
+    with pytest.raises(tech.KitError, match="nokit"):
+        liberty.write(TT, [STD], [{}], {}, kit="nokit")
+
+
+def test_writer_refuses_results_of_another_cell():
+    result = {"cell": "imshift_dvf4", "corner": "tt", "leakage": [], "pins": {}, "arcs": []}
+    with pytest.raises(ch.CharError, match="given for imshift_std"):
+        liberty.cell_lines(STD, TT, result, 907.2)
+
+
+COMMITTED = ROOT / "lib" / "imshift_tt_1p20V_3p30V_25C.lib"
+
+
+def test_reader_refuses_garbled_text():
+    text = COMMITTED.read_text()
+    with pytest.raises(ch.CharError):
+        liberty.read(text.replace("cell (imshift_std) {", "cell (imshift_std) {{", 1))
+    with pytest.raises(ch.CharError):
+        liberty.read(text[: len(text) // 2])
+
+
+def test_lookup_off_the_grid():
+    library = liberty.read(COMMITTED.read_text())
+    timing = library.one("cell", "imshift_std").one("pin", "X").one("timing")
+    liberty.lookup(timing, "cell_rise", 0.1, 0.01)
+    with pytest.raises(ch.CharError, match="no grid point"):
+        liberty.lookup(timing, "cell_rise", 0.15, 0.01)
+
+
+def test_verilog_of_a_missing_cell():
+    library = liberty.read(COMMITTED.read_text())
+    with pytest.raises(ch.CharError, match="0 cells named imshift_nosuch"):
+        verilog.model("imshift_nosuch", library, "the tt library")
+
+
+def test_datasheet_of_a_missing_cell():
+    library = liberty.read(COMMITTED.read_text())
+    with pytest.raises(ch.CharError, match="0 cells named imshift_nosuch"):
+        datasheet.sheet("imshift_nosuch", [("tt", "the tt library", library)], "")
+
+
+def test_verilog_delays_are_the_liberty_table():
+    library = liberty.read(COMMITTED.read_text())
+    text = verilog.model("imshift_std", library, "the tt library")
+    timing = library.one("cell", "imshift_std").one("pin", "X").one("timing")
+    rise = liberty.lookup(timing, "cell_rise", verilog.SLEW_NS, verilog.LOAD_PF)
+    fall = liberty.lookup(timing, "cell_fall", verilog.SLEW_NS, verilog.LOAD_PF)
+    assert f"(A => X) = ({rise:.4f}, {fall:.4f});" in text
+    assert "`ifdef USE_POWER_PINS" in text
+
+
+# one arc against a second simulation, set up here apart from the characteriser:
+# a pulse source in place of the PWL ramp, the kit's models named by hand, and
+# the 50 % crossings found with WHEN
+
+SECOND = """* second simulation of imshift_std A to X at tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 25
+.include {netlist}
+vsupply_core core 0 1.2
+vsupply_io io 0 3.3
+vground cell_ground 0 0
+vin in 0 pulse(0 1.2 1n 0.125n 0.125n 9.875n 40n)
+xcell in out core io cell_ground imshift_std
+cout out 0 10f
+.control
+set num_threads=1
+tran 1p 22n 0 5p
+meas tran tin_up when v(in)=0.6 rise=1
+meas tran tout_up when v(out)=1.65 rise=1
+meas tran tin_down when v(in)=0.6 fall=1
+meas tran tout_down when v(out)=1.65 fall=1
+let up = tout_up - tin_up
+let down = tout_down - tin_down
+echo "second up $&up"
+echo "second down $&down"
+.endc
+.end
+"""
+
+
+def test_std_delay_against_a_second_simulation(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "imshift_std.spice"
+    assert netlist.is_file(), "run make extract (make test does) before the tests"
+    models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+    (tmp_path / "second.sp").write_text(SECOND.format(models=models, netlist=netlist))
+    shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    process = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
+                             env={**os.environ, "PDK": tech.KIT})
+    assert process.returncode == 0, process.stdout[-2000:]
+    found = dict(re.findall(r"^second (up|down) (\S+)$", process.stdout, re.MULTILINE))
+    up_ns, down_ns = float(found["up"]) * 1e9, float(found["down"]) * 1e9
+
+    library = liberty.read(COMMITTED.read_text())
+    timing = library.one("cell", "imshift_std").one("pin", "X").one("timing")
+    # 0.1 ns between 10 % and 90 % is a 0.125 ns full ramp
+    assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
+    assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)

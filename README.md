@@ -12,10 +12,16 @@ Every layout is generated with klayout.db from our own PCells in
 
 | Cell | Function | State |
 | --- | --- | --- |
-| imshift_tap | tap and fill slice | drawn, DRC and LVS clean |
-| imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean |
-| imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean |
-| imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean |
+| imshift_tap | tap and fill slice | drawn, DRC and LVS clean, Liberty (leakage) |
+| imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean, characterised at tt and ss |
+| imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean, characterised at tt and ss |
+| imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean, characterised at tt and ss |
+
+Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
+`lib/` (two supplies, level-shifter and isolation attributes), Verilog models
+in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
+`doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
+measured.
 
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
@@ -36,14 +42,17 @@ given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
 On a fresh machine, from the repository's root, as root (the set-up installs
 Debian packages with apt and the package with pip):
 
-    make setup all     # draw every slice and run signoff
+    make setup all     # draw, extract and characterise every slice, then run signoff
     make setup test    # run the tests
 
 `make setup` needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
 ngspice, KLayout, Magic and Netgen on the PATH.
 Other targets: `make gds` draws the slices into `build/gds`, `make lef`
-rewrites the committed LEF in `lef/`, and `make extract` writes the extracted
-netlists to `build/extracted`.
+rewrites the committed LEF in `lef/`, `make extract` writes the extracted
+netlists to `build/extracted`, and `make lib` characterises them with ngspice
+and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
+cores). `make test` extracts first, because one test simulates the extracted
+standard converter a second time.
 
 ## PCells in the KLayout GUI
 
