@@ -68,7 +68,7 @@ Checks of this method
 
 ``tests/test_characterise.py`` holds the tests of the characteriser and the
 writers. One arc is compared with a second simulation set up in the test
-apart from the characteriser (a pulse source, hand-written model lines, WHEN
+apart from the characteriser (a pulse source, model sections written out in the deck, WHEN
 measures): imshift_std A to X at tt, 0.1 ns and 0.01 pF, where the tables give
 489.1 ps rise and 162.5 ps fall and the second simulation 490.0 ps and
 162.6 ps; the test allows 3 %. The edge energy is checked against a hand

@@ -238,7 +238,7 @@ def test_verilog_delays_are_the_liberty_table():
 
 
 # one arc against a second simulation, set up here apart from the characteriser:
-# a pulse source in place of the PWL ramp, the kit's models named by hand, and
+# a pulse source in place of the PWL ramp, the kit's model sections written out in the deck, and
 # the 50 % crossings found with WHEN
 
 SECOND = """* second simulation of imshift_std A to X at tt

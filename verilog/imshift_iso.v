@@ -14,7 +14,7 @@ module imshift_iso (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.1157, 0.2620);
-        (EN => X) = (0.1110, 0.2140);
+        (A => X) = (0.1157, 0.2621);
+        (EN => X) = (0.1110, 0.2141);
     endspecify
 endmodule

@@ -194,6 +194,12 @@ def supplies(corner):
     return "\n".join([f"VVDD VDD 0 {corner.vdd:g}", f"VVDDH VDDH 0 {corner.vddh:g}", "VVSS VSS 0 0"])
 
 
+def deck_head(title, cell, corner, path, levels, switching=None, waveform=None, kit=tech.KIT):
+    """Title, models, the netlist, supplies, input sources and the cell, then the start of .control."""
+    return [f"* imshift characterisation: {title}", header(corner, kit), f".include {path}", supplies(corner),
+            *sources(cell, corner, levels, switching, waveform), f"XDUT {' '.join(cell.ports)} {cell.name}"]
+
+
 def ramp(rise_start, fall_start, swing, slew_ns):
     """PWL of one rising then one falling input edge, a straight ramp whose slew is slew_ns."""
     full = slew_ns / (SLEW_HIGH - SLEW_LOW)
@@ -232,13 +238,8 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
     end = stop + 0.5  # the last window closes before the run ends
     first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     lines = [
-        f"* imshift characterisation: {cell.name} {pin} to {output} at {corner.name}, "
-        f"side {side}, slew {slew_ns} ns, load {load_pf} pF",
-        header(corner, kit),
-        f".include {path}",
-        supplies(corner),
-        *sources(cell, corner, side, pin, ramp(start, fall_start, vin, slew_ns)),
-        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        *deck_head(f"{cell.name} {pin} to {output} at {corner.name}, side {side}, slew {slew_ns} ns, "
+                   f"load {load_pf} pF", cell, corner, path, side, pin, ramp(start, fall_start, vin, slew_ns), kit),
         f"CLOAD {output} 0 {load_pf:g}p",
         ".control",
         "set num_threads=1",
@@ -271,12 +272,8 @@ def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT):
     vin = corner.rail(cell.inputs[pin])
     start, window = 0.5, 5.0
     lines = [
-        f"* imshift characterisation: {cell.name} capacitance of {pin} at {corner.name}, side {side}",
-        header(corner, kit),
-        f".include {path}",
-        supplies(corner),
-        *sources(cell, corner, side, pin, ramp(start, start + window, vin, CAP_SLEW_NS)),
-        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        *deck_head(f"{cell.name} capacitance of {pin} at {corner.name}, side {side}", cell, corner, path, side,
+                   pin, ramp(start, start + window, vin, CAP_SLEW_NS), kit),
         ".control",
         "set num_threads=1",
         f"tran 1p {start + 2 * window + 0.1:.6g}n 0 {MAX_STEP_PS}p",
@@ -295,12 +292,7 @@ def leakage_deck(cell, corner, path, kit=tech.KIT):
     """An operating point in every input state; the current each supply and each input's source delivers."""
     all_states = states(cell)
     lines = [
-        f"* imshift characterisation: {cell.name} leakage at {corner.name}",
-        header(corner, kit),
-        f".include {path}",
-        supplies(corner),
-        *sources(cell, corner, all_states[0]),
-        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        *deck_head(f"{cell.name} leakage at {corner.name}", cell, corner, path, all_states[0], kit=kit),
         ".control",
         "set num_threads=1",
     ]
@@ -581,11 +573,12 @@ def characterise(modules, chosen_corners, jobs=None, kit=tech.KIT, log=print):
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-    checks = [entry for result in results.values() for entry in result["between"]]
+    checks = [(key, entry) for key, result in results.items() for entry in result["between"]]
     if checks:
-        largest = max(checks, key=lambda entry: abs(entry["table_ns"] - entry["ngspice_ns"]))
+        key, largest = max(checks, key=lambda pair: abs(pair[1]["table_ns"] - pair[1]["ngspice_ns"]))
         log(f"imshift: between grid points, the largest difference is {1000 * largest['table_ns']:.1f} ps "
-            f"against {1000 * largest['ngspice_ns']:.1f} ps in ngspice ({largest['arc']} {largest['table']})")
+            f"against {1000 * largest['ngspice_ns']:.1f} ps in ngspice ({key[0]} at {key[1]}, {largest['arc']} "
+            f"{largest['table']})")
     missed = [(key, entry) for key, result in results.items() for entry in result["between"] if not entry["agrees"]]
     if missed:
         raise CharError("between grid points the tables miss ngspice by more than 5 % or 2 ps: " + "; ".join(

@@ -88,7 +88,7 @@ def main(argv=None):
         elif args.command == "liberty":
             write_libraries(characterise.corners())
         elif args.command == "verilog":
-            label, source, library = libraries()[0]
+            _, source, library = libraries()[0]
             folder = Path(args.out)
             folder.mkdir(parents=True, exist_ok=True)
             for name in build.CELLS:

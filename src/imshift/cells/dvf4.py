@@ -1,10 +1,9 @@
 """imshift_dvf4: lv input stage on VDD and the DVF4 core on VDDH."""
 from .. import tech
-from ..draw import RuleError
 from ..pcells.mos import draw_mos
-from ..pcells.ties import draw_rail, draw_via1
+from ..pcells.ties import draw_via1
 from .frame import draw_frame
-from .parts import PAD, WIRE2, finger_width, head_via, lv_inverter, vdd_island
+from .parts import PAD, WIRE2, finger_width, head_via, input_pin, lv_inverter, spine_x, vdd_island, x_pin
 
 NAME = "imshift_dvf4"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
@@ -38,11 +37,11 @@ def draw(canvas, template):
     vdd_low = template["rails.VDD"][0]
     vss_low = template["rails.VSS"][0]
     height = template.height
-    x_low, x_high = template["pins.X"]
-    spine_x = tech.snap((x_low + x_high) / 2)
+    x_low = template["pins.X"][0]
+    spine = spine_x(template)
 
     def column(offset):
-        return tech.snap(spine_x + offset)
+        return tech.snap(spine + offset)
 
     # hv PMOS row, in the VDDH well
     p_bottom = template["rows.hv_pmos_bottom"]
@@ -77,13 +76,7 @@ def draw(canvas, template):
     canvas.box("Metal1", m3_drain.x1, m3_drain.y2 - 0.01, m3_drain.x2, track_low)
     for drain in m2_drains:
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
-    track_y = tech.snap((track_low + track_high) / 2)
-    if not m3_drain.x1 + PAD / 2 <= spine_x <= m2_drains[-1].x2 - PAD / 2:
-        raise RuleError(f"X spine at x = {spine_x} lies off the output track "
-                        f"({m3_drain.x1} to {m2_drains[-1].x2}); move the device columns")
-    draw_via1(canvas, spine_x, track_y)
-    canvas.box("Metal2", x_low, 0, x_high, track_y + PAD / 2)
-    draw_rail(canvas, "X", "Metal2", x_low, 0, x_high, template["pins.X_height"])
+    x_pin(canvas, template, m3_drain.x1, m2_drains[-1].x2)
     head = m4.head
     head_y = head_via(canvas, head, head[0] + PAD / 2)
     canvas.box("Metal2", head[0], head_y - WIRE2 / 2, x_low + 0.01, head_y + WIRE2 / 2)
@@ -101,8 +94,8 @@ def draw(canvas, template):
     canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
 
     # lv input stage
-    i1p, i1n = lv_inverter(canvas, template, I1P, I1N, column(X_I1))
-    i2p, i2n = lv_inverter(canvas, template, I2P, I2N, column(X_I2))
+    i1p, _ = lv_inverter(canvas, template, I1P, I1N, column(X_I1))
+    i2p, _ = lv_inverter(canvas, template, I2P, I2N, column(X_I2))
     vdd_island(canvas, template, i1p, i2p)
     strap_low, strap_high = template["rows.lv_strap"]
 
@@ -129,7 +122,4 @@ def draw(canvas, template):
     head = i1p.head
     head_x = tech.snap(head[2] - PAD / 2)
     head_y = head_via(canvas, head, head_x)
-    a_width = template["pins.A_width"]
-    canvas.box("Metal2", head_x - a_width / 2, head_y, head_x + a_width / 2, height)
-    draw_rail(canvas, "A", "Metal2", head_x - a_width / 2, height - template["pins.A_height"],
-              head_x + a_width / 2, height)
+    input_pin(canvas, template, "A", head_x, head_y)

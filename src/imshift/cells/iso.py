@@ -3,9 +3,9 @@
 A and EN are both in the 3.3 V domain; EN low holds X low whatever A and VDD do."""
 from .. import tech
 from ..draw import RuleError
-from ..pcells.ties import draw_rail, draw_via1
+from ..pcells.ties import draw_via1
 from .frame import draw_frame
-from .parts import PAD, WIRE2, finger_width, head_via, mos
+from .parts import PAD, WIRE2, finger_width, head_via, input_pin, mos, spine_x, x_pin
 
 NAME = "imshift_iso"
 PORTS = ("A", "EN", "X", "VDD", "VDDH", "VSS")
@@ -34,19 +34,17 @@ REACH = 0.40  # how far the via of an input sits beyond its gate head, clear of 
 def draw(canvas, template):
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
-    track_y = tech.snap((track_low + track_high) / 2)
     vddh_top = template["rails.VDDH"][1]
     vss_low = template["rails.VSS"][0]
     height = template.height
-    x_low, x_high = template["pins.X"]
-    spine_x = tech.snap((x_low + x_high) / 2)
+    spine = spine_x(template)
     p_bottom = template["rows.hv_pmos_bottom"]
     n_top = template["rows.hv_nmos_top"]
     vss_y = tech.snap((vss_low + height) / 2)
 
     def column(offset, p_size, n_size):
         """A PMOS above and an NMOS below at one x, heads on the left, joined on Metal1 across the track."""
-        x = tech.snap(spine_x + offset)
+        x = tech.snap(spine + offset)
         p = mos(canvas, "p", True, p_size, strap="top", head="left", x=x, y=p_bottom, wells=False)
         n = mos(canvas, "n", True, n_size, strap="bottom", head="left", x=x,
                 y=tech.snap(n_top - finger_width(n_size)))
@@ -62,22 +60,20 @@ def draw(canvas, template):
         draw_via1(canvas, strip.x, vss_y)
         canvas.box("Metal2", strip.x - WIRE2 / 2, y, strip.x + WIRE2 / 2, vss_y)
 
-    def input_pin(net, n):
+    def gate_input(net, n):
         """The input's via sits REACH beyond the NMOS gate head, and its Metal2 runs up to the pin."""
         head = n.head
         x = tech.snap(head[0] - REACH)
         canvas.box("Metal1", x - PAD / 2, head[1], head[2], head[3])
         y = head_via(canvas, (x - PAD / 2, head[1], x + PAD / 2, head[3]), x)
-        width = template["pins.A_width"]
-        canvas.box("Metal2", x - WIRE2 / 2, y - PAD / 2, x + WIRE2 / 2, height)
-        draw_rail(canvas, net, "Metal2", x - width / 2, height - template["pins.A_height"], x + width / 2, height)
+        input_pin(canvas, template, net, x, y - PAD / 2)
         return x
 
     mpa, mna = column(X_A, MPA, MNA)
     mpe, mne = column(X_EN, MPE, MNE)
     mpi, mni = column(X_INV, MPI, MNI)
-    a_x = input_pin("A", mna)
-    en_x = input_pin("EN", mne)
+    a_x = gate_input("A", mna)
+    en_x = gate_input("EN", mne)
     if not a_x < mna.strips[0].x1 < en_x < mne.strips[0].x1:
         raise RuleError("the A and EN inputs do not sit between the columns; move the columns")
 
@@ -111,8 +107,4 @@ def draw(canvas, template):
         canvas.box("Metal1", strip.x1, track_high - 0.01, strip.x2, strip.y1 + 0.01)
     if x_left - nx_right < tech.M1_B:
         raise RuleError("the nx and X segments of the track are closer than M1.b")
-    if not x_left + PAD / 2 <= spine_x <= x_right - PAD / 2:
-        raise RuleError(f"X spine at x = {spine_x} lies off the output track ({x_left} to {x_right})")
-    draw_via1(canvas, spine_x, track_y)
-    canvas.box("Metal2", x_low, 0, x_high, track_y + PAD / 2)
-    draw_rail(canvas, "X", "Metal2", x_low, 0, x_high, template["pins.X_height"])
+    x_pin(canvas, template, x_left, x_right)

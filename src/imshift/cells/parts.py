@@ -1,7 +1,7 @@
 """Pieces that several slices draw the same way: gate vias, lv inverters and the VDD island."""
 from .. import draw, tech
 from ..pcells.mos import draw_mos
-from ..pcells.ties import draw_tie, draw_via1
+from ..pcells.ties import draw_rail, draw_tie, draw_via1
 
 WIRE2 = 0.24     # Metal2 wire width
 PAD = tech.V1_A + 2 * tech.V1_C1
@@ -65,3 +65,30 @@ def vdd_island(canvas, template, first, last):
     tie_low, tie_high = template["ties.vdd"]
     draw_tie(canvas, "ntap", tech.snap(x2 - x1 - 2 * tech.NW_E), tech.snap(tie_high - tie_low),
              tech.snap(x1 + tech.NW_E), tie_low, wells=False)
+
+
+def spine_x(template):
+    """x of the X spine: the centre of the X pin, from which each cell places its devices."""
+    low, high = template["pins.X"]
+    return tech.snap((low + high) / 2)
+
+
+def x_pin(canvas, template, track_left, track_right):
+    """X at the pad edge: a Via1 on the output's track segment, Metal2 down to the pin over padres."""
+    track_low, track_high = template["rows.track"]
+    track_y = tech.snap((track_low + track_high) / 2)
+    x = spine_x(template)
+    if not track_left + PAD / 2 <= x <= track_right - PAD / 2:
+        raise draw.RuleError(f"X spine at x = {x} lies off the output track ({track_left} to {track_right}); "
+                             f"move the device columns")
+    low, high = template["pins.X"]
+    draw_via1(canvas, x, track_y)
+    canvas.box("Metal2", low, 0, high, track_y + PAD / 2)
+    draw_rail(canvas, "X", "Metal2", low, 0, high, template["pins.X_height"])
+
+
+def input_pin(canvas, template, net, x, bottom):
+    """An input on Metal2 from y = bottom up to its pin at the core edge."""
+    width, height = template["pins.A_width"], template.height
+    canvas.box("Metal2", x - width / 2, bottom, x + width / 2, height)
+    draw_rail(canvas, net, "Metal2", x - width / 2, height - template["pins.A_height"], x + width / 2, height)

@@ -2,9 +2,9 @@
 hv pull-downs and cross-coupled PMOS pair on VDDH."""
 from .. import tech
 from ..draw import RuleError
-from ..pcells.ties import draw_rail, draw_via1
+from ..pcells.ties import draw_via1
 from .frame import draw_frame
-from .parts import PAD, WIRE2, finger_width, head_via, lv_inverter, mos, probe, vdd_island
+from .parts import PAD, WIRE2, finger_width, head_via, input_pin, lv_inverter, mos, probe, spine_x, vdd_island, x_pin
 
 NAME = "imshift_std"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
@@ -31,15 +31,14 @@ X_MP1 = -9.00
 def draw(canvas, template):
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
-    track_y = tech.snap((track_low + track_high) / 2)
     vddh_top = template["rails.VDDH"][1]
     vss_low = template["rails.VSS"][0]
     height = template.height
-    x_low, x_high = template["pins.X"]
-    spine_x = tech.snap((x_low + x_high) / 2)
+    x_low = template["pins.X"][0]
+    spine = spine_x(template)
 
     def column(offset):
-        return tech.snap(spine_x + offset)
+        return tech.snap(spine + offset)
 
     # hv PMOS row in the VDDH well: MP1 (gate X, drain xb) and MP2 (gate xb, drain X)
     p_bottom = template["rows.hv_pmos_bottom"]
@@ -76,12 +75,7 @@ def draw(canvas, template):
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
     if mp2_drain.x1 - xb_right < tech.M1_B:
         raise RuleError("the xb and X segments of the track are closer than M1.b")
-    if not mp2_drain.x1 + PAD / 2 <= spine_x <= mn2_drains[-1].x2 - PAD / 2:
-        raise RuleError(f"X spine at x = {spine_x} lies off the output track "
-                        f"({mp2_drain.x1} to {mn2_drains[-1].x2}); move the device columns")
-    draw_via1(canvas, spine_x, track_y)
-    canvas.box("Metal2", x_low, 0, x_high, track_y + PAD / 2)
-    draw_rail(canvas, "X", "Metal2", x_low, 0, x_high, template["pins.X_height"])
+    x_pin(canvas, template, mp2_drain.x1, mn2_drains[-1].x2)
 
     # MP1 gate to X on Metal2, below the track
     head = mp1.head
@@ -110,10 +104,7 @@ def draw(canvas, template):
     # A: pin at the core edge, down through the inverter's head to the head of MN1
     inverter_y = head_via(canvas, ip.head, a_x)
     mn1_y = head_via(canvas, mn1.head, a_x)
-    a_width = template["pins.A_width"]
-    canvas.box("Metal2", a_x - a_width / 2, mn1_y - PAD / 2, a_x + a_width / 2, height)
-    draw_rail(canvas, "A", "Metal2", a_x - a_width / 2, height - template["pins.A_height"],
-              a_x + a_width / 2, height)
+    input_pin(canvas, template, "A", a_x, mn1_y - PAD / 2)
     if inverter_y <= mn1_y:
         raise RuleError("the inverter's head lies below the head of MN1")
 
