@@ -104,10 +104,8 @@ MACRO imshift_iso
       RECT 51.840 1.930 52.130 1.955 ;
       RECT 54.440 1.930 54.730 1.955 ;
       RECT 57.355 1.000 57.855 3.295 ;
-      RECT 50.090 4.025 50.380 4.315 ;
-      RECT 50.115 4.315 50.355 10.340 ;
-      RECT 52.690 4.025 52.980 4.315 ;
-      RECT 52.715 4.315 52.955 10.340 ;
+      RECT 50.035 4.025 50.435 10.340 ;
+      RECT 52.635 4.025 53.035 10.340 ;
       RECT 51.010 5.355 51.300 5.645 ;
       RECT 51.035 5.645 51.275 10.925 ;
       RECT 51.010 10.925 51.300 11.215 ;
