@@ -33,11 +33,14 @@ architecture*, where step 1 is the current one.
        second time from the cell's own supply charge.
        A check that the base load swings from rail to rail protects the
        bench (*the imshift architecture*, Benches and figures).
-     - A bench test will check that the base load swings rail to rail and
-       will compare direct and subtracted delay at tt, tightly enough to
-       catch a factor of 2 or a swapped edge.
-       The benches come in step 4, so this test is not built yet.
-       It is listed in ``signoff/pending``.
+     - ``benches/dvf4.sp`` and ``benches/std.sp`` (written by
+       ``benches/converter_deck.py``) carry the ideal-translator base and
+       print no figure unless its load output swings rail to rail;
+       ``signoff run signoff/imshift.toml`` runs them at tt and ss. In that
+       run at tt, imshift_dvf4 gives 888 ps subtracted against 936 ps direct
+       rise delay, and 250 against 216 ps fall. The test that compares the two
+       at one point is not built yet; it is the row ``bench:paper`` in
+       ``signoff/pending``.
    * - R2
      - The lowest input supply misses the 900 mV row.
        The standard converter at the kit's LevelUp sizes stops working below
@@ -107,9 +110,11 @@ architecture*, where step 1 is the current one.
        and the A pin), clipped at zero when the net flow leaves it, and the
        signed value is printed next to it (*the imshift architecture*,
        Benches and figures).
-     - A bench test with the source reversed.
-       It comes with the benches in step 4 and is not built yet.
-       It is listed in ``signoff/pending``.
+     - The decks count the source that holds A in static_a0_na,
+       static_a1_na and reverse_na, and print reverse_signed_na beside
+       reverse_na; ``benches/iso.sp`` counts both input sources. The test
+       that feeds the worse-state picks unequal values in both orders is not
+       built yet (row ``bench:reverse``).
    * - R6
      - The input of DVF4 is a pass transistor.
        Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
@@ -155,10 +160,12 @@ architecture*, where step 1 is the current one.
        Every pA figure is backed by a second computation, the DC operating
        point compared with the end of the transient, and by an off-current
        estimate (*the imshift architecture*, Benches and figures).
-     - A bench test, and the cross-check of each figure against its second
-       computation.
-       Both come with the benches in step 4 and are not built yet.
-       They are listed in ``signoff/pending``.
+     - The pA figures are listed in ``as_printed`` of each ``[[bench]]`` in
+       ``signoff/imshift.toml``, with the reason. The cross-check of each
+       against a DC operating point is not built yet (row
+       ``bench:leakage_cross_check``). The iso figures agree with the leakage
+       of the iso Liberty (0.73 pA at tt in the bench, 2.4 pW over 3.3 V in
+       the tt library), which was computed apart from the bench.
    * - R9
      - On the demonstrator tile the pads alone cover Metal3 to Metal5 at
        59 % against a 60 % maximum.
@@ -198,9 +205,10 @@ architecture*, where step 1 is the current one.
        within 0.2 ps of the 2 ps result.
        The CI budget has its own lines for the 2 x 2 sizing test and the
        latch searches (*the imshift architecture*, CI budget).
-     - The CI duration given in the closing note.
-       The benches that set it come in step 4 and are not built yet.
-       They are listed in ``signoff/pending``.
+     - Every ``tran`` of the converter decks caps its step at 10 ps. The
+       spec check of ``signoff run signoff/imshift.toml`` with the three
+       benches took 116 s on this machine; the CI duration is in the closing
+       note.
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
        takes 95 um2, so slice area cannot rank the converters.

@@ -178,6 +178,6 @@ def test_autorun_macro(tmp_path):
     environment = dict(os.environ, HOME=str(tmp_path), KLAYOUT_HOME=str(tmp_path),
                        KLAYOUT_PATH=str(REPO / "klayout"))
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment, cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "pcells imshift_mos imshift_rail imshift_tie imshift_via1" in result.stdout

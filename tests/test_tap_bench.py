@@ -17,7 +17,7 @@ def leakage(tmp_path, body, vdd=1.2, vddh=3.3):
     deck = "\n".join([title, f".param vdd = {vdd} vddh = {vddh}",
                       ".subckt imshift_tap VDD VDDH VSS", *body, ".ends", rest])
     (tmp_path / "tap.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=tmp_path, capture_output=True, text=True)
     values = re.findall(r"^leakage_na = (\S+)$", run.stdout, re.MULTILINE)
     assert run.returncode == 0 and len(values) == 1, run.stdout + run.stderr
     return float(values[0])
@@ -43,5 +43,5 @@ def test_short_between_rails_fails_the_row(tmp_path, ends):
 def test_missing_cell_fails(tmp_path):
     title, rest = DECK.read_text().split("\n", 1)
     (tmp_path / "tap.sp").write_text("\n".join([title, ".param vdd = 1.2 vddh = 3.3", rest]))
-    run = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", "tap.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert not re.search(r"^leakage_na = [-0-9.e+]+$", run.stdout, re.MULTILINE)

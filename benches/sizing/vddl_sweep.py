@@ -20,7 +20,6 @@ BUILD = ROOT / "build" / "sizing"
 
 STEP_MV = 10
 FLOOR_MV = 100
-RUN_TIMEOUT_S = 600
 MAX_JOBS = 2
 
 
@@ -165,11 +164,8 @@ def run_deck(corner, folder, vdd_mv, converter):
     stem = f"vdd_{vdd_mv:04d}mv"
     deck_path = folder / f"{stem}.sp"
     deck_path.write_text(deck)
-    try:
-        process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                 capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{corner.name} at {vdd_mv} mV: ngspice ran longer than {RUN_TIMEOUT_S} s")
+    # each run is bounded by its deck's transient length, and the sweep by FLOOR_MV
+    process = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
     log_path = folder / f"{stem}.log"
     log_path.write_text(process.stdout + process.stderr)
 

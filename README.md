@@ -23,6 +23,14 @@ in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
 measured.
 
+Benches: `benches/dvf4.sp` and `benches/std.sp` (written by
+`benches/converter_deck.py`) run the paper's bench with an ideal-translator
+base, the static and reverse currents and the lowest input supply;
+`benches/iso.sp` the clamp's static current in its four states. signoff runs
+them on the extracted netlists at tt and ss. Every locked row is met; the two
+goals are not: DVF4's power-delay product is 1.36 times the standard
+converter's at tt and 1.41 times at ss (`signoff/pending`).
+
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
 and which reaches the bond pad through the pad's secondary protection. They
