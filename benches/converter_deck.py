@@ -159,6 +159,7 @@ let static_a1_na = -(sl_1 + sh_1 + sa_1) * 1e9
 * current into the 1.2 V network: the VDD pin, and the A pin while A is high
 let reverse_a0 = sl_0 * 1e9
 let reverse_a1 = (sl_1 + sa_1) * 1e9
+* pick: the worse input state, clipped at zero
 let reverse_signed_na = reverse_a0
 if reverse_a1 gt reverse_a0
   let reverse_signed_na = reverse_a1
@@ -167,6 +168,7 @@ let reverse_na = reverse_signed_na
 if reverse_signed_na lt 0
   let reverse_na = 0
 end
+* pick: end
 
 if base_ok gt 0
   echo "rise_ps = $&rise_ps"

@@ -31,6 +31,7 @@ echo "static_00_na = $s00"
 echo "static_01_na = $s01"
 echo "static_10_na = $s10"
 echo "static_11_na = $s11"
+* pick: the worst of the four states
 let static_max_na = $s00
 let other = $s01
 if other gt static_max_na
@@ -44,6 +45,7 @@ let other = $s11
 if other gt static_max_na
   let static_max_na = other
 end
+* pick: end
 echo "static_max_na = $&static_max_na"
 .endc
 .end

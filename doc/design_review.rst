@@ -38,9 +38,13 @@ architecture*, where step 1 is the current one.
        print no figure unless its load output swings rail to rail;
        ``signoff run signoff/imshift.toml`` runs them at tt and ss. In that
        run at tt, imshift_dvf4 gives 888 ps subtracted against 936 ps direct
-       rise delay, and 250 against 216 ps fall. The test that compares the two
-       at one point is not built yet; it is the row ``bench:paper`` in
-       ``signoff/pending``.
+       rise delay, and 250 against 216 ps fall.
+       test_direct_and_subtracted_delay_agree in ``tests/test_benches.py``
+       runs the DVF4 deck at tt and holds the two within 25 % for each edge,
+       which catches a factor of 2 or a swapped edge. The energy comparison
+       is a listed miss there (cell_energy_fj is 0.46 of energy_fj, since
+       only energy_fj counts the load's crowbar current on DVF4's slow rise);
+       it is the row ``bench:paper`` in ``signoff/pending``.
    * - R2
      - The lowest input supply misses the 900 mV row.
        The standard converter at the kit's LevelUp sizes stops working below
@@ -112,9 +116,11 @@ architecture*, where step 1 is the current one.
        Benches and figures).
      - The decks count the source that holds A in static_a0_na,
        static_a1_na and reverse_na, and print reverse_signed_na beside
-       reverse_na; ``benches/iso.sp`` counts both input sources. The test
-       that feeds the worse-state picks unequal values in both orders is not
-       built yet (row ``bench:reverse``).
+       reverse_na; ``benches/iso.sp`` counts both input sources.
+       test_reverse_pick_in_either_order and
+       test_iso_static_max_picks_the_worst_state in ``tests/test_benches.py``
+       run the decks' own pick lines in ngspice on unequal values in both
+       orders.
    * - R6
      - The input of DVF4 is a pass transistor.
        Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
@@ -161,9 +167,11 @@ architecture*, where step 1 is the current one.
        point compared with the end of the transient, and by an off-current
        estimate (*the imshift architecture*, Benches and figures).
      - The pA figures are listed in ``as_printed`` of each ``[[bench]]`` in
-       ``signoff/imshift.toml``, with the reason. The cross-check of each
-       against a DC operating point is not built yet (row
-       ``bench:leakage_cross_check``). The iso figures agree with the leakage
+       ``signoff/imshift.toml``, with the reason.
+       test_static_against_an_operating_point in ``tests/test_benches.py``
+       holds static_a0_na and static_a1_na of both converter decks at tt
+       within 10 % of a DC operating point. The iso deck's figures are
+       operating points themselves, and they agree with the leakage
        of the iso Liberty (0.73 pA at tt in the bench, 2.4 pW over 3.3 V in
        the tt library), which was computed apart from the bench.
    * - R9
