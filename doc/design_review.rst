@@ -213,10 +213,10 @@ architecture*, where step 1 is the current one.
        within 0.2 ps of the 2 ps result.
        The CI budget has its own lines for the 2 x 2 sizing test and the
        latch searches (*the imshift architecture*, CI budget).
-     - Every ``tran`` of the converter decks caps its step at 10 ps. The
-       spec check of ``signoff run signoff/imshift.toml`` with the three
-       benches took 116 s on this machine; the CI duration is in the closing
-       note.
+     - Every ``tran`` of the converter decks caps its step at 10 ps.
+       ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
+       took 12 min 42 s with the tests, the characterisation, the three
+       benches at tt and ss and both faults.
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
        takes 95 um2, so slice area cannot rank the converters.

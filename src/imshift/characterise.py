@@ -557,7 +557,7 @@ def assemble(cell, corner, done):
 
 def characterise(modules, chosen_corners, jobs=None, kit=tech.KIT, log=print):
     """Runs every job of every cell and corner; writes build/char/CORNER/CELL.json and returns the results."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     cells = [cell_of(module) for module in modules]
     for cell in cells:
         netlist(cell)
