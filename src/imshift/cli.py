@@ -88,7 +88,11 @@ def main(argv=None):
         elif args.command == "liberty":
             write_libraries(characterise.corners())
         elif args.command == "verilog":
-            _, source, library = libraries()[0]
+            typical = [corner.name for corner in characterise.corners() if corner.process == "tt"]
+            found = [entry for entry in libraries() if entry[0] in typical]
+            if len(found) != 1:
+                raise characterise.CharError(f"{len(found)} typical corners in {characterise.LIMITS}, not one")
+            _, source, library = found[0]
             folder = Path(args.out)
             folder.mkdir(parents=True, exist_ok=True)
             for name in build.CELLS:

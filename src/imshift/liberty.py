@@ -204,7 +204,7 @@ def _tokens(text):
                 return
             line = text.count("\n", 0, position) + 1
             raise CharError(f"Liberty line {line} cannot be read at {text[position:position + 20]!r}")
-        comment, string, word, mark, _ = match.groups()
+        _, string, word, mark, _ = match.groups()  # comments and line continuations are dropped
         position = match.end()
         if string is not None:
             yield ("string", string[1:-1])
