@@ -2,9 +2,12 @@ PYTHON ?= python3
 CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso
 APT_PACKAGES = make patch
 
-.PHONY: all setup gds lef extract views lib signoff test
+.PHONY: all setup gds lef extract views lib signoff study test
 
-all: signoff
+# sign-off first, because the study page reads its figures
+all:
+	$(MAKE) signoff
+	$(MAKE) study
 
 # apt needs root; elsewhere the packages must already be there
 setup:
@@ -39,6 +42,10 @@ lib: views
 signoff: views
 	$(PYTHON) -m imshift.cli lef $(CELLS)
 	signoff run signoff/imshift.toml
+
+# the study page, from the last signoff run and our deck on the kit's sg13g2_LevelUp
+study:
+	$(PYTHON) -m imshift.cli study
 
 test: extract
 	$(PYTHON) -m pytest -q tests

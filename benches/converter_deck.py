@@ -47,6 +47,11 @@ def first_edges(pattern):
     return found["x_rise"], found["x_fall"]
 
 
+def next_change(pattern, k):
+    """The period of the first change of the vector after period k, or the end of the vectors."""
+    return next((j for j in range(k + 1, len(pattern)) if pattern[j] != pattern[j - 1]), len(pattern))
+
+
 def transitions(pattern):
     return sum(1 for k in range(1, len(pattern)) if pattern[k] != pattern[k - 1])
 
@@ -115,17 +120,18 @@ meas tran base_low min v(yb1) from={{2*period_c}}
 let base_ok = (base_high gt 0.9 * vddh_c) and (base_low lt 0.1 * vddh_c)
 
 * X rises on the vector source's fall at period {rise_k}, and falls on its rise at period {fall_k};
-* the load output inverts X
-meas tran t_in_r when v(vec)={{vdd_c/2}} fall=1 from={{{rise_k}*period_c}}
-meas tran t_out_r when v(y1)={{vddh_c/2}} fall=1 from={{{rise_k}*period_c}}
-meas tran t_base_r when v(yb1)={{vddh_c/2}} fall=1 from={{{rise_k}*period_c}}
-meas tran t_a_r when v(a)={{vdd_c/2}} rise=1 from={{{rise_k}*period_c}}
-meas tran t_x_r when v(x)={{vddh_c/2}} rise=1 from={{{rise_k}*period_c}}
-meas tran t_in_f when v(vec)={{vdd_c/2}} rise=1 from={{{fall_k}*period_c}}
-meas tran t_out_f when v(y1)={{vddh_c/2}} rise=1 from={{{fall_k}*period_c}}
-meas tran t_base_f when v(yb1)={{vddh_c/2}} rise=1 from={{{fall_k}*period_c}}
-meas tran t_a_f when v(a)={{vdd_c/2}} fall=1 from={{{fall_k}*period_c}}
-meas tran t_x_f when v(x)={{vddh_c/2}} fall=1 from={{{fall_k}*period_c}}
+* the load output inverts X. A crossing counts only before the vector's next change, so a cell
+* too slow to follow it leaves the delay unprinted.
+meas tran t_in_r when v(vec)={{vdd_c/2}} fall=1 from={{{rise_k}*period_c}} to={{{rise_end}*period_c}}
+meas tran t_out_r when v(y1)={{vddh_c/2}} fall=1 from={{{rise_k}*period_c}} to={{{rise_end}*period_c}}
+meas tran t_base_r when v(yb1)={{vddh_c/2}} fall=1 from={{{rise_k}*period_c}} to={{{rise_end}*period_c}}
+meas tran t_a_r when v(a)={{vdd_c/2}} rise=1 from={{{rise_k}*period_c}} to={{{rise_end}*period_c}}
+meas tran t_x_r when v(x)={{vddh_c/2}} rise=1 from={{{rise_k}*period_c}} to={{{rise_end}*period_c}}
+meas tran t_in_f when v(vec)={{vdd_c/2}} rise=1 from={{{fall_k}*period_c}} to={{{fall_end}*period_c}}
+meas tran t_out_f when v(y1)={{vddh_c/2}} rise=1 from={{{fall_k}*period_c}} to={{{fall_end}*period_c}}
+meas tran t_base_f when v(yb1)={{vddh_c/2}} rise=1 from={{{fall_k}*period_c}} to={{{fall_end}*period_c}}
+meas tran t_a_f when v(a)={{vdd_c/2}} fall=1 from={{{fall_k}*period_c}} to={{{fall_end}*period_c}}
+meas tran t_x_f when v(x)={{vddh_c/2}} fall=1 from={{{fall_k}*period_c}} to={{{fall_end}*period_c}}
 
 * charge from every supply over the run, the bench and the base
 meas tran q_drv integ i(vdrv) from=0 to={{101*period_c}}
@@ -243,13 +249,14 @@ end
 def deck(cell):
     pattern = bits()
     rise_k, fall_k = first_edges(pattern)
+    rise_end, fall_end = next_change(pattern, rise_k), next_change(pattern, fall_k)
     return DECK.format(
         cell=cell, vectors=VECTORS, seed=SEED, vector=vector_source(pattern),
         stdcells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         load=LOAD.format(tag="L", out="y", node="x", supply="load"),
         load_b=LOAD.format(tag="LB", out="yb", node="x_b", supply="load_b"),
         load_m=LOAD.format(tag="LM", out="ym", node="mx", supply="mh"),
-        rise_k=rise_k, fall_k=fall_k, transitions=transitions(pattern),
+        rise_k=rise_k, fall_k=fall_k, rise_end=rise_end, fall_end=fall_end, transitions=transitions(pattern),
         coarse=VDDL_COARSE_MV / 1000, fine=VDDL_STEP_MV / 1000, steps=VDDL_STEPS)
 
 

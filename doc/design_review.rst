@@ -62,11 +62,13 @@ architecture*, where step 1 is the current one.
        Until the temperature corners exist, the loop also prints ss at
        -40 C as a study condition (*the imshift architecture*, Sizing loop).
      - The spec rows std_vddl_min and dvf4_vddl_min, and the sizing report.
-       The spec rows come with the benches in step 4 and the sizing loop in
-       step 5, and neither is built yet.
-       Both are listed in ``signoff/pending``.
-       Until then the schematic sweep in ``doc/dvf4.rst`` chose the first
-       sizing. With M2 at 12.0/0.45 in six fingers it gives 760 mV at tt,
+       On the extracted layout, ``signoff run signoff/imshift.toml`` measures
+       730 mV for imshift_std at tt and ss, and 760 mV (tt) and 750 mV (ss)
+       for imshift_dvf4. The same deck on the kit's extracted sg13g2_LevelUp
+       gives 920 mV at both corners (``make study``, ``doc/study.rst``).
+       The sizing loop is not built yet (``study:sizing_loop`` in
+       ``signoff/pending``), so the schematic sweep in ``doc/dvf4.rst`` chose
+       the first sizing. With M2 at 12.0/0.45 in six fingers it gives 760 mV at tt,
        750 mV at ss and 840 mV at ss and -40 C. With M2 at 4.0/0.45 it gives
        860 mV at tt, so our own run does not reproduce the 0.89 to 0.90 V
        quoted above.
@@ -224,8 +226,15 @@ architecture*, where step 1 is the current one.
      - The report gives slice area together with the drawn device area (the
        bounding box of the devices and their local wiring), next to the
        kit's cell (*the imshift architecture*, Benches and figures).
-     - The report table, which comes with the report in step 4.
-       It is not built yet and is listed in ``signoff/pending``.
+     - ``doc/study.rst``, written by ``make study``, gives slice area and
+       device area for imshift_std (907.2 and 119.2 um2), imshift_dvf4
+       (907.2 and 216.0 um2) and the kit's sg13g2_LevelUp (95.2 and
+       57.8 um2). Device area is the bounding box of every transistor's
+       diffusion and gate poly. It leaves Metal1 and Metal2 out, because
+       our rails and the X spine cross the whole slice, so the local wiring
+       counts only where it lies inside that box.
+       test_device_area_by_hand in ``tests/test_study.py`` checks the
+       measure on a drawn case.
    * - R13
      - The fault that swaps enable and data on imshift_dvf4en is caught only
        because 1.2 V on the enable input reads as low.

@@ -84,5 +84,6 @@ The figure says the cell still switches, not that it switches at speed.
 ss at -40 C, 10 mV inside the 850 mV that the sizing loop will demand, is the
 tightest condition, and it is a study condition only until the temperature
 corners come.
-These are schematic figures. The spec rows judge the extracted layout, and
-their bench is not built yet (``signoff/pending``).
+These are schematic figures. The spec rows judge the extracted layout on
+``benches/dvf4.sp``, where ``signoff run signoff/imshift.toml`` measures 760 mV
+at tt and 750 mV at ss (``doc/study.rst``).

@@ -92,8 +92,9 @@ At 800 mV and tt the first sizing still rose (in 17 ns) but X no longer fell,
 so both fights had to be widened. The kept sizing (MP2 0.50/0.45) gives up
 20 mV against MP2 at 0.40/0.45 for a rise 140 ps faster at tt (657 against
 799 ps).
-These are schematic figures. The spec rows judge the extracted layout, and
-their bench is not built yet (``signoff/pending``).
+These are schematic figures. The spec rows judge the extracted layout on
+``benches/std.sp``, where ``signoff run signoff/imshift.toml`` measures 730 mV
+at tt and at ss (``doc/study.rst``).
 
 Layout
 ------

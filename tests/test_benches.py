@@ -38,6 +38,11 @@ def test_first_edges_need_both():
         converter_deck.first_edges([0, 0, 1, 1, 1])
 
 
+def test_edge_window_ends_at_the_next_change():
+    assert converter_deck.next_change([1, 1, 1, 0, 0, 1], 3) == 5
+    assert converter_deck.next_change([1, 1, 1, 0, 0, 0], 3) == 6
+
+
 def test_transitions_count_changes():
     assert converter_deck.transitions([0, 1, 1, 0, 1]) == 3
 

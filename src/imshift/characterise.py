@@ -342,6 +342,13 @@ def parse(text, names, where):
 
 def run(deck, names, folder, kit=tech.KIT):
     """ngspice -b on one deck in its own folder, one thread; the figures it printed."""
+    text, where = simulate(deck, folder, kit)
+    return parse(text, names, where)
+
+
+def simulate(deck, folder, kit=tech.KIT, files=None):
+    """ngspice -b on one deck in a fresh folder with the kit's .spiceinit and any other files
+    {name: text} it includes; its output and log path."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -350,6 +357,8 @@ def run(deck, names, folder, kit=tech.KIT):
     if not spiceinit.is_file():
         raise CharError(f"{spiceinit} does not exist")
     shutil.copy(spiceinit, folder / ".spiceinit")
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
     if shutil.which("ngspice") is None:
         raise CharError("ngspice is not on the PATH")
@@ -360,7 +369,7 @@ def run(deck, names, folder, kit=tech.KIT):
     where = str(folder / "deck.log")
     if process.returncode != 0:
         raise CharError(f"{where}: ngspice exited with status {process.returncode}")
-    return parse(process.stdout, names, where)
+    return process.stdout, where
 
 
 # figures from the raw results

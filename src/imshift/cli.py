@@ -1,9 +1,9 @@
-"""imshift command line: gds and lef views, characterisation, Liberty, Verilog and datasheets."""
+"""imshift command line: gds and lef views, characterisation, Liberty, Verilog, datasheets and the study."""
 import argparse
 import sys
 from pathlib import Path
 
-from . import build, characterise, checks, datasheet, draw, lef, liberty, tech, template, verilog
+from . import build, characterise, checks, datasheet, draw, lef, liberty, study, tech, template, verilog
 
 
 def corners_named(names):
@@ -65,6 +65,11 @@ def main(argv=None):
     ver.add_argument("--out", default="build/verilog")
     sheets = commands.add_parser("datasheets", help="datasheets from the Liberty of every corner")
     sheets.add_argument("--out", default="build/datasheets")
+    study_ = commands.add_parser("study", help="our deck on the kit's sg13g2_LevelUp, then doc/study.rst")
+    study_.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    study_.add_argument("--kit-cell", default=study.KIT_CELL)
+    study_.add_argument("--page", default=str(study.PAGE))
+    study_.add_argument("--plot", default=str(study.PLOT))
     args = parser.parse_args(argv)
 
     try:
@@ -108,7 +113,22 @@ def main(argv=None):
                 path = folder / f"{name}.rst"
                 path.write_text(datasheet.sheet(name, found, about))
                 print(f"imshift: wrote {path}")
-    except (draw.RuleError, checks.CheckError, characterise.CharError, tech.KitError, ValueError) as error:
+        elif args.command == "study":
+            if args.jobs is not None and args.jobs < 1:
+                raise study.StudyError("--jobs must be at least 1")
+            found = study.study(characterise.corners(), build.CELLS["imshift_std"].PORTS, args.jobs,
+                                kit_cell=args.kit_cell)
+            tables, runs, points, chosen, passed_over = found
+            plot = Path(args.plot)
+            study.plot(points, plot)
+            print(f"imshift: wrote {plot}")
+            page = Path(args.page)
+            page.parent.mkdir(parents=True, exist_ok=True)
+            page.write_text(study.page(characterise.corners(), tables, runs, points, chosen, passed_over,
+                                       plot.relative_to(page.parent)))
+            print(f"imshift: wrote {page}")
+    except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, tech.KitError,
+            ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

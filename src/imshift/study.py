@@ -1,0 +1,665 @@
+"""The study page: our converters beside the kit's sg13g2_LevelUp, from signoff's figures and
+our own deck run on the kit cell as `signoff extract` gives it."""
+import csv
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import characterise, tech
+
+KITREF = Path("signoff/kitref.toml")
+CONFIG = Path("signoff/imshift.toml")
+SIGNOFF = Path("build/signoff/imshift")
+GDS = Path("build/gds")
+EXTRACTED = Path("build/extracted")
+OUT = Path("build/study")
+PAGE = Path("doc/study.rst")
+PLOT = Path("doc/study/delay_energy.png")
+KIT_CELL = "sg13g2_LevelUp"
+
+# our converters and the bench of each; the kit cell runs on the standard converter's deck
+TOPOLOGIES = {"imshift_std": "std", "imshift_dvf4": "dvf4"}
+KIT_BENCH = "std"
+DECK = Path(f"benches/{KIT_BENCH}.sp")
+PLOT_VDD = (0.9, 1.0, 1.1, 1.2, 1.3)
+
+# the kit's port names and ours
+PORT_NAMES = {"vdd": "VDD", "iovdd": "VDDH", "vss": "VSS", "i": "A", "o": "X"}
+
+FIGURES = ("rise_ps", "fall_ps", "delay_ps", "energy_fj", "static_a0_na", "static_a1_na", "reverse_na",
+           "vddl_min_mv", "pdp_aj")
+
+# our run of a deck must give signoff's figure within this share
+AGREEMENT = 0.01
+
+
+class StudyError(RuntimeError):
+    """An input of the study is missing or unreadable, or a run failed."""
+
+
+# the kit's cell
+
+@dataclass(frozen=True)
+class KitReference:
+    path: Path
+    kit: str
+    gds: Path
+    spice: Path
+
+
+def expand(text, where):
+    if "$PDK_ROOT" in text and not os.environ.get("PDK_ROOT"):
+        raise StudyError(f"{where}: PDK_ROOT is not set")
+    return Path(os.path.expandvars(text))
+
+
+def kit_reference(path=KITREF):
+    """The kit, GDS and SPICE netlist that signoff/kitref.toml names; the kit must be the one we draw for."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+        kit = data["kit"]
+        library = data["library"]
+        gds, spice = library["layout"], library["schematic"]
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path} cannot be read: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise StudyError(f"{path} lacks {error}") from None
+    try:
+        tech.kit_root(kit)
+    except tech.KitError as error:
+        raise StudyError(f"{path}: {error}") from None
+    found = KitReference(path, kit, expand(gds, path), expand(spice, path))
+    for name in (found.gds, found.spice):
+        if not name.is_file():
+            raise StudyError(f"{path}: {name} does not exist")
+    return found
+
+
+def subckt_ports(text, cell, where):
+    """Port names of one .subckt in a SPICE text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise StudyError(f"{where} holds no subcircuit {cell}")
+    ports = [token for token in match.group(1).split() if "=" not in token]
+    if not ports:
+        raise StudyError(f"{where}: subcircuit {cell} has no ports")
+    return ports
+
+
+def port_order(kit_ports, our_ports, cell):
+    """Our port names in the kit cell's order, matched by name."""
+    order = []
+    for port in kit_ports:
+        if port.lower() not in PORT_NAMES:
+            raise StudyError(f"port {port!r} of {cell} has no counterpart among ours; known kit names are "
+                             f"{', '.join(PORT_NAMES)}")
+        order.append(PORT_NAMES[port.lower()])
+    if sorted(order) != sorted(our_ports):
+        raise StudyError(f"ports {' '.join(kit_ports)} of {cell} do not map one to one onto {' '.join(our_ports)}")
+    return order
+
+
+# the deck
+
+def adapt(deck, ours, our_ports, cell=None, order=None):
+    """The deck's body for another cell: its title dropped, its own model and cell files dropped (the
+    run supplies them, as signoff does), and every instance of `ours` rewired to `cell` by port name."""
+    lines = deck.splitlines()[1:]
+    body = []
+    placed = 0
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in (".include", ".lib", ".inc"):
+            continue
+        if words and words[0][0] in "xX" and ours in words[1:]:
+            at = words.index(ours)
+            nets = words[1:at]
+            if len(nets) != len(our_ports):
+                raise StudyError(f"instance {words[0]} of {ours} has {len(nets)} nets for {len(our_ports)} ports")
+            if cell is not None:
+                by_port = dict(zip(our_ports, nets))
+                words = [words[0], *(by_port[port] for port in order), cell, *words[at + 1:]]
+            line = " ".join(words)
+            placed += 1
+        body.append(line)
+    if placed == 0:
+        raise StudyError(f"the deck has no instance of {ours}")
+    return "\n".join(body) + "\n"
+
+
+def read_deck(bench):
+    path = Path(f"benches/{bench}.sp")
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    return path.read_text()
+
+
+def kit_cells_in(body):
+    """Kit standard cells that a deck body instantiates (its driver)."""
+    return sorted({words[-1] for words in (line.split() for line in body.splitlines())
+                   if words and words[0][0] in "xX" and re.fullmatch(r"sg13g2_\w+", words[-1])})
+
+
+def extract(kitref, cells, folder):
+    """Flat netlists of kit cells by `signoff extract` on signoff/kitref.toml; {cell: text}."""
+    if shutil.which("signoff") is None:
+        raise StudyError("signoff is not on the PATH")
+    to = Path(folder) / "extracted"
+    process = subprocess.run(["signoff", "extract", str(kitref.path), *cells, "--to", str(to),
+                              "--out", str(Path(folder) / "extract")], capture_output=True, text=True)
+    if process.returncode != 0:
+        raise StudyError(f"signoff extract {' '.join(cells)} failed: {(process.stdout + process.stderr).strip()}")
+    found = {}
+    for cell in cells:
+        path = to / f"{cell}.spice"
+        if not path.is_file():
+            raise StudyError(f"signoff extract wrote no {path}")
+        found[cell] = path.read_text()
+    return found
+
+
+# runs
+
+@dataclass(frozen=True)
+class Job:
+    topology: str
+    corner: characterise.Corner
+    vdd: float
+
+    @property
+    def name(self):
+        return f"{self.corner.name}_{self.vdd:.2f}V".replace(".", "p")
+
+
+def deck_of(job, body):
+    lines = [f"* imshift study: {job.topology} at {job.corner.name}, VDD {job.vdd:.2f} V, "
+             f"VDDH {job.corner.vddh:.2f} V, {job.corner.temp:g} C",
+             characterise.header(job.corner), ".option seed=1", f".param vdd={job.vdd:g}",
+             f".param vddh={job.corner.vddh:g}", ".include cells.spice"]
+    return "\n".join(lines) + "\n" + body + ".end\n" * (not body.rstrip().lower().endswith(".end"))
+
+
+def figures_of(text, where):
+    """The figures a deck printed as "name = value"; one that is not printed, or printed with no value
+    after a failed measure, is None, never zero."""
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.MULTILINE)
+        if len(values) > 1:
+            raise StudyError(f"{where}: {name} printed {len(values)} times")
+        # a measure that failed leaves "name = " with no value
+        if not values or values[0] == "":
+            found[name] = None
+            continue
+        try:
+            number = float(values[0])
+        except ValueError:
+            raise StudyError(f"{where}: {name} = {values[0]!r} is not a number") from None
+        if not math.isfinite(number):
+            raise StudyError(f"{where}: {name} = {values[0]!r} is not a finite number")
+        found[name] = number
+    return found
+
+
+def execute(job, body, cells, folder, kit):
+    text, where = characterise.simulate(deck_of(job, body), folder, kit, {"cells.spice": cells})
+    return figures_of(text, where)
+
+
+def runs(jobs, bodies, netlists, folder, kit, workers=None, log=print):
+    """Every job in its own folder under folder/runs, spread over the cores; {job: figures}."""
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    started = time.monotonic()
+    done = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job: pool.submit(execute, job, bodies[job.topology], netlists[job.topology],
+                                    Path(folder) / "runs" / job.topology / job.name, kit) for job in jobs}
+        try:
+            for job, future in futures.items():
+                done[job] = future.result()
+                log(f"imshift: study run {job.topology} {job.name} done, {time.monotonic() - started:.0f} s so far",
+                    flush=True)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    return done
+
+
+# signoff's figures
+
+def spec_rows(paths):
+    """[[spec]] rows of the configuration and its included limits: {name: row}."""
+    rows = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise StudyError(f"{path} does not exist")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise StudyError(f"{path} cannot be read: {error}") from None
+        for row in data.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                raise StudyError(f"{path}: a [[spec]] row lacks its name or figure")
+            rows[row["name"]] = row
+    return rows
+
+
+def signoff_values(path):
+    """spec/values.csv of a signoff run: {(row, corner): value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist: run make signoff first")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise StudyError(f"{path}: the header lacks row, where and value")
+        for number, record in enumerate(reader, start=2):
+            if None in record or None in record.values():
+                raise StudyError(f"{path}: line {number} has {len(record)} fields, not {len(reader.fieldnames)}")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise StudyError(f"{path}: line {number}: value {record['value']!r} is not a number") from None
+            key = (record["row"], record["where"])
+            if key in found:
+                raise StudyError(f"{path}: line {number}: {key[0]} at {key[1]} is given twice")
+            found[key] = value
+    return found
+
+
+def signoff_areas(path):
+    """Slice areas that signoff's lvs reported, from report.json: {cell: um2}."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist: run make signoff first")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        return {name[:-len(".area_um2")]: float(value) for name, value in figures.items()
+                if name.endswith(".area_um2")}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise StudyError(f"{path} cannot be read: {error!r}") from None
+
+
+def bench_figures(bench, corner, rows, values):
+    """One bench's figures at one corner from signoff's values; None where signoff left none."""
+    found = {}
+    for name in FIGURES:
+        measured = {values[(row, corner)] for row, entry in rows.items()
+                    if entry["figure"] == f"{bench}.{name}" and (row, corner) in values}
+        if len(measured) > 1:
+            raise StudyError(f"rows of {bench}.{name} at {corner} disagree: {sorted(measured)}")
+        found[name] = measured.pop() if measured else None
+    return found
+
+
+def limits_of(bench, rows):
+    """The specification's binding bounds on a bench's figures: {figure: (least, greatest)}."""
+    found = {}
+    for entry in rows.values():
+        bench_name, _, figure = entry["figure"].partition(".")
+        if bench_name != bench or entry.get("stretch") or figure not in FIGURES:
+            continue
+        least, greatest = found.get(figure, (-math.inf, math.inf))
+        found[figure] = (max(least, entry.get("min", -math.inf)), min(greatest, entry.get("max", math.inf)))
+    return found
+
+
+# layout areas
+
+def _layout(path, cell):
+    import klayout.db as db
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    layout = db.Layout()
+    layout.read(str(path))
+    if not layout.has_cell(cell):
+        raise StudyError(f"{path} holds no cell {cell}")
+    return db, layout, layout.cell(cell)
+
+
+def cell_area(path, cell):
+    """Area of a cell's bounding box in um2."""
+    _, _, top = _layout(path, cell)
+    return top.dbbox().area()
+
+
+def device_area(path, cell):
+    """Area in um2 of the bounding box of every transistor's diffusion and gate poly: each Activ shape
+    that GatPoly crosses, and each GatPoly shape that crosses Activ. Tie rows, rails and pins fall
+    outside it unless a device reaches past them."""
+    db, layout, top = _layout(path, cell)
+
+    def region(name):
+        index = layout.find_layer(*tech.LAYERS[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+    active, poly = region("Activ"), region("GatPoly")
+    gates = active & poly
+    if gates.is_empty():
+        raise StudyError(f"{cell} in {path} has no transistor")
+    box = (active.interacting(gates) + poly.interacting(gates)).bbox()
+    return box.to_dtype(layout.dbu).area()
+
+
+# the page
+
+@dataclass
+class Row:
+    topology: str
+    figures: dict
+    runs: tuple
+
+
+WORDS = {"static_a0_na": "static current with A low", "static_a1_na": "static current with A high",
+         "reverse_na": "reverse current", "vddl_min_mv": "lowest input supply"}
+UNITS = {"na": "nA", "mv": "mV", "ps": "ps", "fj": "fJ", "aj": "aJ"}
+
+
+def amount(figure, value):
+    return f"{number(figure, value)} {UNITS[figure.rsplit('_', 1)[1]]}"
+
+
+def verdict(topology, bench_limits, tables):
+    """Every figure of a topology that misses or lacks a bound of the specification, with the corners."""
+    problems = []
+    for figure, (least, greatest) in sorted(bench_limits.items()):
+        words = WORDS.get(figure, figure)
+        values = [(corner, table[topology].figures.get(figure)) for corner, table in tables.items()]
+        missing = [corner for corner, value in values if value is None]
+        over = [f"{amount(figure, value)} at {corner}" for corner, value in values
+                if value is not None and value > greatest]
+        under = [f"{amount(figure, value)} at {corner}" for corner, value in values
+                 if value is not None and value < least]
+        if missing:
+            problems.append(f"its {words} is missing at {' and '.join(missing)}")
+        if over:
+            problems.append(f"its {words} is {' and '.join(over)}, over the specification's "
+                            f"{amount(figure, greatest)}")
+        if under:
+            problems.append(f"its {words} is {' and '.join(under)}, under the specification's "
+                            f"{amount(figure, least)}")
+    return problems
+
+
+def worse_corner(topology, tables):
+    """The corner with the larger PDP and that PDP; None where a corner lacks it."""
+    found = [(table[topology].figures.get("pdp_aj"), corner) for corner, table in tables.items()]
+    if any(value is None for value, _ in found):
+        return None
+    value, corner = max(found, key=lambda pair: pair[0])
+    return corner, value
+
+
+def worse_static(figures):
+    """The larger static current of the two input states, None if either is missing."""
+    both = (figures.get("static_a0_na"), figures.get("static_a1_na"))
+    return None if None in both else max(both)
+
+
+def best(topologies, limits, tables):
+    """The topology that meets every bound at every corner with the least PDP at its worse corner,
+    with the reasons the others were passed over."""
+    passed_over = {}
+    ranked = []
+    for topology in topologies:
+        problems = verdict(topology, limits[topology], tables)
+        worse = worse_corner(topology, tables)
+        if worse is None:
+            problems.append("its PDP is missing at a corner")
+        if problems:
+            passed_over[topology] = problems
+        else:
+            ranked.append((worse[1], topology))
+    chosen = min(ranked)[1] if ranked else None
+    return chosen, passed_over
+
+
+COLUMNS = (
+    ("rise_ps", "Rise (ps)"),
+    ("fall_ps", "Fall (ps)"),
+    ("energy_fj", "Energy per transition (fJ)"),
+    ("static_a0_na", "Static, A low (nA)"),
+    ("static_a1_na", "Static, A high (nA)"),
+    ("reverse_na", "Reverse (nA)"),
+    ("vddl_min_mv", "Lowest VDD (mV)"),
+    ("pdp_aj", "PDP (aJ)"),
+    ("area_um2", "Slice area (um2)"),
+    ("device_area_um2", "Device area (um2)"),
+)
+
+
+def number(figure, value):
+    if value is None:
+        return "missing"
+    if figure.endswith("_na"):
+        return "0" if value == 0 else f"{value:.3g}"
+    if figure.endswith("_um2"):
+        return f"{value:.1f}"
+    return f"{value:.0f}"
+
+
+def table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Topology"]
+    lines += [f"     - {title}" for _, title in COLUMNS] + ["     - Runs"]
+    for row in rows:
+        lines.append(f"   * - {row.topology}")
+        lines += [f"     - {number(figure, row.figures.get(figure))}" for figure, _ in COLUMNS]
+        lines.append(f"     - {', '.join(row.runs)}")
+    return "\n".join(lines)
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}"
+
+
+def recommendation(chosen, passed_over, tables, corners):
+    names = " and ".join(corner.name for corner in corners)
+    if chosen is None:
+        text = ("No topology meets every bound of the specification at " + names + ", so none is offered "
+                "for tape-out yet.")
+    else:
+        corner, pdp = worse_corner(chosen, tables)
+        worst_static = max(worse_static(table[chosen].figures) for table in tables.values())
+        others = []
+        for topology in tables[corners[0].name]:
+            if topology == chosen:
+                continue
+            worse = worse_corner(topology, tables)
+            if worse is not None:
+                others.append(f"{number('pdp_aj', worse[1])} aJ for {topology} at {worse[0]}")
+        text = (f"We would tape out {chosen}. It meets the specification's static, reverse and lowest input "
+                f"supply rows at {names}, and it has the least power-delay product at its worse corner of "
+                f"the topologies that do: {number('pdp_aj', pdp)} aJ at {corner}")
+        text += (", against " + " and ".join(others) + "." if others else ".")
+        text += (f" Its static current is at most {number('static_na', worst_static)} nA in the worse input "
+                 "state at either corner.")
+    for topology, problems in passed_over.items():
+        text += f" {topology} is passed over because " + " and ".join(problems) + "."
+    return text
+
+
+def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
+    """doc/study.rst from the tables {corner: {topology: Row}}, the runs {label: text} and the plot's
+    points {topology: {vdd: figures}}."""
+    lines = [
+        ".. Generated by `imshift study` (src/imshift/study.py) from the last signoff run and the kit runs; "
+        "do not edit.",
+        "",
+        heading("Converter study", "="),
+        "",
+        "This page sets our two level-up converters beside the kit's own sg13g2_LevelUp, the converter inside "
+        "every digital pad of sg13g2_io. All three are measured on the paper's bench (A Four-Transistor Level "
+        "Converter for Dual-Voltage Low-Power Design, section 3, Figure 4): an sg13g2_inv_4 driver on VDD, "
+        "four unit hv inverters as the load on VDDH, and the same bench with an ideal translator in place of "
+        "the converter, which is subtracted. Our rows are the figures that signoff left from its run of "
+        "benches/std.sp and benches/dvf4.sp on our extracted slices. The kit's row comes from benches/std.sp "
+        "run unchanged on sg13g2_LevelUp as `signoff extract` gives it from sg13g2_io.gds, with the kit's "
+        "ports matched to ours by name. Delays are taken at the load's output, and rise and fall name the "
+        "edge at X.",
+        "",
+        "Slice area is the whole 80 um slice for our cells and the cell's bounding box for the kit's. Device "
+        "area is the bounding box of the transistors' diffusion and gate poly, because every slice has the "
+        "same size. A figure that a run did not print is shown as missing.",
+        "",
+    ]
+    for corner in corners:
+        title = f"Corner {corner.name} (VDD {corner.vdd:.2f} V, VDDH {corner.vddh:.2f} V, {corner.temp:g} C)"
+        lines += [heading(title, "-"), "", table(tables[corner.name].values()), ""]
+        kit = tables[corner.name].get(KIT_CELL)
+        ratios = []
+        for topology, row in tables[corner.name].items():
+            ours, theirs = row.figures.get("pdp_aj"), kit.figures.get("pdp_aj") if kit else None
+            if topology != KIT_CELL and ours is not None and theirs:
+                ratios.append(f"{topology} {ours / theirs:.2f}")
+        if ratios:
+            lines += [f"PDP over the kit's sg13g2_LevelUp at {corner.name}: " + ", ".join(ratios) + ".", ""]
+    lines += [heading("Runs", "-"), ""]
+    lines += [f"{label}\n   {text}" for label, text in runs.items()]
+    lines += ["", heading("Recommendation", "-"), "", recommendation(chosen, passed_over, tables, corners), "",
+              "The kit's output pads take c2p in the core domain, where it drives thin-oxide gates, so our "
+              "slices never drive c2p. They serve 3.3 V loads and the analog pad through padres, and the "
+              "kit's row shows the up-conversion that the output pads already hold.", ""]
+    lines += [heading("Delay and energy against input supply", "-"), "",
+              f".. image:: {plot_name}", "",
+              "Points from run P. The delay is the mean of the rise and fall delays. It is missing where the "
+              "converter did not follow the vector before its next change, and the energy beside it is still "
+              "the charge that the supplies delivered.", "", plot_table(plot_points), ""]
+    return "\n".join(lines)
+
+
+def plot_table(points):
+    supplies = sorted({vdd for by_vdd in points.values() for vdd in by_vdd})
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Topology"]
+    lines += [f"     - {vdd:.1f} V: delay (ps), energy (fJ)" for vdd in supplies]
+    for topology, by_vdd in points.items():
+        lines.append(f"   * - {topology}")
+        for vdd in supplies:
+            figures = by_vdd.get(vdd, {})
+            lines.append(f"     - {number('delay_ps', figures.get('delay_ps'))}, "
+                         f"{number('energy_fj', figures.get('energy_fj'))}")
+    return "\n".join(lines)
+
+
+def plot(points, path):
+    """Delay and energy against input supply, one line a topology; a missing point leaves a gap."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (delay_axis, energy_axis) = pyplot.subplots(1, 2, figsize=(8, 3.2))
+    for topology, by_vdd in points.items():
+        supplies = sorted(by_vdd)
+        for axis, name in ((delay_axis, "delay_ps"), (energy_axis, "energy_fj")):
+            values = [by_vdd[vdd].get(name) for vdd in supplies]
+            axis.plot(supplies, [math.nan if value is None else value for value in values], marker="o",
+                      label=topology)
+    delay_axis.set_ylabel("delay, mean of rise and fall (ps)")
+    energy_axis.set_ylabel("energy per transition (fJ)")
+    for axis in (delay_axis, energy_axis):
+        axis.set_xlabel("input supply VDD (V)")
+        axis.grid(True, linewidth=0.3)
+    delay_axis.legend(fontsize=7)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+# the whole study
+
+def agree(ours, signoffs, where):
+    """Our run of a deck against signoff's run of the same deck: every figure within AGREEMENT."""
+    problems = []
+    for name, value in signoffs.items():
+        mine = ours.get(name)
+        if value is None:
+            continue
+        if mine is None or abs(mine - value) > AGREEMENT * max(abs(mine), abs(value)):
+            problems.append(f"{name} {mine} against signoff's {value}")
+    if problems:
+        raise StudyError(f"{where}: our run of the deck does not give signoff's figures: " + "; ".join(problems))
+
+
+def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CELL, folder=OUT, log=print):
+    """Runs the kit cell and the plot points; returns (tables, runs, plot points, choice, passed over)."""
+    kitref = kit_reference(kitref_path)
+    kit_ports = subckt_ports(kitref.spice.read_text(), kit_cell, kitref.spice)
+    order = port_order(kit_ports, our_ports, kit_cell)
+    bodies = {kit_cell: adapt(read_deck(KIT_BENCH), "imshift_" + KIT_BENCH, our_ports, kit_cell, order)}
+    for topology, bench in TOPOLOGIES.items():
+        bodies[topology] = adapt(read_deck(bench), topology, our_ports)
+    drivers = [name for name in kit_cells_in(bodies[kit_cell]) if name != kit_cell]
+    extracted = extract(kitref, [kit_cell, *drivers], folder)
+    shared = "".join(extracted[name] for name in drivers)
+    netlists = {kit_cell: shared + extracted[kit_cell]}
+    for topology in TOPOLOGIES:
+        path = EXTRACTED / f"{topology}.spice"
+        if not path.is_file():
+            raise StudyError(f"{path} does not exist: run make extract first")
+        netlists[topology] = shared + path.read_text()
+
+    rows = spec_rows([CONFIG, characterise.LIMITS])
+    values = signoff_values(SIGNOFF / "spec" / "values.csv")
+    areas = signoff_areas(SIGNOFF / "report.json")
+
+    typical = next((corner for corner in corners if corner.process == "tt"), None)
+    if typical is None:
+        raise StudyError("the specification has no tt corner for the plot")
+    jobs = {Job(kit_cell, corner, corner.vdd) for corner in corners}
+    jobs |= {Job(topology, typical, vdd) for topology in (*TOPOLOGIES, kit_cell) for vdd in PLOT_VDD}
+    jobs = sorted(jobs, key=lambda job: (job.topology, job.corner.name, job.vdd))
+    done = runs(jobs, bodies, netlists, folder, kitref.kit, workers, log)
+
+    label = {corner.name: (f"S-{corner.name}", f"K-{corner.name}") for corner in corners}
+    run_text = {}
+    tables = {}
+    for corner in corners:
+        signoff_label, kit_label = label[corner.name]
+        run_text[signoff_label] = (
+            f"`make signoff` (signoff run signoff/imshift.toml) at {corner.name}, vectors of seed 1: bench "
+            f"figures from {SIGNOFF}/spec/values.csv, slice areas from the lvs figures in {SIGNOFF}/report.json")
+        kit_job = Job(kit_cell, corner, corner.vdd)
+        run_text[kit_label] = (
+            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: {DECK} on {kit_cell} as "
+            f"`signoff extract {kitref.path}` writes it, run folder {folder}/runs/{kit_cell}/{kit_job.name}")
+        table_rows = {}
+        for topology, bench in TOPOLOGIES.items():
+            figures = bench_figures(bench, corner.name, rows, values)
+            if corner.vdd in PLOT_VDD and corner is typical:
+                agree(done[Job(topology, corner, corner.vdd)], figures, f"{topology} at {corner.name}")
+            figures["area_um2"] = areas.get(topology)
+            figures["device_area_um2"] = device_area(GDS / f"{topology}.gds", topology)
+            table_rows[topology] = Row(topology, figures, (signoff_label, "L"))
+        figures = dict(done[kit_job])
+        figures["area_um2"] = cell_area(kitref.gds, kit_cell)
+        figures["device_area_um2"] = device_area(kitref.gds, kit_cell)
+        table_rows[kit_cell] = Row(kit_cell, figures, (kit_label, "L"))
+        tables[corner.name] = table_rows
+    run_text["L"] = (f"`make study`: device areas and the kit cell's bounding box read from {GDS}/CELL.gds "
+                     f"and {kitref.gds.name} by imshift study")
+    run_text["P"] = (f"`make study` at {typical.name}, VDDH {typical.vddh:g} V, vectors of seed 1: each "
+                     f"topology's deck (the kit's on {DECK}) at VDD {', '.join(f'{vdd:g}' for vdd in PLOT_VDD)} V, run folders "
+                     f"{folder}/runs/TOPOLOGY/")
+
+    points = {topology: {vdd: done[Job(topology, typical, vdd)] for vdd in PLOT_VDD}
+              for topology in (*TOPOLOGIES, kit_cell)}
+    limits = {topology: limits_of(bench, rows) for topology, bench in TOPOLOGIES.items()}
+    limits[kit_cell] = limits_of(KIT_BENCH, rows)
+    chosen, passed_over = best([*TOPOLOGIES, kit_cell], limits, tables)
+    return tables, run_text, points, chosen, passed_over

@@ -1,0 +1,450 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from imshift import build, characterise, study, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "study"
+PORTS = build.CELLS["imshift_std"].PORTS
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def rows():
+    return study.spec_rows([study.CONFIG, characterise.LIMITS])
+
+
+# the kit and its cell
+
+def test_kit_reference_reads_the_kit_files():
+    found = study.kit_reference()
+    assert found.kit == tech.KIT
+    assert found.gds.name == "sg13g2_io.gds" and found.spice.name == "sg13g2_io.spi"
+
+
+def test_kit_reference_refuses_nokit():
+    with pytest.raises(study.StudyError, match="nokit"):
+        study.kit_reference(CASES / "kitref_nokit.toml")
+
+
+def test_kit_reference_missing():
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.kit_reference(CASES / "no_such_kitref.toml")
+
+
+def test_kit_ports_are_read_from_the_netlist():
+    spice = study.kit_reference().spice
+    assert study.subckt_ports(spice.read_text(), "sg13g2_LevelUp", spice) == ["vdd", "iovdd", "vss", "i", "o"]
+
+
+def test_kit_cell_that_does_not_exist():
+    spice = study.kit_reference().spice
+    with pytest.raises(study.StudyError, match="no subcircuit sg13g2_LevelUpX"):
+        study.subckt_ports(spice.read_text(), "sg13g2_LevelUpX", spice)
+
+
+def test_study_command_names_a_missing_kit_cell():
+    process = subprocess.run([sys.executable, "-m", "imshift.cli", "study", "--kit-cell", "sg13g2_NoSuchCell"],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert process.returncode != 0
+    assert "no subcircuit sg13g2_NoSuchCell" in process.stderr
+
+
+def test_ports_continued_on_a_second_line():
+    text = ".subckt cell vdd iovdd\n+ vss i o\n.ends\n"
+    assert study.subckt_ports(text, "cell", "case") == ["vdd", "iovdd", "vss", "i", "o"]
+
+
+def test_port_order_follows_the_kit():
+    assert study.port_order(["vdd", "iovdd", "vss", "i", "o"], PORTS, "kit") == ["VDD", "VDDH", "VSS", "A", "X"]
+    assert study.port_order(["o", "i", "vss", "iovdd", "vdd"], PORTS, "kit") == ["X", "A", "VSS", "VDDH", "VDD"]
+
+
+def test_unknown_kit_port_is_refused():
+    with pytest.raises(study.StudyError, match="port 'en'"):
+        study.port_order(["vdd", "iovdd", "vss", "i", "en"], PORTS, "kit")
+
+
+def test_kit_ports_must_cover_ours():
+    with pytest.raises(study.StudyError, match="one to one"):
+        study.port_order(["vdd", "iovdd", "vss", "i", "i"], PORTS, "kit")
+
+
+# the deck
+
+DECK = """* title
+.include some/cells.spice
+.lib models.lib mos_tt
+Vsrc a 0 1
+XDUT a x l h 0 imshift_std
+XDRV a vec drv 0 sg13g2_inv_4
+.end
+"""
+
+
+def test_adapt_rewires_by_port_name():
+    body = study.adapt(DECK, "imshift_std", PORTS, "kitcell", ["VDD", "VDDH", "VSS", "A", "X"])
+    assert "XDUT l h 0 a x kitcell" in body
+    assert ".include" not in body and ".lib" not in body and "* title" not in body
+    assert study.kit_cells_in(body) == ["sg13g2_inv_4"]
+
+
+def test_adapt_keeps_our_own_cell():
+    body = study.adapt(DECK, "imshift_std", PORTS)
+    assert "XDUT a x l h 0 imshift_std" in body
+
+
+def test_adapt_needs_an_instance():
+    with pytest.raises(study.StudyError, match="no instance of imshift_dvf4"):
+        study.adapt(DECK, "imshift_dvf4", PORTS)
+
+
+def test_adapt_refuses_a_short_instance():
+    with pytest.raises(study.StudyError, match="4 nets for 5 ports"):
+        study.adapt(DECK.replace("a x l h 0", "a x l h"), "imshift_std", PORTS, "kitcell", list(PORTS))
+
+
+def test_printed_figures():
+    found = study.figures_of("rise_ps = 600.5\nx_high              =  1.2e-08\nfall_ps = 679\npdp_aj = \n", "case")
+    assert found["rise_ps"] == 600.5 and found["fall_ps"] == 679
+    assert found["energy_fj"] is None and found["pdp_aj"] is None
+
+
+def test_empty_figure_before_another():
+    found = study.figures_of("rise_ps = \nfall_ps = 679\n", "case")
+    assert found["rise_ps"] is None and found["fall_ps"] == 679
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(study.StudyError, match="rise_ps"):
+        study.figures_of("rise_ps = $&rise_ps\n", "case")
+    with pytest.raises(study.StudyError, match="not a finite"):
+        study.figures_of("fall_ps = nan\n", "case")
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(study.StudyError, match="printed 2 times"):
+        study.figures_of("pdp_aj = 1\npdp_aj = 2\n", "case")
+
+
+# signoff's figures
+
+def test_values_by_corner():
+    values = study.signoff_values(CASES / "values.csv")
+    tt = study.bench_figures("std", "tt", rows(), values)
+    ss = study.bench_figures("std", "ss", rows(), values)
+    assert tt["rise_ps"] == 708.1 and ss["rise_ps"] == 1203.5
+    assert tt["pdp_aj"] == 36823.4 and ss["pdp_aj"] == 25593.3
+    assert ss["static_a0_na"] is None and tt["fall_ps"] is None
+
+
+@pytest.mark.parametrize("case, message", [
+    ("values_not_a_number.csv", "not a number"),
+    ("values_short_line.csv", "fields"),
+    ("values_twice.csv", "twice"),
+    ("values_no_header.csv", "header"),
+    ("no_such_values.csv", "does not exist"),
+])
+def test_garbled_values_fail(case, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.signoff_values(CASES / case)
+
+
+def test_rows_that_disagree_fail():
+    values = {("std_pdp_tt", "tt"): 1.0, ("std_pdp_ss", "tt"): 2.0}
+    with pytest.raises(study.StudyError, match="disagree"):
+        study.bench_figures("std", "tt", rows(), values)
+
+
+def test_report_without_figures_fails():
+    with pytest.raises(study.StudyError, match="cannot be read"):
+        study.signoff_areas(CASES / "report_no_figures.json")
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.signoff_areas(CASES / "no_such_report.json")
+
+
+def test_limits_are_the_specifications():
+    limits = study.limits_of("std", rows())
+    assert limits["vddl_min_mv"] == (-math.inf, 900)
+    assert limits["static_a0_na"][1] == 100 and limits["reverse_na"][1] == 10
+    assert "pdp_aj" not in limits and "rise_ps" not in limits
+
+
+# the picks
+
+def tables_of(by_corner):
+    return {corner: {topology: study.Row(topology, figures, ("S",)) for topology, figures in rows_.items()}
+            for corner, rows_ in by_corner.items()}
+
+
+GOOD = {"static_a0_na": 1.0, "static_a1_na": 2.0, "reverse_na": 0.0, "vddl_min_mv": 800.0}
+LIMITS = {"static_a0_na": (-math.inf, 100), "static_a1_na": (-math.inf, 100), "reverse_na": (-math.inf, 10),
+          "vddl_min_mv": (-math.inf, 900)}
+
+
+def test_lowest_supply_at_the_limit_passes_and_just_past_it_fails():
+    at = tables_of({"tt": {"a": {**GOOD, "vddl_min_mv": 900.0}}})
+    past = tables_of({"tt": {"a": {**GOOD, "vddl_min_mv": 900.001}}})
+    assert study.verdict("a", LIMITS, at) == []
+    assert study.verdict("a", LIMITS, past) == ["its lowest input supply is 900 mV at tt, over the "
+                                                "specification's 900 mV"]
+
+
+def test_verdict_names_every_corner_once():
+    tables = tables_of({"tt": {"a": {**GOOD, "vddl_min_mv": 920.0}}, "ss": {"a": {**GOOD, "vddl_min_mv": 930.0}}})
+    assert study.verdict("a", LIMITS, tables) == [
+        "its lowest input supply is 920 mV at tt and 930 mV at ss, over the specification's 900 mV"]
+
+
+def test_verdict_below_a_least_bound():
+    limits = {"vddl_min_mv": (500.0, 900.0)}
+    assert study.verdict("a", limits, tables_of({"tt": {"a": {"vddl_min_mv": 500.0}}})) == []
+    assert study.verdict("a", limits, tables_of({"tt": {"a": {"vddl_min_mv": 499.0}}})) == [
+        "its lowest input supply is 499 mV at tt, under the specification's 500 mV"]
+
+
+def test_missing_figure_fails_the_verdict():
+    tables = tables_of({"tt": {"a": {**GOOD, "reverse_na": None}}})
+    assert study.verdict("a", LIMITS, tables) == ["its reverse current is missing at tt"]
+
+
+@pytest.mark.parametrize("a0, a1, worse", [(1.0, 3.0, 3.0), (3.0, 1.0, 3.0)])
+def test_worse_state_in_both_orders(a0, a1, worse):
+    assert study.worse_static({"static_a0_na": a0, "static_a1_na": a1}) == worse
+
+
+def test_worse_state_missing():
+    assert study.worse_static({"static_a0_na": 1.0, "static_a1_na": None}) is None
+
+
+@pytest.mark.parametrize("tt, ss, worse", [(100.0, 200.0, ("ss", 200.0)), (200.0, 100.0, ("tt", 200.0))])
+def test_worse_corner_in_both_orders(tt, ss, worse):
+    tables = tables_of({"tt": {"a": {"pdp_aj": tt}}, "ss": {"a": {"pdp_aj": ss}}})
+    assert study.worse_corner("a", tables) == worse
+
+
+def test_worse_corner_missing():
+    tables = tables_of({"tt": {"a": {"pdp_aj": 100.0}}, "ss": {"a": {"pdp_aj": None}}})
+    assert study.worse_corner("a", tables) is None
+
+
+@pytest.mark.parametrize("first, second, chosen", [(300.0, 400.0, "a"), (400.0, 300.0, "b")])
+def test_best_topology_in_both_orders(first, second, chosen):
+    tables = tables_of({corner: {"a": {**GOOD, "pdp_aj": first}, "b": {**GOOD, "pdp_aj": second}}
+                        for corner in ("tt", "ss")})
+    assert study.best(["a", "b"], {"a": LIMITS, "b": LIMITS}, tables) == (chosen, {})
+
+
+def test_best_ranks_by_the_worse_corner():
+    # a is better at tt but worse at its worse corner
+    tables = tables_of({"tt": {"a": {**GOOD, "pdp_aj": 100.0}, "b": {**GOOD, "pdp_aj": 200.0}},
+                        "ss": {"a": {**GOOD, "pdp_aj": 300.0}, "b": {**GOOD, "pdp_aj": 250.0}}})
+    assert study.best(["a", "b"], {"a": LIMITS, "b": LIMITS}, tables)[0] == "b"
+
+
+def test_best_passes_over_a_topology_that_misses_a_bound():
+    tables = tables_of({"tt": {"a": {**GOOD, "pdp_aj": 100.0, "vddl_min_mv": 920.0},
+                               "b": {**GOOD, "pdp_aj": 200.0}}})
+    chosen, passed_over = study.best(["a", "b"], {"a": LIMITS, "b": LIMITS}, tables)
+    assert chosen == "b"
+    assert passed_over == {"a": ["its lowest input supply is 920 mV at tt, over the specification's 900 mV"]}
+
+
+def test_no_topology_qualifies():
+    tables = tables_of({"tt": {"a": {**GOOD, "pdp_aj": None}}})
+    chosen, passed_over = study.best(["a"], {"a": LIMITS}, tables)
+    assert chosen is None and passed_over == {"a": ["its PDP is missing at a corner"]}
+
+
+# the page
+
+def corner(name, vdd, vddh, temp):
+    return characterise.Corner(name, name, vdd, vddh, temp, "typ", "typ", "typ", f"{name}.lib")
+
+
+def test_page_prints_a_missing_figure_as_missing():
+    corners = [corner("tt", 1.2, 3.3, 25)]
+    figures = {**GOOD, "rise_ps": 700.4, "fall_ps": None, "energy_fj": 500.0, "pdp_aj": 3000.0,
+               "area_um2": 907.2, "device_area_um2": 119.23}
+    kit = {**figures, "rise_ps": 600.0, "pdp_aj": 4000.0}
+    tables = tables_of({"tt": {"imshift_std": figures, study.KIT_CELL: kit}})
+    chosen, passed_over = study.best(["imshift_std", study.KIT_CELL], {"imshift_std": LIMITS,
+                                                                        study.KIT_CELL: LIMITS}, tables)
+    points = {"imshift_std": {1.2: {"delay_ps": 650.0, "energy_fj": None}}}
+    text = study.page(corners, tables, {"S": "a run"}, points, chosen, passed_over, "study/plot.png")
+    assert text.startswith(".. Generated by")
+    rows_ = text.split("   * - ")
+    std_row = next(row for row in rows_ if row.startswith("imshift_std\n"))
+    cells = [line.strip()[2:] for line in std_row.splitlines()[1:] if line.strip().startswith("- ")]
+    assert cells[:3] == ["700", "missing", "500"]
+    assert "650, missing" in text
+    assert "We would tape out imshift_std" in text
+    assert "PDP over the kit's sg13g2_LevelUp at tt: imshift_std 0.75" in text
+
+
+def test_plot_leaves_a_gap_for_a_missing_point(tmp_path):
+    points = {"a": {0.9: {"delay_ps": None, "energy_fj": None}, 1.2: {"delay_ps": 600.0, "energy_fj": 500.0}}}
+    path = tmp_path / "plot.png"
+    study.plot(points, path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_agreement_with_signoff():
+    study.agree({"rise_ps": 100.0, "pdp_aj": 1.0}, {"rise_ps": 100.9, "pdp_aj": None}, "case")
+    with pytest.raises(study.StudyError, match="rise_ps"):
+        study.agree({"rise_ps": 100.0}, {"rise_ps": 101.1}, "case")
+    with pytest.raises(study.StudyError, match="rise_ps None"):
+        study.agree({"rise_ps": None}, {"rise_ps": 100.0}, "case")
+
+
+# areas, against hand-drawn boxes
+
+def draw_devices(path, with_device=True):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    active = layout.layer(*tech.LAYERS["Activ"])
+    poly = layout.layer(*tech.LAYERS["GatPoly"])
+    # a tie row that no gate crosses, and the cell's outline
+    top.shapes(active).insert(db.DBox(0, 0, 20, 0.5))
+    top.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.DBox(0, 0, 20, 10))
+    if with_device:
+        top.shapes(active).insert(db.DBox(2, 2, 4, 3))
+        top.shapes(poly).insert(db.DBox(2.9, 1.8, 3.1, 3.6))
+        top.shapes(active).insert(db.DBox(6, 5, 7, 8))
+        top.shapes(poly).insert(db.DBox(6.4, 4.8, 6.6, 8.2))
+    layout.write(str(path))
+
+
+def test_device_area_by_hand(tmp_path):
+    path = tmp_path / "case.gds"
+    draw_devices(path)
+    # diffusion and gates from x 2 to 7 and y 1.8 to 8.2
+    assert study.device_area(path, "case") == pytest.approx(5 * 6.4)
+    assert study.cell_area(path, "case") == pytest.approx(200)
+
+
+def test_device_area_without_a_transistor(tmp_path):
+    path = tmp_path / "case.gds"
+    draw_devices(path, with_device=False)
+    with pytest.raises(study.StudyError, match="no transistor"):
+        study.device_area(path, "case")
+
+
+def test_device_area_of_a_missing_cell(tmp_path):
+    path = tmp_path / "case.gds"
+    draw_devices(path)
+    with pytest.raises(study.StudyError, match="no cell other"):
+        study.device_area(path, "other")
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.device_area(tmp_path / "none.gds", "case")
+
+
+# the kit run against a second bench
+
+SECOND_BENCH = """* second bench: one pulse through the kit's converter and through an ideal translator
+{header}
+.param vdd={vdd}
+.param vddh={vddh}
+.include cells.spice
+Vin in 0 pulse(0 {vdd} 2n 20p 20p 10n 40n)
+Vd d 0 {vdd}
+Vh h 0 {vddh}
+XD a in d 0 sg13g2_inv_4
+XK d h 0 a x sg13g2_LevelUp
+{loads}
+XDB ab in d 0 sg13g2_inv_4
+E1 xb 0 ab 0 {ratio}
+{base_loads}
+* the converter held still, for its static current
+Vsa sa 0 dc 0
+Vsd sd 0 {vdd}
+Vsh sh 0 {vddh}
+XS sd sh 0 sa sx sg13g2_LevelUp
+.control
+set num_threads=1
+op
+let s0 = -(i(vsd) + i(vsh) + i(vsa)) * 1e9
+echo "static_a0 = $&s0"
+alter vsa dc = {vdd}
+op
+let s1 = -(i(vsd) + i(vsh) + i(vsa)) * 1e9
+echo "static_a1 = $&s1"
+tran 2p 24n
+* X falls as the input pulse rises, and rises as it falls
+meas tran out_f when v(y1)={half} rise=1
+meas tran base_f when v(yb1)={half} rise=1
+meas tran out_r when v(y1)={half} fall=1
+meas tran base_r when v(yb1)={half} fall=1
+let rise = (out_r - base_r) * 1e12
+let fall = (out_f - base_f) * 1e12
+echo "rise = $&rise"
+echo "fall = $&fall"
+.endc
+.end
+"""
+
+
+def inverters(prefix, output, supply):
+    return "\n".join(f"X{prefix}{k}N {prefix}{k} {output} 0 0 sg13_hv_nmos w=0.74u l=0.45u ng=1\n"
+                     f"X{prefix}{k}P {prefix}{k} {output} {supply} {supply} sg13_hv_pmos w=1.80u l=0.45u ng=1"
+                     for k in range(1, 5))
+
+
+def test_kit_run_against_a_second_bench(tmp_path):
+    tt = next(c for c in characterise.corners() if c.name == "tt")
+    kitref = study.kit_reference()
+    spice = kitref.spice
+    order = study.port_order(study.subckt_ports(spice.read_text(), study.KIT_CELL, spice), PORTS, study.KIT_CELL)
+    body = study.adapt(study.read_deck("std"), "imshift_std", PORTS, study.KIT_CELL, order)
+    extracted = study.extract(kitref, [study.KIT_CELL, "sg13g2_inv_4"], tmp_path)
+    cells = extracted["sg13g2_inv_4"] + extracted[study.KIT_CELL]
+    job = study.Job(study.KIT_CELL, tt, tt.vdd)
+    deck_figures = study.execute(job, body, cells, tmp_path / "deck", kitref.kit)
+
+    second = SECOND_BENCH.format(header=characterise.header(tt), vdd=tt.vdd, vddh=tt.vddh,
+                                 ratio=tt.vddh / tt.vdd, half=tt.vddh / 2,
+                                 loads=inverters("y", "x", "h"), base_loads=inverters("yb", "xb", "h"))
+    text, where = characterise.simulate(second, tmp_path / "second", kitref.kit, {"cells.spice": cells})
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    assert {"rise", "fall", "static_a0", "static_a1"} <= set(found), where
+
+    # rise and fall differ by more than a tenth, so a swap would show
+    assert abs(found["rise"] - found["fall"]) > 0.1 * found["rise"]
+    assert deck_figures["rise_ps"] == pytest.approx(found["rise"], rel=0.05)
+    assert deck_figures["fall_ps"] == pytest.approx(found["fall"], rel=0.05)
+    assert deck_figures["static_a0_na"] == pytest.approx(found["static_a0"], rel=0.1)
+    assert deck_figures["static_a1_na"] == pytest.approx(found["static_a1"], rel=0.1)
+
+
+def test_failed_measure_reads_as_missing(tmp_path):
+    # ngspice echoes "name = " with no value when a measure found no crossing in its window
+    deck = """failed measure
+V1 a 0 pulse(0 1 1n 10p 10p 5n 20n)
+R1 a 0 1k
+.control
+tran 10p 10n
+meas tran t_first when v(a)=0.5 rise=1
+meas tran t_late when v(a)=0.5 rise=1 from=2n to=9n
+let rise_ps = (t_late - t_first) * 1e12
+let fall_ps = t_first * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = study.figures_of(process.stdout, "case")
+    assert found["rise_ps"] is None
+    assert found["fall_ps"] == pytest.approx(1005, abs=1)

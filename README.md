@@ -33,11 +33,34 @@ converter's at tt and 1.41 times at ss (`signoff/pending`).
 
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
-and which reaches the bond pad through the pad's secondary protection. They
-never drive c2p of the kit's output pads (sg13g2_IOPadOut4mA and its kin): c2p
-is a core-domain input that drives thin-oxide gates of the pad's own level-up
-converter, so 3.3 V there overstresses them. For that reason the demonstrator,
-which the brief puts on eight output pads, is to be built on analog pads.
+and which reaches the bond pad through the pad's secondary protection. The
+kit's output pads (sg13g2_IOPadOut4mA and its kin) take c2p in the core domain:
+c2p drives thin-oxide gates of the pad's own level-up converter, so 3.3 V there
+overstresses them, and our slices never drive it. For that reason the
+demonstrator, which the brief puts on eight output pads, is to be built on
+analog pads.
+
+## Which converter to tape out
+
+We would tape out imshift_std, the standard cross-coupled converter. It meets
+every locked row at tt and ss, and its power-delay product on the paper's bench
+is the lowest of the three converters compared: 0.80 of the kit's
+sg13g2_LevelUp at tt and 0.55 at ss. imshift_dvf4 meets the rows too, but its
+slow rise puts its power-delay product at 1.09 of the kit's at tt and 0.78 at
+ss. The kit's sg13g2_LevelUp, the converter that the output pads already hold,
+reaches full swing only down to 920 mV of input supply at both corners, over
+the specification's 900 mV, while imshift_std works down to 730 mV. The kit's
+cell is far smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices
+against 119 um2), and its energy per transition is lower at the nominal supply
+(519 fJ against 594 fJ at tt).
+
+The figures, the runs that made them and a plot of delay and energy against
+input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
+from the last `make signoff` run and from our own deck, `benches/std.sp`, run
+unchanged on the kit's cell as `signoff extract signoff/kitref.toml` gives it
+(figures above: `make signoff` then `make study`, corners tt and ss, vectors of
+seed 1). CI runs `make study` on what it has just built and fails when the
+committed page differs from the one it writes.
 
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
@@ -50,17 +73,19 @@ given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
 On a fresh machine, from the repository's root, as root (the set-up installs
 Debian packages with apt and the package with pip):
 
-    make setup all     # draw, extract and characterise every slice, then run signoff
+    make setup all     # draw, extract and characterise every slice, run signoff, write the study page
     make setup test    # run the tests
 
 `make setup` needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
-ngspice, KLayout, Magic and Netgen on the PATH.
+ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
+its Python dependencies, klayout and matplotlib (for the study's plot).
 Other targets: `make gds` draws the slices into `build/gds`, `make lef`
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
-cores). `make test` extracts first, because one test simulates the extracted
-standard converter a second time.
+cores). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
+(about 4 min on eight cores). `make test` extracts first, because one test
+simulates the extracted standard converter a second time.
 
 ## PCells in the KLayout GUI
 
