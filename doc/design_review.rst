@@ -217,8 +217,9 @@ architecture*, where step 1 is the current one.
        latch searches (*the imshift architecture*, CI budget).
      - Every ``tran`` of the converter decks caps its step at 10 ps.
        ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
-       took 12 min 42 s with the tests, the characterisation, the three
-       benches at tt and ss and both faults.
+       took 27 min 48 s with the tests, the characterisation, the three
+       benches at tt and ss, both faults and ``make study`` (14 min 14 s of
+       it for the study's 16 deck runs).
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
        takes 95 um2, so slice area cannot rank the converters.

@@ -653,8 +653,9 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
         tables[corner.name] = table_rows
     run_text["L"] = (f"`make study`: device areas and the kit cell's bounding box read from {GDS}/CELL.gds "
                      f"and {kitref.gds.name} by imshift study")
+    supplies = ", ".join(f"{vdd:g}" for vdd in PLOT_VDD)
     run_text["P"] = (f"`make study` at {typical.name}, VDDH {typical.vddh:g} V, vectors of seed 1: each "
-                     f"topology's deck (the kit's on {DECK}) at VDD {', '.join(f'{vdd:g}' for vdd in PLOT_VDD)} V, run folders "
+                     f"topology's deck (the kit's on {DECK}) at VDD {supplies} V, run folders "
                      f"{folder}/runs/TOPOLOGY/")
 
     points = {topology: {vdd: done[Job(topology, typical, vdd)] for vdd in PLOT_VDD}
