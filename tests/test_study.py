@@ -172,6 +172,20 @@ def test_report_without_figures_fails():
         study.signoff_areas(CASES / "no_such_report.json")
 
 
+@pytest.mark.parametrize("first, second", [(100, 50), (50, 100)])
+def test_limits_take_the_tighter_row_in_either_order(first, second):
+    rows_ = {"a": {"figure": "std.static_a0_na", "max": first, "min": 1},
+             "b": {"figure": "std.static_a0_na", "max": second, "min": 2}}
+    assert study.limits_of("std", rows_) == {"static_a0_na": (2, 50)}
+
+
+def test_spec_row_without_a_figure_fails():
+    with pytest.raises(study.StudyError, match="lacks its name or figure"):
+        study.spec_rows([CASES / "spec_no_figure.toml"])
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.spec_rows([CASES / "no_such_config.toml"])
+
+
 def test_limits_are_the_specifications():
     limits = study.limits_of("std", rows())
     assert limits["vddl_min_mv"] == (-math.inf, 900)

@@ -188,7 +188,7 @@ def deck_of(job, body):
              f"VDDH {job.corner.vddh:.2f} V, {job.corner.temp:g} C",
              characterise.header(job.corner), ".option seed=1", f".param vdd={job.vdd:g}",
              f".param vddh={job.corner.vddh:g}", ".include cells.spice"]
-    return "\n".join(lines) + "\n" + body + ".end\n" * (not body.rstrip().lower().endswith(".end"))
+    return "\n".join(lines) + "\n" + body
 
 
 def figures_of(text, where):
