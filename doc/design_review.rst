@@ -6,7 +6,7 @@ into *the imshift architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
 and step numbers refer to the section Order of work of *the imshift
-architecture*, where step 1 is the current one.
+architecture*.
 
 .. list-table::
    :header-rows: 1
@@ -41,10 +41,17 @@ architecture*, where step 1 is the current one.
        rise delay, and 250 against 216 ps fall.
        test_direct_and_subtracted_delay_agree in ``tests/test_benches.py``
        runs the DVF4 deck at tt and holds the two within 25 % for each edge,
-       which catches a factor of 2 or a swapped edge. The energy comparison
-       is a listed miss there (cell_energy_fj is 0.46 of energy_fj, since
-       only energy_fj counts the load's crowbar current on DVF4's slow rise);
-       it is the row ``bench:paper`` in ``signoff/pending``.
+       which catches a factor of 2 or a swapped edge.
+       test_energy_against_two_edges sets up the same bench apart from the
+       deck, with one rise and one fall of A at tt and the base subtracted,
+       and halves the energy of the two edges: 637.2 fJ against the deck's
+       636.7 fJ for imshift_dvf4, and 594.8 against 594.1 fJ for
+       imshift_std. It holds the two within 1 %, which catches a factor of 2
+       and a left-out supply of the cell or the load.
+       The comparison of cell_energy_fj with energy_fj stays a listed miss
+       (cell_energy_fj is 0.46 of energy_fj, since only energy_fj counts the
+       load's crowbar current on DVF4's slow rise); it is the row
+       ``bench:paper`` in ``signoff/pending``.
    * - R2
      - The lowest input supply misses the 900 mV row.
        The standard converter at the kit's LevelUp sizes stops working below
@@ -66,6 +73,10 @@ architecture*, where step 1 is the current one.
        730 mV for imshift_std at tt and ss, and 760 mV (tt) and 750 mV (ss)
        for imshift_dvf4. The same deck on the kit's extracted sg13g2_LevelUp
        gives 920 mV at both corners (``make study``, ``doc/study.rst``).
+       test_lowest_supply_against_the_sweep in ``tests/test_benches.py``
+       runs ``benches/sizing/vddl_sweep.py`` on the extracted imshift_dvf4
+       at tt, a search of its own from the nominal supply down in 10 mV
+       steps, and holds it within 20 mV of the deck: both give 760 mV.
        The sizing loop is not built yet (``study:sizing_loop`` in
        ``signoff/pending``), so the schematic sweep in ``doc/dvf4.rst`` chose
        the first sizing. With M2 at 12.0/0.45 in six fingers it gives 760 mV at tt,
@@ -88,9 +99,10 @@ architecture*, where step 1 is the current one.
      - imshift_iso is built with A and EN on VDDH and no device on VDD
        (``schematics/imshift_iso.spice``); test_iso_all_thick_oxide in
        ``tests/test_slices.py`` checks that every one of its devices is
-       thick-oxide. The spec row iso_static and the logic check need the
-       clamp's bench and its Liberty, which are not built yet; both are
-       listed in ``signoff/pending``.
+       thick-oxide. In ``signoff run signoff/imshift.toml`` the spec row
+       iso_static (``benches/iso.sp``, worst of the four A, EN states) gives
+       0.0007 nA at tt and 0.093 nA at ss, and the logic check passes for
+       imshift_iso at both corners.
    * - R4
      - With EN low and the core powered, the always-on M2 of imshift_dvf4en
        passes A onto X against the EN pull-down and draws about 100 uA
@@ -122,7 +134,14 @@ architecture*, where step 1 is the current one.
        test_reverse_pick_in_either_order and
        test_iso_static_max_picks_the_worst_state in ``tests/test_benches.py``
        run the decks' own pick lines in ngspice on unequal values in both
-       orders.
+       orders. test_reverse_against_operating_points takes the current into
+       the 1.2 V network from DC operating points of the extracted cell at
+       tt (the VDD pin with A low, the VDD and A pins with A high) and holds
+       the deck's reverse_signed_na within 10 % of the worse state.
+       Both states of both converters are negative, that is, the network
+       delivers current: imshift_dvf4 gives -0.190 nA (A high) and
+       imshift_std -0.062 nA (A low) in the deck and at the operating
+       point alike, so reverse_na is 0.
    * - R6
      - The input of DVF4 is a pass transistor.
        Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
@@ -135,11 +154,10 @@ architecture*, where step 1 is the current one.
        This stage is built in step 1.
        The sizing loop and the paper's bench still study the bare
        four-device core (*the imshift architecture*, Cells).
-     - The arcs check, and a lowest-supply bench driven through the cell's
-       own stage.
-       The arcs check comes with characterisation in step 3 and the bench
-       in step 4, and neither is built yet.
-       Both are listed in ``signoff/pending``.
+     - The arcs check of ``signoff run signoff/imshift.toml``, which passes
+       for imshift_dvf4 at tt and ss, and the lowest-supply search of
+       ``benches/dvf4.sp``, which drives the extracted cell through its own
+       stage (760 mV at tt, 750 mV at ss).
    * - R7
      - Kit standard-cell rails reach 0.22 um past the row edge.
        A VDDH Metal1 rail on the core edge of the slice would merge with the
@@ -152,7 +170,7 @@ architecture*, where step 1 is the current one.
        The demonstrator tile goes through LVS as well as DRC
        (*the imshift architecture*, Slice template and Demonstrator).
      - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
-       added in step 1, which checks that VSS is on the core (top) edge and
+       which checks that VSS is on the core (top) edge and
        VDDH on the pad (bottom) edge of every drawn slice.
        The rest is LVS of the demonstrator in
        ``signoff run signoff/demo.toml``, which comes in step 6.
@@ -172,7 +190,9 @@ architecture*, where step 1 is the current one.
        ``signoff/imshift.toml``, with the reason.
        test_static_against_an_operating_point in ``tests/test_benches.py``
        holds static_a0_na and static_a1_na of both converter decks at tt
-       within 10 % of a DC operating point. The iso deck's figures are
+       within 10 % of a DC operating point, and
+       test_reverse_against_operating_points does the same for
+       reverse_signed_na (R5). The iso deck's figures are
        operating points themselves, and they agree with the leakage
        of the iso Liberty (0.73 pA at tt in the bench, 2.4 pW over 3.3 V in
        the tt library), which was computed apart from the bench.
@@ -190,7 +210,7 @@ architecture*, where step 1 is the current one.
        and ``make demo`` runs the density rules first
        (*the imshift architecture*, Demonstrator).
      - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
-       added in step 1, which checks that VDD is on Metal1.
+       which checks that VDD is on Metal1.
        The rest is DRC with density in ``signoff run signoff/demo.toml``,
        which comes with the demonstrator in step 6.
        That run is not built yet and is listed in ``signoff/pending``.

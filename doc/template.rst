@@ -105,8 +105,8 @@ Tap policy: every slice carries both full-width tie rows and a tie in each
 VDD island, so no slice leans on its neighbours.
 No diffusion may lie farther than 20 um from a contacted tie of its own well
 (LU.a for P+ in an NWell, LU.b for N+ in the substrate).
-``imshift.checks.tie_distance`` measures this on each drawn slice in
-``tests/test_checks.py``.
+The kit's DRC deck, which ``signoff run signoff/imshift.toml`` runs on every
+cell, judges both rules; the project keeps no latch-up check of its own.
 With the rows above, every N+ diffusion lies within 6.5 um of the substrate
 tie row and every hv P+ diffusion within 1.7 um of the NWell tie row.
 

@@ -183,3 +183,33 @@ def test_run_deck_sets_the_converter(fake_ngspice, tmp_path):
     deck = (tmp_path / "vdd_1200mv.sp").read_text()
     assert ".include imshift_std.spice\n" in deck
     assert "XDUT a x vdd_cell vddh_cell 0 imshift_std\n" in deck
+
+
+# a netlist swept as it is
+
+def test_netlist_read(tmp_path):
+    path = tmp_path / "imshift_dvf4.spice"
+    path.write_text("* extracted\n.subckt imshift_dvf4 A X VDD VDDH VSS\n.ends\n")
+    assert vddl_sweep.read_netlist(path, DVF4).startswith("* extracted")
+
+
+def test_netlist_missing(tmp_path):
+    with pytest.raises(vddl_sweep.SweepError, match="no netlist"):
+        vddl_sweep.read_netlist(tmp_path / "imshift_dvf4.spice", DVF4)
+
+
+@pytest.mark.parametrize("line", [".subckt imshift_std A X VDD VDDH VSS", ".subckt imshift_dvf4 X A VDD VDDH VSS",
+                                  ".subckt imshift_dvf4 A X VDD VSS"])
+def test_netlist_of_another_cell_or_port_order(tmp_path, line):
+    path = tmp_path / "imshift_dvf4.spice"
+    path.write_text(f"{line}\n.ends\n")
+    with pytest.raises(vddl_sweep.SweepError, match="no subcircuit imshift_dvf4"):
+        vddl_sweep.read_netlist(path, DVF4)
+
+
+def test_netlist_with_size_refused(monkeypatch, tmp_path, capsys):
+    path = tmp_path / "imshift_dvf4.spice"
+    path.write_text(".subckt imshift_dvf4 A X VDD VDDH VSS\n.ends\n")
+    monkeypatch.setattr("sys.argv", ["vddl_sweep.py", "tt", "--netlist", str(path), "--size", "M2=8.0/0.45/4"])
+    with pytest.raises(SystemExit, match="cannot go with --netlist"):
+        vddl_sweep.main()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lowest input supply, delay and static current of a converter schematic per corner."""
+"""Lowest input supply, delay and static current of a converter, schematic or netlist, per corner."""
 
 import argparse
 import os
@@ -194,7 +194,8 @@ def swings(corner, results):
     return held and results.get("high_ns") is not None and results.get("low_ns") is not None
 
 
-def sweep(corner, converter, devices, label):
+def sweep(corner, converter, devices, label, netlist=None):
+    """One corner's sweep of the schematic with the given devices, or of a netlist as it is."""
     folder = BUILD / converter.cell / label / corner.name
     if folder.exists():
         shutil.rmtree(folder)
@@ -202,10 +203,14 @@ def sweep(corner, converter, devices, label):
     pdk_root = Path(os.environ["PDK_ROOT"])
     shutil.copy(pdk_root / os.environ["PDK"] / "libs.tech" / "ngspice" / ".spiceinit", folder)
 
-    schematic = converter.schematic.read_text()
-    for device in devices.values():
-        schematic = re.sub(rf"^{device.name} .*$", device.line(), schematic, flags=re.MULTILINE)
-    (folder / converter.schematic.name).write_text(schematic)
+    if netlist is None:
+        schematic = converter.schematic.read_text()
+        for device in devices.values():
+            schematic = re.sub(rf"^{device.name} .*$", device.line(), schematic, flags=re.MULTILINE)
+        (folder / converter.schematic.name).write_text(schematic)
+    else:
+        text = read_netlist(netlist, converter)
+        (folder / converter.schematic.name).write_text(text)
 
     nominal_mv = round(corner.vdd * 1000)
     nominal = run_deck(corner, folder, nominal_mv, converter)
@@ -232,6 +237,16 @@ def sweep(corner, converter, devices, label):
     raise SweepError(f"{corner.name}: still switching at {FLOOR_MV} mV, so the bench itself is suspect")
 
 
+def read_netlist(path, converter):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no netlist {path}")
+    text = path.read_text()
+    if not re.search(rf"^\.subckt {converter.cell} A X VDD VDDH VSS\s*$", text, re.MULTILINE | re.IGNORECASE):
+        raise SweepError(f"{path} holds no subcircuit {converter.cell} with ports A X VDD VDDH VSS")
+    return text
+
+
 def number(value, digits):
     return "failed" if value is None else f"{value:.{digits}f}"
 
@@ -244,7 +259,7 @@ def print_table(rows, converter):
         corner, nominal, devices = row["corner"], row["nominal"], row["devices"]
         lines.append([
             corner.name, f"{corner.vdd:.2f}", f"{corner.vddh:.2f}", str(corner.temp),
-            *(devices[name].label() for name in converter.devices),
+            *(devices[name].label() if devices else "-" for name in converter.devices),
             "failed" if row["vddl_min_mv"] is None else str(row["vddl_min_mv"]),
             number(nominal.get("rise_ps"), 0), number(nominal.get("fall_ps"), 0),
             number(nominal["static_a0_pa"], 1), number(nominal["static_a1_pa"], 1),
@@ -266,6 +281,8 @@ def main():
     parser.add_argument("--cell", choices=sorted(CONVERTERS), default="dvf4", help="converter to sweep")
     parser.add_argument("--size", action="append", type=parse_size, default=[], metavar="NAME=W/L[/NG]",
                         help="override an hv device of the schematic, W and L in um")
+    parser.add_argument("--netlist", type=Path, metavar="SPICE",
+                        help="sweep this netlist of the cell as it is, an extracted one say, not its schematic")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"parallel ngspice runs, at most {MAX_JOBS}")
     args = parser.parse_args()
 
@@ -286,17 +303,24 @@ def main():
             raise SweepError(f"no ngspice init file at $PDK_ROOT/{os.environ['PDK']}/libs.tech/ngspice/.spiceinit")
 
         converter = CONVERTERS[args.cell]
-        devices = core_devices(converter.schematic.read_text(), converter)
-        apply_sizes(devices, args.size, converter)
-        for device in devices.values():
-            check_rules(device)
-        label = "schematic"
-        if args.size:
-            label = "-".join(f"{name[1:]}_{devices[name].label().replace('/', '_')}"
-                             for name in sorted({name for name, *_ in args.size}))
+        if args.netlist is not None:
+            if args.size:
+                raise SweepError("--size sets schematic devices, so it cannot go with --netlist")
+            read_netlist(args.netlist, converter)
+            devices, label = None, "netlist"
+        else:
+            devices = core_devices(converter.schematic.read_text(), converter)
+            apply_sizes(devices, args.size, converter)
+            for device in devices.values():
+                check_rules(device)
+            label = "schematic"
+            if args.size:
+                label = "-".join(f"{name[1:]}_{devices[name].label().replace('/', '_')}"
+                                 for name in sorted({name for name, *_ in args.size}))
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            rows = list(pool.map(lambda name: sweep(CORNERS[name], converter, devices, label), args.corners))
+            rows = list(pool.map(lambda name: sweep(CORNERS[name], converter, devices, label, args.netlist),
+                                 args.corners))
     except SweepError as error:
         sys.exit(f"vddl_sweep: {error}")
 

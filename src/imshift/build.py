@@ -18,10 +18,9 @@ def layout_of(name, template=None):
 
 
 def check(name, layout, cell, template, pad_metal):
-    """Refuses a slice that breaks the tie distance or the metal clearance at the pad edge."""
+    """Refuses a slice whose metal comes too close to the pad at the pad edge."""
     pin = "X" if "X" in CELLS[name].PORTS else None
-    problems = checks.tie_distance(layout, cell)
-    problems += checks.pad_edge_clearance(layout, cell, pad_metal, template["pins.X"], pin=pin)
+    problems = checks.pad_edge_clearance(layout, cell, pad_metal, template["pins.X"], pin=pin)
     if problems:
         raise draw.RuleError("\n".join(problems))
 

@@ -114,12 +114,6 @@ M2_C1 = 0.05
 M2_D = 0.144
 M2_E = 0.24
 
-# latch-up
-LU_A = 20.0
-LU_B = 20.0
-LU_D = 6.0
-LU_D1 = 6.0
-
 
 class KitError(RuntimeError):
     pass

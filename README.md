@@ -84,8 +84,10 @@ rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
 cores). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 4 min on eight cores). `make test` extracts first, because one test
-simulates the extracted standard converter a second time.
+(about 4 min on eight cores). `make test` extracts first, because the bench
+tests simulate the extracted converters a second time: energy from one rise
+and one fall, static and reverse current from DC operating points, and the
+lowest input supply from `benches/sizing/vddl_sweep.py`.
 
 ## PCells in the KLayout GUI
 
