@@ -44,7 +44,8 @@ architecture*.
        which catches a factor of 2 or a swapped edge.
        test_energy_against_two_edges sets up the same bench apart from the
        deck, with one rise and one fall of A at tt and the base subtracted,
-       and halves the energy of the two edges: 637.2 fJ against the deck's
+       and halves the energy of the two edges (``make test``, one run of
+       each): 637.2 fJ against the deck's
        636.7 fJ for imshift_dvf4, and 594.8 against 594.1 fJ for
        imshift_std. It holds the two within 1 %, which catches a factor of 2
        and a left-out supply of the cell or the load.
@@ -237,8 +238,9 @@ architecture*.
        latch searches (*the imshift architecture*, CI budget).
      - Every ``tran`` of the converter decks caps its step at 10 ps.
        ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
-       took 27 min 48 s with the tests, the characterisation, the three
-       benches at tt and ss, both faults and ``make study`` (14 min 14 s of
+       took 26 min 23 s with the tests (5 min, the second simulations of
+       the bench figures among them), the characterisation, the three
+       benches at tt and ss, both faults and ``make study`` (13 min 4 s of
        it for the study's 16 deck runs).
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
