@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso
 APT_PACKAGES = make patch
 
-.PHONY: all setup gds lef extract views lib signoff study test
+.PHONY: all setup schematics gds lef extract views lib signoff study size test
 
 # sign-off first, because the study page reads its figures
 all:
@@ -14,6 +14,10 @@ setup:
 	if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null; then \
 		apt-get update && apt-get install -y --no-install-recommends $(APT_PACKAGES); fi
 	$(PYTHON) -m pip install -e '.[test]'
+
+# the converters' committed schematics, from the same sizing tables as their layout
+schematics:
+	$(PYTHON) -m imshift.cli schematic
 
 gds:
 	$(PYTHON) -m imshift.cli gds $(CELLS)
@@ -46,6 +50,10 @@ signoff: views
 # the study page, from the last signoff run and our deck on the kit's sg13g2_LevelUp
 study:
 	$(PYTHON) -m imshift.cli study
+
+# every point of both converters' grids at tt and ss, then doc/sizing.rst
+size:
+	$(PYTHON) -m imshift.cli size dvf4 std
 
 test: extract
 	$(PYTHON) -m pytest -q tests

@@ -69,24 +69,25 @@ architecture*.
        The standard converter gets a sizing of its own instead of the kit's.
        Until the temperature corners exist, the loop also prints ss at
        -40 C as a study condition (*the imshift architecture*, Sizing loop).
-     - The spec rows std_vddl_min and dvf4_vddl_min, and the sizing report.
-       On the extracted layout, ``signoff run signoff/imshift.toml`` measures
-       730 mV for imshift_std at tt and ss, and 760 mV (tt) and 750 mV (ss)
-       for imshift_dvf4. The same deck on the kit's extracted sg13g2_LevelUp
-       gives 920 mV at both corners (``make study``, ``doc/study.rst``).
+     - The spec rows std_vddl_min and dvf4_vddl_min, and the sizing report
+       ``doc/sizing.rst``. ``make size`` (``imshift size dvf4 std --jobs 8``
+       on eight cores, seed 1, tt and ss) drew, extracted, DRC-checked and
+       ran 72 DVF4 points (M3, M4 and M2, 44 min 43 s) and, in a second run
+       with the standard converter's grid widened, 54 standard-converter
+       points (22 min 31 s). It rejected 41 and 14 points for a lowest input
+       supply above 850 mV, failed none, and chose M3 0.80 / 0.45, M4
+       0.30 / 0.90 and M2 16.0 / 0.45 for DVF4 (830 mV at tt, 820 mV at ss)
+       and XMN1 4.0, XMN2 12.0, XMP1 0.30 / 0.45 and XMP2 1.00 / 0.45 for the
+       standard converter (810 mV at tt, 800 mV at ss). At ss and -40 C the
+       chosen points need 900 mV and 870 mV, reported as a study condition.
+       ``tests/test_sizing.py`` holds a point at 850 mV and rejects one at
+       860 mV at either corner, and runs a 2 x 2 DVF4 grid at tt in CI.
        test_lowest_supply_against_the_sweep in ``tests/test_benches.py``
        runs ``benches/sizing/vddl_sweep.py`` on the extracted imshift_dvf4
        at tt, a search of its own from the nominal supply down in 10 mV
-       steps, and holds it within 20 mV of the deck: both give 760 mV.
-       The sizing loop is not built yet (``study:sizing_loop`` in
-       ``signoff/pending``), so the schematic sweep in ``doc/dvf4.rst`` chose
-       the first sizing. With M2 at 12.0/0.45 in six fingers it gives 760 mV at tt,
-       750 mV at ss and 840 mV at ss and -40 C. With M2 at 4.0/0.45 it gives
-       860 mV at tt, so our own run does not reproduce the 0.89 to 0.90 V
-       quoted above.
-       The standard converter has its own sizing from the same sweep
-       (``doc/std.rst``): 730 mV at tt and ss and 810 mV at ss and -40 C,
-       on the schematic.
+       steps, and holds it within 20 mV of the deck. With M2 at 4.0/0.45 the
+       schematic sweep gives 860 mV at tt, so our own runs do not reproduce
+       the 0.89 to 0.90 V quoted above.
    * - R3
      - The first isolation clamp took A from the 1.2 V domain into an hv
        NAND2 on VDDH.

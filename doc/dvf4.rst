@@ -32,58 +32,65 @@ X follows A, from the 1.2 V domain into the 3.3 V domain.
      - pulls node n low while in is high
    * - M2
      - sg13_hv_nmos
-     - 12.00 / 0.45 x 6
+     - 16.00 / 0.45 x 8
      - X VDD in
      - pass device, gate on VDD, pulls X low
    * - M3
      - sg13_hv_pmos
-     - 0.40 / 0.60
+     - 0.80 / 0.45
      - X n VDDH
      - pull-up of X
    * - M4
      - sg13_hv_pmos
-     - 0.30 / 1.50
+     - 0.30 / 0.90
      - n X VDDH
      - keeper of node n
 
-The schematic is ``schematics/imshift_dvf4.spice``.
+The sizes are kept in ``src/imshift/cells/dvf4.toml``, the one table from
+which both the layout and ``schematics/imshift_dvf4.spice`` are written
+(``make schematics``), so LVS still compares two views of it.
 Every device on the VDDH side is thick-oxide.
 The lowest input supply, not delay, sets the sizes, because the fall of X is a
 ratioed fight between M2, with only VDD on its gate, and M3 with the full VDDH
 drive.
-A wide M2 and a narrow, long M3 and M4 keep that fight winnable at low VDD.
 
-First sizing
-------------
+Sizing
+------
 
-The sizes come from ``benches/sizing/vddl_sweep.py``, which runs
-``benches/sizing/converter_schematic.sp`` on the schematic (no layout parasitics)
-with the load of four unit hv inverters.
-It steps VDD down by 10 mV from the corner's value and reports the lowest VDD
-at which X still crosses 10 % and 90 % of VDDH within 20 ns of each input edge.
-Delays are from A at VDD/2 to X at VDDH/2 at the corner's own VDD.
+M2, M3 and M4 are the point that the sizing loop chose (``make size``,
+``doc/sizing.rst``). The loop drew, extracted and DRC-checked each of 72
+points (M3 0.4 to 1.0 um wide at L 0.45 and 0.6 um, M4 at L 0.45, 0.9 and
+1.5 um, M2 8, 12 and 16 um wide) and ran ``benches/dvf4.sp`` on each at tt
+and ss. It rejected the 41 points whose lowest input supply lay above 850 mV,
+and of the other 31 kept the least power-delay product at tt: 26890 aJ, with
+21364 aJ at ss. The trade is plain in the grid. A wider M3 at L 0.45 um
+speeds the rise but weakens M2's ratioed fall, and a keeper M4 at L 0.45 um
+holds node n so hard that all 24 such points need 880 mV or more. With M3
+at 0.80 / 0.45 um only M4 at L 0.9 um and M2 at 16 um stay under the bar
+(830 mV at tt and 820 mV at ss, against 860 mV with M2 at 12 um). M2 at
+16 um is the widest value of the grid, so a wider M2 is the next place to
+look. At ss and -40 C the chosen point needs 900 mV, which is a study
+condition and no spec row; the temperature corners are still open in
+``signoff/pending``.
 
-Command: ``python3 benches/sizing/vddl_sweep.py tt ss ss_m40 --jobs 1`` (the
-default ``--cell dvf4``)
-(2 min 9 s on this machine).
+The first sizing came from ``benches/sizing/vddl_sweep.py``, which runs
+``benches/sizing/converter_schematic.sp`` on the schematic with the same load
+and steps VDD down by 10 mV. It is kept as a quick schematic check
+(``--size`` overrides a device, ``--netlist`` sweeps an extracted netlist).
 
-======  ====  ====  ====  ===========  =======  =======  ============  ============
-corner  vdd   vddh  temp  vddl_min_mv  rise_ps  fall_ps  static_a0_pa  static_a1_pa
-======  ====  ====  ====  ===========  =======  =======  ============  ============
-tt      1.20  3.30  25    760          864      212      282.5         200.4
-ss      1.08  3.00  125   750          1387     387      1902.3        935.6
-ss_m40  1.08  3.00  -40   840          1050     334      7.3           12.1
-======  ====  ====  ====  ===========  =======  =======  ============  ============
+Layout
+------
 
-The same command with ``--size M2=8.0/0.45/4`` at tt and ss gives 780 mV and
-770 mV, and with ``--size M2=4.0/0.45/2`` at tt 860 mV, so the wider M2 was
-kept.
-Near the lowest supply the edges are slow: at tt and 760 mV X needs 11.4 ns to
-reach 90 % of VDDH.
-The figure says the cell still switches, not that it switches at speed.
-ss at -40 C, 10 mV inside the 850 mV that the sizing loop will demand, is the
-tightest condition, and it is a study condition only until the temperature
-corners come.
-These are schematic figures. The spec rows judge the extracted layout on
-``benches/dvf4.sp``, where ``signoff run signoff/imshift.toml`` measures 760 mV
-at tt and 750 mV at ss (``doc/study.rst``).
+The input stage sits in its own VDD island between the VDD and VSS rails, and
+the DVF4 core in the hv rows below it: M3 and M4 in the VDDH well, M1 and M2 in
+the hv NMOS row. The device columns follow the devices' drawn extents, so a
+new size moves its neighbours instead of running into them. M2's last drain
+ends 0.60 um right of the X spine, so the spine lands on the output track. M1
+sits 0.60 um left of M2's drawn shapes (``COLUMN_GAP``, more than every
+Activ, GatPoly, Cont and Metal1 spacing), M3's gate head sits over M1's drain,
+which node n joins on the track, and M4 sits 0.60 um left of M3. A finger
+wider than its hv row is refused. Node n and X share the local Metal1 track in
+two segments; M4's gate reaches X on Metal2 below the track. The net in runs on
+a Metal2 bus from the second inverter's drains over M2's sources to M1's gate,
+and M1's source rises on Metal2 to VSS.
+

@@ -53,78 +53,84 @@ MACRO imshift_dvf4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 45.555 0.900 45.715 1.590 ;
-      RECT 47.675 0.900 47.835 1.640 ;
-      RECT 45.895 1.740 46.185 2.140 ;
-      RECT 45.675 4.520 45.835 5.855 ;
-      RECT 45.610 5.855 45.900 6.145 ;
-      RECT 45.675 6.145 45.835 6.480 ;
-      RECT 43.675 1.330 43.835 3.000 ;
-      RECT 47.235 1.910 47.495 3.000 ;
-      RECT 43.675 3.000 47.495 3.300 ;
-      RECT 46.505 3.300 46.665 6.480 ;
-      RECT 53.875 4.520 54.035 5.355 ;
-      RECT 53.810 5.355 54.100 5.645 ;
-      RECT 53.875 5.645 54.035 6.480 ;
-      RECT 55.535 4.520 55.695 5.355 ;
-      RECT 55.470 5.355 55.760 5.645 ;
-      RECT 55.535 5.645 55.695 6.480 ;
-      RECT 57.195 4.520 57.355 5.355 ;
-      RECT 57.130 5.355 57.420 5.645 ;
-      RECT 57.195 5.645 57.355 6.480 ;
-      RECT 48.655 1.380 48.815 3.000 ;
-      RECT 48.655 3.000 58.185 3.300 ;
-      RECT 54.705 3.300 54.865 6.480 ;
-      RECT 56.365 3.300 56.525 6.480 ;
-      RECT 58.025 3.300 58.185 6.480 ;
-      RECT 58.855 4.520 59.015 5.355 ;
-      RECT 58.790 5.355 59.080 5.645 ;
-      RECT 58.855 5.645 59.015 6.480 ;
-      RECT 46.845 6.630 47.135 7.030 ;
-      RECT 59.195 6.700 59.455 7.260 ;
+      RECT 49.575 0.900 49.735 1.590 ;
+      RECT 51.275 0.900 51.435 2.010 ;
+      RECT 49.915 1.740 50.205 2.140 ;
+      RECT 50.105 4.520 50.265 5.855 ;
+      RECT 50.040 5.855 50.330 6.145 ;
+      RECT 50.105 6.145 50.265 6.480 ;
+      RECT 48.295 1.330 48.455 3.000 ;
+      RECT 50.835 2.310 51.095 3.000 ;
+      RECT 48.295 3.000 51.095 3.300 ;
+      RECT 50.935 3.300 51.095 6.480 ;
+      RECT 52.235 4.520 52.395 5.355 ;
+      RECT 52.170 5.355 52.460 5.645 ;
+      RECT 52.235 5.645 52.395 6.480 ;
+      RECT 53.895 4.520 54.055 5.355 ;
+      RECT 53.830 5.355 54.120 5.645 ;
+      RECT 53.895 5.645 54.055 6.480 ;
+      RECT 55.555 4.520 55.715 5.355 ;
+      RECT 55.490 5.355 55.780 5.645 ;
+      RECT 55.555 5.645 55.715 6.480 ;
+      RECT 57.215 4.520 57.375 5.355 ;
+      RECT 57.150 5.355 57.440 5.645 ;
+      RECT 57.215 5.645 57.375 6.480 ;
+      RECT 52.105 1.410 52.265 3.000 ;
+      RECT 52.105 3.000 58.205 3.300 ;
+      RECT 53.065 3.300 53.225 6.480 ;
+      RECT 54.725 3.300 54.885 6.480 ;
+      RECT 56.385 3.300 56.545 6.480 ;
+      RECT 58.045 3.300 58.205 6.480 ;
+      RECT 58.875 4.520 59.035 5.355 ;
+      RECT 58.810 5.355 59.100 5.645 ;
+      RECT 58.875 5.645 59.035 6.480 ;
+      RECT 51.275 6.630 51.565 7.030 ;
+      RECT 59.215 6.700 59.475 7.260 ;
       RECT 61.675 7.860 61.835 9.130 ;
-      RECT 63.675 7.860 63.835 9.130 ;
-      RECT 64.695 7.860 64.855 9.130 ;
-      RECT 65.715 7.860 65.875 9.130 ;
+      RECT 63.485 7.860 63.645 9.130 ;
+      RECT 64.505 7.860 64.665 9.130 ;
+      RECT 65.525 7.860 65.685 9.130 ;
       RECT 61.205 9.350 61.495 9.750 ;
       RECT 62.185 8.190 62.345 9.420 ;
-      RECT 62.185 9.420 63.495 9.680 ;
+      RECT 62.185 9.420 63.305 9.680 ;
       RECT 62.185 9.680 62.345 10.550 ;
-      RECT 64.185 8.190 64.345 9.405 ;
-      RECT 64.120 9.405 64.410 9.420 ;
-      RECT 65.205 8.190 65.365 9.420 ;
-      RECT 64.120 9.420 65.365 9.680 ;
-      RECT 64.120 9.680 64.410 9.695 ;
-      RECT 64.185 9.695 64.345 10.550 ;
-      RECT 65.205 9.680 65.365 10.550 ;
+      RECT 63.995 8.190 64.155 9.405 ;
+      RECT 63.930 9.405 64.220 9.420 ;
+      RECT 65.015 8.190 65.175 9.420 ;
+      RECT 63.930 9.420 65.175 9.680 ;
+      RECT 63.930 9.680 64.220 9.695 ;
+      RECT 63.995 9.695 64.155 10.550 ;
+      RECT 65.015 9.680 65.175 10.550 ;
       RECT 61.675 9.950 61.835 10.800 ;
-      RECT 63.675 9.950 63.835 10.800 ;
-      RECT 64.695 9.950 64.855 10.800 ;
-      RECT 65.715 9.950 65.875 10.800 ;
+      RECT 63.485 9.950 63.645 10.800 ;
+      RECT 64.505 9.950 64.665 10.800 ;
+      RECT 65.525 9.950 65.685 10.800 ;
     LAYER Metal2 ;
-      RECT 45.895 1.795 46.185 1.820 ;
+      RECT 49.915 1.795 50.205 1.820 ;
       RECT 57.355 1.000 57.855 1.820 ;
-      RECT 45.895 1.820 57.855 2.060 ;
-      RECT 45.895 2.060 46.185 2.085 ;
+      RECT 49.915 1.820 57.855 2.060 ;
+      RECT 49.915 2.060 50.205 2.085 ;
       RECT 57.355 2.060 57.855 3.295 ;
-      RECT 53.810 5.355 54.100 5.380 ;
-      RECT 55.470 5.355 55.760 5.380 ;
-      RECT 57.130 5.355 57.420 5.380 ;
-      RECT 58.790 5.355 59.080 5.380 ;
-      RECT 46.870 5.380 64.385 5.620 ;
-      RECT 53.810 5.620 54.100 5.645 ;
-      RECT 55.470 5.620 55.760 5.645 ;
-      RECT 57.130 5.620 57.420 5.645 ;
-      RECT 58.790 5.620 59.080 5.645 ;
-      RECT 46.870 5.620 47.110 6.685 ;
-      RECT 46.845 6.685 47.135 6.975 ;
-      RECT 64.145 5.620 64.385 9.405 ;
-      RECT 64.120 9.405 64.410 9.695 ;
+      RECT 52.170 5.355 52.460 5.380 ;
+      RECT 53.830 5.355 54.120 5.380 ;
+      RECT 55.490 5.355 55.780 5.380 ;
+      RECT 57.150 5.355 57.440 5.380 ;
+      RECT 58.810 5.355 59.100 5.380 ;
+      RECT 51.300 5.380 64.195 5.620 ;
+      RECT 52.170 5.620 52.460 5.645 ;
+      RECT 53.830 5.620 54.120 5.645 ;
+      RECT 55.490 5.620 55.780 5.645 ;
+      RECT 57.150 5.620 57.440 5.645 ;
+      RECT 58.810 5.620 59.100 5.645 ;
+      RECT 51.300 5.620 51.540 6.685 ;
+      RECT 51.275 6.685 51.565 6.975 ;
+      RECT 63.955 5.620 64.195 9.405 ;
+      RECT 63.930 9.405 64.220 9.695 ;
       RECT 61.205 9.405 61.495 9.550 ;
       RECT 61.150 9.550 61.550 10.340 ;
-      RECT 45.610 5.855 45.900 6.145 ;
-      RECT 45.635 6.145 45.875 10.925 ;
-      RECT 45.610 10.925 45.900 11.215 ;
+      RECT 50.040 5.855 50.330 6.145 ;
+      RECT 50.065 6.145 50.305 10.925 ;
+      RECT 50.040 10.925 50.330 11.215 ;
   END
 END imshift_dvf4
 

@@ -144,9 +144,8 @@ def test_direct_and_subtracted_delay_agree(dvf4_tt):
     assert dvf4_tt["fall_ps"] == pytest.approx(dvf4_tt["direct_fall_ps"], rel=0.25)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the paper's bench energy_fj is 2.2 times cell_energy_fj "
-                   "at tt, because DVF4's slow rise of X draws crowbar current through the load, which only "
-                   "energy_fj counts; see bench:paper in signoff/pending")
+# Until the sizing loop this was a listed miss (2.2 times at the first sizing, whose slow rise drew
+# crowbar current through the load); at the chosen sizing it passes.
 def test_cell_energy_within_a_factor_of_two_thirds(dvf4_tt):
     assert dvf4_tt["cell_energy_fj"] == pytest.approx(dvf4_tt["energy_fj"], rel=0.33)
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from imshift import sizes
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "sizing" / "vddl_sweep.py"
 
 # benches/ is no package, so the script is loaded from its path
@@ -153,9 +155,15 @@ def test_run_deck_exit_status(fake_ngspice, tmp_path):
 
 # schematic parsing
 
+def table_label(cell, name):
+    size = sizes.load(cell).devices[name]
+    text = f"{vddl_sweep.microns(size['w'])}/{vddl_sweep.microns(size['l'])}"
+    return text if size["nf"] == 1 else f"{text}x{size['nf']}"
+
+
 def test_core_devices():
     devices = vddl_sweep.core_devices(DVF4.schematic.read_text(), DVF4)
-    assert devices["XM2"].label() == "12.00/0.45x6"
+    assert devices["XM2"].label() == table_label("imshift_dvf4", "M2")
 
 
 def test_core_devices_missing_device():
@@ -168,7 +176,7 @@ def test_core_devices_missing_device():
 def test_core_devices_of_std():
     devices = vddl_sweep.core_devices(STD.schematic.read_text(), STD)
     assert sorted(devices) == ["XMN1", "XMN2", "XMP1", "XMP2"]
-    assert devices["XMP1"].label() == "0.30/2.00"
+    assert devices["XMP1"].label() == table_label("imshift_std", "MP1")
 
 
 def test_size_of_unknown_device_refused():

@@ -13,6 +13,6 @@ module imshift_dvf4 (
 );
     assign X = A;
     specify
-        (A => X) = (0.6081, 0.2064);
+        (A => X) = (0.3912, 0.2114);
     endspecify
 endmodule

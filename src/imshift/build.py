@@ -5,15 +5,21 @@ from . import checks, draw, template as template_
 from .cells import dvf4, iso, std, tap
 
 CELLS = {module.NAME: module for module in (tap, dvf4, std, iso)}
+# the cells drawn from a sizing table, whose schematics are written from it
+CONVERTERS = {module.NAME: module for module in (dvf4, std)}
 
 
-def layout_of(name, template=None):
+def layout_of(name, template=None, sizes=None):
+    """The slice drawn into a new layout; sizes, for a converter, replace its sizing table's."""
     if name not in CELLS:
         raise draw.RuleError(f"no cell {name!r}; the library has {', '.join(CELLS)}")
     template = template or template_.load()
     layout = draw.new_layout()
     cell = layout.create_cell(name)
-    CELLS[name].draw(draw.Canvas(layout, cell), template)
+    if sizes is None:
+        CELLS[name].draw(draw.Canvas(layout, cell), template)
+    else:
+        CELLS[name].draw(draw.Canvas(layout, cell), template, sizes)
     return layout, cell
 
 

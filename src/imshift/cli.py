@@ -1,9 +1,12 @@
-"""imshift command line: gds and lef views, characterisation, Liberty, Verilog, datasheets and the study."""
+"""imshift command line: schematics, gds and lef views, characterisation, Liberty, Verilog, datasheets,
+the sizing loop and the study."""
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
-from . import build, characterise, checks, datasheet, draw, lef, liberty, study, tech, template, verilog
+from . import (build, characterise, checks, datasheet, draw, lef, liberty, schematic, sizes, sizing, study, tech,
+               template, verilog)
 
 
 def corners_named(names):
@@ -53,6 +56,9 @@ def main(argv=None):
     gds = commands.add_parser("gds", help="draw slices into GDS")
     gds.add_argument("cells", nargs="*", default=list(build.CELLS))
     gds.add_argument("--out", default="build/gds")
+    sch = commands.add_parser("schematic", help="write the converters' schematics from their sizing tables")
+    sch.add_argument("cells", nargs="*", default=list(build.CONVERTERS))
+    sch.add_argument("--out", default="schematics")
     lef_ = commands.add_parser("lef", help="write the LEF of slices")
     lef_.add_argument("cells", nargs="*", default=list(build.CELLS))
     lef_.add_argument("--out", default="build/lef")
@@ -70,11 +76,29 @@ def main(argv=None):
     study_.add_argument("--kit-cell", default=study.KIT_CELL)
     study_.add_argument("--page", default=str(study.PAGE))
     study_.add_argument("--plot", default=str(study.PLOT))
+    size = commands.add_parser("size", help="the sizing loop of the converters, then doc/sizing.rst")
+    size.add_argument("cells", nargs="+", help="dvf4, std or both")
+    size.add_argument("--axis", action="append", default=[], metavar="KEY=V1,V2",
+                      help="sweep only these values of one axis of the table's grid")
+    size.add_argument("--corner", action="append", default=[], help="a corner of the specification (default: all)")
+    size.add_argument("--jobs", type=int, default=None, help="points in parallel (default: the cores)")
+    size.add_argument("--out", default=str(sizing.OUT))
+    size.add_argument("--page", default=str(sizing.PAGE))
     args = parser.parse_args(argv)
 
     try:
         if args.command == "gds":
             for path in build.write_gds(args.cells, args.out):
+                print(f"imshift: wrote {path}")
+        elif args.command == "schematic":
+            folder = Path(args.out)
+            folder.mkdir(parents=True, exist_ok=True)
+            for name in args.cells:
+                if name not in build.CONVERTERS:
+                    raise sizes.SizeError(f"{name} has no sizing table; the converters are "
+                                          f"{', '.join(build.CONVERTERS)}")
+                path = folder / f"{name}.spice"
+                path.write_text(schematic.write(build.CONVERTERS[name]))
                 print(f"imshift: wrote {path}")
         elif args.command == "lef":
             folder = Path(args.out)
@@ -127,8 +151,17 @@ def main(argv=None):
             page.write_text(study.page(characterise.corners(), tables, runs, points, chosen, passed_over,
                                        plot.relative_to(page.parent)))
             print(f"imshift: wrote {page}")
+        elif args.command == "size":
+            if args.jobs is not None and args.jobs < 1:
+                raise sizing.SizingError("--jobs must be at least 1")
+            command = "imshift " + shlex.join(sys.argv[1:] if argv is None else argv)
+            results = sizing.size(args.cells, args.axis, corners_named(args.corner), args.jobs, args.out, command)
+            page = Path(args.page)
+            page.parent.mkdir(parents=True, exist_ok=True)
+            page.write_text(sizing.page(results, args.out))
+            print(f"imshift: wrote {page}")
     except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, tech.KitError,
-            ValueError) as error:
+            sizes.SizeError, sizing.SizingError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

@@ -1,36 +1,43 @@
 """imshift_dvf4: lv input stage on VDD and the DVF4 core on VDDH."""
-from .. import tech
-from ..pcells.mos import draw_mos
+from .. import sizes as sizes_, tech
+from ..draw import RuleError
 from ..pcells.ties import draw_via1
 from .frame import draw_frame
-from .parts import PAD, WIRE2, finger_width, head_via, input_pin, lv_inverter, spine_x, vdd_island, x_pin
+from .parts import (COLUMN_GAP, PAD, WIRE2, extent, finger_width, head_via, input_pin, lv_inverter, mos, probe,
+                    row_fits, spine_x, vdd_island, x_pin)
 
 NAME = "imshift_dvf4"
+TITLE = "DVF4 level-up shifter, 1.2 V to 3.3 V, with its own lv input stage"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 # signal pins and the rail each swings to; the function in Liberty syntax
 INPUTS = {"A": "VDD"}
 OUTPUTS = {"X": ("VDDH", "A")}
 ROLE = "level_shifter"
 
-# device sizes in um, matching schematics/imshift_dvf4.spice
-M1 = dict(w=2.00, l=0.45, nf=1)
-M2 = dict(w=12.00, l=0.45, nf=6)
-M3 = dict(w=0.40, l=0.60, nf=1)
-M4 = dict(w=0.30, l=1.50, nf=1)
-I1P = dict(w=1.12, l=0.13, nf=1)
-I1N = dict(w=0.74, l=0.13, nf=1)
-I2P = dict(w=4.48, l=0.13, nf=4)
-I2N = dict(w=2.96, l=0.13, nf=4)
+# devices as drain, gate, source and bulk; their sizes are in dvf4.toml
+CIRCUIT = (
+    ("input stage on VDD", (
+        ("I1N", "ab A VSS VSS", "sg13_lv_nmos"),
+        ("I1P", "ab A VDD VDD", "sg13_lv_pmos"),
+        ("I2N", "in ab VSS VSS", "sg13_lv_nmos"),
+        ("I2P", "in ab VDD VDD", "sg13_lv_pmos"),
+    )),
+    ("DVF4 core on VDDH", (
+        ("M1", "n in VSS VSS", "sg13_hv_nmos"),
+        ("M2", "X VDD in VSS", "sg13_hv_nmos"),
+        ("M3", "X n VDDH VDDH", "sg13_hv_pmos"),
+        ("M4", "n X VDDH VDDH", "sg13_hv_pmos"),
+    )),
+)
 
-# lower-left Activ x of each column of devices, from the centre of the X pin
-X_M4 = -14.00
-X_M3 = -10.00
-X_M1 = -12.00
-X_M2 = -3.80
+# the last drain of M2 ends this far right of the X spine, so the spine lands on the output track
+M2_REACH = 0.60
+# lower-left Activ x of the first lv inverter, from the X spine
 X_I1 = 4.00
-X_I2 = 6.00
 
-def draw(canvas, template):
+
+def draw(canvas, template, sizes=None):
+    sizes = sizes or sizes_.load(NAME).devices
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
@@ -40,25 +47,37 @@ def draw(canvas, template):
     x_low = template["pins.X"][0]
     spine = spine_x(template)
 
-    def column(offset):
-        return tech.snap(spine + offset)
+    # columns from the devices' drawn extents: M2 by the spine, M1 to its left, M3 with its head
+    # over M1's drain, which node n joins, and M4 to the left of M3
+    p_bottom = template["rows.hv_pmos_bottom"]
+    n_top = template["rows.hv_nmos_top"]
+    n_width = finger_width(sizes["M2"])
+    n_bottom = tech.snap(n_top - n_width)
+    m1_bottom = tech.snap(n_top - finger_width(sizes["M1"]))
+    for name, polarity in (("M1", "n"), ("M2", "n"), ("M3", "p"), ("M4", "p")):
+        row_fits(sizes[name], template, polarity)
+    shapes = {
+        "M1": probe("n", True, sizes["M1"], strap="top", head="right", y=m1_bottom),
+        "M2": probe("n", True, sizes["M2"], strap="top", head="right", y=n_bottom),
+        "M3": probe("p", True, sizes["M3"], strap="top", head="left", y=p_bottom, wells=False),
+        "M4": probe("p", True, sizes["M4"], strap="top", head="right", y=p_bottom, wells=False),
+    }
+    x_m2 = tech.snap(spine + M2_REACH - shapes["M2"].drain_strips()[-1].x2)
+    x_m1 = tech.snap(x_m2 + extent(shapes["M2"])[0] - COLUMN_GAP - extent(shapes["M1"])[1])
+    x_m3 = tech.snap(x_m1 + shapes["M1"].strips[1].x2 - shapes["M3"].head[2])
+    x_m4 = tech.snap(x_m3 + extent(shapes["M3"])[0] - COLUMN_GAP - extent(shapes["M4"])[1])
 
     # hv PMOS row, in the VDDH well
-    p_bottom = template["rows.hv_pmos_bottom"]
-    m4 = draw_mos(canvas, "p", True, finger_width(M4), M4["l"], M4["nf"], strap="top", head="right",
-                  x=column(X_M4), y=p_bottom, wells=False)
-    m3 = draw_mos(canvas, "p", True, finger_width(M3), M3["l"], M3["nf"], strap="top", head="left",
-                  x=column(X_M3), y=p_bottom, wells=False)
+    m4 = mos(canvas, "p", True, sizes["M4"], strap="top", head="right", x=x_m4, y=p_bottom, wells=False)
+    m3 = mos(canvas, "p", True, sizes["M3"], strap="top", head="left", x=x_m3, y=p_bottom, wells=False)
     for source in (m4.strips[1], m3.strips[0]):
         canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1)
 
     # hv NMOS row
-    n_width = finger_width(M2)
-    n_bottom = tech.snap(template["rows.hv_nmos_top"] - n_width)
-    m1 = draw_mos(canvas, "n", True, finger_width(M1), M1["l"], M1["nf"], strap="top", head="right",
-                  x=column(X_M1), y=tech.snap(template["rows.hv_nmos_top"] - finger_width(M1)))
-    m2 = draw_mos(canvas, "n", True, n_width, M2["l"], M2["nf"], strap="top",
-                  head="right", x=column(X_M2), y=n_bottom)
+    m1 = mos(canvas, "n", True, sizes["M1"], strap="top", head="right", x=x_m1, y=m1_bottom)
+    m2 = mos(canvas, "n", True, sizes["M2"], strap="top", head="right", x=x_m2, y=n_bottom)
+    if m3.strips[1].x1 > m2.drain_strips()[0].x1 or m4.strips[0].x1 > m1.strips[1].x1:
+        raise RuleError("a drain lies off its track segment; the device columns do not fit")
 
     # node n: M1 drain, M4 drain, M3 gate
     n_drain = m1.strips[1]
@@ -94,8 +113,12 @@ def draw(canvas, template):
     canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
 
     # lv input stage
-    i1p, _ = lv_inverter(canvas, template, I1P, I1N, column(X_I1))
-    i2p, _ = lv_inverter(canvas, template, I2P, I2N, column(X_I2))
+    x_i1 = tech.snap(spine + X_I1)
+    options = dict(strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
+    first, second = probe("p", False, sizes["I1P"], **options), probe("p", False, sizes["I2P"], **options)
+    x_i2 = tech.snap(x_i1 + extent(first)[1] + COLUMN_GAP - extent(second)[0])
+    i1p, _ = lv_inverter(canvas, template, sizes["I1P"], sizes["I1N"], x_i1)
+    i2p, _ = lv_inverter(canvas, template, sizes["I2P"], sizes["I2N"], x_i2)
     vdd_island(canvas, template, i1p, i2p)
     strap_low, strap_high = template["rows.lv_strap"]
 

@@ -6,6 +6,9 @@ from ..pcells.ties import draw_rail, draw_tie, draw_via1
 WIRE2 = 0.24     # Metal2 wire width
 PAD = tech.V1_A + 2 * tech.V1_C1
 HEAD_PAD = 0.40  # Metal1 length on a head via, for M1.d
+# space between the drawn extents of two devices in a row, past every Activ, GatPoly,
+# Cont and Metal1 spacing rule; their implants, wells and oxide merge
+COLUMN_GAP = 0.60
 
 
 def finger_width(size):
@@ -28,6 +31,22 @@ def probe(polarity, hv, size, **options):
     """The device as mos() would draw it at x = 0, on a scratch layout, to place others by it."""
     layout = draw.new_layout()
     return mos(draw.Canvas(layout, layout.create_cell("probe")), polarity, hv, size, x=0.0, **options)
+
+
+def extent(device):
+    """x range of a device's Activ, GatPoly, Cont and Metal1, with room for a via pad on its head."""
+    xs = [device.activ[0], device.activ[2], device.strap[0], device.strap[2]]
+    xs += [edge for strip in device.strips for edge in (strip.x1, strip.x2)]
+    if device.head:
+        xs += [device.head[2] - PAD, device.head[0] + PAD]
+    return min(xs), max(xs)
+
+
+def row_fits(size, template, polarity):
+    """Refuses a finger wider than its hv row."""
+    row = template["rows.hv_pmos_width" if polarity == "p" else "rows.hv_nmos_width"]
+    if finger_width(size) > row + 1e-9:
+        raise draw.RuleError(f"a finger of {finger_width(size)} um is wider than the hv {polarity}-row ({row} um)")
 
 
 def head_via(canvas, head, x):

@@ -1,34 +1,40 @@
 """imshift_std: the standard cross-coupled converter, an lv input inverter on VDD and the
 hv pull-downs and cross-coupled PMOS pair on VDDH."""
-from .. import tech
+from .. import sizes as sizes_, tech
 from ..draw import RuleError
 from ..pcells.ties import draw_via1
 from .frame import draw_frame
-from .parts import PAD, WIRE2, finger_width, head_via, input_pin, lv_inverter, mos, probe, spine_x, vdd_island, x_pin
+from .parts import (COLUMN_GAP, PAD, WIRE2, extent, finger_width, head_via, input_pin, lv_inverter, mos, probe,
+                    row_fits, spine_x, vdd_island, x_pin)
 
 NAME = "imshift_std"
+TITLE = "standard cross-coupled level-up shifter, 1.2 V to 3.3 V, X = A"
 PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 # signal pins and the rail each swings to; the function in Liberty syntax
 INPUTS = {"A": "VDD"}
 OUTPUTS = {"X": ("VDDH", "A")}
 ROLE = "level_shifter"
 
-# device sizes in um, w the total width, matching schematics/imshift_std.spice
-MN1 = dict(w=4.00, l=0.45, nf=2)
-MN2 = dict(w=16.00, l=0.45, nf=8)
-MP1 = dict(w=0.30, l=2.00, nf=1)
-MP2 = dict(w=0.50, l=0.45, nf=1)
-IP = dict(w=2.24, l=0.13, nf=2)
-IN = dict(w=1.48, l=0.13, nf=2)
+# devices as drain, gate, source and bulk; their sizes are in std.toml
+CIRCUIT = (
+    ("input inverter on VDD", (
+        ("IN", "ab A VSS VSS", "sg13_lv_nmos"),
+        ("IP", "ab A VDD VDD", "sg13_lv_pmos"),
+    )),
+    ("hv pull-downs and cross-coupled hv PMOS pair on VDDH", (
+        ("MN1", "xb A VSS VSS", "sg13_hv_nmos"),
+        ("MN2", "X ab VSS VSS", "sg13_hv_nmos"),
+        ("MP1", "xb X VDDH VDDH", "sg13_hv_pmos"),
+        ("MP2", "X xb VDDH VDDH", "sg13_hv_pmos"),
+    )),
+)
 
-# lower-left Activ x of each device, from the centre of the X pin
-X_MN2 = -4.00
-X_MN1 = -6.85
-X_MP2 = -5.50
-X_MP1 = -9.00
+# the last drain of MN2 ends this far right of the X spine, so the spine lands on the output track
+MN2_REACH = 0.60
 
 
-def draw(canvas, template):
+def draw(canvas, template, sizes=None):
+    sizes = sizes or sizes_.load(NAME).devices
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
@@ -37,23 +43,38 @@ def draw(canvas, template):
     x_low = template["pins.X"][0]
     spine = spine_x(template)
 
-    def column(offset):
-        return tech.snap(spine + offset)
+    # columns from the devices' drawn extents: MN2 by the spine, MN1 to its left, MP2 with its
+    # head over MN1's last drain, which node xb joins, and MP1 to the left of MP2 and of MN1's drains
+    p_bottom = template["rows.hv_pmos_bottom"]
+    n_top = template["rows.hv_nmos_top"]
+    mn1_bottom = tech.snap(n_top - finger_width(sizes["MN1"]))
+    mn2_bottom = tech.snap(n_top - finger_width(sizes["MN2"]))
+    for name, polarity in (("MN1", "n"), ("MN2", "n"), ("MP1", "p"), ("MP2", "p")):
+        row_fits(sizes[name], template, polarity)
+    shapes = {
+        "MN1": probe("n", True, sizes["MN1"], strap="top", head="left", y=mn1_bottom),
+        "MN2": probe("n", True, sizes["MN2"], strap="top", head="left", y=mn2_bottom),
+        "MP1": probe("p", True, sizes["MP1"], strap="top", head="left", y=p_bottom, wells=False),
+        "MP2": probe("p", True, sizes["MP2"], strap="top", head="left", y=p_bottom, wells=False),
+    }
+    x_mn2 = tech.snap(spine + MN2_REACH - shapes["MN2"].drain_strips()[-1].x2)
+    x_mn1 = tech.snap(x_mn2 + extent(shapes["MN2"])[0] - COLUMN_GAP - extent(shapes["MN1"])[1])
+    x_mp2 = tech.snap(x_mn1 + shapes["MN1"].drain_strips()[-1].x2 - shapes["MP2"].head[2])
+    x_mp1 = tech.snap(min(x_mp2 + extent(shapes["MP2"])[0] - COLUMN_GAP - extent(shapes["MP1"])[1],
+                          x_mn1 + shapes["MN1"].drain_strips()[0].x1 - shapes["MP1"].strips[1].x1))
 
     # hv PMOS row in the VDDH well: MP1 (gate X, drain xb) and MP2 (gate xb, drain X)
-    p_bottom = template["rows.hv_pmos_bottom"]
-    mp1 = mos(canvas, "p", True, MP1, strap="top", head="left", x=column(X_MP1), y=p_bottom, wells=False)
-    mp2 = mos(canvas, "p", True, MP2, strap="top", head="left", x=column(X_MP2), y=p_bottom, wells=False)
+    mp1 = mos(canvas, "p", True, sizes["MP1"], strap="top", head="left", x=x_mp1, y=p_bottom, wells=False)
+    mp2 = mos(canvas, "p", True, sizes["MP2"], strap="top", head="left", x=x_mp2, y=p_bottom, wells=False)
     for device in (mp1, mp2):
         source = device.strips[0]
         canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1 + 0.01)
 
     # hv NMOS row: MN1 (gate A, drain xb) and MN2 (gate ab, drain X), sources on VSS
-    n_top = template["rows.hv_nmos_top"]
-    mn1 = mos(canvas, "n", True, MN1, strap="top", head="left", x=column(X_MN1),
-              y=tech.snap(n_top - finger_width(MN1)))
-    mn2 = mos(canvas, "n", True, MN2, strap="top", head="left", x=column(X_MN2),
-              y=tech.snap(n_top - finger_width(MN2)))
+    mn1 = mos(canvas, "n", True, sizes["MN1"], strap="top", head="left", x=x_mn1, y=mn1_bottom)
+    mn2 = mos(canvas, "n", True, sizes["MN2"], strap="top", head="left", x=x_mn2, y=mn2_bottom)
+    if mp2.strips[1].x1 > mn2.drain_strips()[0].x1:
+        raise RuleError("a drain of X lies off its track segment; the device columns do not fit")
 
     # node xb on the left of the track: MP1 drain, MN1 drain, MP2 gate
     xb_drains = [mp1.strips[1], *mn1.drain_strips()]
@@ -85,7 +106,7 @@ def draw(canvas, template):
 
     # VSS: a Metal2 bus over every NMOS source, up to the VSS rail at the right end of MN2
     sources = mn1.source_strips() + mn2.source_strips()
-    bus_y = tech.snap(n_top - finger_width(MN2) / 2)
+    bus_y = tech.snap(n_top - finger_width(sizes["MN2"]) / 2)
     vss_y = tech.snap((vss_low + height) / 2)
     for strip in sources:
         draw_via1(canvas, strip.x, bus_y)
@@ -96,9 +117,9 @@ def draw(canvas, template):
 
     # lv input inverter, placed so that its gate head sits above the head of MN1
     a_x = tech.snap(mn1.head[0] + PAD / 2)
-    shape = probe("p", False, IP, strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
+    shape = probe("p", False, sizes["IP"], strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
     inverter_x = tech.snap(a_x - (shape.head[0] + PAD / 2))
-    ip, _ = lv_inverter(canvas, template, IP, IN, inverter_x)
+    ip, _ = lv_inverter(canvas, template, sizes["IP"], sizes["IN"], inverter_x)
     vdd_island(canvas, template, ip, ip)
 
     # A: pin at the core edge, down through the inverter's head to the head of MN1

@@ -1,0 +1,2 @@
+[device]
+M1 = {w = "wide", l = 0.45, nf = 1}

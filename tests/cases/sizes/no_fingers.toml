@@ -1,0 +1,2 @@
+[device]
+M1 = {w = 2.0, l = 0.45}

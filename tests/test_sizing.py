@@ -1,0 +1,367 @@
+import importlib.util
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from imshift import characterise, sizes, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+CELL = "imshift_dvf4"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def corner(name):
+    return next(found for found in characterise.corners() if found.name == name)
+
+
+def good():
+    return sizing.figures_of((CASES / "figures.out").read_text(), "case", corner("tt"))
+
+
+def both(**changes):
+    """Figures at tt and ss from the good case, with changes {corner: {figure: value}}."""
+    figures = {"tt": good(), "ss": good()}
+    for name, values in changes.items():
+        figures[name].update(values)
+    return figures
+
+
+# the lowest input supply bar
+
+@pytest.mark.parametrize("at", ["tt", "ss"])
+def test_850_mv_is_kept(at):
+    assert sizing.judge(both(**{at: {"vddl_min_mv": 850}}), sizing.spec_rows(CELL)) == []
+
+
+@pytest.mark.parametrize("at", ["tt", "ss"])
+def test_860_mv_is_rejected(at):
+    reasons = sizing.judge(both(**{at: {"vddl_min_mv": 860}}), sizing.spec_rows(CELL))
+    assert reasons == [f"lowest input supply 860 mV at {at}, above 850 mV"]
+
+
+# spec rows
+
+def test_binding_rows_of_one_cell():
+    rows = sizing.spec_rows(CELL, CASES / "limits.toml")
+    assert [row["name"] for row in rows] == ["dvf4_static_a0", "dvf4_energy_floor"]
+
+
+@pytest.mark.parametrize("at", ["tt", "ss"])
+def test_spec_row_at_its_max_is_kept(at):
+    assert sizing.judge(both(**{at: {"static_a0_na": 100.0}}), sizing.spec_rows(CELL)) == []
+
+
+@pytest.mark.parametrize("at", ["tt", "ss"])
+def test_spec_row_just_past_its_max_is_rejected(at):
+    reasons = sizing.judge(both(**{at: {"static_a0_na": 100.001}}), sizing.spec_rows(CELL))
+    assert reasons == [f"dvf4_static_a0 at {at}: static_a0_na 100.001, over its max 100"]
+
+
+def test_spec_row_under_its_min_at_its_own_corner_only():
+    rows = sizing.spec_rows(CELL, CASES / "limits.toml")
+    assert sizing.judge(both(ss={"energy_fj": 10.0}, tt={"energy_fj": 5.0}), rows) == []
+    assert sizing.judge(both(ss={"energy_fj": 9.99}), rows) == [
+        "dvf4_energy_floor at ss: energy_fj 9.99, under its min 10"]
+
+
+# the choice
+
+def row(label, verdict, pdp):
+    figures = {} if pdp is None else {"tt": {"pdp_aj": pdp}, "ss": {"pdp_aj": 2 * pdp}}
+    return {"label": label, "verdict": verdict, "figures": figures}
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 200.0), (200.0, 300.0)])
+def test_least_pdp_is_chosen_in_either_order(first, second):
+    rows = [row("a", "kept", first), row("b", "kept", second)]
+    assert sizing.choose(rows, ["tt", "ss"])["label"] == ("a" if first < second else "b")
+
+
+def test_failed_and_rejected_points_are_never_chosen():
+    rows = [row("failed", "failed", None), row("failed_fast", "failed", 10.0), row("rejected", "rejected", 20.0),
+            row("kept", "kept", 900.0)]
+    assert sizing.choose(rows, ["tt", "ss"])["label"] == "kept"
+
+
+def test_no_kept_point_no_choice():
+    assert sizing.choose([row("a", "rejected", 10.0), row("b", "failed", None)], ["tt", "ss"]) is None
+
+
+def test_no_choice_without_tt():
+    assert sizing.choose([row("a", "kept", 10.0)], ["ss"]) is None
+
+
+# failed runs, with a stand-in for ngspice
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "ngspice", folder / "ngspice")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    def prints(case, status=0):
+        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(CASES / case))
+        monkeypatch.setenv("FAKE_NGSPICE_STATUS", str(status))
+    return prints
+
+
+def measured(tmp_path, monkeypatch, netlist=True):
+    path = tmp_path / "extracted.spice"
+    if netlist:
+        path.write_text(f".subckt {CELL} A X VDD VDDH VSS\n.ends\n")
+    monkeypatch.setattr(sizing, "prepare", lambda job, setting, template, pad_metal: path)
+    setting = sizing.Setting("", sizing.spec_rows(CELL), {}, [corner("tt")])
+    job = sizing.Job(CELL, sizes.load(CELL), {"M3.w": 0.4}, tmp_path / "point")
+    return sizing.measure(job, setting, None, None)
+
+
+def test_good_run_is_kept(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("figures.out")
+    found = measured(tmp_path, monkeypatch)
+    assert (found["verdict"], found["reason"]) == ("kept", "")
+    assert found["figures"]["tt"] == good()
+
+
+@pytest.mark.parametrize("case, status, reason", [
+    ("figures.out", 1, "tt: .*ngspice exited with status 1"),
+    ("figures_nan.out", 0, "tt: pdp_aj = 'nan' is not a finite number"),
+    ("figures_abc.out", 0, "tt: pdp_aj = 'abc' is not a number"),
+    ("figures_no_pdp.out", 0, "tt: no pdp_aj printed"),
+    ("figures_no_vddl.out", 0, "tt: no vddl_min_mv printed, so X did not switch at VDD 1.2 V"),
+    ("figures_no_rise.out", 0, "tt: no rise_ps printed, so X did not follow the vector in time"),
+])
+def test_failed_run_is_a_failure_row(tmp_path, monkeypatch, fake_ngspice, case, status, reason):
+    fake_ngspice(case, status)
+    found = measured(tmp_path, monkeypatch)
+    assert found["verdict"] == "failed"
+    assert found["figures"] == {}
+    assert re.match(reason, found["reason"]), found["reason"]
+
+
+def test_missing_netlist_is_a_failure_row(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("figures.out")
+    found = measured(tmp_path, monkeypatch, netlist=False)
+    assert found["verdict"] == "failed"
+    assert found["reason"].startswith("tt: no extracted netlist")
+
+
+def test_refused_size_is_a_failure_row(tmp_path):
+    # M2 has 2 um fingers, so 13 um is refused before anything is drawn
+    setting = sizing.Setting("", [], {}, [corner("tt")])
+    job = sizing.Job(CELL, sizes.load(CELL), {"M2.w": 13.0}, tmp_path / "point")
+    found = sizing.measure(job, setting, None, None)
+    assert found["verdict"] == "failed"
+    assert found["reason"].startswith("sizing refused: imshift_dvf4 M2.w = 13.0 um")
+
+
+def test_loop_keeps_failure_rows_and_runs_the_chosen_point_cold(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("figures.out")
+
+    def prepare(job, setting, template, pad_metal):
+        if job.point["M4.l"] == 1.5:
+            raise sizing.PointError("DRC: a case failure")
+        path = job.folder / "extracted.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* case\n")
+        return path
+
+    monkeypatch.setattr(sizing, "prepare", prepare)
+    axes = ["M3.w=0.4", "M3.l=0.6", "M4.l=0.9,1.5", "M2.w=12.0"]
+    results = sizing.size(["dvf4"], axes, characterise.corners(), 2, tmp_path / "out", log=lambda *a, **k: None)
+    rows = results[CELL]["rows"]
+    assert [(found["point"]["M4.l"], found["verdict"]) for found in rows] == [(0.9, "kept"), (1.5, "failed")]
+    assert rows[1]["reason"] == "DRC: a case failure"
+    assert results[CELL]["chosen"] == rows[0]["label"]
+    assert results[CELL]["cold"]["corner"] == {"name": "ss_m40", "process": "ss", "vdd": 1.08, "vddh": 3.0,
+                                               "temp": -40}
+    assert results[CELL]["cold"]["figures"] == good()
+    assert json.loads((tmp_path / "out" / "dvf4" / "results.json").read_text()) == results[CELL]
+
+
+# the grid options
+
+@pytest.mark.parametrize("text, message", [
+    ("M3.w=0.5", r"--axis M3.w: 0.5 um is not on the grid of M3.w in dvf4.toml \(0.4, 0.6, 0.8, 1.0\)"),
+    ("M3.w=0.401", r"--axis M3.w: 0.401 um is off the 0.005 um drawing grid"),
+    ("M3.w=abc", r"--axis M3.w: 'abc' is not a size in um"),
+    ("M3.w=0.4,,0.6", r"--axis M3.w: '' is not a size in um"),
+    ("M3.w=0.4,0.4", r"--axis M3.w repeats 0.4"),
+    ("M9.w=0.4", r"--axis M9.w: no grid axis of that name \(imshift_dvf4 has M3.w, M3.l, M4.l, M2.w\)"),
+    ("M3.w", r"--axis 'M3.w' is not KEY=V1,V2"),
+])
+def test_bad_axis_is_refused(text, message):
+    with pytest.raises(sizes.SizeError, match=f"^{message}$"):
+        sizing.axes([sizes.load(CELL)], [text])
+
+
+def test_axis_replaces_one_axis_in_the_order_given():
+    table = sizes.load(CELL)
+    replaced = sizing.axes([table], ["M4.l=1.5,0.45"])[CELL]
+    grid = sizing.grid_of(table, replaced)
+    assert grid["M4.l"] == (1.5, 0.45) and grid["M3.w"] == table.grid["M3.w"]
+    assert len(sizing.points_of(grid)) == 4 * 2 * 2 * 3
+
+
+def test_axis_of_the_other_converter_reaches_it_alone():
+    tables = [sizes.load(CELL), sizes.load("imshift_std")]
+    assert sizing.axes(tables, ["MN1.w=2.0"]) == {CELL: {}, "imshift_std": {"MN1.w": (2.0,)}}
+
+
+def test_command_refuses_an_unknown_axis(tmp_path):
+    process = subprocess.run([sys.executable, "-m", "imshift.cli", "size", "dvf4", "--axis", "M9.w=0.4", "--out",
+                              str(tmp_path / "out"), "--page", str(tmp_path / "sizing.rst")],
+                             cwd=ROOT, capture_output=True, text=True, env=environment())
+    assert process.returncode != 0
+    assert "--axis M9.w: no grid axis of that name" in process.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_converter_is_refused():
+    with pytest.raises(sizing.SizingError, match="no converter 'iso'; the converters are dvf4, std"):
+        sizing.converters(["iso"])
+
+
+def test_configuration_reads_back():
+    entry = sizing.cell_entry(CELL)
+    data = tomllib.loads(sizing.configuration(CELL, entry, characterise.LIMITS))
+    assert data["cell"] == [entry]
+    assert Path(data["include"]).is_absolute() and Path(data["include"]).is_file()
+    assert data["library"]["cells"] == [CELL]
+
+
+# the page
+
+def results_of(corners, rows, chosen=None, cold=None):
+    return {"cell": CELL, "table": "dvf4.toml", "grid": {"M3.w": [0.4, 0.6]}, "seed": 1,
+            "corners": [{"name": name, "process": name, "vdd": 1.2, "vddh": 3.3, "temp": 25} for name in corners],
+            "bar_mv": 850, "spec_rows": ["dvf4_static_a0"], "command": "imshift size dvf4", "jobs": 2,
+            "points": len(rows), "rows": rows, "chosen": chosen, "cold": cold, "wall_s": 75.0}
+
+
+def page_row(value, verdict, reason, corners):
+    return {"label": f"M3w{value}", "point": {"M3.w": value}, "folder": f"build/size/dvf4/M3w{value}",
+            "figures": {name: good() for name in corners} if verdict != "failed" else {}, "verdict": verdict,
+            "reason": reason}
+
+
+def test_page_names_the_choice_and_the_cold_run(tmp_path):
+    rows = [page_row(0.4, "kept", "", ["tt", "ss"]), page_row(0.6, "failed", "DRC: M1.d *area*", ["tt", "ss"])]
+    cold = {"corner": {"name": "ss_m40"}, "figures": dict(good(), vddl_min_mv=900.0), "reason": ""}
+    text = sizing.page({CELL: results_of(["tt", "ss"], rows, "M3w0.4", cold)}, tmp_path)
+    assert text.splitlines()[0] == ".. Generated by `imshift size` (src/imshift/sizing.py); do not edit."
+    assert "The chosen point is M3.w 0.4 um" in text
+    assert "its lowest input supply is 900 mV, above the 850 mV bar" in text
+    assert "DRC: M1.d \\*area\\*" in text
+    assert "imshift_std has not been run yet" in text
+    assert "2 points in 1 min 15 s, of which 1 were kept, 0 rejected and 1 failed" in text
+    valid_rst(text)
+
+
+def test_page_without_tt_chooses_nothing(tmp_path):
+    text = sizing.page({CELL: results_of(["ss"], [page_row(0.4, "kept", "", ["ss"])])}, tmp_path)
+    assert "No point is chosen, because tt was not among the corners run" in text
+
+
+def test_page_without_a_kept_point(tmp_path):
+    rows = [page_row(0.4, "rejected", "lowest input supply 860 mV at tt, above 850 mV", ["tt"])]
+    text = sizing.page({CELL: results_of(["tt"], rows)}, tmp_path)
+    assert "No point was kept, so none is chosen." in text
+
+
+def test_page_keeps_the_other_converters_saved_results(tmp_path):
+    saved = dict(results_of(["tt"], [page_row(2.0, "kept", "", ["tt"])]), cell="imshift_std")
+    (tmp_path / "std").mkdir()
+    (tmp_path / "std" / "results.json").write_text(json.dumps(saved))
+    text = sizing.page({CELL: results_of(["tt"], [page_row(0.4, "kept", "", ["tt"])])}, tmp_path)
+    std = text[text.index("imshift_std\n-----------"):]
+    assert "not been run" not in std and re.search(r"^2\.0 ", std, re.MULTILINE)
+
+
+def valid_rst(text):
+    from docutils import core, nodes
+    tree = core.publish_doctree(text, settings_overrides={"report_level": 1, "warning_stream": False})
+    assert [node.astext() for node in tree.findall(nodes.system_message)] == []
+
+
+# the real 2 x 2 DVF4 grid
+
+def environment():
+    return {**os.environ, "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT / "src"),
+                                                                      os.environ.get("PYTHONPATH")]))}
+
+
+def load_script(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def grid_run(tmp_path_factory):
+    # Only tt is run, to keep this test inside the CI budget.
+    folder = tmp_path_factory.mktemp("size")
+    command = [sys.executable, "-m", "imshift.cli", "size", "dvf4", "--axis", "M3.w=0.4,0.6", "--axis", "M3.l=0.6",
+               "--axis", "M4.l=0.9,1.5", "--axis", "M2.w=12.0", "--corner", "tt", "--jobs", "2",
+               "--out", str(folder / "out"), "--page", str(folder / "sizing.rst")]
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment())
+    assert process.returncode == 0, process.stdout[-3000:] + process.stderr[-3000:]
+    results = json.loads((folder / "out" / "dvf4" / "results.json").read_text())
+    return results, (folder / "sizing.rst").read_text()
+
+
+def test_grid_has_four_rows_with_verdicts(grid_run):
+    results, _ = grid_run
+    assert len(results["rows"]) == 4
+    for found in results["rows"]:
+        assert found["verdict"] in ("kept", "rejected", "failed")
+        assert (found["reason"] == "") == (found["verdict"] == "kept"), found
+
+
+def test_kept_rows_have_every_tt_figure(grid_run):
+    results, _ = grid_run
+    for found in results["rows"]:
+        if found["verdict"] == "kept":
+            assert set(found["figures"]) == {"tt"}
+            assert set(found["figures"]["tt"]) == set(sizing.FIGURES)
+
+
+def test_pdp_against_a_hand_calculation(grid_run):
+    results, _ = grid_run
+    measured = [found for found in results["rows"] if "tt" in found["figures"]]
+    assert measured, "no point of the grid ran at tt"
+    figures = sorted(measured, key=lambda found: found["verdict"] != "kept")[0]["figures"]["tt"]
+    deck = load_script("converter_deck", ROOT / "benches" / "converter_deck.py")
+    transitions = deck.transitions(deck.bits())
+    # fJ over ns is uW, and uW times ps is aJ; the period is 4 ns at tt
+    expected = (figures["energy_fj"] * transitions / (101 * 4.0)
+                * (figures["rise_ps"] + figures["fall_ps"]) / 2)
+    assert figures["pdp_aj"] == pytest.approx(expected, rel=0.01)
+
+
+def test_grid_page(grid_run):
+    results, text = grid_run
+    assert text.startswith(".. Generated by `imshift size`")
+    assert "--corner tt --jobs 2" in text and "with 2 jobs. It covered 4 points" in text
+    if results["chosen"]:
+        assert "not run at ss and -40 C, because ss was not among the corners run" in text
+    else:
+        assert "No point was kept, so none is chosen." in text
+    lines = text.splitlines()
+    header = next(index for index, line in enumerate(lines) if line.split()[-2:] == ["verdict", "reason"])
+    closing = next(index for index in range(header + 2, len(lines)) if lines[index].startswith("===="))
+    assert closing - header - 2 == 4
