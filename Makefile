@@ -2,12 +2,13 @@ PYTHON ?= python3
 CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso
 APT_PACKAGES = make patch
 
-.PHONY: all setup schematics gds lef extract views lib signoff study size test
+.PHONY: all setup schematics gds lef extract views lib signoff study size demo test
 
 # sign-off first, because the study page reads its figures
 all:
 	$(MAKE) signoff
 	$(MAKE) study
+	$(MAKE) demo
 
 # apt needs root; elsewhere the packages must already be there
 setup:
@@ -54,6 +55,12 @@ study:
 # every point of both converters' grids at tt and ss, then doc/sizing.rst
 size:
 	$(PYTHON) -m imshift.cli size dvf4 std
+
+# the abutment array and the demonstrator tile, drawn, then signed off with density
+demo:
+	$(PYTHON) -m imshift.cli row
+	$(PYTHON) -m imshift.cli demo
+	signoff run signoff/demo.toml
 
 test: extract
 	$(PYTHON) -m pytest -q tests

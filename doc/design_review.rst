@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of *the design review of the plan* (R1 to R13)
+This table follows each finding of *the design review of the plan* (R1 to R19)
 into *the imshift architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -159,7 +159,7 @@ architecture*.
      - The arcs check of ``signoff run signoff/imshift.toml``, which passes
        for imshift_dvf4 at tt and ss, and the lowest-supply search of
        ``benches/dvf4.sp``, which drives the extracted cell through its own
-       stage (760 mV at tt, 750 mV at ss).
+       stage (830 mV at tt, 820 mV at ss).
    * - R7
      - Kit standard-cell rails reach 0.22 um past the row edge.
        A VDDH Metal1 rail on the core edge of the slice would merge with the
@@ -171,12 +171,16 @@ architecture*.
        within 12 um.
        The demonstrator tile goes through LVS as well as DRC
        (*the imshift architecture*, Slice template and Demonstrator).
-     - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
-       which checks that VSS is on the core (top) edge and
-       VDDH on the pad (bottom) edge of every drawn slice.
-       The rest is LVS of the demonstrator in
-       ``signoff run signoff/demo.toml``, which comes in step 6.
-       That run is not built yet and is listed in ``signoff/pending``.
+     - test_rails_on_their_edges in ``tests/test_slices.py`` checks that
+       VSS is on the core (top) edge and VDDH on the pad (bottom) edge of
+       every drawn slice. ``make demo`` (``signoff run signoff/demo.toml``)
+       passes LVS of imshift_demo, whose stub rows abut the slices' VSS
+       edge. The bottom row sits 0.43 um above the slices, joined to their
+       VSS rail by a Metal1 bridge, because with the two VSS rails
+       overlapping the kit cells' tap contacts come 0.08 um from the
+       slices' (Cnt.b) (``doc/demo.rst``).
+       test_stub_vss_rail_lies_on_the_slices_vss_rail in
+       ``tests/test_demo.py`` reads the joined Metal1 back from the GDS.
    * - R8
      - Leakage figures in the pA range (DVF4 static 0.07 to 25 pA, reverse
        about 1e-16 A) are where signoff takes a figure as printed without
@@ -211,11 +215,12 @@ architecture*.
        The template documentation gives the density budget for each layer,
        and ``make demo`` runs the density rules first
        (*the imshift architecture*, Demonstrator).
-     - In part by test_rails_on_their_edges in ``tests/test_slices.py``,
-       which checks that VDD is on Metal1.
-       The rest is DRC with density in ``signoff run signoff/demo.toml``,
-       which comes with the demonstrator in step 6.
-       That run is not built yet and is listed in ``signoff/pending``.
+     - test_rails_on_their_edges in ``tests/test_slices.py`` checks that
+       VDD is on Metal1. ``make demo`` passes DRC with density on
+       imshift_demo. With the end straps the tile's Metal3 to Metal5 stand
+       at 57.9, 56.8 and 56.8 % against 60 %, measured by the kit's density
+       deck in that run; the review's 59 % for the pads alone was not
+       reproduced (``doc/template.rst``, Density of the demonstrator).
    * - R10
      - The kit's output pad expects c2p in the core domain, because c2p
        drives an sg13_lv inverter gate inside sg13g2_GateLevelUpInv.
@@ -308,7 +313,8 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        imshift_dvf4 were redrawn on it and their LEF regenerated.
      - The template tests named under R17; ``signoff run
        signoff/imshift.toml`` (drc, lvs, lef) on the redrawn slices.
-       LVS of the tile with the pad comes with the demonstrator (R16).
+       ``make demo`` passes LVS of eight imshift_dvf4 slices on eight
+       sg13g2_IOPadAnalog pads, each X joined to its pad's padres.
    * - R15
      - The half-latch converter as planned (hv NMOS pass with its gate on
        VDD from A to node P, hv inverter from P to X, hv PMOS half-latch
@@ -347,9 +353,12 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        VSS, vss and iovss as one net, and Metal3 to Metal5 straps in the free
        area under the two end tap slices join the bands. Power pads there
        would raise Metal3 to about 67 % against the 60 % maximum.
-     - Not built yet: LVS in ``signoff run signoff/demo.toml``, which comes
-       with the demonstrator. The row ``demonstrator:tile`` in
-       ``signoff/pending`` carries the fix.
+     - ``make demo`` passes LVS of imshift_demo (648 devices and 19 ports
+       match) with the pad from ``sg13g2_io.spi``. signoff also asks that
+       both grounds meet in metal, not only in the substrate, so a Metal2
+       riser at each end joins the pads' iovss to the slices' VSS rail.
+       test_end_straps_join_the_pad_bands in ``tests/test_demo.py`` reads
+       each strap back from the GDS as one shape with the end pad's band.
    * - R17
      - On the analog pad's pin pad, X would put M4's gate straight on the
        bond pad, behind only the primary clamps and diodes. In the kit's
@@ -367,15 +376,18 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        test_x_moved_outside_padres_fails and test_x_narrower_than_padres_fails
        in ``tests/test_slices.py``; test_slices_clear_the_pad_edge and the
        cases either side of each limit in ``tests/test_checks.py``.
-       LVS of slice and pad together comes with the demonstrator (R16).
+       LVS of slice and pad together passes in ``make demo``, and
+       test_each_x_lands_on_its_pads_padres in ``tests/test_demo.py`` reads
+       each X back from the tile's GDS as one Metal2 shape with its pad's
+       padres. The demo bench (``benches/demo.sp``) drives every channel
+       through its buffer, slice and padres to the bond pad at DC.
    * - R18
      - A passing ``make demo`` on analog pads does not meet the brief's
        "eight sg13g2_io output pads" as written, and nothing said so.
      - medium
-     - The README states the departure and the c2p reason. The
-       demonstrator's page and its closing note will repeat it.
-     - The README, section Cells. The demonstrator's page is not built yet
-       (row ``demonstrator:tile``).
+     - The README states the departure and the c2p reason, and the
+       demonstrator's page ``doc/demo.rst`` repeats it.
+     - The README, section Demonstrator, and ``doc/demo.rst``.
    * - R19
      - The analog pads give Metal1 only 28 % of the tile against M1.j's
        35 % minimum, and kit fill cells in the core stub add only about 8 %,
@@ -384,5 +396,9 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
      - medium
      - Metal1 joins the fill over the pads' free area and the two end
        areas, and ``doc/template.rst`` gives its line in the density budget.
-     - Not built yet: DRC with density in ``signoff run signoff/demo.toml``.
-       The row ``demonstrator:tile`` in ``signoff/pending`` carries the fix.
+     - DRC with density in ``make demo`` passes with Metal1 at 37.5 %
+       (30.9 % before fill, measured by ``imshift.fill.density`` and by the
+       kit's density deck in that run, which agree to the last digit).
+       The kit's deck in that run checks the Activ and GatPoly fill rules;
+       it has none for metal fill, so ``tests/test_fill.py`` checks the
+       metal fill's widths and spacings on small cases.

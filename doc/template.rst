@@ -201,3 +201,65 @@ drawn slice and on cases 0.005 um either side of each limit. The keep-out is
 measured with Euclidean distance, the DRC deck's metric. The pad has no Metal1
 within 12.855 of its core edge, and the slices draw no Metal3, so Metal2 is the
 only layer that meets across this edge.
+
+Density of the demonstrator
+---------------------------
+
+The density rules judge a finished tile, so they are run on imshift_demo
+(``doc/demo.rst``) and on no slice. The pads give the tile most of its upper
+metal and little of its lower layers, so ``src/imshift/fill.py`` draws
+Activ, GatPoly, Metal1 and Metal2 fill (the x/22 filler layers) over the free
+area and none on Metal3 and above. Each fill square keeps the fill rules'
+spacing to every drawn shape and to the other squares, so it stays an island
+that LVS cannot join to a net. Each layer gets its minimum plus 2.5 points.
+
+The budget below was measured on the tile that ``make demo`` writes
+(``imshift demo``, 800 x 222.26 um by its bounding box). Both columns come from
+``imshift.fill.density``; the kit's density deck in ``signoff run
+signoff/demo.toml`` printed the same figures with fill, to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Without fill (%)
+     - With fill (%)
+     - Limits (%)
+   * - Activ
+     - 33.9
+     - 37.5
+     - 35 to 55
+   * - GatPoly
+     - 6.0
+     - 17.5
+     - 15 or more
+   * - Metal1
+     - 30.9
+     - 37.5
+     - 35 to 60
+   * - Metal2
+     - 8.6
+     - 37.5
+     - 35 to 60
+   * - Metal3
+     - 57.9
+     - 57.9
+     - 35 to 60
+   * - Metal4
+     - 56.8
+     - 56.8
+     - 35 to 60
+   * - Metal5
+     - 56.8
+     - 56.8
+     - 35 to 60
+   * - TopMetal1
+     - 53.5
+     - 53.5
+     - 25 to 70
+
+Metal3 to Metal5 hold the least margin, about 2 points, and most of that upper
+metal is the pads' own. The end straps add about 3.4 points on each of them,
+so wider straps or a Metal3 supply stripe across the tile would break the 60 %
+maximum (finding R9).
+

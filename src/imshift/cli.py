@@ -5,8 +5,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import (build, characterise, checks, datasheet, draw, lef, liberty, schematic, sizes, sizing, study, tech,
-               template, verilog)
+from . import (build, characterise, checks, datasheet, demo, draw, lef, liberty, row, schematic, sizes, sizing,
+               study, tech, template, verilog)
 
 
 def corners_named(names):
@@ -84,6 +84,13 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, default=None, help="points in parallel (default: the cores)")
     size.add_argument("--out", default=str(sizing.OUT))
     size.add_argument("--page", default=str(sizing.PAGE))
+    row_ = commands.add_parser("row", help="the abutment array imshift_row: its GDS and its schematic")
+    row_.add_argument("--gds", default="build/gds/imshift_row.gds")
+    row_.add_argument("--schematic", default="schematics/imshift_row.spice")
+    demo_ = commands.add_parser("demo", help="the demonstrator tile imshift_demo: its GDS and its schematic")
+    demo_.add_argument("--gds", default="build/gds/imshift_demo.gds")
+    demo_.add_argument("--schematic", default="schematics/imshift_demo.spice")
+    demo_.add_argument("--pad", default=demo.PAD_CELL, help="the kit's pad cell under each slice")
     args = parser.parse_args(argv)
 
     try:
@@ -160,8 +167,20 @@ def main(argv=None):
             page.parent.mkdir(parents=True, exist_ok=True)
             page.write_text(sizing.page(results, args.out))
             print(f"imshift: wrote {page}")
+        elif args.command == "row":
+            for path in row.write(args.gds, args.schematic):
+                print(f"imshift: wrote {path}")
+        elif args.command == "demo":
+            layout, _, _ = demo.tile(args.pad)
+            gds = Path(args.gds)
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            layout.write(str(gds))
+            print(f"imshift: wrote {gds}")
+            netlist = Path(args.schematic)
+            netlist.write_text(demo.schematic())
+            print(f"imshift: wrote {netlist}")
     except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, tech.KitError,
-            sizes.SizeError, sizing.SizingError, ValueError) as error:
+            sizes.SizeError, sizing.SizingError, demo.DemoError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

@@ -25,9 +25,40 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
+    # fill, which the density rules count with the drawn layer
+    "Activ.filler": (1, 22),
+    "GatPoly.filler": (5, 22),
+    "Metal1.filler": (8, 22),
+    "Metal2.filler": (10, 22),
+    "Metal3.filler": (30, 22),
+    "Metal4.filler": (50, 22),
+    "Metal5.filler": (67, 22),
+    "TopMetal1.filler": (126, 22),
+    # what keeps fill away: the kit's exclusion layers and the layers that fill rules name
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "nSD.block": (7, 21),
+    "Metal1.nofill": (8, 23),
+    "Metal1.slit": (8, 24),
+    "Metal2.nofill": (10, 23),
+    "Metal2.slit": (10, 24),
+    "TRANS": (26, 0),
+    "SalBlock": (28, 0),
+    "nBuLay": (32, 0),
+    "PWell.block": (46, 21),
+    "NoMetFiller": (160, 0),
 }
 
 # NWell
@@ -113,6 +144,41 @@ M2_C = 0.005
 M2_C1 = 0.05
 M2_D = 0.144
 M2_E = 0.24
+
+# Metal1 and Metal(n) global density, %
+M1_J = 35.0
+M1_K = 60.0
+MN_J = 35.0
+MN_K = 60.0
+
+# Activ:filler (AFIL_G and AFIL_G1 in %)
+AFIL_A = 5.00
+AFIL_A1 = 1.00
+AFIL_B = 0.42
+AFIL_C = 1.10
+AFIL_C1 = 0.42
+AFIL_D = 1.00
+AFIL_E = 1.00
+AFIL_G = 35.0
+AFIL_G1 = 55.0
+AFIL_I = 1.50
+
+# GatPoly:filler (GFIL_G in %)
+GFIL_A = 5.00
+GFIL_B = 0.70
+GFIL_C = 0.80
+GFIL_D = 1.10
+GFIL_E = 1.10
+GFIL_F = 1.10
+GFIL_G = 15.0
+GFIL_J = 0.18
+
+# Metal(n):filler
+MFIL_A1 = 1.00
+MFIL_A2 = 5.00
+MFIL_B = 0.42
+MFIL_C = 0.42
+MFIL_D = 1.00
 
 
 class KitError(RuntimeError):

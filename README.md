@@ -47,9 +47,27 @@ the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
 and which reaches the bond pad through the pad's secondary protection. The
 kit's output pads (sg13g2_IOPadOut4mA and its kin) take c2p in the core domain:
 c2p drives thin-oxide gates of the pad's own level-up converter, so 3.3 V there
-overstresses them, and our slices never drive it. For that reason the
-demonstrator, which the brief puts on eight output pads, is to be built on
-analog pads.
+overstresses them, and our slices never drive it.
+
+## Demonstrator
+
+`make demo` draws and signs off two tiles with `signoff run
+signoff/demo.toml`. imshift_row is the abutment array: the 64 ordered pairs
+of our four slices, each plain or mirrored, in one row of 65 slices. imshift_demo
+is the acceptance tile, 800 x 222 um: eight imshift_dvf4 slices on eight
+sg13g2_IOPadAnalog pads with each X over its pad's padres, an imshift_tap
+slice at each end, and a core stub of eight rows of the kit's standard cells
+whose buffers drive the eight A pins from pins IN0 to IN7 at the top edge.
+Both pass the kit's DRC and LVS, the tile with density, and its bench
+(`benches/demo.sp`) takes every channel from its input to its bond pad at
+tt, ss and ff. `doc/demo.rst` gives the floor plan, the supplies and the
+straps that join the pads' bands.
+
+The brief asks for eight output pads; the tile uses analog pads instead,
+because an output pad takes c2p in the core domain, where a 3.3 V signal
+overstresses thin oxide (findings R14 and R18). An imshift_dvf4 output is not
+a pad driver: it is sized for the paper's load of four unit hv inverters, and
+no pad-drive figure is measured here.
 
 ## Which converter to tape out
 
@@ -85,13 +103,15 @@ given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
 On a fresh machine, from the repository's root, as root (the set-up installs
 Debian packages with apt and the package with pip):
 
-    make setup all     # draw, extract and characterise every slice, run signoff, write the study page
+    make setup all     # draw, extract and characterise every slice, run signoff, write the study page,
+                       # then draw and sign off the demonstrator
     make setup test    # run the tests
 
 `make setup` needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
 ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
 its Python dependencies, klayout and matplotlib (for the study's plot).
-Other targets: `make schematics` rewrites the converters' schematics from
+Other targets: `make demo` draws imshift_row and imshift_demo and signs them
+off (about 1.5 min on eight cores), `make schematics` rewrites the converters' schematics from
 their sizing tables, `make size` runs the sizing loop and rewrites
 `doc/sizing.rst`, `make gds` draws the slices into `build/gds`, `make lef`
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
@@ -119,8 +139,9 @@ as an error instead.
 
 The project needs the `signoff` command, which runs the kit's DRC and LVS,
 extraction, the LEF checks and the specification's rows on what `make` has
-just built. Its configuration is `signoff/imshift.toml`, and
-`signoff/imshift.limits.toml` is the specification's locked part, which is
-never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off.
+just built. Its configuration for the library is `signoff/imshift.toml`, and
+`signoff/demo.toml` is the one for the demonstrator's two tiles. The library's
+configuration includes `signoff/imshift.limits.toml`, the specification's
+locked part, which is never edited here. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list in
 `signoff/pending`, which CI prints.
