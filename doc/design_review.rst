@@ -244,10 +244,12 @@ architecture*.
        latch searches (*the imshift architecture*, CI budget).
      - Every ``tran`` of the converter decks caps its step at 10 ps.
        ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
-       took 26 min 23 s with the tests (5 min, the second simulations of
-       the bench figures among them), the characterisation, the three
-       benches at tt and ss, both faults and ``make study`` (13 min 4 s of
-       it for the study's 16 deck runs).
+       took 32 min 13 s: the tests in 8 min 11 s (the second simulations
+       of the bench figures and the 2 x 2 DVF4 sizing grid among them; the
+       grid, run at tt only to fit the budget, took 2 min 55 s when timed
+       alone on two jobs), then the characterisation, the three benches at
+       tt and ss, both faults, ``make study`` and ``make demo`` (whose
+       ``signoff run signoff/demo.toml`` took 2 min 33 s).
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
        takes 95 um2, so slice area cannot rank the converters.

@@ -125,7 +125,7 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
     canvas = draw.Canvas(layout, top)
     tile_width = (PADS + 2) * width
     slice_y = PAD_HEIGHT
-    places = {"pads": [], "slices": [], "ends": [], "buffers": []}
+    places = {"pads": [], "slices": []}
 
     # pads and slices on the pitch, a tap slice at each end
     for index in range(PADS):
@@ -136,7 +136,6 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
         places["slices"].append(x)
     for x in (0.0, tile_width - width):
         canvas.place(slices[END], x, slice_y)
-        places["ends"].append(x)
 
     # core stub: the bottom row R0, the next MX on the shared VDD rail, and so on
     row_y = tech.snap(slice_y + height + STUB_GAP)
@@ -166,7 +165,6 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
     vss_low, vss_high = template["rails.VSS"]
     bridge = (slice_y + vss_high - 0.04, row_y - RAIL_HALF + 0.05)
     canvas.box("Metal1", 0, bridge[0], tile_width, bridge[1])
-    places["bridge"] = bridge
 
     # each buffer drives its slice's A and takes its own tile pin at the top edge
     for start, index in sorted(buffers.items()):
@@ -185,7 +183,6 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
         canvas.box("Metal2", in_x - WIRE2 / 2, in_y, in_x + WIRE2 / 2, stub_top + RAIL_HALF)
         canvas.box("Metal2.pin", in_x - WIRE2 / 2, stub_top - 0.50, in_x + WIRE2 / 2, stub_top + RAIL_HALF)
         label(canvas, "Metal2", f"IN{index}", in_x, stub_top)
-        places["buffers"].append((x0, a_pin))
 
     # the stub's rails join the slices' at both ends on Metal2
     vdd_low, vdd_high = template["rails.VDD"]
@@ -202,7 +199,6 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
     # under each end slice: Metal3 to Metal5 straps join the pads' iovdd and iovss pieces, a riser
     # takes iovdd to the slices' VDDH rail, and the pads' vdd band reaches the VDD rail
     vddh_low, vddh_high = template["rails.VDDH"]
-    places["straps"] = []
     for side in ("left", "right"):
         def span(x1, x2):
             if side == "left":
@@ -212,7 +208,6 @@ def tile(pad=PAD_CELL, kit=tech.KIT):
         for low, high in (IOVDD_BAND, IOVSS_BAND):
             for layer in STRAP_LAYERS:
                 canvas.box(layer, into[0], low, into[1], high)
-            places["straps"].append((side, into, (low, high)))
         riser = span(STRAP_WIDTH - 6.0, STRAP_WIDTH)
         canvas.box("Metal3", riser[0], IOVDD_BAND[1] - 1.0, riser[1], slice_y + vddh_high)
         via_array(canvas, "Via2", "Metal2", "Metal3", riser[0], slice_y + vddh_low + 0.10, riser[1],
