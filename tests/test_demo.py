@@ -102,6 +102,26 @@ def test_schematic_names_every_pad_and_input():
     assert " m=" not in text
 
 
+def test_committed_schematic_is_what_the_generator_writes():
+    from pathlib import Path
+    committed = Path(__file__).resolve().parents[1] / "schematics" / "imshift_demo.spice"
+    assert committed.read_text() == demo.schematic()
+
+
+def test_missing_kit_gds_refused(monkeypatch):
+    monkeypatch.setattr(demo, "IO_GDS", "libs.ref/sg13g2_io/gds/no_such.gds")
+    with pytest.raises(demo.DemoError, match="no_such.gds does not exist"):
+        demo.tile()
+
+
+def test_slice_without_its_pin_label_refused():
+    from imshift import draw
+    layout = draw.new_layout()
+    cell = layout.create_cell("bare")
+    with pytest.raises(demo.DemoError, match="bare has no A label on Metal2"):
+        demo.pin_x(layout, cell, "A")
+
+
 def test_nokit_refused():
     with pytest.raises(tech.KitError, match="nokit"):
         demo.tile(kit="nokit")

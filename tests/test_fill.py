@@ -148,6 +148,13 @@ def test_a_layer_short_of_its_minimum_draws_nothing():
         assert region(layout, cell, name).is_empty()
 
 
+def test_fill_past_a_maximum_draws_nothing():
+    layout, cell = case(size=100.0)
+    with pytest.raises(fill.FillError, match=r"Metal1 comes to .* over its maximum of 60 %"):
+        fill.fill(layout, cell, layers=["Metal1"], margin=26.0)
+    assert region(layout, cell, "Metal1.filler").is_empty()
+
+
 def test_density_of_a_hand_made_case():
     shapes = [("Metal1", (0.0, 0.0, 10.0, 10.0)), ("Metal2", (0.0, 0.0, 10.0, 10.0)),
               ("Metal2.filler", (5.0, 0.0, 15.0, 10.0)), ("Metal3", (10.0, 10.0, 14.0, 15.0))]

@@ -12,8 +12,8 @@ def table(name):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("off_grid", "off the 0.005 um drawing grid"),
-    ("garbled", "'wide' is not a size in um"),
+    ("off_grid", "2.003 um is off the 0.005 um grid"),
+    ("garbled", "M1.w = 'wide' is not a number"),
     ("no_fingers", "must give exactly w, l and nf"),
     ("broken", "cannot be read"),
     ("grid_unknown_device", "names no device"),
@@ -47,8 +47,9 @@ def test_width_off_the_fingers_refused():
 
 
 @pytest.mark.parametrize("value, message", [
-    ("0.4025", "off the 0.005 um drawing grid"), ("wide", "not a size"), ("-0.4", "not a positive size"),
-    ("nan", "not a positive size")])
+    ("0.4025", "0.4025 um is off the 0.005 um grid"), ("wide", "'wide' is not a number"),
+    ("-0.4", "'-0.4' is not a positive size"), ("0", "'0' is not a positive size"),
+    ("nan", "'nan' is not a finite number"), (True, "True is not a number")])
 def test_point_value_refused(value, message):
     with pytest.raises(sizes.SizeError, match=message):
         sizes.apply(table("two_devices"), {"M1.w": value})

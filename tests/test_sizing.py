@@ -196,9 +196,9 @@ def test_loop_keeps_failure_rows_and_runs_the_chosen_point_cold(tmp_path, monkey
 
 @pytest.mark.parametrize("text, message", [
     ("M3.w=0.5", r"--axis M3.w: 0.5 um is not on the grid of M3.w in dvf4.toml \(0.4, 0.6, 0.8, 1.0\)"),
-    ("M3.w=0.401", r"--axis M3.w: 0.401 um is off the 0.005 um drawing grid"),
-    ("M3.w=abc", r"--axis M3.w: 'abc' is not a size in um"),
-    ("M3.w=0.4,,0.6", r"--axis M3.w: '' is not a size in um"),
+    ("M3.w=0.401", r"--axis M3.w = 0.401 um is off the 0.005 um grid"),
+    ("M3.w=abc", r"--axis M3.w = 'abc' is not a number"),
+    ("M3.w=0.4,,0.6", r"--axis M3.w = '' is not a number"),
     ("M3.w=0.4,0.4", r"--axis M3.w repeats 0.4"),
     ("M9.w=0.4", r"--axis M9.w: no grid axis of that name \(imshift_dvf4 has M3.w, M3.l, M4.l, M2.w\)"),
     ("M3.w", r"--axis 'M3.w' is not KEY=V1,V2"),

@@ -1,11 +1,10 @@
 """Sizing tables of the converters: device sizes and the grid that `imshift size` sweeps."""
-import math
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import tech
+from . import draw, tech
 
 FOLDER = Path(__file__).parent / "cells"
 PARAMETERS = ("w", "l")
@@ -26,15 +25,13 @@ class Table:
 def microns(text, where):
     """A size in um from a table or the command line; garbled or off the 5 nm grid is refused."""
     if isinstance(text, bool):
-        raise SizeError(f"{where}: {text!r} is not a size in um")
+        raise SizeError(f"{where} = {text!r} is not a number")
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SizeError(f"{where}: {text!r} is not a size in um") from None
-    if not math.isfinite(value) or value <= 0:
-        raise SizeError(f"{where}: {text!r} is not a positive size in um")
-    if not tech.on_grid(value):
-        raise SizeError(f"{where}: {value} um is off the {tech.GRID} um drawing grid")
+        value = draw.number(where, text)
+    except draw.RuleError as error:
+        raise SizeError(str(error)) from None
+    if value <= 0:
+        raise SizeError(f"{where} = {text!r} is not a positive size in um")
     return tech.snap(value)
 
 
