@@ -52,9 +52,11 @@ signoff: views
 study:
 	$(PYTHON) -m imshift.cli study
 
-# every point of both converters' grids at tt and ss, then doc/sizing.rst
+# every grid of both converters' tables at tt and ss, then doc/sizing.rst; the loop writes its choices
+# into the tables, from which the schematics are written again
 size:
 	$(PYTHON) -m imshift.cli size dvf4 std
+	$(PYTHON) -m imshift.cli schematic
 
 # the abutment array and the demonstrator tile, drawn, then signed off with density
 demo:

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table follows each finding of *the design review of the plan* (R1 to R19)
-into *the imshift architecture*, with the failing case, its severity, the fix or
+This table follows findings of *the design review of the plan* (R1 to R19 of
+its first two rounds, and R20 and R23 of its third) into *the imshift
+architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
 and step numbers refer to the section Order of work of *the imshift
@@ -159,7 +160,16 @@ architecture*.
      - The arcs check of ``signoff run signoff/imshift.toml``, which passes
        for imshift_dvf4 at tt and ss, and the lowest-supply search of
        ``benches/dvf4.sp``, which drives the extracted cell through its own
-       stage (830 mV at tt, 820 mV at ss).
+       stage (840 mV at tt, 830 mV at ss).
+       The study page ``doc/study.rst`` (``make study``) gives the bare core
+       imshift_dvf4_core a row of its own, marked as a study circuit with
+       this finding's reason: the DVF4 generator draws it without the stage,
+       ``signoff extract`` extracts it in its own run folder, and
+       ``benches/dvf4.sp`` runs on it at tt and ss with sg13g2_inv_4 driving
+       M1 and M2. test_bare_core_is_drc_clean_and_matches_its_schematic and
+       test_bare_core_row_against_its_schematic in ``tests/test_study.py``
+       draw it through the kit's DRC and ``signoff extract``, and hold its
+       committed tt row within 30 % of the same deck on its schematic.
    * - R7
      - Kit standard-cell rails reach 0.22 um past the row edge.
        A VDDH Metal1 rail on the core edge of the slice would merge with the
@@ -404,3 +414,42 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        The kit's deck in that run checks the Activ and GatPoly fill rules;
        it has none for metal fill, so ``tests/test_fill.py`` checks the
        metal fill's widths and spacings on small cases.
+   * - R20
+     - The lock came to hold the spec rows of all ten cells while the
+       project's copy held the first four, so ``signoff lock`` in a clean
+       clone reports the file changed and CI fails, whatever the landing
+       holds.
+     - high
+     - The first landing after the change copies the lock again and lists
+       each new binding row whose cell is not drawn as
+       ``imshift:spec:ROW`` in ``signoff/pending``; the stretch rows stay
+       out, because nothing fails under them.
+     - ``signoff lock`` in ``.ci/run`` (through ``make signoff``), which
+       passed on a clean clone of the landing that copied the lock, with
+       the 20 new rows open in the spec check and listed in
+       ``signoff/pending``.
+   * - R23
+     - An axis of two values has no inside, so a rule that a chosen size
+       must lie inside its axis refuses every choice of the 2 x 2 grid in
+       CI. The committed choices also broke it: DVF4's M2 at 16 um, the
+       widest value swept, and M3 and XMP1 at L 0.45 um, where the hv PMOS
+       bound is 0.40 um.
+     - medium
+     - In a full run the loop writes its choice into the sizing table only
+       where each chosen size has a kept or rejected point on both sides of
+       it with the other sizes held, or lies on the kit's least L or W, and
+       otherwise names the axis to extend and exits with an error. A failed
+       neighbour does not count. A run with ``--axis`` or ``--corner``
+       never writes the table, and the 2 x 2 grid in CI raises the
+       end-of-axis flag. The grids were extended until the rule held:
+       DVF4 over 128 distinct points in three grids and the standard
+       converter over 124 in two (``doc/sizing.rst``).
+     - The edge tests in ``tests/test_sizing.py``: a three-value M4.l axis
+       around the inside minimum of the sizing run on main 4b3ca28 (0.45,
+       0.9 and 1.5 um) passes in three orders, a choice on the greatest
+       value or on M3.l at 0.45 um is refused in both orders, the kit's
+       least L passes and one 5 nm step past it is refused, and a full run
+       with stand-in figures writes an inside choice and refuses one on the
+       end. test_grid_raises_the_end_of_axis_flag runs the real 2 x 2 grid
+       at tt and checks that every axis of its choice is flagged and that
+       the table is left as it is.

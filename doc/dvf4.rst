@@ -17,14 +17,14 @@ X follows A, from the 1.2 V domain into the 3.3 V domain.
      - Job
    * - I1N, I1P
      - sg13_lv_nmos, sg13_lv_pmos
-     - 0.74 / 0.13, 1.12 / 0.13
+     - 2.22 / 0.13 x 3, 3.36 / 0.13 x 3
      - ab A VSS, ab A VDD
      - first input inverter on VDD
    * - I2N, I2P
      - sg13_lv_nmos, sg13_lv_pmos
-     - 2.96 / 0.13 x 4, 4.48 / 0.13 x 4
+     - 8.88 / 0.13 x 12, 13.44 / 0.13 x 12
      - in ab VSS, in ab VDD
-     - second inverter, sized like sg13g2_inv_4
+     - second inverter, which drives M1 and M2
    * - M1
      - sg13_hv_nmos
      - 2.00 / 0.45
@@ -37,12 +37,12 @@ X follows A, from the 1.2 V domain into the 3.3 V domain.
      - pass device, gate on VDD, pulls X low
    * - M3
      - sg13_hv_pmos
-     - 0.80 / 0.45
+     - 1.00 / 0.40
      - X n VDDH
      - pull-up of X
    * - M4
      - sg13_hv_pmos
-     - 0.30 / 0.90
+     - 0.30 / 0.60
      - n X VDDH
      - keeper of node n
 
@@ -57,21 +57,32 @@ drive.
 Sizing
 ------
 
-M2, M3 and M4 are the point that the sizing loop chose (``make size``,
-``doc/sizing.rst``). The loop drew, extracted and DRC-checked each of 72
-points (M3 0.4 to 1.0 um wide at L 0.45 and 0.6 um, M4 at L 0.45, 0.9 and
-1.5 um, M2 8, 12 and 16 um wide) and ran ``benches/dvf4.sp`` on each at tt
-and ss. It rejected the 41 points whose lowest input supply lay above 850 mV,
-and of the other 31 kept the least power-delay product at tt: 26890 aJ, with
-21364 aJ at ss. The trade is plain in the grid. A wider M3 at L 0.45 um
-speeds the rise but weakens M2's ratioed fall, and a keeper M4 at L 0.45 um
-holds node n so hard that all 24 such points need 880 mV or more. With M3
-at 0.80 / 0.45 um only M4 at L 0.9 um and M2 at 16 um stay under the bar
-(830 mV at tt and 820 mV at ss, against 860 mV with M2 at 12 um). M2 at
-16 um is the widest value of the grid, so a wider M2 is the next place to
-look. At ss and -40 C the chosen point needs 900 mV, which is a study
-condition and no spec row; the temperature corners are still open in
-``signoff/pending``.
+M2, M3, M4 and the input stage are the point that the sizing loop chose and
+wrote into the table (``make size``, ``doc/sizing.rst``). The stage is swept
+in fingers of 0.74 / 1.12 um for its second inverter, and the first inverter
+keeps a quarter of them, as the stage of the first sizing had it (one finger
+against four). M3 keeps one finger up to the 1.00 um of its row and folds into
+two past it. The loop drew, extracted and DRC-checked each point and ran
+``benches/dvf4.sp`` on it at tt and ss. A coarse grid of 72 points (M3 0.6 and
+1.0 um wide at L 0.40 and 0.45 um, M4 at L 0.6 and 1.2 um, M2 12, 18 and 24 um,
+the stage at 4, 8 and 12 fingers) chose M3 1.0 / 0.40, M4 at L 0.6, M2 18 um
+and the stage at 12 fingers. A finer grid of 54 points around it (M3 1.0, 1.2
+and 1.4 um, M4 at L 0.5, 0.6 and 0.8 um, M2 16, 18 and 20 um, the stage at 12
+and 16 fingers) moved M2 to 16 um, and a last grid of 4 points ran the two
+neighbours that this choice still lacked below it, M3 at 0.8 um and the stage
+at 8 fingers. Over the 128 distinct points the least power-delay product at tt
+of the kept ones is 20062 aJ, with 16750 aJ at ss, and every chosen size has a
+point run on both sides of it, or (M3's L of 0.40 um) lies on the kit's least
+length.
+
+The keeper and the pull-up sit against the 850 mV bar. Every point with M4 at
+L 0.5 um needs 860 mV or more, and M3 at 1.4 um needs 840 to 880 mV, while the
+chosen point needs 840 mV at tt and 830 mV at ss. The stage gains from 4 to 12
+fingers (20610 aJ at 8 fingers, 20186 aJ at 16 with the other sizes held), so
+the loop's stage is three times the one of the first sizing. At ss and -40 C
+the chosen point needs 910 mV, which is over the specification's 900 mV; it is
+a study condition and no spec row, and the temperature corners are still open
+in ``signoff/pending``.
 
 The first sizing came from ``benches/sizing/vddl_sweep.py``, which runs
 ``benches/sizing/converter_schematic.sp`` on the schematic with the same load

@@ -18,7 +18,7 @@ paper, X is the cross-coupled node itself, with no output buffer.
      - Job
    * - XIN, XIP
      - sg13_lv_nmos, sg13_lv_pmos
-     - 1.48 / 0.13 x 2, 2.24 / 0.13 x 2
+     - 2.96 / 0.13 x 4, 4.48 / 0.13 x 4
      - ab A VSS, ab A VDD
      - input inverter on VDD
    * - XMN1
@@ -28,25 +28,25 @@ paper, X is the cross-coupled node itself, with no output buffer.
      - pulls xb low while A is high
    * - XMN2
      - sg13_hv_nmos
-     - 12.00 / 0.45 x 6
+     - 16.00 / 0.45 x 8
      - X ab VSS
      - pulls X low while A is low
    * - XMP1
      - sg13_hv_pmos
-     - 0.30 / 0.45
+     - 0.30 / 0.40
      - xb X VDDH
      - pulls xb high once X is low
    * - XMP2
      - sg13_hv_pmos
-     - 1.00 / 0.45
+     - 1.50 / 0.45 x 3
      - X xb VDDH
      - pulls X high once xb is low
 
 The sizes are kept in ``src/imshift/cells/std.toml``, the one table from
 which both the layout and ``schematics/imshift_std.spice`` are written
 (``make schematics``). Every device on the VDDH side is thick-oxide
-(``test_std_hv_side_thick_oxide`` in ``tests/test_slices.py`` counts the 10
-hv channels under ThickGateOx and the 4 lv channels outside it).
+(``test_std_hv_side_thick_oxide`` in ``tests/test_slices.py`` counts the 14
+hv channels under ThickGateOx and the 8 lv channels outside it).
 
 Sizing
 ------
@@ -57,17 +57,20 @@ against XMP2 when A falls. The kit's sg13g2_LevelUp sizes (1.9 / 0.45 NMOS,
 0.3 / 0.45 PMOS) stop at 0.93 V of input supply (finding R2), so the cell is
 sized here.
 
-The four hv devices are the point that the sizing loop chose (``make size``,
-``doc/sizing.rst``), on the same rules as imshift_dvf4. The loop ran 54
-points (XMN1 2 and 4 um wide, XMN2 8, 12 and 16 um, XMP1 at L 0.45, 1.0 and
-2.0 um, XMP2 0.5, 0.7 and 1.0 um wide) at tt and ss on the extracted layout,
-rejected the 14 whose lowest input supply lay above 850 mV, and kept the
-least power-delay product at tt of the other 40: 19550 aJ, with 15640 aJ at
-ss. A wide XMP2 gives the fast rise, and it needs a strong XMN1 (4 um) to
-flip xb against it: with XMN1 at 2 um every point with XMP1 at L 0.45 um
-needs 910 mV or more. At ss and -40 C the chosen point needs 870 mV, a study
-condition and no spec row. XMN1, XMP1 and XMP2 sit at the edge of the grid,
-so the converter may gain more beyond it.
+The four hv devices and the input inverter are the point that the sizing loop
+chose and wrote into the table (``make size``, ``doc/sizing.rst``), on the
+same rules as imshift_dvf4. The inverter is swept in fingers of 0.74 / 1.12 um,
+because it drives XMN2 and its energy is counted, and XMP2 in fingers of
+0.50 um, so that it can grow past the 1.00 um of its row. A coarse grid of 72
+points (XMN1 4 and 6 um, XMN2 12, 16 and 20 um, XMP1 at L 0.40 and 0.45 um,
+XMP2 1.0 and 1.5 um, the inverter at 2, 4 and 6 fingers) was followed by a
+finer one of 54 around its choice (XMN1 2, 4 and 6 um, XMN2 14, 16 and 18 um,
+XMP2 1.5 and 2.0 um, the inverter at 3, 4 and 5 fingers, XMP1 at L 0.40 um),
+124 distinct points at tt and ss on the extracted layout. The coarse choice
+held: 18212 aJ at tt and 15709 aJ at ss, with every neighbour run and XMP1 on
+the kit's least L. A wider XMP2 speeds the rise until xb can no longer be
+flipped: at 2.0 um most points need more than 850 mV of input supply. At ss
+and -40 C the chosen point needs 890 mV, a study condition and no spec row.
 
 Layout
 ------

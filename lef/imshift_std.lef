@@ -13,7 +13,7 @@ MACRO imshift_std
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 50.440 10.340 50.840 11.340 ;
+        RECT 48.780 10.340 49.180 11.340 ;
     END
   END A
   PIN X
@@ -53,19 +53,23 @@ MACRO imshift_std
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 49.975 0.900 50.135 1.590 ;
-      RECT 49.535 1.740 49.825 2.140 ;
-      RECT 52.105 0.900 52.265 2.280 ;
+      RECT 48.365 0.900 48.525 1.590 ;
+      RECT 50.445 0.900 50.605 1.690 ;
+      RECT 52.105 0.900 52.265 1.690 ;
+      RECT 47.925 1.740 48.215 2.140 ;
+      RECT 49.275 4.520 49.435 5.355 ;
+      RECT 49.210 5.355 49.500 5.645 ;
+      RECT 49.275 5.645 49.435 6.480 ;
+      RECT 49.145 1.330 49.305 3.000 ;
+      RECT 50.005 2.010 50.265 3.000 ;
+      RECT 49.145 3.000 50.265 3.300 ;
+      RECT 50.105 3.300 50.265 6.480 ;
       RECT 50.935 4.520 51.095 5.355 ;
       RECT 50.870 5.355 51.160 5.645 ;
       RECT 50.935 5.645 51.095 6.480 ;
-      RECT 50.805 1.330 50.965 3.000 ;
-      RECT 51.665 2.510 51.925 3.000 ;
-      RECT 50.805 3.000 51.925 3.300 ;
-      RECT 51.765 3.300 51.925 6.480 ;
-      RECT 52.595 4.520 52.755 5.355 ;
-      RECT 52.530 5.355 52.820 5.645 ;
-      RECT 52.595 5.645 52.755 6.480 ;
+      RECT 52.235 4.520 52.395 5.355 ;
+      RECT 52.170 5.355 52.460 5.645 ;
+      RECT 52.235 5.645 52.395 6.480 ;
       RECT 53.895 4.520 54.055 5.355 ;
       RECT 53.830 5.355 54.120 5.645 ;
       RECT 53.895 5.645 54.055 6.480 ;
@@ -75,45 +79,55 @@ MACRO imshift_std
       RECT 57.215 4.520 57.375 5.355 ;
       RECT 57.150 5.355 57.440 5.645 ;
       RECT 57.215 5.645 57.375 6.480 ;
-      RECT 52.935 1.340 53.095 3.000 ;
-      RECT 52.935 3.000 58.205 3.300 ;
+      RECT 51.275 1.430 51.435 3.000 ;
+      RECT 52.935 1.430 53.095 3.000 ;
+      RECT 51.275 3.000 58.205 3.300 ;
+      RECT 53.065 3.300 53.225 6.480 ;
       RECT 54.725 3.300 54.885 6.480 ;
       RECT 56.385 3.300 56.545 6.480 ;
       RECT 58.045 3.300 58.205 6.480 ;
       RECT 58.875 4.520 59.035 5.355 ;
       RECT 58.810 5.355 59.100 5.645 ;
       RECT 58.875 5.645 59.035 6.480 ;
-      RECT 50.495 6.630 50.785 7.030 ;
-      RECT 53.455 6.630 53.745 7.030 ;
-      RECT 50.935 7.860 51.095 9.130 ;
-      RECT 51.955 7.860 52.115 9.130 ;
-      RECT 50.495 9.350 50.785 9.750 ;
-      RECT 51.445 8.190 51.605 8.515 ;
-      RECT 51.380 8.515 51.670 8.805 ;
-      RECT 51.445 8.805 51.605 10.550 ;
-      RECT 50.935 9.950 51.095 10.800 ;
-      RECT 51.955 9.950 52.115 10.800 ;
+      RECT 48.835 6.630 49.125 7.030 ;
+      RECT 51.795 6.630 52.085 7.030 ;
+      RECT 49.275 7.860 49.435 9.130 ;
+      RECT 50.295 7.860 50.455 9.130 ;
+      RECT 51.315 7.860 51.475 9.130 ;
+      RECT 48.835 9.350 49.125 9.750 ;
+      RECT 49.785 8.190 49.945 8.515 ;
+      RECT 49.720 8.515 50.010 8.805 ;
+      RECT 49.785 8.805 49.945 9.420 ;
+      RECT 50.805 8.190 50.965 9.420 ;
+      RECT 49.785 9.420 50.965 9.680 ;
+      RECT 49.785 9.680 49.945 10.550 ;
+      RECT 50.805 9.680 50.965 10.550 ;
+      RECT 49.275 9.950 49.435 10.800 ;
+      RECT 50.295 9.950 50.455 10.800 ;
+      RECT 51.315 9.950 51.475 10.800 ;
     LAYER Metal2 ;
-      RECT 49.535 1.795 49.825 1.820 ;
+      RECT 47.925 1.795 48.215 1.820 ;
       RECT 57.355 1.000 57.855 1.820 ;
-      RECT 49.535 1.820 57.855 2.060 ;
-      RECT 49.535 2.060 49.825 2.085 ;
+      RECT 47.925 1.820 57.855 2.060 ;
+      RECT 47.925 2.060 48.215 2.085 ;
       RECT 57.355 2.060 57.855 3.295 ;
-      RECT 53.455 6.685 53.745 6.710 ;
-      RECT 51.405 6.710 53.745 6.950 ;
-      RECT 53.455 6.950 53.745 6.975 ;
-      RECT 51.405 6.950 51.645 8.515 ;
-      RECT 51.380 8.515 51.670 8.805 ;
-      RECT 50.440 6.685 50.840 10.340 ;
+      RECT 51.795 6.685 52.085 6.710 ;
+      RECT 49.745 6.710 52.085 6.950 ;
+      RECT 51.795 6.950 52.085 6.975 ;
+      RECT 49.745 6.950 49.985 8.515 ;
+      RECT 49.720 8.515 50.010 8.805 ;
+      RECT 48.780 6.685 49.180 10.340 ;
+      RECT 49.210 5.355 49.500 5.380 ;
       RECT 50.870 5.355 51.160 5.380 ;
-      RECT 52.530 5.355 52.820 5.380 ;
+      RECT 52.170 5.355 52.460 5.380 ;
       RECT 53.830 5.355 54.120 5.380 ;
       RECT 55.490 5.355 55.780 5.380 ;
       RECT 57.150 5.355 57.440 5.380 ;
       RECT 58.810 5.355 59.100 5.380 ;
-      RECT 50.870 5.380 59.100 5.620 ;
+      RECT 49.210 5.380 59.100 5.620 ;
+      RECT 49.210 5.620 49.500 5.645 ;
       RECT 50.870 5.620 51.160 5.645 ;
-      RECT 52.530 5.620 52.820 5.645 ;
+      RECT 52.170 5.620 52.460 5.645 ;
       RECT 53.830 5.620 54.120 5.645 ;
       RECT 55.490 5.620 55.780 5.645 ;
       RECT 57.150 5.620 57.440 5.645 ;

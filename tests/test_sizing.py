@@ -172,7 +172,7 @@ def test_loop_keeps_failure_rows_and_runs_the_chosen_point_cold(tmp_path, monkey
     fake_ngspice("figures.out")
 
     def prepare(job, setting, template, pad_metal):
-        if job.point["M4.l"] == 1.5:
+        if job.point["M4.l"] == 1.2:
             raise sizing.PointError("DRC: a case failure")
         path = job.folder / "extracted.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -180,45 +180,244 @@ def test_loop_keeps_failure_rows_and_runs_the_chosen_point_cold(tmp_path, monkey
         return path
 
     monkeypatch.setattr(sizing, "prepare", prepare)
-    axes = ["M3.w=0.4", "M3.l=0.6", "M4.l=0.9,1.5", "M2.w=12.0"]
+    axes = ["M3.w=0.6", "M3.l=0.45", "M4.l=0.6,1.2", "M2.w=12.0", "stage.nf=4"]
     results = sizing.size(["dvf4"], axes, characterise.corners(), 2, tmp_path / "out", log=lambda *a, **k: None)
-    rows = results[CELL]["rows"]
-    assert [(found["point"]["M4.l"], found["verdict"]) for found in rows] == [(0.9, "kept"), (1.5, "failed")]
+    grid = results[CELL]["grids"]["coarse"]
+    rows = grid["rows"]
+    assert [(found["point"]["M4.l"], found["verdict"]) for found in rows] == [(0.6, "kept"), (1.2, "failed")]
     assert rows[1]["reason"] == "DRC: a case failure"
-    assert results[CELL]["chosen"] == rows[0]["label"]
-    assert results[CELL]["cold"]["corner"] == {"name": "ss_m40", "process": "ss", "vdd": 1.08, "vddh": 3.0,
-                                               "temp": -40}
-    assert results[CELL]["cold"]["figures"] == good()
-    assert json.loads((tmp_path / "out" / "dvf4" / "results.json").read_text()) == results[CELL]
+    choice = results[CELL]["choice"]
+    assert choice["chosen"] == rows[0]["label"]
+    assert choice["cold"]["corner"] == {"name": "ss_m40", "process": "ss", "vdd": 1.08, "vddh": 3.0, "temp": -40}
+    assert choice["cold"]["figures"] == good()
+    assert json.loads((tmp_path / "out" / "dvf4" / "coarse.json").read_text()) == grid
+    assert json.loads((tmp_path / "out" / "dvf4" / "choice.json").read_text()) == choice
+
+
+# the edge rule (finding R23)
+
+BOUNDS = sizing.bounds_of(CELL)
+
+
+def on_axis(key, values, pdp, **others):
+    """Rows along one axis with the other sizes held; pdp maps a value to its PDP at tt."""
+    return [{"label": f"{key}{value}", "point": {**others, key: value}, "verdict": "kept",
+             "figures": {"tt": {"pdp_aj": pdp[value]}}} for value in values]
+
+
+def chosen_edges(rows):
+    return sizing.edges(rows, sizing.choose(rows, ["tt"]), BOUNDS)
+
+
+# M4.l at tt with M3.w 0.6, M3.l 0.6 and M2.w 12 um, from doc/sizing.rst on main 4b3ca28
+KEEPER = {0.45: 34741.0, 0.9: 34589.0, 1.5: 37094.0}
+
+
+@pytest.mark.parametrize("order", [(0.45, 0.9, 1.5), (1.5, 0.9, 0.45), (0.9, 1.5, 0.45)])
+def test_three_values_around_an_inside_minimum_pass(order):
+    assert chosen_edges(on_axis("M4.l", order, KEEPER)) == []
+
+
+@pytest.mark.parametrize("order", [(0.9, 1.5), (1.5, 0.9)])
+def test_choice_on_the_greatest_value_is_refused(order):
+    rows = on_axis("M4.l", order, {0.9: 30000.0, 1.5: 20000.0})
+    assert chosen_edges(rows) == [{"axis": "M4.l", "value": 1.5, "side": "above"}]
+    assert sizing.edge_text(chosen_edges(rows)[0]) == (
+        "M4.l 1.5 is the greatest value run beside the choice's other sizes, so extend M4.l above 1.5")
+
+
+@pytest.mark.parametrize("order", [(0.45, 0.9), (0.9, 0.45)])
+def test_choice_at_0p45_of_an_hv_pmos_is_no_bound(order):
+    rows = on_axis("M3.l", order, {0.45: 20000.0, 0.9: 30000.0})
+    assert chosen_edges(rows) == [{"axis": "M3.l", "value": 0.45, "side": "below"}]
+
+
+@pytest.mark.parametrize("key, least", [("M3.l", 0.40), ("M4.l", 0.40), ("M1.l", 0.45), ("M2.l", 0.45)])
+def test_choice_on_the_kits_least_length_passes(key, least):
+    rows = on_axis(key, (least, 0.9), {least: 20000.0, 0.9: 30000.0})
+    assert chosen_edges(rows) == []
+
+
+@pytest.mark.parametrize("key, past", [("M3.l", 0.405), ("M2.l", 0.455)])
+def test_choice_one_step_past_the_least_length_is_refused(key, past):
+    rows = on_axis(key, (past, 0.9), {past: 20000.0, 0.9: 30000.0})
+    assert chosen_edges(rows) == [{"axis": key, "value": past, "side": "below"}]
+
+
+def test_neighbours_count_only_with_the_other_sizes_held():
+    rows = on_axis("M4.l", (0.9,), {0.9: 20000.0}, **{"M2.w": 12.0})
+    rows += on_axis("M4.l", (0.45, 1.5), {0.45: 30000.0, 1.5: 30000.0}, **{"M2.w": 16.0})
+    rows += on_axis("M2.w", (16.0,), {16.0: 30000.0}, **{"M4.l": 0.9})
+    assert chosen_edges(rows) == [{"axis": "M2.w", "value": 12.0, "side": "below"},
+                                  {"axis": "M4.l", "value": 0.9, "side": "below"},
+                                  {"axis": "M4.l", "value": 0.9, "side": "above"}]
+
+
+def test_rejected_neighbour_bounds_the_search():
+    rows = on_axis("M4.l", (0.45, 0.9, 1.5), KEEPER)
+    rows[0]["verdict"] = "rejected"
+    assert chosen_edges(rows) == []
+
+
+def test_failed_neighbour_bounds_nothing():
+    rows = on_axis("M4.l", (0.45, 0.9, 1.5), KEEPER)
+    rows[2].update(verdict="failed", figures={})
+    assert chosen_edges(rows) == [{"axis": "M4.l", "value": 0.9, "side": "above"}]
+
+
+def test_one_value_axis_has_no_inside():
+    rows = on_axis("stage.nf", (8,), {8: 20000.0})
+    assert chosen_edges(rows) == [{"axis": "stage.nf", "value": 8, "side": "below"},
+                                  {"axis": "stage.nf", "value": 8, "side": "above"}]
+
+
+def test_row_without_an_axis_of_the_choice_fails():
+    rows = on_axis("M4.l", (0.45, 0.9, 1.5), KEEPER)
+    del rows[0]["point"]["M4.l"]
+    with pytest.raises(sizing.SizingError, match="lacks M4.l"):
+        chosen_edges(rows)
+
+
+def test_device_of_an_unknown_kind_fails(monkeypatch):
+    circuit = (("case", (("M9", "X A VSS VSS", "sg13_nokit_nmos"),)),)
+    monkeypatch.setattr(sizing.build.CELLS[CELL], "CIRCUIT", circuit)
+    with pytest.raises(sizing.SizingError, match="M9 is a sg13_nokit_nmos"):
+        sizing.bounds_of(CELL)
+
+
+# the full run writes the table, or refuses to
+
+@pytest.fixture
+def case_table(tmp_path, monkeypatch):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(CASES / "tables" / "dvf4.toml", folder / "dvf4.toml")
+    monkeypatch.setattr(sizes, "FOLDER", folder)
+
+    def prepare(job, setting, template, pad_metal):
+        path = job.folder / "extracted.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("* case\n")
+        return path
+
+    def run(pdp):
+        def run_corner(setting, corner, netlist, folder, title):
+            return dict(good(), pdp_aj=pdp[float(re.search(r"M4l([\d.]+)", title).group(1))])
+        monkeypatch.setattr(sizing, "prepare", prepare)
+        monkeypatch.setattr(sizing, "run_corner", run_corner)
+        return sizing.size(["dvf4"], [], characterise.corners(), 2, tmp_path / "out", log=lambda *a, **k: None,
+                           full=True)[CELL]["choice"]
+    return folder / "dvf4.toml", run
+
+
+def test_full_run_writes_a_choice_inside_its_grid(case_table):
+    path, run = case_table
+    choice = run(KEEPER)
+    assert choice["edges"] == [] and choice["written"]
+    assert sizes.load(CELL, path).devices["M4"] == {"w": 0.3, "l": 0.9, "nf": 1}
+
+
+def test_full_run_refuses_a_choice_on_the_end(case_table):
+    path, run = case_table
+    before = path.read_text()
+    choice = run({0.45: 30000.0, 0.9: 25000.0, 1.5: 20000.0})
+    assert not choice["written"]
+    assert choice["refused"].endswith("so extend M4.l above 1.5")
+    assert path.read_text() == before
+
+
+def test_partial_run_never_writes_the_table(case_table, monkeypatch):
+    path, run = case_table
+    before = path.read_text()
+    monkeypatch.setattr(sizing, "decide", lambda table, results, corners, full, out, real=sizing.decide:
+                        real(table, results, corners, False, out))
+    choice = run(KEEPER)
+    assert choice["edges"] == [] and not choice["written"]
+    assert "the run was partial" in choice["refused"]
+    assert path.read_text() == before
+
+
+# saved results of a grid
+
+def saved_grid(table, **change):
+    grid = table.grids["coarse"]
+    rows = [{"label": sizes.label(point), "point": point, "devices": sizes.apply(table, point)}
+            for point in sizing.points_of(grid)]
+    result = {"grid": {key: list(values) for key, values in grid.items()}, "corners": [{"name": "tt"},
+                                                                                        {"name": "ss"}],
+              "rows": rows}
+    result.update(change)
+    return grid, result
+
+
+def test_saved_grid_of_the_same_table_holds():
+    table = sizes.load(CELL, CASES / "tables" / "dvf4.toml")
+    grid, result = saved_grid(table)
+    assert sizing.current(table, grid, result, ["tt", "ss"])
+
+
+def test_saved_grid_of_other_devices_is_stale():
+    table = sizes.load(CELL, CASES / "tables" / "dvf4.toml")
+    grid, result = saved_grid(table)
+    result["rows"][1]["devices"]["M1"]["w"] = 4.0
+    assert not sizing.current(table, grid, result, ["tt", "ss"])
+
+
+def test_saved_grid_without_device_sizes_is_stale():
+    table = sizes.load(CELL, CASES / "tables" / "dvf4.toml")
+    grid, result = saved_grid(table)
+    del result["rows"][0]["devices"]
+    assert not sizing.current(table, grid, result, ["tt", "ss"])
+
+
+@pytest.mark.parametrize("change", [{"grid": {"M4.l": [0.45, 0.9]}}, {"corners": [{"name": "tt"}]}])
+def test_saved_grid_of_other_axes_or_corners_is_stale(change):
+    table = sizes.load(CELL, CASES / "tables" / "dvf4.toml")
+    grid, result = saved_grid(table, **change)
+    assert not sizing.current(table, grid, result, ["tt", "ss"])
 
 
 # the grid options
 
+def case_table_of(name):
+    return sizes.load(CELL, ROOT / "tests" / "cases" / "sizes" / f"{name}.toml")
+
+
 @pytest.mark.parametrize("text, message", [
-    ("M3.w=0.5", r"--axis M3.w: 0.5 um is not on the grid of M3.w in dvf4.toml \(0.4, 0.6, 0.8, 1.0\)"),
-    ("M3.w=0.401", r"--axis M3.w = 0.401 um is off the 0.005 um grid"),
-    ("M3.w=abc", r"--axis M3.w = 'abc' is not a number"),
-    ("M3.w=0.4,,0.6", r"--axis M3.w = '' is not a number"),
-    ("M3.w=0.4,0.4", r"--axis M3.w repeats 0.4"),
-    ("M9.w=0.4", r"--axis M9.w: no grid axis of that name \(imshift_dvf4 has M3.w, M3.l, M4.l, M2.w\)"),
-    ("M3.w", r"--axis 'M3.w' is not KEY=V1,V2"),
+    ("M2.w=9.0", r"--axis M2.w: 9 is not on a grid of M2.w in stage.toml \(8.0, 12.0, 10.0, 14.0\)"),
+    ("M2.w=8.003", r"--axis M2.w = 8.003 um is off the 0.005 um grid"),
+    ("M2.w=abc", r"--axis M2.w = 'abc' is not a number"),
+    ("M2.w=8.0,,12.0", r"--axis M2.w = '' is not a number"),
+    ("M2.w=8.0,8.0", r"--axis M2.w repeats 8"),
+    ("stage.nf=16", r"--axis stage.nf: 16 is not on a grid of stage.nf in stage.toml \(4, 8, 12\)"),
+    ("stage.nf=8.5", r"--axis stage.nf: nf = '8.5' is not a whole number of fingers"),
+    ("M9.w=0.4", r"--axis M9.w: no grid axis of that name \(imshift_dvf4 has M2.w, stage.nf\)"),
+    ("M2.w", r"--axis 'M2.w' is not KEY=V1,V2"),
 ])
 def test_bad_axis_is_refused(text, message):
     with pytest.raises(sizes.SizeError, match=f"^{message}$"):
-        sizing.axes([sizes.load(CELL)], [text])
+        sizing.axes([case_table_of("stage")], [text])
 
 
-def test_axis_replaces_one_axis_in_the_order_given():
-    table = sizes.load(CELL)
-    replaced = sizing.axes([table], ["M4.l=1.5,0.45"])[CELL]
-    grid = sizing.grid_of(table, replaced)
-    assert grid["M4.l"] == (1.5, 0.45) and grid["M3.w"] == table.grid["M3.w"]
-    assert len(sizing.points_of(grid)) == 4 * 2 * 2 * 3
+def test_axis_replaces_one_axis_in_every_grid_in_the_order_given():
+    table = case_table_of("stage")
+    replaced = sizing.axes([table], ["stage.nf=12,4"])[CELL]
+    grids = sizing.grids_of(table, replaced)
+    assert [grid["stage.nf"] for grid in grids.values()] == [(12, 4), (12, 4)]
+    assert grids["fine"]["M2.w"] == table.grids["fine"]["M2.w"]
+    assert len(sizing.points_of(grids["coarse"])) == 2 * 2
+
+
+def test_one_grid_of_the_table():
+    table = case_table_of("stage")
+    assert list(sizing.grids_of(table, {}, ["fine"])) == ["fine"]
+    with pytest.raises(sizes.SizeError, match="--grid finer: stage.toml has the grids coarse, fine"):
+        sizing.grids_of(table, {}, ["finer"])
 
 
 def test_axis_of_the_other_converter_reaches_it_alone():
     tables = [sizes.load(CELL), sizes.load("imshift_std")]
-    assert sizing.axes(tables, ["MN1.w=2.0"]) == {CELL: {}, "imshift_std": {"MN1.w": (2.0,)}}
+    assert sizing.axes(tables, ["MN1.w=4.0"]) == {CELL: {}, "imshift_std": {"MN1.w": (4.0,)}}
 
 
 def test_command_refuses_an_unknown_axis(tmp_path):
@@ -245,11 +444,14 @@ def test_configuration_reads_back():
 
 # the page
 
-def results_of(corners, rows, chosen=None, cold=None):
-    return {"cell": CELL, "table": "dvf4.toml", "grid": {"M3.w": [0.4, 0.6]}, "seed": 1,
+def results_of(corners, rows, chosen=None, cold=None, edges=(), written=False, refused="", cell=CELL):
+    grid = {"cell": cell, "table": "dvf4.toml", "name": "coarse", "grid": {"M3.w": [0.4, 0.6]}, "seed": 1,
             "corners": [{"name": name, "process": name, "vdd": 1.2, "vddh": 3.3, "temp": 25} for name in corners],
             "bar_mv": 850, "spec_rows": ["dvf4_static_a0"], "command": "imshift size dvf4", "jobs": 2,
-            "points": len(rows), "rows": rows, "chosen": chosen, "cold": cold, "wall_s": 75.0}
+            "points": len(rows), "rows": rows, "wall_s": 75.0}
+    choice = {"cell": cell, "grids": ["coarse"], "stale": [], "missing": [], "chosen": chosen, "point": None,
+              "edges": list(edges), "written": written, "refused": refused, "cold": cold}
+    return {"grids": {"coarse": grid}, "choice": choice}
 
 
 def page_row(value, verdict, reason, corners):
@@ -261,13 +463,26 @@ def page_row(value, verdict, reason, corners):
 def test_page_names_the_choice_and_the_cold_run(tmp_path):
     rows = [page_row(0.4, "kept", "", ["tt", "ss"]), page_row(0.6, "failed", "DRC: M1.d *area*", ["tt", "ss"])]
     cold = {"corner": {"name": "ss_m40"}, "figures": dict(good(), vddl_min_mv=900.0), "reason": ""}
-    text = sizing.page({CELL: results_of(["tt", "ss"], rows, "M3w0.4", cold)}, tmp_path)
+    text = sizing.page({CELL: results_of(["tt", "ss"], rows, "M3w0.4", cold, written=True)}, tmp_path)
     assert text.splitlines()[0] == ".. Generated by `imshift size` (src/imshift/sizing.py); do not edit."
     assert "The chosen point is M3.w 0.4 um" in text
+    assert "The loop wrote these sizes into the sizing table." in text
     assert "its lowest input supply is 900 mV, above the 850 mV bar" in text
     assert "DRC: M1.d \\*area\\*" in text
     assert "imshift_std has not been run yet" in text
-    assert "2 points in 1 min 15 s, of which 1 were kept, 0 rejected and 1 failed" in text
+    assert "2 points of this grid in 1 min 15 s (the run's whole time), of which 1 were kept, 0 rejected and " \
+           "1 failed" in text
+    valid_rst(text)
+
+
+def test_page_names_the_axis_to_extend(tmp_path):
+    rows = [page_row(0.4, "kept", "", ["tt"]), page_row(0.6, "kept", "", ["tt"])]
+    edges = [{"axis": "M3.w", "value": 0.4, "side": "below"}]
+    refused = "the choice lies on an end of the grid: " + sizing.edge_text(edges[0])
+    text = sizing.page({CELL: results_of(["tt"], rows, "M3w0.4", edges=edges, refused=refused)}, tmp_path)
+    assert "The choice lies on an end of the grid, so the least PDP may lie past it: M3.w 0.4 is the least " \
+           "value run beside the choice's other sizes, so extend M3.w below 0.4." in text
+    assert "For that reason the loop did not write them into the sizing table." in text
     valid_rst(text)
 
 
@@ -283,12 +498,14 @@ def test_page_without_a_kept_point(tmp_path):
 
 
 def test_page_keeps_the_other_converters_saved_results(tmp_path):
-    saved = dict(results_of(["tt"], [page_row(2.0, "kept", "", ["tt"])]), cell="imshift_std")
+    saved = results_of(["tt"], [page_row(2.0, "kept", "", ["tt"])], "M3w2.0", cell="imshift_std")
     (tmp_path / "std").mkdir()
-    (tmp_path / "std" / "results.json").write_text(json.dumps(saved))
+    (tmp_path / "std" / "coarse.json").write_text(json.dumps(saved["grids"]["coarse"]))
+    (tmp_path / "std" / "choice.json").write_text(json.dumps(saved["choice"]))
     text = sizing.page({CELL: results_of(["tt"], [page_row(0.4, "kept", "", ["tt"])])}, tmp_path)
     std = text[text.index("imshift_std\n-----------"):]
-    assert "not been run" not in std and re.search(r"^2\.0 ", std, re.MULTILINE)
+    assert "imshift_std has not been run" not in std and re.search(r"^2\.0 ", std, re.MULTILINE)
+    assert "The chosen point is M3.w 2.0 um" in std
 
 
 def valid_rst(text):
@@ -311,21 +528,27 @@ def load_script(name, path):
     return module
 
 
+# the axes of the 2 x 2 grid: two values of M3.w and M4.l, one of the others
+GRID_AXES = ["M3.w=0.6,1.0", "M3.l=0.45", "M4.l=0.6,1.2", "M2.w=12.0", "stage.nf=4"]
+
+
 @pytest.fixture(scope="module")
 def grid_run(tmp_path_factory):
     # Only tt is run, to keep this test inside the CI budget.
     folder = tmp_path_factory.mktemp("size")
-    command = [sys.executable, "-m", "imshift.cli", "size", "dvf4", "--axis", "M3.w=0.4,0.6", "--axis", "M3.l=0.6",
-               "--axis", "M4.l=0.9,1.5", "--axis", "M2.w=12.0", "--corner", "tt", "--jobs", "2",
-               "--out", str(folder / "out"), "--page", str(folder / "sizing.rst")]
+    command = [sys.executable, "-m", "imshift.cli", "size", "dvf4", *(f"--axis={axis}" for axis in GRID_AXES),
+               "--corner", "tt", "--jobs", "2", "--out", str(folder / "out"), "--page", str(folder / "sizing.rst")]
+    table = sizes.load(CELL).path.read_text()
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment())
     assert process.returncode == 0, process.stdout[-3000:] + process.stderr[-3000:]
-    results = json.loads((folder / "out" / "dvf4" / "results.json").read_text())
-    return results, (folder / "sizing.rst").read_text()
+    assert sizes.load(CELL).path.read_text() == table
+    results = json.loads((folder / "out" / "dvf4" / "coarse.json").read_text())
+    choice = json.loads((folder / "out" / "dvf4" / "choice.json").read_text())
+    return results, choice, (folder / "sizing.rst").read_text()
 
 
 def test_grid_has_four_rows_with_verdicts(grid_run):
-    results, _ = grid_run
+    results, _, _ = grid_run
     assert len(results["rows"]) == 4
     for found in results["rows"]:
         assert found["verdict"] in ("kept", "rejected", "failed")
@@ -333,15 +556,27 @@ def test_grid_has_four_rows_with_verdicts(grid_run):
 
 
 def test_kept_rows_have_every_tt_figure(grid_run):
-    results, _ = grid_run
+    results, _, _ = grid_run
     for found in results["rows"]:
         if found["verdict"] == "kept":
             assert set(found["figures"]) == {"tt"}
             assert set(found["figures"]["tt"]) == set(sizing.FIGURES)
 
 
+def test_grid_raises_the_end_of_axis_flag(grid_run):
+    # a 2 x 2 grid has no inside, so every axis of its choice is on an end
+    _, choice, text = grid_run
+    assert choice["chosen"], "no point of the 2 x 2 grid was kept"
+    flagged = {(edge["axis"], edge["side"]) for edge in choice["edges"]}
+    assert flagged == {(axis.split("=")[0], side) for axis in GRID_AXES for side in ("below", "above")} - {
+        (key, "above" if choice["point"][key] == min(values) else "below")
+        for key, values in (("M3.w", (0.6, 1.0)), ("M4.l", (0.6, 1.2)))}
+    assert not choice["written"] and "the run was partial" in choice["refused"]
+    assert "The choice lies on an end of the grid" in text
+
+
 def test_pdp_against_a_hand_calculation(grid_run):
-    results, _ = grid_run
+    results, _, _ = grid_run
     measured = [found for found in results["rows"] if "tt" in found["figures"]]
     assert measured, "no point of the grid ran at tt"
     figures = sorted(measured, key=lambda found: found["verdict"] != "kept")[0]["figures"]["tt"]
@@ -354,13 +589,10 @@ def test_pdp_against_a_hand_calculation(grid_run):
 
 
 def test_grid_page(grid_run):
-    results, text = grid_run
+    _, choice, text = grid_run
     assert text.startswith(".. Generated by `imshift size`")
-    assert "--corner tt --jobs 2" in text and "with 2 jobs. It covered 4 points" in text
-    if results["chosen"]:
-        assert "not run at ss and -40 C, because ss was not among the corners run" in text
-    else:
-        assert "No point was kept, so none is chosen." in text
+    assert "--corner tt --jobs 2" in text and "with 2 jobs, at tt" in text and "It covered 4 points" in text
+    assert "not run at ss and -40 C, because ss was not among the corners run" in text
     lines = text.splitlines()
     header = next(index for index, line in enumerate(lines) if line.split()[-2:] == ["verdict", "reason"])
     closing = next(index for index in range(header + 2, len(lines)) if lines[index].startswith("===="))

@@ -233,9 +233,9 @@ def test_iso_all_thick_oxide():
 def test_std_hv_side_thick_oxide():
     layout, cell = build.layout_of("imshift_std")
     inside, outside = channels(layout, cell)
-    assert len(inside) == fingers("imshift_std", True) == 10
+    assert len(inside) == fingers("imshift_std", True) == 14
     # only the lv input inverter lies outside the oxide, at the lv rows
-    assert len(outside) == fingers("imshift_std", False) == 4
+    assert len(outside) == fingers("imshift_std", False) == 8
     lv_low = template.load()["wells.vdd_nwell"][0]
     assert all(gate.bbox().bottom * layout.dbu > lv_low for gate in outside)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import build, characterise, study, tech
+from imshift import build, characterise, schematic, study, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -462,3 +462,46 @@ echo "fall_ps = $&fall_ps"
     found = study.figures_of(process.stdout, "case")
     assert found["rise_ps"] is None
     assert found["fall_ps"] == pytest.approx(1005, abs=1)
+
+
+# the bare DVF4 core, a study circuit
+
+def study_row(text, corner, topology):
+    """Figures of one row of the committed study page at one corner, by the page's columns."""
+    part = text[text.index(f"Corner {corner} ("):]
+    part = part[:part.index("PDP over")]
+    row = next((row for row in part.split("   * - ")[1:] if row.startswith(f"{topology}\n")), None)
+    assert row is not None, f"doc/study.rst has no {topology} row at {corner}"
+    cells = [line.strip()[2:] for line in row.splitlines()[1:] if line.strip().startswith("- ")]
+    return {figure: float(cell) for (figure, _), cell in zip(study.COLUMNS, cells) if cell != "missing"}
+
+
+def test_bare_core_is_drc_clean_and_matches_its_schematic(tmp_path):
+    netlist = study.bare_core(tmp_path)
+    assert study.subckt_ports(netlist.read_text(), study.CORE, netlist) == list(PORTS)
+    gds = netlist.parents[1] / "gds" / f"{study.CORE}.gds"
+    assert study.device_area(gds, study.CORE) < study.device_area(ROOT / "build" / "gds" / "imshift_dvf4.gds",
+                                                                   "imshift_dvf4")
+
+
+def test_bare_core_row_against_its_schematic(tmp_path):
+    tt = next(c for c in characterise.corners() if c.name == "tt")
+    committed = study_row((ROOT / "doc" / "study.rst").read_text(), "tt", study.CORE)
+    core = study.build.STUDY[study.CORE]
+    body = study.adapt(study.read_deck("dvf4"), "imshift_dvf4", PORTS, study.CORE, PORTS)
+    stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    cells = f".include {stdcells}\n" + schematic.write(core)
+    found = study.execute(study.Job(study.CORE, tt, tt.vdd), body, cells, tmp_path, tech.KIT)
+    # the schematic has no wiring capacitance, so it is faster; a factor of 2 or a swapped edge still shows
+    for figure in ("rise_ps", "fall_ps", "energy_fj", "pdp_aj"):
+        assert found[figure] == pytest.approx(committed[figure], rel=0.3), figure
+    assert abs(committed["rise_ps"] - committed["fall_ps"]) > 0.6 * committed["fall_ps"]
+
+
+def test_over_standard_names_both_ratios():
+    table = {name: study.Row(name, {"pdp_aj": pdp}, ()) for name, pdp in
+             (("imshift_std", 20000.0), ("imshift_dvf4", 24000.0), (study.CORE, 20400.0))}
+    assert study.over_standard(table, "tt") == ["PDP over imshift_std at tt: imshift_dvf4 1.20, "
+                                                f"{study.CORE} 1.02.", ""]
+    del table[study.CORE]
+    assert study.over_standard(table, "tt") == []

@@ -13,6 +13,6 @@ module imshift_std (
 );
     assign X = A;
     specify
-        (A => X) = (0.2754, 0.1625);
+        (A => X) = (0.2458, 0.1368);
     endspecify
 endmodule

@@ -7,25 +7,35 @@ from .cells import dvf4, iso, std, tap
 CELLS = {module.NAME: module for module in (tap, dvf4, std, iso)}
 # the cells drawn from a sizing table, whose schematics are written from it
 CONVERTERS = {module.NAME: module for module in (dvf4, std)}
+# circuits that the study draws and measures, never library cells
+STUDY = {dvf4.CORE.NAME: dvf4.CORE}
+
+
+def module(name):
+    """The module of a library cell or a study circuit."""
+    found = CELLS.get(name) or STUDY.get(name)
+    if found is None:
+        raise draw.RuleError(f"no cell {name!r}; the library has {', '.join(CELLS)} and the study "
+                             f"{', '.join(STUDY)}")
+    return found
 
 
 def layout_of(name, template=None, sizes=None):
     """The slice drawn into a new layout; sizes, for a converter, replace its sizing table's."""
-    if name not in CELLS:
-        raise draw.RuleError(f"no cell {name!r}; the library has {', '.join(CELLS)}")
+    drawing = module(name)
     template = template or template_.load()
     layout = draw.new_layout()
     cell = layout.create_cell(name)
     if sizes is None:
-        CELLS[name].draw(draw.Canvas(layout, cell), template)
+        drawing.draw(draw.Canvas(layout, cell), template)
     else:
-        CELLS[name].draw(draw.Canvas(layout, cell), template, sizes)
+        drawing.draw(draw.Canvas(layout, cell), template, sizes)
     return layout, cell
 
 
 def check(name, layout, cell, template, pad_metal):
     """Refuses a slice whose metal comes too close to the pad at the pad edge."""
-    pin = "X" if "X" in CELLS[name].PORTS else None
+    pin = "X" if "X" in module(name).PORTS else None
     problems = checks.pad_edge_clearance(layout, cell, pad_metal, template["pins.X"], pin=pin)
     if problems:
         raise draw.RuleError("\n".join(problems))

@@ -79,7 +79,9 @@ def main(argv=None):
     size = commands.add_parser("size", help="the sizing loop of the converters, then doc/sizing.rst")
     size.add_argument("cells", nargs="+", help="dvf4, std or both")
     size.add_argument("--axis", action="append", default=[], metavar="KEY=V1,V2",
-                      help="sweep only these values of one axis of the table's grid")
+                      help="sweep only these values of one axis in every grid of the table")
+    size.add_argument("--grid", action="append", default=[], metavar="NAME",
+                      help="run only this grid of the table; the choice takes the others' saved results")
     size.add_argument("--corner", action="append", default=[], help="a corner of the specification (default: all)")
     size.add_argument("--jobs", type=int, default=None, help="points in parallel (default: the cores)")
     size.add_argument("--out", default=str(sizing.OUT))
@@ -162,11 +164,20 @@ def main(argv=None):
             if args.jobs is not None and args.jobs < 1:
                 raise sizing.SizingError("--jobs must be at least 1")
             command = "imshift " + shlex.join(sys.argv[1:] if argv is None else argv)
-            results = sizing.size(args.cells, args.axis, corners_named(args.corner), args.jobs, args.out, command)
+            full = not args.axis and not args.corner
+            results = sizing.size(args.cells, args.axis, corners_named(args.corner), args.jobs, args.out, command,
+                                  grids=args.grid, full=full)
             page = Path(args.page)
             page.parent.mkdir(parents=True, exist_ok=True)
             page.write_text(sizing.page(results, args.out))
             print(f"imshift: wrote {page}")
+            refused = [f"{cell}: {found['choice']['refused']}" for cell, found in results.items()
+                       if full and not found["choice"]["written"]]
+            for cell, found in results.items():
+                if found["choice"]["written"]:
+                    print(f"imshift: wrote the choice of {cell} into {sizes.load(cell).path}")
+            if refused:
+                raise sizing.SizingError("the sizing table was not written: " + "; ".join(refused))
         elif args.command == "row":
             for path in row.write(args.gds, args.schematic):
                 print(f"imshift: wrote {path}")

@@ -65,7 +65,7 @@ def converters(names):
 # the grid
 
 def axes(tables, texts):
-    """--axis KEY=V1,V2 options as {cell: {key: values}}; every value must be one of the table's grid."""
+    """--axis KEY=V1,V2 options as {cell: {key: values}}; every value must be on one of the table's grids."""
     chosen = {table.cell: {} for table in tables}
     for text in texts:
         key, equals, values = text.partition("=")
@@ -79,12 +79,12 @@ def axes(tables, texts):
         for table in owners:
             if key in chosen[table.cell]:
                 raise sizes.SizeError(f"--axis {key} is given twice")
-            grid = ", ".join(schematic.number(value) for value in table.grid[key])
+            grid = ", ".join(axis_text(key, value) for value in table.grid[key])
             found = []
             for value in values.split(","):
-                size = sizes.microns(value.strip(), f"--axis {key}")
+                size = sizes.value_of(key, value.strip(), table, f"--axis {key}")
                 if size not in table.grid[key]:
-                    raise sizes.SizeError(f"--axis {key}: {size:g} um is not on the grid of {key} in "
+                    raise sizes.SizeError(f"--axis {key}: {size:g} is not on a grid of {key} in "
                                           f"{table.path.name} ({grid})")
                 if size in found:
                     raise sizes.SizeError(f"--axis {key} repeats {size:g}")
@@ -93,12 +93,30 @@ def axes(tables, texts):
     return chosen
 
 
-def grid_of(table, replaced):
-    return {key: replaced.get(key, values) for key, values in table.grid.items()}
+def grid_of(grid, replaced):
+    return {key: replaced.get(key, values) for key, values in grid.items()}
+
+
+def grids_of(table, replaced, names=()):
+    """The grids of a table to run, {name: grid}, each with the --axis values in place; all when names is empty."""
+    unknown = [name for name in names if name not in table.grids]
+    if unknown:
+        raise sizes.SizeError(f"--grid {', '.join(unknown)}: {table.path.name} has the grids "
+                              f"{', '.join(table.grids) or 'none'}")
+    if not table.grids:
+        raise sizes.SizeError(f"{table.path.name} has no grid to sweep")
+    if "choice" in table.grids:
+        raise sizes.SizeError(f"{table.path.name}: a grid may not be named choice, the name of the loop's record")
+    return {name: grid_of(grid, replaced) for name, grid in table.grids.items() if not names or name in names}
 
 
 def points_of(grid):
     return [dict(zip(grid, values)) for values in product(*grid.values())]
+
+
+def axis_text(key, value):
+    """A value of an axis as the page prints it: a size in um, or a count of fingers."""
+    return f"{value:d}" if key == sizes.STAGE_KEY else schematic.number(value)
 
 
 # inputs from the project
@@ -237,7 +255,7 @@ def prepare(job, setting, template, pad_metal):
     spice = folder / "schematics" / f"{cell}.spice"
     spice.parent.mkdir()
     try:
-        spice.write_text(schematic.write(build.CONVERTERS[cell], devices))
+        spice.write_text(schematic.write(build.module(cell), devices))
     except sizes.SizeError as error:
         raise PointError(f"no schematic: {error}") from None
     config = folder / "signoff" / "point.toml"
@@ -324,8 +342,12 @@ def judge(figures, rows):
 def measure(job, setting, template, pad_metal):
     """One row of the results: the point's figures at each corner and its verdict with the reason."""
     row = {"label": job.folder.name, "point": job.point, "folder": str(job.folder), "netlist": None,
-           "figures": {}, "verdict": "failed", "reason": ""}
+           "devices": None, "figures": {}, "verdict": "failed", "reason": ""}
     try:
+        try:
+            row["devices"] = sizes.apply(job.table, job.point)
+        except sizes.SizeError as error:
+            raise PointError(f"sizing refused: {error}") from None
         netlist = prepare(job, setting, template, pad_metal)
         row["netlist"] = str(netlist)
         for corner in setting.corners:
@@ -353,6 +375,63 @@ def cold_corner(corners):
     return dataclasses.replace(found[0], name=COLD, temp=COLD_TEMP) if found else None
 
 
+# the edge rule (finding R23)
+
+# the least gate length of each device kind in the kit's rules
+LEAST_L = {"sg13_hv_nmos": tech.GAT_A3, "sg13_hv_pmos": tech.GAT_A4, "sg13_lv_nmos": tech.GAT_A,
+           "sg13_lv_pmos": tech.GAT_A}
+
+
+def bounds_of(cell):
+    """The least L and W that the kit allows each device of a converter: {device: {"l": um, "w": um}}."""
+    module = build.module(cell)
+    found = {}
+    for _, group in module.CIRCUIT:
+        for name, _, model in group:
+            if model not in LEAST_L:
+                raise SizingError(f"{cell}: device {name} is a {model}, whose least size the loop does not know")
+            found[name] = {"l": LEAST_L[model], "w": tech.ACT_A}
+    return found
+
+
+def on_bound(key, value, bounds):
+    device, _, parameter = key.partition(".")
+    least = bounds.get(device, {}).get(parameter)
+    return least is not None and abs(value - least) < 1e-9
+
+
+def edges(rows, chosen, bounds):
+    """The ends of the grid that the choice sits on: [{"axis", "value", "side"}], empty when every chosen
+    size has a point run on both sides of it, the other sizes held, or lies on the kit's least size.
+    A rejected neighbour counts, because the bar bounds the search there; a failed one does not, because
+    it says nothing of the PDP past the choice."""
+    found = []
+    point = chosen["point"]
+    for key, value in point.items():
+        if on_bound(key, value, bounds):
+            continue
+        lacking = [row["label"] for row in rows if key not in row["point"]]
+        if lacking:
+            raise SizingError(f"point {lacking[0]} lacks {key}, an axis of the choice")
+        beside = [row["point"][key] for row in rows if row["verdict"] != "failed"
+                  and all(row["point"].get(other) == point[other] for other in point if other != key)]
+        if not any(other < value for other in beside):
+            found.append({"axis": key, "value": value, "side": "below"})
+        if not any(other > value for other in beside):
+            found.append({"axis": key, "value": value, "side": "above"})
+    return found
+
+
+ON_AN_END = "the choice lies on an end of the grid"
+
+
+def edge_text(edge):
+    value = axis_text(edge["axis"], edge["value"])
+    extreme = "least" if edge["side"] == "below" else "greatest"
+    return (f"{edge['axis']} {value} is the {extreme} value run beside the choice's other sizes, so extend "
+            f"{edge['axis']} {edge['side']} {value}")
+
+
 # the loop
 
 def corner_record(corner):
@@ -360,9 +439,84 @@ def corner_record(corner):
             "temp": corner.temp}
 
 
-def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size", log=print):
-    """Every point of each converter's grid over `jobs` workers, then the chosen point at ss and -40 C.
-    Writes out/SHORT/results.json for each converter and returns {cell: results}."""
+def grid_path(out, cell, name):
+    return Path(out) / short_of(cell) / f"{name}.json"
+
+
+def saved(cell, name, out=OUT):
+    """The last results of one grid of a converter, or of its choice with name "choice"; None when it was
+    never run."""
+    path = grid_path(out, cell, name)
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path} cannot be read: {error}") from None
+
+
+def current(table, grid, result, corners):
+    """Whether saved results of a grid still hold for the table: the same axes, corners and, point by
+    point, the same device sizes."""
+    if result["grid"] != {key: list(values) for key, values in grid.items()}:
+        return False
+    if [corner["name"] for corner in result["corners"]] != corners:
+        return False
+    for row in result["rows"]:
+        try:
+            devices = sizes.apply(table, row["point"])
+        except sizes.SizeError:
+            return False
+        if row.get("devices") != devices:
+            return False
+    return True
+
+
+def decide(table, results, corners, full, out):
+    """The choice over every grid of the table that has results: the grids just run and the saved ones
+    that match the table. Returns the record of the choice, without its cold run."""
+    names = [corner.name for corner in corners]
+    record = {"cell": table.cell, "grids": [], "stale": [], "missing": [], "chosen": None, "point": None,
+              "edges": [], "written": False, "refused": "", "cold": None}
+    rows = {}
+    for name, grid in table.grids.items():
+        result = results.get(name) or saved(table.cell, name, out)
+        if result is None:
+            record["missing"].append(name)
+            continue
+        if results.get(name) is None and not current(table, grid, result, names):
+            record["stale"].append(name)
+            continue
+        record["grids"].append(name)
+        for row in result["rows"]:
+            rows[row["label"]] = row
+    rows = list(rows.values())
+    chosen = choose(rows, names)
+    if chosen is None:
+        record["refused"] = f"no point of {grids_text(record['grids'])} was kept and ranked at {RANK_AT}"
+        return record, None
+    record["chosen"], record["point"] = chosen["label"], chosen["point"]
+    record["edges"] = edges(rows, chosen, bounds_of(table.cell))
+
+    if not full:
+        record["refused"] = "the run was partial (--axis or --corner), so the table was left as it is"
+    elif record["missing"] or record["stale"]:
+        record["refused"] = (f"grids {listing(record['missing'] + record['stale'])} of {table.path.name} have no "
+                             f"results that match the table, so it was left as it is")
+    elif record["edges"]:
+        record["refused"] = ON_AN_END + ": " + "; ".join(map(edge_text, record["edges"]))
+    else:
+        sizes.write(table, sizes.apply(table, chosen["point"]))
+        record["written"] = True
+    return record, chosen
+
+
+def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size", log=print, grids=(),
+         full=False):
+    """Every point of the chosen grids of each converter over `jobs` workers, then the choice over all
+    the table's grids and the chosen point at ss and -40 C. Writes out/SHORT/GRID.json for each grid run
+    and out/SHORT/choice.json; with full, a choice inside its grid is written into the sizing table.
+    Returns {cell: {"grids": {name: results}, "choice": record}}."""
     started = time.monotonic()
     cells = converters(names)
     tables = [sizes.load(cell) for cell in cells]
@@ -373,72 +527,72 @@ def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size",
     template = template_.load()
     pad_metal = checks.pad_edge_metal(template.pad)
 
-    settings, plans, results = {}, [], {}
+    settings, plans, results = {}, {}, {}
     for table in tables:
         cell = table.cell
         seed, body = deck_of(cell)
         settings[cell] = Setting(body, spec_rows(cell), cell_entry(cell), list(corners))
-        grid = grid_of(table, replaced[cell])
-        folder = Path(out) / short_of(cell)
-        points = points_of(grid)
-        plans += [(Job(cell, table, point, folder / sizes.label(point)), index)
-                  for index, point in enumerate(points)]
-        results[cell] = {
-            "cell": cell, "table": table.path.name, "grid": {key: list(values) for key, values in grid.items()},
-            "seed": seed, "corners": [corner_record(corner) for corner in corners], "bar_mv": VDDL_BAR_MV,
-            "spec_rows": [row["name"] for row in settings[cell].rows], "command": command, "jobs": jobs,
-            "points": len(points), "rows": [None] * len(points)}
+        results[cell] = {}
+        for name, grid in grids_of(table, replaced[cell], grids).items():
+            points = points_of(grid)
+            labels = []
+            for point in points:
+                job = Job(cell, table, point, Path(out) / short_of(cell) / sizes.label(point))
+                plans.setdefault((cell, job.folder.name), job)
+                labels.append(job.folder.name)
+            results[cell][name] = {
+                "cell": cell, "table": table.path.name, "name": name,
+                "grid": {key: list(values) for key, values in grid.items()}, "seed": seed,
+                "corners": [corner_record(corner) for corner in corners], "bar_mv": VDDL_BAR_MV,
+                "spec_rows": [row["name"] for row in settings[cell].rows], "command": command, "jobs": jobs,
+                "points": len(points), "rows": labels}
     log(f"imshift: size {', '.join(cells)}: {len(plans)} points at "
         f"{', '.join(corner.name for corner in corners)}, {jobs} jobs", flush=True)
 
+    done = {}
+    choices = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         try:
-            futures = {pool.submit(measure, job, settings[job.cell], template, pad_metal): (job, index)
-                       for job, index in plans}
+            futures = {pool.submit(measure, job, settings[job.cell], template, pad_metal): key
+                       for key, job in plans.items()}
             for future in as_completed(futures):
-                job, index = futures[future]
-                row = future.result()
-                results[job.cell]["rows"][index] = row
-                log(f"imshift: size {job.cell} {row['label']} {row['verdict']}, "
+                key = futures[future]
+                done[key] = future.result()
+                log(f"imshift: size {key[0]} {key[1]} {done[key]['verdict']}, "
                     f"{time.monotonic() - started:.0f} s so far", flush=True)
+            seconds = time.monotonic() - started
+            for table in tables:
+                for result in results[table.cell].values():
+                    result["rows"] = [done[(table.cell, label)] for label in result["rows"]]
+                    result["wall_s"] = round(seconds, 1)
+                    path = grid_path(out, table.cell, result["name"])
+                    path.parent.mkdir(parents=True, exist_ok=True)
+                    path.write_text(json.dumps(result, indent=1) + "\n")
+                    log(f"imshift: wrote {path}")
 
             cold = cold_corner(corners)
             colds = {}
-            for cell, result in results.items():
-                chosen = choose(result["rows"], [corner.name for corner in corners])
-                result["chosen"] = chosen["label"] if chosen else None
-                result["cold"] = None
+            for table in tables:
+                record, chosen = decide(table, results[table.cell], corners, full, out)
+                choices[table.cell] = record
                 if chosen and cold:
-                    colds[cell] = pool.submit(run_corner, settings[cell], cold, chosen["netlist"],
-                                              Path(chosen["folder"]) / cold.name, f"{cell} {chosen['label']}")
+                    colds[table.cell] = pool.submit(run_corner, settings[table.cell], cold, chosen["netlist"],
+                                                    Path(chosen["folder"]) / cold.name,
+                                                    f"{table.cell} {chosen['label']}")
             for cell, future in colds.items():
                 try:
-                    results[cell]["cold"] = {"corner": corner_record(cold), "figures": future.result(), "reason": ""}
+                    choices[cell]["cold"] = {"corner": corner_record(cold), "figures": future.result(), "reason": ""}
                 except PointError as error:
-                    results[cell]["cold"] = {"corner": corner_record(cold), "figures": None, "reason": str(error)}
+                    choices[cell]["cold"] = {"corner": corner_record(cold), "figures": None, "reason": str(error)}
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 
-    seconds = time.monotonic() - started
-    for cell, result in results.items():
-        result["wall_s"] = round(seconds, 1)
-        path = Path(out) / short_of(cell) / "results.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result, indent=1) + "\n")
+    for cell, record in choices.items():
+        path = grid_path(out, cell, "choice")
+        path.write_text(json.dumps(record, indent=1) + "\n")
         log(f"imshift: wrote {path}")
-    return results
-
-
-def saved(cell, out=OUT):
-    """The last results of a converter from out/SHORT/results.json; None when it was never run."""
-    path = Path(out) / short_of(cell) / "results.json"
-    if not path.is_file():
-        return None
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path} cannot be read: {error}") from None
+    return {cell: {"grids": results[cell], "choice": choices[cell]} for cell in cells}
 
 
 # the page
@@ -486,7 +640,8 @@ def heading(text, mark):
 
 
 def sizes_text(point):
-    return ", ".join(f"{key} {schematic.number(value)} um" for key, value in point.items())
+    return ", ".join(f"{key} {axis_text(key, value)} {'fingers' if key == sizes.STAGE_KEY else 'um'}"
+                     for key, value in point.items())
 
 
 def listing(names):
@@ -519,13 +674,13 @@ def point_table(result):
     header += ["verdict", "reason"]
     lines = []
     for row in result["rows"]:
-        cells = [schematic.number(row["point"][key]) for key in keys]
+        cells = [axis_text(key, row["point"][key]) for key in keys]
         for corner in corners:
             figures = row["figures"].get(corner, {})
             cells += [number(figure, figures.get(figure)) for figure, _ in SHORT_COLUMNS]
         cells += [row["verdict"], plain(row["reason"])]
         lines.append(cells)
-    legend = ("Columns: sizes in um; rise, fall and PDP in ps and aJ; energy in fJ; vddl, the lowest input "
+    legend = ("Columns: sizes in um and the stage in fingers; rise, fall and PDP in ps and aJ; energy in fJ; vddl, the lowest input "
               "supply, in mV; s0 and s1, the static current with A low and high, in nA.")
     return legend + "\n\n" + simple_table(header, lines)
 
@@ -541,52 +696,68 @@ def chosen_table(rows):
 
 
 def grid_table(grid):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Axis", "     - Values (um)"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Axis", "     - Values"]
     for key, values in grid.items():
-        lines += [f"   * - {key}", f"     - {', '.join(schematic.number(value) for value in values)}"]
+        unit = "fingers" if key == sizes.STAGE_KEY else "um"
+        lines += [f"   * - {key}", f"     - {', '.join(axis_text(key, value) for value in values)} {unit}"]
     return "\n".join(lines)
 
 
-def section(cell, result, out):
-    lines = [heading(cell, "-"), ""]
-    if result is None:
-        return lines + [f"{cell} has not been run yet, so {Path(out) / short_of(cell)} holds no results.", ""]
+def grids_text(names):
+    if not names:
+        return "any grid"
+    return f"grid {names[0]}" if len(names) == 1 else f"grids {listing(names)}"
 
-    corners = result["corners"]
-    names = [corner["name"] for corner in corners]
+
+def grid_section(result):
     counts = {verdict: sum(row["verdict"] == verdict for row in result["rows"])
               for verdict in ("kept", "rejected", "failed")}
     corner_text = listing(f"{corner['name']} (VDD {corner['vdd']:.2f} V, VDDH {corner['vddh']:.2f} V, "
-                          f"{corner['temp']:g} C)" for corner in corners)
-    lines += [
-        f"The grid below was swept, and every other device keeps its size in "
-        f"src/imshift/cells/{result['table']}. The deck's vectors are seed {result['seed']}. Verdicts are taken "
-        f"at the corners run, {corner_text}, and the spec rows checked were {listing(result['spec_rows'])}.",
+                          f"{corner['temp']:g} C)" for corner in result["corners"])
+    return [
+        heading(f"Grid {result['name']}", "~"),
         "",
         grid_table(result["grid"]),
         "",
-        f"The run was ``{result['command']}`` with {result['jobs']} jobs. It covered {result['points']} points "
-        f"in {duration(result['wall_s'])}, of which {counts['kept']} were kept, {counts['rejected']} rejected "
-        f"and {counts['failed']} failed.",
+        f"The run was ``{result['command']}`` with {result['jobs']} jobs, at {corner_text}. It covered "
+        f"{result['points']} points of this grid in {duration(result['wall_s'])} (the run's whole time), of "
+        f"which {counts['kept']} were kept, {counts['rejected']} rejected and {counts['failed']} failed.",
         "",
         point_table(result),
         "",
     ]
 
-    chosen = next((row for row in result["rows"] if row["label"] == result["chosen"]), None)
+
+def choice_section(choice, rows, corners, bar_mv):
+    """The choice over the grids, the edge rule, the table write and the cold run."""
+    names = [corner["name"] for corner in corners]
     if RANK_AT not in names:
-        return lines + [f"No point is chosen, because {RANK_AT} was not among the corners run and the points "
-                        f"are ranked on their PDP at {RANK_AT}.", ""]
+        return [f"No point is chosen, because {RANK_AT} was not among the corners run and the points are "
+                f"ranked on their PDP at {RANK_AT}.", ""]
+    chosen = rows.get(choice["chosen"]) if choice else None
     if chosen is None:
-        return lines + ["No point was kept, so none is chosen.", ""]
+        return ["No point was kept, so none is chosen.", ""]
 
     beside = "".join(f", against {number('pdp_aj', chosen['figures'][name]['pdp_aj'])} aJ at {name}"
                      for name in names if name != RANK_AT)
-    lines += [f"The chosen point is {sizes_text(chosen['point'])}. It has the least PDP at {RANK_AT} of the "
-              f"kept points ({number('pdp_aj', chosen['figures'][RANK_AT]['pdp_aj'])} aJ{beside}), and its "
-              f"folder is {chosen['folder']}.", ""]
+    lines = [f"The chosen point is {sizes_text(chosen['point'])}. It has the least PDP at {RANK_AT} of the kept "
+             f"points of {grids_text(choice['grids'])} ({number('pdp_aj', chosen['figures'][RANK_AT]['pdp_aj'])} "
+             f"aJ{beside}), and its folder is {chosen['folder']}.", ""]
+    if choice["edges"]:
+        lines += ["The choice lies on an end of the grid, so the least PDP may lie past it: "
+                  + "; ".join(plain(edge_text(edge)) for edge in choice["edges"]) + ".", ""]
+    else:
+        lines += ["Every chosen size has a point run on both sides of it with the other sizes held, or lies on "
+                  "the least size that the kit allows.", ""]
+    if choice["written"]:
+        lines += ["The loop wrote these sizes into the sizing table.", ""]
+    elif choice["refused"].startswith(ON_AN_END):
+        lines += ["For that reason the loop did not write them into the sizing table.", ""]
+    else:
+        lines += [f"The loop did not write them into the sizing table, because {plain(choice['refused'])}.", ""]
+
     table_rows = [(name, chosen["figures"][name]) for name in names]
-    cold = result.get("cold")
+    cold = choice.get("cold")
     if cold is None:
         lines += [f"The chosen point was not run at {COLD_FROM} and {COLD_TEMP:g} C, because {COLD_FROM} was not "
                   "among the corners run.", ""]
@@ -595,35 +766,78 @@ def section(cell, result, out):
     else:
         table_rows.append((COLD, cold["figures"]))
         lowest = cold["figures"]["vddl_min_mv"]
-        over = f", above the {result['bar_mv']} mV bar" if lowest > result["bar_mv"] else ""
+        over = f", above the {bar_mv} mV bar" if lowest > bar_mv else ""
         lines += [f"At {COLD_FROM} and {COLD_TEMP:g} C ({COLD}), a study condition that ranks and rejects "
                   f"nothing, its lowest input supply is {lowest:g} mV{over}.", ""]
-    lines += [chosen_table(table_rows), ""]
-    return lines
+    return lines + [chosen_table(table_rows), ""]
+
+
+def section(cell, grids, choice, out):
+    """A converter's part of the page: each grid of its table with its points, then the choice."""
+    lines = [heading(cell, "-"), ""]
+    found = [result for result in grids.values() if result is not None]
+    if not found:
+        return lines + [f"{cell} has not been run yet, so {Path(out) / short_of(cell)} holds no results.", ""]
+    first = found[0]
+    lines += [
+        f"Each grid below was swept, and every other device keeps its size in src/imshift/cells/{first['table']}. "
+        f"The deck's vectors are seed {first['seed']}, and the spec rows checked were "
+        f"{listing(first['spec_rows'])}.",
+        "",
+    ]
+    rows = {}
+    for name, result in grids.items():
+        if result is None:
+            lines += [heading(f"Grid {name}", "~"), "", f"Grid {name} has not been run yet.", ""]
+            continue
+        lines += grid_section(result)
+        if choice and name in choice["stale"]:
+            lines += [f"The saved results of grid {name} do not match the table's grid or corners, so the choice "
+                      "leaves them out.", ""]
+        rows.update({row["label"]: row for row in result["rows"]})
+    runs = {(result["command"], result["wall_s"]) for result in found}
+    lines += [f"The grids hold {len(rows)} distinct points in all, run by {len(runs)} "
+              f"{'command' if len(runs) == 1 else 'commands'} that took {duration(sum(wall for _, wall in runs))} "
+              "together, each command's time counted whole even where it ran the other converter too.", ""]
+    lines += [heading("Choice", "~"), ""]
+    if choice is None:
+        return lines + ["No choice has been made yet.", ""]
+    return lines + choice_section(choice, rows, first["corners"], first["bar_mv"])
 
 
 def page(results, out=OUT):
-    """doc/sizing.rst from the results just run, {cell: results}; other converters from their saved results."""
+    """doc/sizing.rst from the results just run, {cell: {"grids", "choice"}}; the other grids and converters
+    from their saved results."""
     lines = [
         ".. Generated by `imshift size` (src/imshift/sizing.py); do not edit.",
         "",
         heading("Sizing", "="),
         "",
-        "The sizing loop sweeps each converter over a grid of device sizes. Each point is drawn and checked at "
-        "the pad edge in its own folder, extracted by ``signoff extract`` and checked by the kit's DRC deck. The "
-        "converter's deck (benches/dvf4.sp or benches/std.sp) then runs on the extracted netlist at each "
-        "corner, with the same models, seed and supplies as in signoff. One difference remains: the deck's driver "
-        "sg13g2_inv_4 is the kit's schematic netlist here, where signoff simulates its extracted layout.",
+        "The sizing loop sweeps each converter over the grids of its sizing table, a coarse one and then finer "
+        "ones around the coarse choice. Each point is drawn and checked at the pad edge in its own folder, "
+        "extracted by ``signoff extract`` and checked by the kit's DRC deck. The converter's deck "
+        "(benches/dvf4.sp or benches/std.sp) then runs on the extracted netlist at each corner, with the same "
+        "models, seed and supplies as in signoff. One difference remains: the deck's driver sg13g2_inv_4 is the "
+        "kit's schematic netlist here, where signoff simulates its extracted layout.",
         "",
         "A point fails when any step fails or the deck leaves a figure missing or unreadable. A point is "
         f"rejected when its lowest input supply is above {VDDL_BAR_MV} mV at a corner, 50 mV inside the "
         "specification's 900 mV, or when it breaks a spec row of signoff/imshift.limits.toml. Of the kept points "
-        f"the one with the least PDP at {RANK_AT} is chosen, and it is run once more at {COLD_FROM} and "
-        f"{COLD_TEMP:g} C, where a cold hv NMOS makes the ratioed fall hardest. Figures of a corner that was not "
-        "run are left blank.",
+        f"of every grid the one with the least PDP at {RANK_AT} is chosen, and it is run once more at "
+        f"{COLD_FROM} and {COLD_TEMP:g} C, where a cold hv NMOS makes the ratioed fall hardest. Figures of a "
+        "corner that was not run are left blank.",
+        "",
+        "The choice is written into the sizing table only after a full run, and only where each chosen size has "
+        "a point run on both sides of it with the other sizes held, or lies on the least L or W that the kit "
+        "allows (L 0.45 um for an hv NMOS and 0.40 um for an hv PMOS). A choice on any other end of the grid "
+        "means that the least PDP was not found, so the loop names the axis to extend instead (finding R23).",
         "",
     ]
     for cell in build.CONVERTERS:
-        result = results[cell] if cell in results else saved(cell, out)
-        lines += section(cell, result, out)
+        table = sizes.load(cell)
+        just_run = results.get(cell, {"grids": {}, "choice": None})
+        grids = {name: just_run["grids"].get(name) or saved(cell, name, out) for name in table.grids}
+        grids.update({name: result for name, result in just_run["grids"].items() if name not in grids})
+        choice = just_run["choice"] if cell in results else saved(cell, "choice", out)
+        lines += section(cell, grids, choice, out)
     return "\n".join(lines)

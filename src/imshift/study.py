@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, tech
+from . import build, characterise, checks, sizes, sizing, tech, template as template_
 
 KITREF = Path("signoff/kitref.toml")
 CONFIG = Path("signoff/imshift.toml")
@@ -28,6 +28,9 @@ KIT_CELL = "sg13g2_LevelUp"
 # our converters and the bench of each; the kit cell runs on the standard converter's deck
 TOPOLOGIES = {"imshift_std": "std", "imshift_dvf4": "dvf4"}
 KIT_BENCH = "std"
+# the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 deck, with its driver on A
+CORE = build.dvf4.CORE.NAME
+CORE_BENCH = "dvf4"
 DECK = Path(f"benches/{KIT_BENCH}.sp")
 PLOT_VDD = (0.9, 1.0, 1.1, 1.2, 1.3)
 
@@ -168,6 +171,19 @@ def extract(kitref, cells, folder):
             raise StudyError(f"signoff extract wrote no {path}")
         found[cell] = path.read_text()
     return found
+
+
+def bare_core(folder):
+    """The bare DVF4 core at its sizing table's sizes, drawn in its own folder, checked by the kit's DRC
+    deck and extracted by `signoff extract`; the extracted netlist's path."""
+    core = build.STUDY[CORE]
+    template = template_.load()
+    entry = dict(sizing.cell_entry(core.TABLE), name=CORE)
+    job = sizing.Job(CORE, sizes.load(core.TABLE), {}, Path(folder) / "core")
+    try:
+        return sizing.prepare(job, sizing.Setting("", [], entry, []), template, checks.pad_edge_metal(template.pad))
+    except (sizing.PointError, sizing.SizingError) as error:
+        raise StudyError(f"{CORE}: {error}") from None
 
 
 # runs
@@ -477,7 +493,7 @@ def recommendation(chosen, passed_over, tables, corners):
         worst_static = max(worse_static(table[chosen].figures) for table in tables.values())
         others = []
         for topology in tables[corners[0].name]:
-            if topology == chosen:
+            if topology in (chosen, CORE):
                 continue
             worse = worse_corner(topology, tables)
             if worse is not None:
@@ -509,8 +525,9 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
         "the converter, which is subtracted. Our rows are the figures that signoff left from its run of "
         "benches/std.sp and benches/dvf4.sp on our extracted slices. The kit's row comes from benches/std.sp "
         "run unchanged on sg13g2_LevelUp as `signoff extract` gives it from sg13g2_io.gds, with the kit's "
-        "ports matched to ours by name. Delays are taken at the load's output, and rise and fall name the "
-        "edge at X.",
+        f"ports matched to ours by name. The row of {CORE}, the bare DVF4 core without its input stage, is a "
+        "study circuit that is never offered for tape-out; benches/dvf4.sp runs on it as `signoff extract` "
+        "gives it. Delays are taken at the load's output, and rise and fall name the edge at X.",
         "",
         "Slice area is the whole 80 um slice for our cells and the cell's bounding box for the kit's. Device "
         "area is the bounding box of the transistors' diffusion and gate poly, because every slice has the "
@@ -528,6 +545,9 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
                 ratios.append(f"{topology} {ours / theirs:.2f}")
         if ratios:
             lines += [f"PDP over the kit's sg13g2_LevelUp at {corner.name}: " + ", ".join(ratios) + ".", ""]
+        lines += over_standard(tables[corner.name], corner.name)
+    if any(CORE in table for table in tables.values()):
+        lines += [heading("The bare DVF4 core", "-"), "", core_text(tables, corners), ""]
     lines += [heading("Runs", "-"), ""]
     lines += [f"{label}\n   {text}" for label, text in runs.items()]
     lines += ["", heading("Recommendation", "-"), "", recommendation(chosen, passed_over, tables, corners), "",
@@ -540,6 +560,38 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
               "converter did not follow the vector before its next change, and the energy beside it is still "
               "the charge that the supplies delivered.", "", plot_table(plot_points), ""]
     return "\n".join(lines)
+
+
+def over_standard(table, corner):
+    """The PDP of DVF4 and of its bare core over the standard converter's, where all three are in the table."""
+    standard = table.get("imshift_std")
+    pdp = standard.figures.get("pdp_aj") if standard else None
+    ratios = [f"{name} {table[name].figures['pdp_aj'] / pdp:.2f}" for name in ("imshift_dvf4", CORE)
+              if pdp and name in table and table[name].figures.get("pdp_aj") is not None]
+    if len(ratios) < 2:
+        return []
+    return [f"PDP over imshift_std at {corner}: " + ", ".join(ratios) + ".", ""]
+
+
+def core_text(tables, corners):
+    text = (f"{CORE} is the paper's own four-device circuit (section 3, Figure 4): the DVF4 generator draws it "
+            "from imshift_dvf4's sizing table without the lv input stage, and the deck's sg13g2_inv_4 drives M1's "
+            "gate and M2's source directly. It is a study circuit and not a library cell, because its fall is "
+            "set by whatever gate drives it (finding R6), so it has no Liberty, LEF or datasheet. Beside "
+            "imshift_dvf4 it shows what the lv input stage costs DVF4, and beside imshift_std what is left of "
+            "DVF4's loss without the stage.")
+    for corner in corners:
+        table = tables[corner.name]
+        core, dvf4 = table.get(CORE), table.get("imshift_dvf4")
+        if core is None or dvf4 is None:
+            continue
+        values = [(row.figures.get("pdp_aj"), row.figures.get("energy_fj")) for row in (core, dvf4)]
+        if None in values[0] + values[1]:
+            continue
+        text += (f" At {corner.name} the core's PDP is {number('pdp_aj', values[0][0])} aJ against "
+                 f"{number('pdp_aj', values[1][0])} aJ with the stage, and its energy per transition "
+                 f"{number('energy_fj', values[0][1])} fJ against {number('energy_fj', values[1][1])} fJ.")
+    return text
 
 
 def plot_table(points):
@@ -604,6 +656,8 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     bodies = {kit_cell: adapt(read_deck(KIT_BENCH), "imshift_" + KIT_BENCH, our_ports, kit_cell, order)}
     for topology, bench in TOPOLOGIES.items():
         bodies[topology] = adapt(read_deck(bench), topology, our_ports)
+    core = build.STUDY[CORE]
+    bodies[CORE] = adapt(read_deck(CORE_BENCH), core.TABLE, our_ports, CORE, our_ports)
     drivers = [name for name in kit_cells_in(bodies[kit_cell]) if name != kit_cell]
     extracted = extract(kitref, [kit_cell, *drivers], folder)
     shared = "".join(extracted[name] for name in drivers)
@@ -613,6 +667,9 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
         if not path.is_file():
             raise StudyError(f"{path} does not exist: run make extract first")
         netlists[topology] = shared + path.read_text()
+    core_netlist = bare_core(folder)
+    netlists[CORE] = shared + core_netlist.read_text()
+    core_gds = core_netlist.parents[1] / "gds" / f"{CORE}.gds"
 
     rows = spec_rows([CONFIG, characterise.LIMITS])
     values = signoff_values(SIGNOFF / "spec" / "values.csv")
@@ -621,7 +678,7 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     typical = next((corner for corner in corners if corner.process == "tt"), None)
     if typical is None:
         raise StudyError("the specification has no tt corner for the plot")
-    jobs = {Job(kit_cell, corner, corner.vdd) for corner in corners}
+    jobs = {Job(name, corner, corner.vdd) for corner in corners for name in (kit_cell, CORE)}
     jobs |= {Job(topology, typical, vdd) for topology in (*TOPOLOGIES, kit_cell) for vdd in PLOT_VDD}
     jobs = sorted(jobs, key=lambda job: (job.topology, job.corner.name, job.vdd))
     done = runs(jobs, bodies, netlists, folder, kitref.kit, workers, log)
@@ -650,9 +707,19 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
         figures["area_um2"] = cell_area(kitref.gds, kit_cell)
         figures["device_area_um2"] = device_area(kitref.gds, kit_cell)
         table_rows[kit_cell] = Row(kit_cell, figures, (kit_label, "L"))
+        core_job = Job(CORE, corner, corner.vdd)
+        core_label = f"C-{corner.name}"
+        run_text[core_label] = (
+            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: benches/{CORE_BENCH}.sp on {CORE}, "
+            f"drawn from src/imshift/cells/{CORE_BENCH}.toml without its input stage and extracted by `signoff "
+            f"extract` in {core_netlist.parents[2]}, run folder {folder}/runs/{CORE}/{core_job.name}")
+        figures = dict(done[core_job])
+        figures["area_um2"] = cell_area(core_gds, CORE)
+        figures["device_area_um2"] = device_area(core_gds, CORE)
+        table_rows[CORE] = Row(CORE, figures, (core_label, "L"))
         tables[corner.name] = table_rows
-    run_text["L"] = (f"`make study`: device areas and the kit cell's bounding box read from {GDS}/CELL.gds "
-                     f"and {kitref.gds.name} by imshift study")
+    run_text["L"] = (f"`make study`: device areas and the kit cell's bounding box read from {GDS}/CELL.gds, "
+                     f"{core_gds} and {kitref.gds.name} by imshift study")
     supplies = ", ".join(f"{vdd:g}" for vdd in PLOT_VDD)
     run_text["P"] = (f"`make study` at {typical.name}, VDDH {typical.vddh:g} V, vectors of seed 1: each "
                      f"topology's deck (the kit's on {DECK}) at VDD {supplies} V, run folders "

@@ -1,4 +1,7 @@
 """imshift_dvf4: lv input stage on VDD and the DVF4 core on VDDH."""
+from functools import partial
+from types import SimpleNamespace
+
 from .. import sizes as sizes_, tech
 from ..draw import RuleError
 from ..pcells.ties import draw_via1
@@ -36,7 +39,8 @@ M2_REACH = 0.60
 X_I1 = 4.00
 
 
-def draw(canvas, template, sizes=None):
+def draw(canvas, template, sizes=None, stage=True):
+    """The slice; with stage False, the paper's bare core, whose A drives M1 and M2 directly."""
     sizes = sizes or sizes_.load(NAME).devices
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
@@ -70,13 +74,14 @@ def draw(canvas, template, sizes=None):
     # hv PMOS row, in the VDDH well
     m4 = mos(canvas, "p", True, sizes["M4"], strap="top", head="right", x=x_m4, y=p_bottom, wells=False)
     m3 = mos(canvas, "p", True, sizes["M3"], strap="top", head="left", x=x_m3, y=p_bottom, wells=False)
-    for source in (m4.strips[1], m3.strips[0]):
+    for source in (m4.strips[1], *m3.source_strips()):
         canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1)
 
     # hv NMOS row
     m1 = mos(canvas, "n", True, sizes["M1"], strap="top", head="right", x=x_m1, y=m1_bottom)
     m2 = mos(canvas, "n", True, sizes["M2"], strap="top", head="right", x=x_m2, y=n_bottom)
-    if m3.strips[1].x1 > m2.drain_strips()[0].x1 or m4.strips[0].x1 > m1.strips[1].x1:
+    if (m3.drain_strips()[0].x1 > m2.drain_strips()[0].x1 or m3.drain_strips()[-1].x2 > m2.drain_strips()[-1].x2
+            or m4.strips[0].x1 > m1.strips[1].x1):
         raise RuleError("a drain lies off its track segment; the device columns do not fit")
 
     # node n: M1 drain, M4 drain, M3 gate
@@ -89,10 +94,11 @@ def draw(canvas, template, sizes=None):
     canvas.box("Metal1", n_drain.x1, track_high, n_drain.x2, n_drain.y1 + 0.01)
 
     # output X: M2 drains, M3 drain, M4 gate, the pin spine on Metal2
-    m3_drain = m3.strips[1]
+    m3_drain = m3.drain_strips()[0]
     m2_drains = m2.strips[1::2]
     canvas.box("Metal1", m3_drain.x1, track_low, m2_drains[-1].x2, track_high)
-    canvas.box("Metal1", m3_drain.x1, m3_drain.y2 - 0.01, m3_drain.x2, track_low)
+    for drain in m3.drain_strips():
+        canvas.box("Metal1", drain.x1, drain.y2 - 0.01, drain.x2, track_low)
     for drain in m2_drains:
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
     x_pin(canvas, template, m3_drain.x1, m2_drains[-1].x2)
@@ -112,8 +118,22 @@ def draw(canvas, template, sizes=None):
     draw_via1(canvas, source.x, vss_y)
     canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
 
-    # lv input stage
+    bus_y = tech.snap((n_bottom + template["rows.hv_nmos_top"]) / 2)
+    head = m1.head
+    head_x = tech.snap(head[0] + PAD / 2)
+    head_y = head_via(canvas, head, head_x)
+    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y, head_x + WIRE2 / 2, head_y)
+    for strip in m2.source_strips():
+        draw_via1(canvas, strip.x, bus_y)
+
+    # the bare core: A straight from the core edge onto the bus of M1's gate and M2's sources
     x_i1 = tech.snap(spine + X_I1)
+    if not stage:
+        canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, x_i1 + WIRE2 / 2, bus_y + WIRE2 / 2)
+        input_pin(canvas, template, "A", x_i1, bus_y - WIRE2 / 2)
+        return
+
+    # lv input stage
     options = dict(strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
     first, second = probe("p", False, sizes["I1P"], **options), probe("p", False, sizes["I2P"], **options)
     x_i2 = tech.snap(x_i1 + extent(first)[1] + COLUMN_GAP - extent(second)[0])
@@ -130,15 +150,8 @@ def draw(canvas, template, sizes=None):
     drains = i2p.drain_strips()
     canvas.box("Metal1", drains[0].x1, strap_low + 0.02, drains[-1].x2, strap_high - 0.02)
     strap_y = tech.snap((strap_low + strap_high) / 2)
-    bus_y = tech.snap((n_bottom + template["rows.hv_nmos_top"]) / 2)
     draw_via1(canvas, drains[0].x, strap_y)
     canvas.box("Metal2", drains[0].x - WIRE2 / 2, bus_y, drains[0].x + WIRE2 / 2, strap_y)
-    for strip in m2.source_strips():
-        draw_via1(canvas, strip.x, bus_y)
-    head = m1.head
-    head_x = tech.snap(head[0] + PAD / 2)
-    head_y = head_via(canvas, head, head_x)
-    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y, head_x + WIRE2 / 2, head_y)
     canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, drains[0].x + WIRE2 / 2, bus_y + WIRE2 / 2)
 
     # A from the core edge down to the I1 gate
@@ -146,3 +159,19 @@ def draw(canvas, template, sizes=None):
     head_x = tech.snap(head[2] - PAD / 2)
     head_y = head_via(canvas, head, head_x)
     input_pin(canvas, template, "A", head_x, head_y)
+
+
+# The paper's bare core (section 3, Figure 4), drawn for the study and never a library cell
+# (finding R6): its driver feeds M1's gate and M2's source through A.
+STAGE = tuple(name for name, _, _ in CIRCUIT[0][1])
+CORE = SimpleNamespace(
+    NAME="imshift_dvf4_core",
+    TABLE=NAME,
+    TITLE="the DVF4 core of imshift_dvf4 without its input stage, a study circuit",
+    PORTS=PORTS,
+    UNUSED=STAGE,
+    CIRCUIT=(("DVF4 core on VDDH, driven on A", tuple(
+        (name, " ".join("A" if node == "in" else node for node in nodes.split()), model)
+        for name, nodes, model in CIRCUIT[1][1])),),
+    draw=partial(draw, stage=False),
+)

@@ -66,14 +66,13 @@ def draw(canvas, template, sizes=None):
     # hv PMOS row in the VDDH well: MP1 (gate X, drain xb) and MP2 (gate xb, drain X)
     mp1 = mos(canvas, "p", True, sizes["MP1"], strap="top", head="left", x=x_mp1, y=p_bottom, wells=False)
     mp2 = mos(canvas, "p", True, sizes["MP2"], strap="top", head="left", x=x_mp2, y=p_bottom, wells=False)
-    for device in (mp1, mp2):
-        source = device.strips[0]
+    for source in mp1.source_strips() + mp2.source_strips():
         canvas.box("Metal1", source.x1, vddh_top - 0.01, source.x2, source.y1 + 0.01)
 
     # hv NMOS row: MN1 (gate A, drain xb) and MN2 (gate ab, drain X), sources on VSS
     mn1 = mos(canvas, "n", True, sizes["MN1"], strap="top", head="left", x=x_mn1, y=mn1_bottom)
     mn2 = mos(canvas, "n", True, sizes["MN2"], strap="top", head="left", x=x_mn2, y=mn2_bottom)
-    if mp2.strips[1].x1 > mn2.drain_strips()[0].x1:
+    if mp2.drain_strips()[0].x1 > mn2.drain_strips()[0].x1 or mp2.drain_strips()[-1].x2 > mn2.drain_strips()[-1].x2:
         raise RuleError("a drain of X lies off its track segment; the device columns do not fit")
 
     # node xb on the left of the track: MP1 drain, MN1 drain, MP2 gate
@@ -88,10 +87,11 @@ def draw(canvas, template, sizes=None):
         raise RuleError("a drain of node xb lies off its track segment; move the device columns")
 
     # output X on the right of the track: MP2 drain, MN2 drains, the pin spine on Metal2
-    mp2_drain = mp2.strips[1]
+    mp2_drain = mp2.drain_strips()[0]
     mn2_drains = mn2.drain_strips()
     canvas.box("Metal1", mp2_drain.x1, track_low, mn2_drains[-1].x2, track_high)
-    canvas.box("Metal1", mp2_drain.x1, mp2_drain.y2 - 0.01, mp2_drain.x2, track_low + 0.01)
+    for drain in mp2.drain_strips():
+        canvas.box("Metal1", drain.x1, drain.y2 - 0.01, drain.x2, track_low + 0.01)
     for drain in mn2_drains:
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
     if mp2_drain.x1 - xb_right < tech.M1_B:
@@ -121,6 +121,10 @@ def draw(canvas, template, sizes=None):
     inverter_x = tech.snap(a_x - (shape.head[0] + PAD / 2))
     ip, _ = lv_inverter(canvas, template, sizes["IP"], sizes["IN"], inverter_x)
     vdd_island(canvas, template, ip, ip)
+    drains = ip.drain_strips()
+    if len(drains) > 1:
+        strap_low, strap_high = template["rows.lv_strap"]
+        canvas.box("Metal1", drains[0].x1, strap_low + 0.02, drains[-1].x2, strap_high - 0.02)
 
     # A: pin at the core edge, down through the inverter's head to the head of MN1
     inverter_y = head_via(canvas, ip.head, a_x)

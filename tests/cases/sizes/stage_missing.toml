@@ -1,0 +1,5 @@
+[device]
+IN = {w = 1.48, l = 0.13, nf = 2}
+
+[grid.coarse]
+"stage.nf" = [2, 4]

@@ -28,19 +28,24 @@ Benches: `benches/dvf4.sp` and `benches/std.sp` (written by
 base, the static and reverse currents and the lowest input supply;
 `benches/iso.sp` the clamp's static current in its four states. signoff runs
 them on the extracted netlists at tt and ss. Every locked row is met; the two
-goals are not: DVF4's power-delay product is 1.38 times the standard
-converter's at tt and 1.37 times at ss (`signoff/pending`).
+goals are not: DVF4's power-delay product is 1.10 times the standard
+converter's at tt and 1.07 times at ss (`signoff/pending`).
 
 Sizing: the device sizes of each converter live in one table,
 `src/imshift/cells/dvf4.toml` and `std.toml`, from which both the layout and
-the schematic are written, so LVS compares two views of one table. `make size`
-runs the sizing loop over the grid stated in each table: every point is drawn,
-extracted with `signoff extract` and checked by the kit's DRC deck in its own
-folder under `build/size`, and its deck runs at tt and ss. Points whose lowest
-input supply is above 850 mV, or that break a spec row, are rejected; of the
-rest the least power-delay product at tt is chosen. `doc/sizing.rst` holds
-every point of both grids and the run that made it (about 45 min for DVF4's
-72 points and 23 min for the standard converter's 54 on eight cores).
+the schematic are written, so LVS compares two views of one table. Each table
+also names the lv input stage, swept in fingers, and the grids of the sizing
+loop, a coarse one and finer ones around its choice. `make size` runs every
+grid: each point is drawn, extracted with `signoff extract` and checked by the
+kit's DRC deck in its own folder under `build/size`, and its deck runs at tt
+and ss. Points whose lowest input supply is above 850 mV, or that break a spec
+row, are rejected; of the rest the least power-delay product at tt is chosen.
+The loop writes the choice into the table only when every chosen size has a
+point run on both sides of it or lies on the kit's least L, and otherwise names
+the axis to extend; `imshift size dvf4 --grid NAME` runs one new grid and takes
+the others' saved results. `doc/sizing.rst` holds every point and the runs that
+made them (128 points for DVF4 and 124 for the standard converter, about
+2.6 hours in all on eight cores).
 
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
@@ -74,15 +79,18 @@ no pad-drive figure is measured here.
 We would tape out imshift_std, the standard cross-coupled converter. It meets
 every locked row at tt and ss, and after the sizing loop its power-delay
 product on the paper's bench is the lowest of the three converters compared:
-0.43 of the kit's sg13g2_LevelUp at tt and 0.34 at ss. imshift_dvf4 meets the
-rows too, but its slower rise puts its power-delay product at 0.58 of the
-kit's at tt and 0.46 at ss, 1.38 and 1.37 times the standard converter's. The
-kit's sg13g2_LevelUp, the converter that the output pads already hold, reaches
-full swing only down to 920 mV of input supply at both corners, over the
-specification's 900 mV, while imshift_std works down to 810 mV. The kit's cell
+0.40 of the kit's sg13g2_LevelUp at tt and 0.34 at ss. imshift_dvf4 meets the
+rows too, but its slower rise puts its power-delay product at 0.44 of the
+kit's at tt and 0.36 at ss, 1.10 and 1.07 times the standard converter's. The
+paper's bare DVF4 core, measured as a study circuit without the input stage
+that a library cell needs, comes to 1.07 and 1.16 times the standard
+converter's, so the stage is not what keeps DVF4 behind here. The kit's
+sg13g2_LevelUp, the converter that the output pads already hold, reaches full
+swing only down to 920 mV of input supply at both corners, over the
+specification's 900 mV, while imshift_std works down to 820 mV. The kit's cell
 is far smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices
-against 93 um2), and its energy per transition at the nominal supply is close
-to ours (519 fJ against 476 fJ at tt).
+against 108 um2), and its energy per transition at the nominal supply is close
+to ours (519 fJ against 525 fJ at tt).
 
 The figures, the runs that made them and a plot of delay and energy against
 input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
@@ -112,13 +120,14 @@ ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
 its Python dependencies, klayout and matplotlib (for the study's plot).
 Other targets: `make demo` draws imshift_row and imshift_demo and signs them
 off (about 1.5 min on eight cores), `make schematics` rewrites the converters' schematics from
-their sizing tables, `make size` runs the sizing loop and rewrites
-`doc/sizing.rst`, `make gds` draws the slices into `build/gds`, `make lef`
+their sizing tables, `make size` runs the sizing loop, rewrites
+`doc/sizing.rst` and, where its choices hold, the tables and the schematics
+(then `make lib` rebuilds the views), `make gds` draws the slices into `build/gds`, `make lef`
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
 cores). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 4 min on eight cores). `make test` extracts first, because the bench
+(about 5 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
 tests simulate the extracted converters a second time: energy from one rise
 and one fall, static and reverse current from DC operating points, and the
 lowest input supply from `benches/sizing/vddl_sweep.py`.
