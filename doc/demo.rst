@@ -112,7 +112,7 @@ and ff (the kit's I/O corners, VDDH 3.3, 3.0 and 3.6 V). It sets the even
 inputs high and the odd ones low, then the other way round, and takes an
 operating point of each; a short between two neighbouring channels would make
 them fight. Every pad reached its rail: the lowest high level was 0.99998 of
-VDDH and the highest low level 2.2e-6 of VDDH, both at ss (``make demo``, the
+VDDH and the highest low level 1.8e-6 of VDDH, both at ss (``make demo``, the
 run behind this page). A transient run of the whole extracted tile took over
 13 minutes for one corner before it was stopped, so the tile's figures are
 static and no delay from an input to its pad is reported.

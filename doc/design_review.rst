@@ -38,22 +38,21 @@ architecture*.
        ``benches/converter_deck.py``) carry the ideal-translator base and
        print no figure unless its load output swings rail to rail;
        ``signoff run signoff/imshift.toml`` runs them at tt and ss. In that
-       run at tt, imshift_dvf4 gives 888 ps subtracted against 936 ps direct
-       rise delay, and 250 against 216 ps fall.
+       run at tt, imshift_dvf4 gives 399 ps subtracted against 383 ps direct
+       rise delay, and 200 against 169 ps fall.
        test_direct_and_subtracted_delay_agree in ``tests/test_benches.py``
        runs the DVF4 deck at tt and holds the two within 25 % for each edge,
        which catches a factor of 2 or a swapped edge.
        test_energy_against_two_edges sets up the same bench apart from the
        deck, with one rise and one fall of A at tt and the base subtracted,
        and halves the energy of the two edges (``make test``, one run of
-       each): 637.2 fJ against the deck's
-       636.7 fJ for imshift_dvf4, and 594.8 against 594.1 fJ for
-       imshift_std. It holds the two within 1 %, which catches a factor of 2
+       each): 484.5 fJ from the two edges against the deck's 483.9 fJ
+       for imshift_dvf4, and 525.4 against 524.7 fJ for imshift_std. It holds the two within 1 %, which catches a factor of 2
        and a left-out supply of the cell or the load.
-       The comparison of cell_energy_fj with energy_fj stays a listed miss
-       (cell_energy_fj is 0.46 of energy_fj, since only energy_fj counts the
-       load's crowbar current on DVF4's slow rise); it is the row
-       ``bench:paper`` in ``signoff/pending``.
+       test_cell_energy_within_a_factor_of_two_thirds holds DVF4's
+       cell_energy_fj within 33 % of energy_fj (371.1 against 483.9 fJ in
+       the same run); only energy_fj counts the load's crowbar current
+       while X rises.
    * - R2
      - The lowest input supply misses the 900 mV row.
        The standard converter at the kit's LevelUp sizes stops working below
@@ -71,16 +70,18 @@ architecture*.
        Until the temperature corners exist, the loop also prints ss at
        -40 C as a study condition (*the imshift architecture*, Sizing loop).
      - The spec rows std_vddl_min and dvf4_vddl_min, and the sizing report
-       ``doc/sizing.rst``. ``make size`` (``imshift size dvf4 std --jobs 8``
-       on eight cores, seed 1, tt and ss) drew, extracted, DRC-checked and
-       ran 72 DVF4 points (M3, M4 and M2, 44 min 43 s) and, in a second run
-       with the standard converter's grid widened, 54 standard-converter
-       points (22 min 31 s). It rejected 41 and 14 points for a lowest input
-       supply above 850 mV, failed none, and chose M3 0.80 / 0.45, M4
-       0.30 / 0.90 and M2 16.0 / 0.45 for DVF4 (830 mV at tt, 820 mV at ss)
-       and XMN1 4.0, XMN2 12.0, XMP1 0.30 / 0.45 and XMP2 1.00 / 0.45 for the
-       standard converter (810 mV at tt, 800 mV at ss). At ss and -40 C the
-       chosen points need 900 mV and 870 mV, reported as a study condition.
+       ``doc/sizing.rst``. The sizing loop (``imshift size dvf4 std`` with
+       ``--grid coarse``, then ``--grid fine``, then ``imshift size dvf4
+       --grid edge``, eight jobs, seed 1, tt and ss) drew, extracted,
+       DRC-checked and ran 128 distinct DVF4 points and 124
+       standard-converter points, input stages included, in about 2.6 hours.
+       It rejected 39 and 42 points for a lowest input supply above 850 mV,
+       failed none, and chose M3 1.00 / 0.40, M4 0.30 / 0.60, M2 16.0 / 0.45
+       and a 12-finger stage for DVF4 (840 mV at tt, 830 mV at ss) and XMN1
+       4.0, XMN2 16.0, XMP1 0.30 / 0.40, XMP2 1.50 / 0.45 and a 4-finger
+       inverter for the standard converter (820 mV at both). At ss and
+       -40 C the chosen points need 910 mV and 890 mV, reported as a study
+       condition; DVF4's is over the 900 mV row.
        ``tests/test_sizing.py`` holds a point at 850 mV and rejects one at
        860 mV at either corner, and runs a 2 x 2 DVF4 grid at tt in CI.
        test_lowest_supply_against_the_sweep in ``tests/test_benches.py``
@@ -142,9 +143,9 @@ architecture*.
        tt (the VDD pin with A low, the VDD and A pins with A high) and holds
        the deck's reverse_signed_na within 10 % of the worse state.
        Both states of both converters are negative, that is, the network
-       delivers current: imshift_dvf4 gives -0.190 nA (A high) and
-       imshift_std -0.062 nA (A low) in the deck and at the operating
-       point alike, so reverse_na is 0.
+       delivers current: imshift_dvf4 gives -0.571 nA (A high) and
+       imshift_std -0.125 nA (A low) in signoff's run of the deck and at the
+       operating point alike, so reverse_na is 0.
    * - R6
      - The input of DVF4 is a pass transistor.
        Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
@@ -254,12 +255,13 @@ architecture*.
        latch searches (*the imshift architecture*, CI budget).
      - Every ``tran`` of the converter decks caps its step at 10 ps.
        ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
-       took 32 min 13 s: the tests in 8 min 11 s (the second simulations
-       of the bench figures and the 2 x 2 DVF4 sizing grid among them; the
-       grid, run at tt only to fit the budget, took 2 min 55 s when timed
-       alone on two jobs), then the characterisation, the three benches at
-       tt and ss, both faults, ``make study`` and ``make demo`` (whose
-       ``signoff run signoff/demo.toml`` took 2 min 33 s).
+       took 41 min 13 s after the sizing loop re-sized both converters
+       with their input stages: the tests in 9 min 57 s (the second
+       simulations of the bench figures, the 2 x 2 DVF4 sizing grid at tt
+       and the bare DVF4 core against its schematic among them), then the
+       characterisation, the three benches at tt and ss, both faults,
+       ``make study`` (with the bare core's extraction and its runs at tt
+       and ss) and ``make demo``.
    * - R12
      - Every slice measures 80 x 11.34 um (907 um2) while the kit's LevelUp
        takes 95 um2, so slice area cannot rank the converters.
@@ -268,8 +270,8 @@ architecture*.
        bounding box of the devices and their local wiring), next to the
        kit's cell (*the imshift architecture*, Benches and figures).
      - ``doc/study.rst``, written by ``make study``, gives slice area and
-       device area for imshift_std (907.2 and 119.2 um2), imshift_dvf4
-       (907.2 and 216.0 um2) and the kit's sg13g2_LevelUp (95.2 and
+       device area for imshift_std (907.2 and 108.3 um2), imshift_dvf4
+       (907.2 and 215.9 um2) and the kit's sg13g2_LevelUp (95.2 and
        57.8 um2). Device area is the bounding box of every transistor's
        diffusion and gate poly. It leaves Metal1 and Metal2 out, because
        our rails and the X spine cross the whole slice, so the local wiring

@@ -190,9 +190,9 @@ def load(tag, out, node, supply):
 
 @pytest.mark.parametrize("short", sorted(converter_deck.CONVERTERS))
 def test_energy_against_two_edges(tmp_path_factory, short):
-    # The two agree within 0.1 % at tt for both converters. 1 % catches a factor of 2 and
-    # a left-out cell or load supply, each over 4 % of the total; the driver's part
-    # (0.4 % on DVF4, 2 % on std) is caught on std only.
+    # The two agree within 0.2 % at tt for both converters. 1 % catches a factor of 2 and
+    # a left-out cell or load supply, each over 4 % of the total, and the driver's part
+    # (1.5 % on DVF4, 3.1 % on std).
     figures = deck_at_tt(short, tmp_path_factory.mktemp(short))
     cell = converter_deck.CONVERTERS[short]
     stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"

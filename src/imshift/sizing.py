@@ -680,8 +680,8 @@ def point_table(result):
             cells += [number(figure, figures.get(figure)) for figure, _ in SHORT_COLUMNS]
         cells += [row["verdict"], plain(row["reason"])]
         lines.append(cells)
-    legend = ("Columns: sizes in um and the stage in fingers; rise, fall and PDP in ps and aJ; energy in fJ; vddl, the lowest input "
-              "supply, in mV; s0 and s1, the static current with A low and high, in nA.")
+    legend = ("Columns: sizes in um and the stage in fingers; rise, fall and PDP in ps and aJ; energy in fJ; "
+              "vddl, the lowest input supply, in mV; s0 and s1, the static current with A low and high, in nA.")
     return legend + "\n\n" + simple_table(header, lines)
 
 
