@@ -64,5 +64,6 @@ demo:
 	$(PYTHON) -m imshift.cli demo
 	signoff run signoff/demo.toml
 
+# whole files to a worker, so that a module's shared runs are made once; one worker a core
 test: extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile tests

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table follows findings of *the design review of the plan* (R1 to R19 of
-its first two rounds, and R20 and R23 of its third) into *the imshift
+its first two rounds, R20 and R23 of its third, and R26 to R29 of its fourth) into *the imshift
 architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -455,3 +455,300 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        end. test_grid_raises_the_end_of_axis_flag runs the real 2 x 2 grid
        at tt and checks that every axis of its choice is flagged and that
        the table is left as it is.
+
+Fourth round: the split decks
+-----------------------------
+
+The fourth round read the move from one deck per converter to two, made
+because ngspice simulates every instance of a deck in every analysis. Each
+converter's paper's bench, ``benches/NAME_pdp.sp``, now holds the bench and
+its ideal-translator base only, and ``benches/NAME.sp`` one copy of the cell
+with its load, for the static and reverse currents from DC operating points
+and the lowest input supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 29 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R26
+     - With the power-delay product in a deck of its own, a run of that deck
+       that voids leaves only stretch rows without a figure, which signoff
+       notes, and goals without a figure, which a whole-group pending row
+       covered, so CI stayed green with no PDP measured.
+     - high
+     - The specification's binding rows std_delay and dvf4_delay (mean of
+       rise and fall delay on the paper's bench, at most 2000 ps at every
+       corner) read the paper's bench, and ``signoff/pending`` holds one row
+       for each goal item, pdp_ratio_tt and pdp_ratio_ss, with its figure.
+       The same rows of the cells not drawn yet (pass, halflatch, dvf4en,
+       down) stand in ``signoff/pending`` until their decks exist.
+     - ``make signoff`` on the split decks: std_delay 250.355 ps at tt and
+       482.2 ps at ss, dvf4_delay 299.175 ps and 564.725 ps, each passed;
+       the goals open item by item (pdp_ratio_tt 1.1029, pdp_ratio_ss
+       1.0672).
+   * - R27
+     - Monte Carlo cannot fit the CI budget on the combined decks: 30 samples
+       of DVF4's lowest-supply search alone take 810 s on one core.
+     - high
+     - Static currents come from operating points, and the search runs on
+       one copy of the cell. The sample count of step 8 is set from the
+       split decks' one-core times, below.
+     - The one-core times below; step 8 is not filed yet.
+   * - R28
+     - The study and the sizing loop read every figure from one deck, so
+       after the split the study's PDP would be missing and every sizing
+       point would fail as "X did not follow the vector in time".
+     - medium
+     - ``benches/converters.toml`` names both decks of each converter, read
+       by ``imshift.decks``; ``benches/converter_deck.py`` writes both from
+       it, and the sizing loop, the study and the tests run both and merge
+       their figures, each figure from the deck that prints it.
+     - ``tests/test_decks.py`` (a converter without its supply deck, a
+       garbled table, an unknown key, a deck named twice, a path for a name,
+       an empty and a missing table are refused);
+       ``tests/test_sizing.py`` (a spec row that names a figure on the other
+       deck is refused; the 2 x 2 grid runs both decks at each point);
+       ``tests/test_study.py`` (each deck gives only its own figures, and a
+       row on the other deck is no figure of the converter);
+       ``tests/test_benches.py`` (each committed deck is what the generator
+       writes and prints exactly the figures of its kind); the before and
+       after table below.
+   * - R29
+     - pytest-xdist's default distribution builds a module's shared fixture
+       once per worker, so the 2 x 2 sizing grid would run twice.
+     - medium
+     - pytest-xdist is in the test extras, and ``make test`` hands whole
+       files to a worker (``--dist loadfile``) on every core.
+     - The two-core CI time of the landing that split the decks, in its
+       closing note.
+
+Before and after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure of imshift_dvf4 and imshift_std at tt and ss, from the combined
+deck of main 87384a7 and from the split decks. Before: ``signoff sim
+signoff/imshift.toml BENCH --corner C`` for BENCH dvf4 and std on a clone of
+87384a7 after its ``make extract``, figures read from each run's
+``run.log``. After: ``make signoff`` on the split decks (the same extracted
+netlists, since no layout changed), figures read from
+``build/signoff/imshift/spec/BENCH/C/run.log``. Vectors of seed 1 throughout.
+The bar was 1 % for delays, energy and PDP, the same lowest input supply, and
+1 % or 1 pA for the static and reverse currents. Every figure meets it: the
+delays, the supply figures and cell_energy_fj agree to every printed digit,
+and energy_fj, power_uw and pdp_aj move by at most 0.016 % (the standard
+converter at ss), because the base's load charge q_load_b changes in the
+fourth digit when the transient steps follow fewer instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 16 16
+
+   * - Cell
+     - Figure
+     - tt, 87384a7
+     - tt, split
+     - ss, 87384a7
+     - ss, split
+   * - imshift_dvf4
+     - rise_ps
+     - 398.62
+     - 398.62
+     - 734.83
+     - 734.83
+   * - imshift_dvf4
+     - fall_ps
+     - 199.73
+     - 199.73
+     - 394.62
+     - 394.62
+   * - imshift_dvf4
+     - delay_ps
+     - 299.175
+     - 299.175
+     - 564.725
+     - 564.725
+   * - imshift_dvf4
+     - direct_rise_ps
+     - 383.19
+     - 383.19
+     - 690.61
+     - 690.61
+   * - imshift_dvf4
+     - direct_fall_ps
+     - 169.06
+     - 169.06
+     - 334.53
+     - 334.53
+   * - imshift_dvf4
+     - energy_fj
+     - 484.193
+     - 484.199
+     - 427.262
+     - 427.234
+   * - imshift_dvf4
+     - cell_energy_fj
+     - 371.008
+     - 371.008
+     - 325.797
+     - 325.797
+   * - imshift_dvf4
+     - power_uw
+     - 67.1158
+     - 67.1167
+     - 29.6122
+     - 29.6103
+   * - imshift_dvf4
+     - pdp_aj
+     - 20079.4
+     - 20079.6
+     - 16722.7
+     - 16721.7
+   * - imshift_dvf4
+     - static_a0_na
+     - 0.83182
+     - 0.83182
+     - 5.66699
+     - 5.66699
+   * - imshift_dvf4
+     - static_a1_na
+     - 0.571162
+     - 0.571163
+     - 2.79108
+     - 2.79108
+   * - imshift_dvf4
+     - reverse_na
+     - 0
+     - 0
+     - 0
+     - 0
+   * - imshift_dvf4
+     - reverse_signed_na
+     - -0.571087
+     - -0.571087
+     - -2.78397
+     - -2.78397
+   * - imshift_dvf4
+     - vddl_min_mv
+     - 840
+     - 840
+     - 830
+     - 830
+   * - imshift_std
+     - rise_ps
+     - 327.59
+     - 327.59
+     - 602.35
+     - 602.35
+   * - imshift_std
+     - fall_ps
+     - 173.12
+     - 173.12
+     - 362.05
+     - 362.05
+   * - imshift_std
+     - delay_ps
+     - 250.355
+     - 250.355
+     - 482.2
+     - 482.2
+   * - imshift_std
+     - direct_rise_ps
+     - 305.9
+     - 305.9
+     - 554.01
+     - 554.01
+   * - imshift_std
+     - direct_fall_ps
+     - 137.89
+     - 137.89
+     - 292.48
+     - 292.48
+   * - imshift_std
+     - energy_fj
+     - 524.65
+     - 524.656
+     - 468.933
+     - 468.86
+   * - imshift_std
+     - cell_energy_fj
+     - 429.502
+     - 429.502
+     - 377.418
+     - 377.418
+   * - imshift_std
+     - power_uw
+     - 72.7238
+     - 72.7246
+     - 32.5003
+     - 32.4952
+   * - imshift_std
+     - pdp_aj
+     - 18206.8
+     - 18207
+     - 15671.6
+     - 15669.2
+   * - imshift_std
+     - static_a0_na
+     - 0.0624258
+     - 0.0624259
+     - 0.535787
+     - 0.535787
+   * - imshift_std
+     - static_a1_na
+     - 0.263747
+     - 0.263747
+     - 1.90356
+     - 1.90356
+   * - imshift_std
+     - reverse_na
+     - 0
+     - 0
+     - 0
+     - 0
+   * - imshift_std
+     - reverse_signed_na
+     - -0.124937
+     - -0.124937
+     - -0.488097
+     - -0.488097
+   * - imshift_std
+     - vddl_min_mv
+     - 820
+     - 820
+     - 820
+     - 820
+
+One-core times of the same ``signoff sim`` runs (``/usr/bin/time``, each run
+held to one core with ``taskset``, six runs at once on an eight-core
+machine, the corners of one bench one after the other):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Deck
+     - tt (s)
+     - ss (s)
+   * - benches/dvf4.sp at 87384a7 (combined)
+     - 165.5
+     - 223.9
+   * - benches/std.sp at 87384a7 (combined)
+     - 109.5
+     - 157.8
+   * - benches/dvf4_pdp.sp
+     - 31.8
+     - 54.0
+   * - benches/dvf4.sp (split)
+     - 30.3
+     - 22.1
+   * - benches/std_pdp.sp
+     - 26.7
+     - 40.5
+   * - benches/std.sp (split)
+     - 21.4
+     - 17.6

@@ -63,7 +63,9 @@ in fingers of 0.74 / 1.12 um for its second inverter, and the first inverter
 keeps a quarter of them, as the stage of the first sizing had it (one finger
 against four). M3 keeps one finger up to the 1.00 um of its row and folds into
 two past it. The loop drew, extracted and DRC-checked each point and ran
-``benches/dvf4.sp`` on it at tt and ss. A coarse grid of 72 points (M3 0.6 and
+``benches/dvf4.sp`` on it at tt and ss, as one deck that held the paper's
+bench and the supply figures, before that deck was split into
+``benches/dvf4_pdp.sp`` and ``benches/dvf4.sp`` (finding R28). A coarse grid of 72 points (M3 0.6 and
 1.0 um wide at L 0.40 and 0.45 um, M4 at L 0.6 and 1.2 um, M2 12, 18 and 24 um,
 the stage at 4, 8 and 12 fingers) chose M3 1.0 / 0.40, M4 at L 0.6, M2 18 um
 and the stage at 12 fingers. A finer grid of 54 points around it (M3 1.0, 1.2

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from imshift import decks, tech
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "converter_deck.py"
 
@@ -21,11 +23,38 @@ def load_script(name, path):
 
 converter_deck = load_script("converter_deck", SCRIPT)
 vddl_sweep = load_script("vddl_sweep", ROOT / "benches" / "sizing" / "vddl_sweep.py")
+CONVERTERS = decks.load(ROOT / decks.TABLE)
+WRITTEN = converter_deck.written()
 
 
-@pytest.mark.parametrize("short, cell", sorted(converter_deck.CONVERTERS.items()))
-def test_committed_deck_is_what_the_generator_writes(short, cell):
-    assert (ROOT / "benches" / f"{short}.sp").read_text() == converter_deck.deck(cell)
+@pytest.mark.parametrize("path", sorted(WRITTEN), ids=lambda path: path.name)
+def test_committed_deck_is_what_the_generator_writes(path):
+    assert path.read_text() == WRITTEN[path]
+
+
+def test_the_generator_writes_both_decks_of_each_converter():
+    assert sorted(WRITTEN) == sorted(ROOT / converter.path(kind) for converter in CONVERTERS.values()
+                                     for kind in decks.KINDS)
+
+
+@pytest.mark.parametrize("path", sorted(WRITTEN), ids=lambda path: path.name)
+def test_deck_prints_exactly_the_figures_of_its_kind(path):
+    converter = next(converter for converter in CONVERTERS.values() if converter.kind_of(path.stem))
+    printed = re.findall(r'^\s*echo "(\w+) = \$&\1"$', WRITTEN[path], re.MULTILINE)
+    assert printed == list(decks.FIGURES[converter.kind_of(path.stem)])
+
+
+def test_paper_bench_holds_the_cell_once_and_its_base():
+    text = WRITTEN[ROOT / CONVERTERS["dvf4"].path("pdp")]
+    assert len(re.findall(r"^X\S* .* imshift_dvf4$", text, re.MULTILINE)) == 1
+    assert re.search(r"^Etrans x_b 0 a_b 0 ", text, re.MULTILINE)
+    assert "op\n" not in text and "while" not in text
+
+
+def test_supply_deck_holds_one_copy_of_the_cell_and_no_driver():
+    text = WRITTEN[ROOT / CONVERTERS["dvf4"].path("supply")]
+    assert len(re.findall(r"^X\S* .* imshift_dvf4$", text, re.MULTILINE)) == 1
+    assert "sg13g2_inv_4" not in text and ".include" not in text
 
 
 def test_vectors_are_seed_one():
@@ -90,8 +119,6 @@ def test_iso_static_max_picks_the_worst_state(tmp_path, worst):
 
 # one run of each converter deck at tt, outside signoff, for the second measurements
 
-from imshift import tech  # noqa: E402
-
 HEADER = """* {title}
 .lib {models}/cornerMOSlv.lib mos_tt
 .lib {models}/cornerMOShv.lib mos_tt
@@ -122,20 +149,20 @@ def extracted(cell):
     return netlist
 
 
-def deck_at_tt(short, folder):
-    """The figures of one converter deck at tt, run once for the module."""
-    if short not in RUNS:
-        cell = converter_deck.CONVERTERS[short]
-        deck = (ROOT / "benches" / f"{short}.sp").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+def deck_at_tt(short, kind, folder):
+    """The figures of one of a converter's decks at tt, run once for the module."""
+    if (short, kind) not in RUNS:
+        converter = CONVERTERS[short]
+        deck = (ROOT / converter.path(kind)).read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
         title, body = deck.split("\n", 1)
-        text = HEADER.format(title=title[2:], models=MODELS, netlist=extracted(cell)) + body
-        RUNS[short] = ngspice(folder, f"{short}.sp", text)
-    return RUNS[short]
+        text = HEADER.format(title=title[2:], models=MODELS, netlist=extracted(converter.cell)) + body
+        RUNS[short, kind] = ngspice(folder, f"{converter.bench(kind)}.sp", text)
+    return RUNS[short, kind]
 
 
 @pytest.fixture(scope="module")
 def dvf4_tt(tmp_path_factory):
-    return deck_at_tt("dvf4", tmp_path_factory.mktemp("dvf4_tt"))
+    return deck_at_tt("dvf4", "pdp", tmp_path_factory.mktemp("dvf4_tt"))
 
 
 def test_direct_and_subtracted_delay_agree(dvf4_tt):
@@ -188,13 +215,13 @@ def load(tag, out, node, supply):
                    for k in range(1, 5))
 
 
-@pytest.mark.parametrize("short", sorted(converter_deck.CONVERTERS))
+@pytest.mark.parametrize("short", sorted(CONVERTERS))
 def test_energy_against_two_edges(tmp_path_factory, short):
     # The two agree within 0.2 % at tt for both converters. 1 % catches a factor of 2 and
     # a left-out cell or load supply, each over 4 % of the total, and the driver's part
     # (1.5 % on DVF4, 3.1 % on std).
-    figures = deck_at_tt(short, tmp_path_factory.mktemp(short))
-    cell = converter_deck.CONVERTERS[short]
+    figures = deck_at_tt(short, "pdp", tmp_path_factory.mktemp(short))
+    cell = CONVERTERS[short].cell
     stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=extracted(cell))
             + EDGES.format(stdcells=stdcells, cell=cell, load=load("L", "y", "x", "load"),
@@ -203,62 +230,79 @@ def test_energy_against_two_edges(tmp_path_factory, short):
     assert figures["energy_fj"] == pytest.approx(found["edges_fj"], rel=0.01)
 
 
-# sources deliver negative current, so positive current into the 1.2 V network is reverse current
-OPERATING_POINT = """
-Vsa sa 0 {level}
+# The second simulation of the static and reverse figures: A held by an ideal source at 0 for
+# 200 ns and then high for 200 ns in a transient, the cell's supplies averaged over the last
+# 10 ns of each hold, with the same load on its own source. Sources deliver negative current,
+# so positive current into the 1.2 V network is reverse current.
+HOLD = """
+Vsa sa 0 pwl(0 0 200n 0 200.02n 1.2)
 Vsl sl 0 1.2
 Vsh sh 0 3.3
 XS sa sx sl sh 0 {cell}
+Vload load 0 3.3
+{load}
 .control
 set num_threads=1
-op
-let static_na = -(i(vsl) + i(vsh) + i(vsa)) * 1e9
-let vdd_pin_na = i(vsl) * 1e9
-let a_pin_na = i(vsa) * 1e9
-echo "static_na = $&static_na"
-echo "vdd_pin_na = $&vdd_pin_na"
-echo "a_pin_na = $&a_pin_na"
+tran 10p 400n 0 100p
+meas tran sl_0 avg i(vsl) from=190n to=200n
+meas tran sh_0 avg i(vsh) from=190n to=200n
+meas tran sa_0 avg i(vsa) from=190n to=200n
+meas tran sl_1 avg i(vsl) from=390n to=400n
+meas tran sh_1 avg i(vsh) from=390n to=400n
+meas tran sa_1 avg i(vsa) from=390n to=400n
+let static_a0_na = -(sl_0 + sh_0 + sa_0) * 1e9
+let static_a1_na = -(sl_1 + sh_1 + sa_1) * 1e9
+let reverse_a0_na = sl_0 * 1e9
+let reverse_a1_na = (sl_1 + sa_1) * 1e9
+echo "static_a0_na = $&static_a0_na"
+echo "static_a1_na = $&static_a1_na"
+echo "reverse_a0_na = $&reverse_a0_na"
+echo "reverse_a1_na = $&reverse_a1_na"
 .endc
 .end
 """
 
-POINTS = {}
+HOLDS = {}
 
 
-def operating_point(short, level, folder):
-    if (short, level) not in POINTS:
-        cell = converter_deck.CONVERTERS[short]
-        text = (HEADER.format(title="static operating point", models=MODELS, netlist=extracted(cell))
-                + OPERATING_POINT.format(level=level, cell=cell))
-        POINTS[short, level] = ngspice(folder, "static.sp", text)
-    return POINTS[short, level]
+def hold(short, folder):
+    if short not in HOLDS:
+        cell = CONVERTERS[short].cell
+        text = (HEADER.format(title="static current at the end of each hold", models=MODELS,
+                              netlist=extracted(cell))
+                + HOLD.format(cell=cell, load=load("L", "y", "sx", "load")))
+        HOLDS[short] = ngspice(folder, "hold.sp", text)
+    return HOLDS[short]
 
 
-@pytest.mark.parametrize("short", sorted(converter_deck.CONVERTERS))
-@pytest.mark.parametrize("level, figure", [(0, "static_a0_na"), (1.2, "static_a1_na")])
-def test_static_against_an_operating_point(tmp_path_factory, short, level, figure):
-    # R8: the pA figure at the end of a 200 ns hold against the DC operating point
-    figures = deck_at_tt(short, tmp_path_factory.mktemp(short))
-    found = operating_point(short, level, tmp_path_factory.mktemp(f"{short}_op"))
-    assert figures[figure] == pytest.approx(found["static_na"], rel=0.1)
+@pytest.mark.parametrize("short", sorted(CONVERTERS))
+def test_static_against_the_end_of_a_hold(tmp_path_factory, short):
+    # R8: the operating points against the end of a 200 ns hold. The two input states differ by
+    # more than a third at tt on both converters, so 10 % catches them swapped as well as a
+    # factor of 2.
+    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
+    found = hold(short, tmp_path_factory.mktemp(f"{short}_hold"))
+    low, high = found["static_a0_na"], found["static_a1_na"]
+    assert abs(low - high) > 0.25 * max(low, high)
+    assert figures["static_a0_na"] == pytest.approx(low, rel=0.1)
+    assert figures["static_a1_na"] == pytest.approx(high, rel=0.1)
 
 
-@pytest.mark.parametrize("short", sorted(converter_deck.CONVERTERS))
-def test_reverse_against_operating_points(tmp_path_factory, short):
+@pytest.mark.parametrize("short", sorted(CONVERTERS))
+def test_reverse_against_the_end_of_a_hold(tmp_path_factory, short):
     # Into the 1.2 V network: the VDD pin with A low, the VDD and A pins with A high.
     # Both converters give a negative worse state at tt (the network delivers
     # current), so reverse_na is clipped to zero there.
-    figures = deck_at_tt(short, tmp_path_factory.mktemp(short))
-    low = operating_point(short, 0, tmp_path_factory.mktemp(f"{short}_op"))
-    high = operating_point(short, 1.2, tmp_path_factory.mktemp(f"{short}_op"))
-    worse = max(low["vdd_pin_na"], high["vdd_pin_na"] + high["a_pin_na"])
+    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
+    found = hold(short, tmp_path_factory.mktemp(f"{short}_hold"))
+    worse = max(found["reverse_a0_na"], found["reverse_a1_na"])
     assert figures["reverse_signed_na"] == pytest.approx(worse, rel=0.1)
     assert figures["reverse_na"] == pytest.approx(max(worse, 0.0), rel=0.1, abs=1e-6)
 
 
 # the schematic sweep of benches/sizing, run on the extracted netlist
 def test_lowest_supply_against_the_sweep(tmp_path_factory, monkeypatch):
-    figures = deck_at_tt("dvf4", tmp_path_factory.mktemp("dvf4"))
+    figures = deck_at_tt("dvf4", "supply", tmp_path_factory.mktemp("dvf4"))
     folder = tmp_path_factory.mktemp("sweep")
     monkeypatch.setattr(vddl_sweep, "ROOT", folder)
     monkeypatch.setattr(vddl_sweep, "BUILD", folder / "build" / "sizing")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import characterise, sizes, sizing
+from imshift import characterise, decks, sizes, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -56,6 +56,12 @@ def test_860_mv_is_rejected(at):
 def test_binding_rows_of_one_cell():
     rows = sizing.spec_rows(CELL, CASES / "limits.toml")
     assert [row["name"] for row in rows] == ["dvf4_static_a0", "dvf4_energy_floor"]
+
+
+def test_spec_row_on_the_other_deck_is_refused():
+    with pytest.raises(sizing.SizingError, match=r"names 'dvf4.energy_fj', which is no figure of "
+                                                 r"benches/dvf4_pdp.sp or benches/dvf4.sp"):
+        sizing.spec_rows(CELL, CASES / "limits_wrong_deck.toml")
 
 
 @pytest.mark.parametrize("at", ["tt", "ss"])
@@ -119,12 +125,16 @@ def fake_ngspice(tmp_path, monkeypatch):
     return prints
 
 
+# the stand-in prints the same figures for both decks
+BODIES = {kind: "" for kind in decks.KINDS}
+
+
 def measured(tmp_path, monkeypatch, netlist=True):
     path = tmp_path / "extracted.spice"
     if netlist:
         path.write_text(f".subckt {CELL} A X VDD VDDH VSS\n.ends\n")
     monkeypatch.setattr(sizing, "prepare", lambda job, setting, template, pad_metal: path)
-    setting = sizing.Setting("", sizing.spec_rows(CELL), {}, [corner("tt")])
+    setting = sizing.Setting(BODIES, sizing.spec_rows(CELL), {}, [corner("tt")])
     job = sizing.Job(CELL, sizes.load(CELL), {"M3.w": 0.4}, tmp_path / "point")
     return sizing.measure(job, setting, None, None)
 
@@ -161,7 +171,7 @@ def test_missing_netlist_is_a_failure_row(tmp_path, monkeypatch, fake_ngspice):
 
 def test_refused_size_is_a_failure_row(tmp_path):
     # M2 has 2 um fingers, so 13 um is refused before anything is drawn
-    setting = sizing.Setting("", [], {}, [corner("tt")])
+    setting = sizing.Setting(BODIES, [], {}, [corner("tt")])
     job = sizing.Job(CELL, sizes.load(CELL), {"M2.w": 13.0}, tmp_path / "point")
     found = sizing.measure(job, setting, None, None)
     assert found["verdict"] == "failed"

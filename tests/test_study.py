@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from imshift import build, characterise, schematic, study, tech
+from imshift import build, characterise, decks, schematic, study, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
 PORTS = build.CELLS["imshift_std"].PORTS
+STD = decks.of_cell("imshift_std", ROOT / decks.TABLE)
+DVF4 = decks.of_cell("imshift_dvf4", ROOT / decks.TABLE)
 
 
 @pytest.fixture(autouse=True)
@@ -114,34 +116,43 @@ def test_adapt_refuses_a_short_instance():
 
 
 def test_printed_figures():
-    found = study.figures_of("rise_ps = 600.5\nx_high              =  1.2e-08\nfall_ps = 679\npdp_aj = \n", "case")
+    text = "rise_ps = 600.5\nx_high              =  1.2e-08\nfall_ps = 679\npdp_aj = \n"
+    found = study.figures_of(text, "case", "pdp")
     assert found["rise_ps"] == 600.5 and found["fall_ps"] == 679
     assert found["energy_fj"] is None and found["pdp_aj"] is None
 
 
+def test_each_deck_gives_only_its_own_figures():
+    text = "rise_ps = 600.5\nstatic_a0_na = 0.5\n"
+    assert study.figures_of(text, "case", "pdp") == {
+        "rise_ps": 600.5, "fall_ps": None, "delay_ps": None, "energy_fj": None, "pdp_aj": None}
+    assert study.figures_of(text, "case", "supply") == {
+        "static_a0_na": 0.5, "static_a1_na": None, "reverse_na": None, "vddl_min_mv": None}
+
+
 def test_empty_figure_before_another():
-    found = study.figures_of("rise_ps = \nfall_ps = 679\n", "case")
+    found = study.figures_of("rise_ps = \nfall_ps = 679\n", "case", "pdp")
     assert found["rise_ps"] is None and found["fall_ps"] == 679
 
 
 def test_garbled_figure_fails():
     with pytest.raises(study.StudyError, match="rise_ps"):
-        study.figures_of("rise_ps = $&rise_ps\n", "case")
+        study.figures_of("rise_ps = $&rise_ps\n", "case", "pdp")
     with pytest.raises(study.StudyError, match="not a finite"):
-        study.figures_of("fall_ps = nan\n", "case")
+        study.figures_of("fall_ps = nan\n", "case", "pdp")
 
 
 def test_figure_printed_twice_fails():
     with pytest.raises(study.StudyError, match="printed 2 times"):
-        study.figures_of("pdp_aj = 1\npdp_aj = 2\n", "case")
+        study.figures_of("pdp_aj = 1\npdp_aj = 2\n", "case", "pdp")
 
 
 # signoff's figures
 
 def test_values_by_corner():
     values = study.signoff_values(CASES / "values.csv")
-    tt = study.bench_figures("std", "tt", rows(), values)
-    ss = study.bench_figures("std", "ss", rows(), values)
+    tt = study.bench_figures(STD, "tt", rows(), values)
+    ss = study.bench_figures(STD, "ss", rows(), values)
     assert tt["rise_ps"] == 708.1 and ss["rise_ps"] == 1203.5
     assert tt["pdp_aj"] == 36823.4 and ss["pdp_aj"] == 25593.3
     assert ss["static_a0_na"] is None and tt["fall_ps"] is None
@@ -162,7 +173,7 @@ def test_garbled_values_fail(case, message):
 def test_rows_that_disagree_fail():
     values = {("std_pdp_tt", "tt"): 1.0, ("std_pdp_ss", "tt"): 2.0}
     with pytest.raises(study.StudyError, match="disagree"):
-        study.bench_figures("std", "tt", rows(), values)
+        study.bench_figures(STD, "tt", rows(), values)
 
 
 def test_report_without_figures_fails():
@@ -176,7 +187,17 @@ def test_report_without_figures_fails():
 def test_limits_take_the_tighter_row_in_either_order(first, second):
     rows_ = {"a": {"figure": "std.static_a0_na", "max": first, "min": 1},
              "b": {"figure": "std.static_a0_na", "max": second, "min": 2}}
-    assert study.limits_of("std", rows_) == {"static_a0_na": (2, 50)}
+    assert study.limits_of(STD, rows_) == {"static_a0_na": (2, 50)}
+
+
+def test_a_figure_is_read_from_its_own_deck_only():
+    # a row naming a figure on the other deck of the converter is no figure of the converter
+    rows_ = {"a": {"figure": "std_pdp.static_a0_na", "max": 5}, "b": {"figure": "std.rise_ps", "max": 900},
+             "c": {"figure": "std.static_a0_na", "max": 50}}
+    assert study.limits_of(STD, rows_) == {"static_a0_na": (-math.inf, 50)}
+    values = {("a", "tt"): 1.0, ("b", "tt"): 2.0, ("c", "tt"): 3.0}
+    found = study.bench_figures(STD, "tt", rows_, values)
+    assert found["static_a0_na"] == 3.0 and found["rise_ps"] is None
 
 
 def test_spec_row_without_a_figure_fails():
@@ -187,7 +208,7 @@ def test_spec_row_without_a_figure_fails():
 
 
 def test_limits_are_the_specifications():
-    limits = study.limits_of("std", rows())
+    limits = study.limits_of(STD, rows())
     assert limits["vddl_min_mv"] == (-math.inf, 900)
     assert limits["static_a0_na"][1] == 100 and limits["reverse_na"][1] == 10
     assert "pdp_aj" not in limits and "rise_ps" not in limits
@@ -420,11 +441,13 @@ def test_kit_run_against_a_second_bench(tmp_path):
     kitref = study.kit_reference()
     spice = kitref.spice
     order = study.port_order(study.subckt_ports(spice.read_text(), study.KIT_CELL, spice), PORTS, study.KIT_CELL)
-    body = study.adapt(study.read_deck("std"), "imshift_std", PORTS, study.KIT_CELL, order)
     extracted = study.extract(kitref, [study.KIT_CELL, "sg13g2_inv_4"], tmp_path)
     cells = extracted["sg13g2_inv_4"] + extracted[study.KIT_CELL]
-    job = study.Job(study.KIT_CELL, tt, tt.vdd)
-    deck_figures = study.execute(job, body, cells, tmp_path / "deck", kitref.kit)
+    deck_figures = {}
+    for kind in decks.KINDS:
+        body = study.adapt(study.read_deck(STD.path(kind)), "imshift_std", PORTS, study.KIT_CELL, order)
+        job = study.Job(study.KIT_CELL, tt, tt.vdd, kind)
+        deck_figures.update(study.execute(job, body, cells, tmp_path / kind, kitref.kit))
 
     second = SECOND_BENCH.format(header=characterise.header(tt), vdd=tt.vdd, vddh=tt.vddh,
                                  ratio=tt.vddh / tt.vdd, half=tt.vddh / 2,
@@ -459,7 +482,7 @@ echo "fall_ps = $&fall_ps"
 """
     (tmp_path / "deck.sp").write_text(deck)
     process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = study.figures_of(process.stdout, "case")
+    found = study.figures_of(process.stdout, "case", "pdp")
     assert found["rise_ps"] is None
     assert found["fall_ps"] == pytest.approx(1005, abs=1)
 
@@ -488,10 +511,10 @@ def test_bare_core_row_against_its_schematic(tmp_path):
     tt = next(c for c in characterise.corners() if c.name == "tt")
     committed = study_row((ROOT / "doc" / "study.rst").read_text(), "tt", study.CORE)
     core = study.build.STUDY[study.CORE]
-    body = study.adapt(study.read_deck("dvf4"), "imshift_dvf4", PORTS, study.CORE, PORTS)
+    body = study.adapt(study.read_deck(DVF4.path("pdp")), "imshift_dvf4", PORTS, study.CORE, PORTS)
     stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     cells = f".include {stdcells}\n" + schematic.write(core)
-    found = study.execute(study.Job(study.CORE, tt, tt.vdd), body, cells, tmp_path, tech.KIT)
+    found = study.execute(study.Job(study.CORE, tt, tt.vdd, "pdp"), body, cells, tmp_path, tech.KIT)
     # the schematic has no wiring capacitance, so it is faster; a factor of 2 or a swapped edge still shows
     for figure in ("rise_ps", "fall_ps", "energy_fj", "pdp_aj"):
         assert found[figure] == pytest.approx(committed[figure], rel=0.3), figure

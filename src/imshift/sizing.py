@@ -14,10 +14,9 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import build, characterise, checks, draw, schematic, sizes, tech, template as template_
+from . import build, characterise, checks, decks, draw, schematic, sizes, tech, template as template_
 
 CONFIG = Path("signoff/imshift.toml")
-BENCHES = Path("benches")
 OUT = Path("build/size")
 PAGE = Path("doc/sizing.rst")
 
@@ -29,8 +28,8 @@ COLD = "ss_m40"
 COLD_FROM = "ss"
 COLD_TEMP = -40.0
 
-FIGURES = ("rise_ps", "fall_ps", "delay_ps", "energy_fj", "cell_energy_fj", "power_uw", "pdp_aj", "static_a0_na",
-           "static_a1_na", "reverse_na", "reverse_signed_na", "vddl_min_mv")
+# every figure of a point, from its two decks
+FIGURES = tuple(name for kind in decks.KINDS for name in decks.FIGURES[kind])
 
 # Drawing takes this lock, because klayout.db is not documented as safe across threads. Extraction,
 # DRC and ngspice run in parallel.
@@ -121,8 +120,16 @@ def axis_text(key, value):
 
 # inputs from the project
 
+def converter_decks(cell):
+    try:
+        return decks.of_cell(cell)
+    except decks.DeckError as error:
+        raise SizingError(str(error)) from None
+
+
 def spec_rows(cell, path=characterise.LIMITS):
     """The binding [[spec]] rows of one converter in the limits file."""
+    converter = converter_decks(cell)
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -133,9 +140,11 @@ def spec_rows(cell, path=characterise.LIMITS):
         if row.get("cell") != cell or row.get("stretch") or not ({"max", "min"} & set(row)):
             continue
         bench, _, figure = str(row.get("figure", "")).partition(".")
-        if bench != short_of(cell) or figure not in FIGURES:
+        kind = converter.kind_of(bench)
+        if kind is None or figure not in decks.FIGURES[kind]:
+            names = " or ".join(str(converter.path(kind)) for kind in decks.KINDS)
             raise SizingError(f"{path}: spec row {row.get('name')} of {cell} names {row.get('figure')!r}, "
-                              f"which is no figure of benches/{short_of(cell)}.sp that the loop reads")
+                              f"which is no figure of {names} that the loop reads")
         rows.append(row)
     return rows
 
@@ -153,17 +162,23 @@ def cell_entry(cell, path=CONFIG):
     return found[0]
 
 
-def deck_of(cell):
-    """The converter's deck: its seed and its body, title line dropped and the kit's path filled in."""
-    path = BENCHES / f"{short_of(cell)}.sp"
-    if not path.is_file():
-        raise SizingError(f"{path} does not exist")
-    text = path.read_text()
-    seed = re.search(r"random\.Random\((\d+)\)", text)
-    if seed is None:
-        raise SizingError(f"{path} does not state the seed of its vectors")
-    body = text.split("\n", 1)[1].replace("$PDK_ROOT", str(tech.kit_root().parent))
-    return int(seed.group(1)), body
+def decks_of(cell):
+    """The converter's two decks: the seed of the paper's bench and {kind: body}, each body with its title
+    line dropped and the kit's path filled in."""
+    bodies = {}
+    seed = None
+    for kind in decks.KINDS:
+        path = converter_decks(cell).path(kind)
+        if not path.is_file():
+            raise SizingError(f"{path} does not exist")
+        text = path.read_text()
+        if kind == "pdp":
+            found = re.search(r"random\.Random\((\d+)\)", text)
+            if found is None:
+                raise SizingError(f"{path} does not state the seed of its vectors")
+            seed = int(found.group(1))
+        bodies[kind] = text.split("\n", 1)[1].replace("$PDK_ROOT", str(tech.kit_root().parent))
+    return seed, bodies
 
 
 def toml_key(key):
@@ -202,8 +217,8 @@ class Job:
 
 @dataclass(frozen=True)
 class Setting:
-    """What every point of one converter shares."""
-    body: str
+    """What every point of one converter shares; bodies holds each deck by its kind."""
+    bodies: dict
     rows: list
     entry: dict
     corners: list
@@ -276,11 +291,11 @@ def prepare(job, setting, template, pad_metal):
     return netlist
 
 
-def figures_of(text, where, corner):
-    """Every figure of the deck, as printed; one missing, garbled, printed twice or not finite fails."""
+def figures_of(text, where, corner, names=FIGURES):
+    """Every figure of a deck, as printed; one missing, garbled, printed twice or not finite fails."""
     found = {}
     missing = []
-    for name in FIGURES:
+    for name in names:
         values = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.MULTILINE)
         if len(values) > 1:
             raise PointError(f"{corner.name}: {name} printed {len(values)} times ({where})")
@@ -307,17 +322,22 @@ def figures_of(text, where, corner):
 
 
 def run_corner(setting, corner, netlist, folder, title):
-    """The converter's deck at one corner on the extracted netlist, in its own folder."""
+    """Both of the converter's decks at one corner on the extracted netlist, each in its own folder;
+    their figures merged."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise PointError(f"{corner.name}: no extracted netlist {netlist}")
-    head = [f"* imshift size: {title} at {corner.name}", characterise.header(corner), ".option seed=1",
-            f".param vdd={corner.vdd:g}", f".param vddh={corner.vddh:g}", f".include {netlist.resolve()}"]
-    try:
-        text, where = characterise.simulate("\n".join(head) + "\n" + setting.body, folder)
-    except characterise.CharError as error:
-        raise PointError(f"{corner.name}: {error}") from None
-    return figures_of(text, where, corner)
+    found = {}
+    for kind in decks.KINDS:
+        head = [f"* imshift size: {title} at {corner.name}, {kind} deck", characterise.header(corner),
+                ".option seed=1", f".param vdd={corner.vdd:g}", f".param vddh={corner.vddh:g}",
+                f".include {netlist.resolve()}"]
+        try:
+            text, where = characterise.simulate("\n".join(head) + "\n" + setting.bodies[kind], Path(folder) / kind)
+        except characterise.CharError as error:
+            raise PointError(f"{corner.name}: {error}") from None
+        found.update(figures_of(text, where, corner, decks.FIGURES[kind]))
+    return found
 
 
 def judge(figures, rows):
@@ -530,8 +550,8 @@ def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size",
     settings, plans, results = {}, {}, {}
     for table in tables:
         cell = table.cell
-        seed, body = deck_of(cell)
-        settings[cell] = Setting(body, spec_rows(cell), cell_entry(cell), list(corners))
+        seed, bodies = decks_of(cell)
+        settings[cell] = Setting(bodies, spec_rows(cell), cell_entry(cell), list(corners))
         results[cell] = {}
         for name, grid in grids_of(table, replaced[cell], grids).items():
             points = points_of(grid)
@@ -815,10 +835,11 @@ def page(results, out=OUT):
         "",
         "The sizing loop sweeps each converter over the grids of its sizing table, a coarse one and then finer "
         "ones around the coarse choice. Each point is drawn and checked at the pad edge in its own folder, "
-        "extracted by ``signoff extract`` and checked by the kit's DRC deck. The converter's deck "
-        "(benches/dvf4.sp or benches/std.sp) then runs on the extracted netlist at each corner, with the same "
-        "models, seed and supplies as in signoff. One difference remains: the deck's driver sg13g2_inv_4 is the "
-        "kit's schematic netlist here, where signoff simulates its extracted layout.",
+        "extracted by ``signoff extract`` and checked by the kit's DRC deck. The converter's two decks, named in "
+        "benches/converters.toml (the paper's bench, benches/NAME_pdp.sp, and the cell's static, reverse and "
+        "lowest-supply figures, benches/NAME.sp), then run on the extracted netlist at each corner, with the "
+        "same models, seed and supplies as in signoff. One difference remains: the paper's bench's driver "
+        "sg13g2_inv_4 is the kit's schematic netlist here, where signoff simulates its extracted layout.",
         "",
         "A point fails when any step fails or the deck leaves a figure missing or unreadable. A point is "
         f"rejected when its lowest input supply is above {VDDL_BAR_MV} mV at a corner, 50 mV inside the "

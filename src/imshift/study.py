@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, characterise, checks, sizes, sizing, tech, template as template_
+from . import build, characterise, checks, decks, sizes, sizing, tech, template as template_
 
 KITREF = Path("signoff/kitref.toml")
 CONFIG = Path("signoff/imshift.toml")
@@ -25,14 +25,16 @@ PAGE = Path("doc/study.rst")
 PLOT = Path("doc/study/delay_energy.png")
 KIT_CELL = "sg13g2_LevelUp"
 
-# our converters and the bench of each; the kit cell runs on the standard converter's deck
-TOPOLOGIES = {"imshift_std": "std", "imshift_dvf4": "dvf4"}
-KIT_BENCH = "std"
-# the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 deck, with its driver on A
+# our converters, each with its two decks from benches/converters.toml; the kit cell runs on the
+# standard converter's decks
+TOPOLOGIES = ("imshift_std", "imshift_dvf4")
+KIT_DECKS = "imshift_std"
+# the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 decks, with the driver on A
 CORE = build.dvf4.CORE.NAME
-CORE_BENCH = "dvf4"
-DECK = Path(f"benches/{KIT_BENCH}.sp")
+CORE_DECKS = "imshift_dvf4"
+# the supply sweep needs only delay and energy, so it runs the paper's bench alone
 PLOT_VDD = (0.9, 1.0, 1.1, 1.2, 1.3)
+PLOT_KIND = "pdp"
 
 # the kit's port names and ours
 PORT_NAMES = {"vdd": "VDD", "iovdd": "VDDH", "vss": "VSS", "i": "A", "o": "X"}
@@ -142,11 +144,29 @@ def adapt(deck, ours, our_ports, cell=None, order=None):
     return "\n".join(body) + "\n"
 
 
-def read_deck(bench):
-    path = Path(f"benches/{bench}.sp")
+def converters():
+    """The decks of each of our converters: {cell: decks.Converter}."""
+    try:
+        table = decks.load()
+    except decks.DeckError as error:
+        raise StudyError(str(error)) from None
+    found = {converter.cell: converter for converter in table.values()}
+    missing = [cell for cell in TOPOLOGIES if cell not in found]
+    if missing:
+        raise StudyError(f"{decks.TABLE} names no decks for {', '.join(missing)}")
+    return found
+
+
+def read_deck(path):
+    path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} does not exist")
     return path.read_text()
+
+
+def kind_of(figure):
+    """The kind of deck that prints a figure."""
+    return next(kind for kind in decks.KINDS if figure in decks.FIGURES[kind])
 
 
 def kit_cells_in(body):
@@ -181,7 +201,7 @@ def bare_core(folder):
     entry = dict(sizing.cell_entry(core.TABLE), name=CORE)
     job = sizing.Job(CORE, sizes.load(core.TABLE), {}, Path(folder) / "core")
     try:
-        return sizing.prepare(job, sizing.Setting("", [], entry, []), template, checks.pad_edge_metal(template.pad))
+        return sizing.prepare(job, sizing.Setting({}, [], entry, []), template, checks.pad_edge_metal(template.pad))
     except (sizing.PointError, sizing.SizingError) as error:
         raise StudyError(f"{CORE}: {error}") from None
 
@@ -193,25 +213,26 @@ class Job:
     topology: str
     corner: characterise.Corner
     vdd: float
+    kind: str
 
     @property
     def name(self):
-        return f"{self.corner.name}_{self.vdd:.2f}V".replace(".", "p")
+        return f"{self.corner.name}_{self.vdd:.2f}V_{self.kind}".replace(".", "p")
 
 
 def deck_of(job, body):
-    lines = [f"* imshift study: {job.topology} at {job.corner.name}, VDD {job.vdd:.2f} V, "
+    lines = [f"* imshift study: {job.topology} at {job.corner.name}, {job.kind} deck, VDD {job.vdd:.2f} V, "
              f"VDDH {job.corner.vddh:.2f} V, {job.corner.temp:g} C",
              characterise.header(job.corner), ".option seed=1", f".param vdd={job.vdd:g}",
              f".param vddh={job.corner.vddh:g}", ".include cells.spice"]
     return "\n".join(lines) + "\n" + body
 
 
-def figures_of(text, where):
-    """The figures a deck printed as "name = value"; one that is not printed, or printed with no value
-    after a failed measure, is None, never zero."""
+def figures_of(text, where, kind):
+    """The figures of the study that a deck of this kind printed as "name = value"; one that is not
+    printed, or printed with no value after a failed measure, is None, never zero."""
     found = {}
-    for name in FIGURES:
+    for name in (name for name in FIGURES if kind_of(name) == kind):
         values = re.findall(rf"^{name}[ \t]*=[ \t]*(.*?)[ \t]*$", text, re.MULTILINE)
         if len(values) > 1:
             raise StudyError(f"{where}: {name} printed {len(values)} times")
@@ -231,7 +252,7 @@ def figures_of(text, where):
 
 def execute(job, body, cells, folder, kit):
     text, where = characterise.simulate(deck_of(job, body), folder, kit, {"cells.spice": cells})
-    return figures_of(text, where)
+    return figures_of(text, where, job.kind)
 
 
 def runs(jobs, bodies, netlists, folder, kit, workers=None, log=print):
@@ -240,7 +261,7 @@ def runs(jobs, bodies, netlists, folder, kit, workers=None, log=print):
     started = time.monotonic()
     done = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(execute, job, bodies[job.topology], netlists[job.topology],
+        futures = {job: pool.submit(execute, job, bodies[(job.topology, job.kind)], netlists[job.topology],
                                     Path(folder) / "runs" / job.topology / job.name, kit) for job in jobs}
         try:
             for job, future in futures.items():
@@ -310,24 +331,27 @@ def signoff_areas(path):
         raise StudyError(f"{path} cannot be read: {error!r}") from None
 
 
-def bench_figures(bench, corner, rows, values):
-    """One bench's figures at one corner from signoff's values; None where signoff left none."""
+def bench_figures(converter, corner, rows, values):
+    """A converter's figures at one corner from signoff's values, each from the deck that prints it; None
+    where signoff left none."""
     found = {}
     for name in FIGURES:
+        figure = f"{converter.bench(kind_of(name))}.{name}"
         measured = {values[(row, corner)] for row, entry in rows.items()
-                    if entry["figure"] == f"{bench}.{name}" and (row, corner) in values}
+                    if entry["figure"] == figure and (row, corner) in values}
         if len(measured) > 1:
-            raise StudyError(f"rows of {bench}.{name} at {corner} disagree: {sorted(measured)}")
+            raise StudyError(f"rows of {figure} at {corner} disagree: {sorted(measured)}")
         found[name] = measured.pop() if measured else None
     return found
 
 
-def limits_of(bench, rows):
-    """The specification's binding bounds on a bench's figures: {figure: (least, greatest)}."""
+def limits_of(converter, rows):
+    """The specification's binding bounds on a converter's figures: {figure: (least, greatest)}."""
     found = {}
     for entry in rows.values():
         bench_name, _, figure = entry["figure"].partition(".")
-        if bench_name != bench or entry.get("stretch") or figure not in FIGURES:
+        kind = converter.kind_of(bench_name)
+        if kind is None or entry.get("stretch") or figure not in FIGURES or kind_of(figure) != kind:
             continue
         least, greatest = found.get(figure, (-math.inf, math.inf))
         found[figure] = (max(least, entry.get("min", -math.inf)), min(greatest, entry.get("max", math.inf)))
@@ -522,12 +546,14 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
         "every digital pad of sg13g2_io. All three are measured on the paper's bench (A Four-Transistor Level "
         "Converter for Dual-Voltage Low-Power Design, section 3, Figure 4): an sg13g2_inv_4 driver on VDD, "
         "four unit hv inverters as the load on VDDH, and the same bench with an ideal translator in place of "
-        "the converter, which is subtracted. Our rows are the figures that signoff left from its run of "
-        "benches/std.sp and benches/dvf4.sp on our extracted slices. The kit's row comes from benches/std.sp "
-        "run unchanged on sg13g2_LevelUp as `signoff extract` gives it from sg13g2_io.gds, with the kit's "
-        f"ports matched to ours by name. The row of {CORE}, the bare DVF4 core without its input stage, is a "
-        "study circuit that is never offered for tape-out; benches/dvf4.sp runs on it as `signoff extract` "
-        "gives it. Delays are taken at the load's output, and rise and fall name the edge at X.",
+        "the converter, which is subtracted. Static and reverse current and the lowest input supply come "
+        "from a second deck of each converter, one copy of the cell with the same load. Our rows are the "
+        f"figures that signoff left from its runs of {deck_names(TOPOLOGIES)} on our extracted slices. The "
+        f"kit's row comes from {deck_names([KIT_DECKS])} run unchanged on sg13g2_LevelUp as `signoff extract` "
+        "gives it from sg13g2_io.gds, with the kit's ports matched to ours by name. The row of "
+        f"{CORE}, the bare DVF4 core without its input stage, is a study circuit that is never offered for "
+        f"tape-out; {deck_names([CORE_DECKS])} run on it as `signoff extract` gives it. Delays are taken at "
+        "the load's output, and rise and fall name the edge at X.",
         "",
         "Slice area is the whole 80 um slice for our cells and the cell's bounding box for the kit's. Device "
         "area is the bounding box of the transistors' diffusion and gate poly, because every slice has the "
@@ -560,6 +586,13 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
               "converter did not follow the vector before its next change, and the energy beside it is still "
               "the charge that the supplies delivered.", "", plot_table(plot_points), ""]
     return "\n".join(lines)
+
+
+def deck_names(cells):
+    """The decks of some of our converters, as the page names them."""
+    table = converters()
+    names = [str(table[cell].path(kind)) for cell in cells for kind in decks.KINDS]
+    return ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def over_standard(table, corner):
@@ -653,12 +686,18 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     kitref = kit_reference(kitref_path)
     kit_ports = subckt_ports(kitref.spice.read_text(), kit_cell, kitref.spice)
     order = port_order(kit_ports, our_ports, kit_cell)
-    bodies = {kit_cell: adapt(read_deck(KIT_BENCH), "imshift_" + KIT_BENCH, our_ports, kit_cell, order)}
-    for topology, bench in TOPOLOGIES.items():
-        bodies[topology] = adapt(read_deck(bench), topology, our_ports)
+    table = converters()
     core = build.STUDY[CORE]
-    bodies[CORE] = adapt(read_deck(CORE_BENCH), core.TABLE, our_ports, CORE, our_ports)
-    drivers = [name for name in kit_cells_in(bodies[kit_cell]) if name != kit_cell]
+    bodies = {}
+    for kind in decks.KINDS:
+        bodies[(kit_cell, kind)] = adapt(read_deck(table[KIT_DECKS].path(kind)), KIT_DECKS, our_ports, kit_cell,
+                                         order)
+        for topology in TOPOLOGIES:
+            bodies[(topology, kind)] = adapt(read_deck(table[topology].path(kind)), topology, our_ports)
+        bodies[(CORE, kind)] = adapt(read_deck(table[CORE_DECKS].path(kind)), CORE_DECKS, our_ports, CORE,
+                                     our_ports)
+    drivers = sorted({name for kind in decks.KINDS for name in kit_cells_in(bodies[(kit_cell, kind)])
+                      if name != kit_cell})
     extracted = extract(kitref, [kit_cell, *drivers], folder)
     shared = "".join(extracted[name] for name in drivers)
     netlists = {kit_cell: shared + extracted[kit_cell]}
@@ -678,10 +717,22 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     typical = next((corner for corner in corners if corner.process == "tt"), None)
     if typical is None:
         raise StudyError("the specification has no tt corner for the plot")
-    jobs = {Job(name, corner, corner.vdd) for corner in corners for name in (kit_cell, CORE)}
-    jobs |= {Job(topology, typical, vdd) for topology in (*TOPOLOGIES, kit_cell) for vdd in PLOT_VDD}
-    jobs = sorted(jobs, key=lambda job: (job.topology, job.corner.name, job.vdd))
+    # both decks of the kit cell and the core at each corner; the paper's bench alone for the plot
+    jobs = {Job(name, corner, corner.vdd, kind) for corner in corners for name in (kit_cell, CORE)
+            for kind in decks.KINDS}
+    jobs |= {Job(topology, typical, vdd, PLOT_KIND) for topology in (*TOPOLOGIES, kit_cell) for vdd in PLOT_VDD}
+    jobs = sorted(jobs, key=lambda job: (job.topology, job.corner.name, job.vdd, job.kind))
     done = runs(jobs, bodies, netlists, folder, kitref.kit, workers, log)
+
+    def merged(topology, corner):
+        found = {}
+        for kind in decks.KINDS:
+            found.update(done[Job(topology, corner, corner.vdd, kind)])
+        return found
+
+    def job_names(topology, corner):
+        return " and ".join(f"{folder}/runs/{topology}/{Job(topology, corner, corner.vdd, kind).name}"
+                            for kind in decks.KINDS)
 
     label = {corner.name: (f"S-{corner.name}", f"K-{corner.name}") for corner in corners}
     run_text = {}
@@ -691,29 +742,29 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
         run_text[signoff_label] = (
             f"`make signoff` (signoff run signoff/imshift.toml) at {corner.name}, vectors of seed 1: bench "
             f"figures from {SIGNOFF}/spec/values.csv, slice areas from the lvs figures in {SIGNOFF}/report.json")
-        kit_job = Job(kit_cell, corner, corner.vdd)
         run_text[kit_label] = (
-            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: {DECK} on {kit_cell} as "
-            f"`signoff extract {kitref.path}` writes it, run folder {folder}/runs/{kit_cell}/{kit_job.name}")
+            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: {deck_names([KIT_DECKS])} on "
+            f"{kit_cell} as `signoff extract {kitref.path}` writes it, run folders {job_names(kit_cell, corner)}")
         table_rows = {}
-        for topology, bench in TOPOLOGIES.items():
-            figures = bench_figures(bench, corner.name, rows, values)
+        for topology in TOPOLOGIES:
+            figures = bench_figures(table[topology], corner.name, rows, values)
             if corner.vdd in PLOT_VDD and corner is typical:
-                agree(done[Job(topology, corner, corner.vdd)], figures, f"{topology} at {corner.name}")
+                plotted = {name: value for name, value in figures.items() if kind_of(name) == PLOT_KIND}
+                agree(done[Job(topology, corner, corner.vdd, PLOT_KIND)], plotted,
+                      f"{table[topology].path(PLOT_KIND)} on {topology} at {corner.name}")
             figures["area_um2"] = areas.get(topology)
             figures["device_area_um2"] = device_area(GDS / f"{topology}.gds", topology)
             table_rows[topology] = Row(topology, figures, (signoff_label, "L"))
-        figures = dict(done[kit_job])
+        figures = merged(kit_cell, corner)
         figures["area_um2"] = cell_area(kitref.gds, kit_cell)
         figures["device_area_um2"] = device_area(kitref.gds, kit_cell)
         table_rows[kit_cell] = Row(kit_cell, figures, (kit_label, "L"))
-        core_job = Job(CORE, corner, corner.vdd)
         core_label = f"C-{corner.name}"
         run_text[core_label] = (
-            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: benches/{CORE_BENCH}.sp on {CORE}, "
-            f"drawn from src/imshift/cells/{CORE_BENCH}.toml without its input stage and extracted by `signoff "
-            f"extract` in {core_netlist.parents[2]}, run folder {folder}/runs/{CORE}/{core_job.name}")
-        figures = dict(done[core_job])
+            f"`make study` (imshift study) at {corner.name}, vectors of seed 1: {deck_names([CORE_DECKS])} on "
+            f"{CORE}, drawn from src/imshift/cells/{table[CORE_DECKS].short}.toml without its input stage and extracted by `signoff extract` in "
+            f"{core_netlist.parents[2]}, run folders {job_names(CORE, corner)}")
+        figures = merged(CORE, corner)
         figures["area_um2"] = cell_area(core_gds, CORE)
         figures["device_area_um2"] = device_area(core_gds, CORE)
         table_rows[CORE] = Row(CORE, figures, (core_label, "L"))
@@ -722,12 +773,13 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
                      f"{core_gds} and {kitref.gds.name} by imshift study")
     supplies = ", ".join(f"{vdd:g}" for vdd in PLOT_VDD)
     run_text["P"] = (f"`make study` at {typical.name}, VDDH {typical.vddh:g} V, vectors of seed 1: each "
-                     f"topology's deck (the kit's on {DECK}) at VDD {supplies} V, run folders "
+                     f"topology's paper's bench ({', '.join(str(table[cell].path(PLOT_KIND)) for cell in TOPOLOGIES)}; "
+                     f"the kit's on {table[KIT_DECKS].path(PLOT_KIND)}) at VDD {supplies} V, run folders "
                      f"{folder}/runs/TOPOLOGY/")
 
-    points = {topology: {vdd: done[Job(topology, typical, vdd)] for vdd in PLOT_VDD}
+    points = {topology: {vdd: done[Job(topology, typical, vdd, PLOT_KIND)] for vdd in PLOT_VDD}
               for topology in (*TOPOLOGIES, kit_cell)}
-    limits = {topology: limits_of(bench, rows) for topology, bench in TOPOLOGIES.items()}
-    limits[kit_cell] = limits_of(KIT_BENCH, rows)
+    limits = {topology: limits_of(table[topology], rows) for topology in TOPOLOGIES}
+    limits[kit_cell] = limits_of(table[KIT_DECKS], rows)
     chosen, passed_over = best([*TOPOLOGIES, kit_cell], limits, tables)
     return tables, run_text, points, chosen, passed_over

@@ -7,14 +7,14 @@ cell = "imshift_dvf4"
 
 [[spec]]
 name = "dvf4_energy_floor"
-figure = "dvf4.energy_fj"
+figure = "dvf4_pdp.energy_fj"
 min = 10
 corners = ["ss"]
 cell = "imshift_dvf4"
 
 [[spec]]
 name = "dvf4_rise"
-figure = "dvf4.rise_ps"
+figure = "dvf4_pdp.rise_ps"
 stretch = true
 cell = "imshift_dvf4"
 

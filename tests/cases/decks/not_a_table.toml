@@ -1,0 +1,2 @@
+# a converter given as a bare string
+dvf4 = "imshift_dvf4"

@@ -1,0 +1,50 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from imshift import decks
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "decks"
+
+
+def test_committed_table():
+    table = decks.load(ROOT / decks.TABLE)
+    assert {short: converter.cell for short, converter in table.items()} == {
+        "dvf4": "imshift_dvf4", "std": "imshift_std"}
+    dvf4 = table["dvf4"]
+    assert dvf4.path("pdp") == Path("benches/dvf4_pdp.sp")
+    assert dvf4.path("supply") == Path("benches/dvf4.sp")
+    assert (dvf4.kind_of("dvf4_pdp"), dvf4.kind_of("dvf4"), dvf4.kind_of("std_pdp")) == ("pdp", "supply", None)
+
+
+def test_of_cell():
+    assert decks.of_cell("imshift_std", ROOT / decks.TABLE).bench("pdp") == "std_pdp"
+    with pytest.raises(decks.DeckError, match="0 converters of cell imshift_nokit"):
+        decks.of_cell("imshift_nokit", ROOT / decks.TABLE)
+
+
+def test_no_figure_in_both_kinds():
+    assert not set(decks.FIGURES["pdp"]) & set(decks.FIGURES["supply"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_supply.toml", "converter dvf4 names no supply deck"),
+    ("garbled.toml", "cannot be read"),
+    ("unknown_key.toml", "unknown keys noise"),
+    ("same_deck.toml", "deck dvf4_pdp is already the pdp deck of dvf4"),
+    ("not_a_table.toml", "converter dvf4 is not a table"),
+    ("path_name.toml", "pdp = 'benches/dvf4_pdp.sp' is not a lower-case name"),
+    ("empty.toml", "names no converter"),
+    ("missing.toml", "cannot be read: No such file"),
+])
+def test_refused_table(case, message):
+    with pytest.raises(decks.DeckError, match=re.escape(message)):
+        decks.load(CASES / case)
+
+
+def test_two_entries_of_one_cell_are_refused():
+    assert len(decks.load(CASES / "two_of_a_cell.toml")) == 2
+    with pytest.raises(decks.DeckError, match="2 converters of cell imshift_dvf4"):
+        decks.of_cell("imshift_dvf4", CASES / "two_of_a_cell.toml")

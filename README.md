@@ -23,11 +23,17 @@ in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
 measured.
 
-Benches: `benches/dvf4.sp` and `benches/std.sp` (written by
-`benches/converter_deck.py`) run the paper's bench with an ideal-translator
-base, the static and reverse currents and the lowest input supply;
-`benches/iso.sp` the clamp's static current in its four states. signoff runs
-them on the extracted netlists at tt and ss. Every locked row is met; the two
+Benches: each converter has two decks, named in `benches/converters.toml`
+and written by `benches/converter_deck.py`. `benches/dvf4_pdp.sp` and
+`benches/std_pdp.sp` hold the paper's bench with its ideal-translator base and
+nothing else, and print the delays, the energy and the power-delay product.
+`benches/dvf4.sp` and `benches/std.sp` hold one copy of the cell with the same
+load on a source of its own, and print the static and reverse currents from DC
+operating points in each input state and the lowest input supply. The split
+keeps ngspice from re-simulating every copy of the cell in every analysis; the
+figures agree with the combined deck of main 87384a7 (`doc/design_review.rst`,
+finding R28). `benches/iso.sp` gives the clamp's static current in its four
+states. signoff runs them on the extracted netlists at tt and ss. Every locked row is met; the two
 goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
 
@@ -37,8 +43,8 @@ the schematic are written, so LVS compares two views of one table. Each table
 also names the lv input stage, swept in fingers, and the grids of the sizing
 loop, a coarse one and finer ones around its choice. `make size` runs every
 grid: each point is drawn, extracted with `signoff extract` and checked by the
-kit's DRC deck in its own folder under `build/size`, and its deck runs at tt
-and ss. Points whose lowest input supply is above 850 mV, or that break a spec
+kit's DRC deck in its own folder under `build/size`, and both its decks run at
+tt and ss. Points whose lowest input supply is above 850 mV, or that break a spec
 row, are rejected; of the rest the least power-delay product at tt is chosen.
 The loop writes the choice into the table only when every chosen size has a
 point run on both sides of it or lies on the kit's least L, and otherwise names
@@ -94,8 +100,8 @@ to ours (519 fJ against 525 fJ at tt).
 
 The figures, the runs that made them and a plot of delay and energy against
 input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
-from the last `make signoff` run and from our own deck, `benches/std.sp`, run
-unchanged on the kit's cell as `signoff extract signoff/kitref.toml` gives it
+from the last `make signoff` run and from our own decks, `benches/std_pdp.sp`
+and `benches/std.sp`, run unchanged on the kit's cell as `signoff extract signoff/kitref.toml` gives it
 (figures above: `make signoff` then `make study`, corners tt and ss, vectors of
 seed 1). CI runs `make study` on what it has just built and fails when the
 committed page differs from the one it writes.
@@ -127,10 +133,13 @@ rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
 cores). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 5 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
+(about 2 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
 tests simulate the extracted converters a second time: energy from one rise
-and one fall, static and reverse current from DC operating points, and the
-lowest input supply from `benches/sizing/vddl_sweep.py`.
+and one fall, static and reverse current at the end of a 200 ns hold in a
+transient, and the lowest input supply from `benches/sizing/vddl_sweep.py`.
+It runs pytest on every core with pytest-xdist (in the test extras), whole
+files to a worker, so that a module's shared runs, such as the sizing loop's
+2 x 2 grid, are made once.
 
 ## PCells in the KLayout GUI
 
