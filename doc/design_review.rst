@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table follows findings of *the design review of the plan* (R1 to R19 of
-its first two rounds, R20 and R23 of its third, and R26 to R29 of its fourth) into *the imshift
+its first two rounds, R20 and R22 to R24 of its third, and R26 to R29 of its fourth) into *the imshift
 architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -113,13 +113,17 @@ architecture*.
        from A. M4 fighting M1 adds another 19 uA from VDDH.
        X still reads low, so the logic check does not notice.
      - high
-     - EN drives hv NMOS switches in series with M2 and with M1, as well as
-       the pull-down on X.
+     - EN drives an hv NMOS switch in series with M1, switches M2's gate
+       between VDD and VSS (finding R22 moved this from a switch in M2's
+       channel), and drives the pull-down on X through the EN inverter.
        Static rows cover all four (A, EN) states and also EN low with VDD
        at 0 (*the imshift architecture*, Cells).
-     - The spec rows for imshift_dvf4en, added together with the cell in
-       step 7.
-       They are not built yet and are listed in ``signoff/pending``.
+     - The spec rows dvf4en_static (worst of the four states, every held
+       input's source counted), dvf4en_static_off and dvf4en_x_off in
+       ``make signoff``: 0.832 nA, 0.00033 nA and 2.3e-7 mV at tt, 5.73 nA,
+       0.037 nA and 5.0e-5 mV at ss, each passed.
+       ``test_powered_down_against_an_operating_point`` in
+       ``tests/test_benches.py`` computes the last two a second time.
    * - R5
      - The static and reverse figures added up only the VDD and VDDH pin
        currents.
@@ -285,10 +289,12 @@ architecture*.
        inputs apart.
      - low
      - Left as it is.
-       The catch rests on the cell's own EN stage on VDDH, and the
-       powered-down row (VDD at 0, EN low) gives a second catch.
-     - The fault dvf4en_swap, added with imshift_dvf4en in step 7.
-       It is not built yet and is listed in ``signoff/pending``.
+       The catch rests on the cell's own EN stage on VDDH. The powered-down
+       row was to give a second catch; finding R24 showed that it cannot,
+       and the static row with both inputs high stands in.
+     - The faults dvf4en_swap (fails logic) and dvf4en_swap_static (fails
+       spec:dvf4en_static) on ``tests/faults/dvf4en_swap.patch``, both
+       caught in ``make signoff``.
 
 Second reading of the plan
 --------------------------
@@ -430,6 +436,26 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        passed on a clean clone of the landing that copied the lock, with
        the 20 new rows open in the spec check and listed in
        ``signoff/pending``.
+   * - R22
+     - imshift_dvf4en with hv switches as wide as M1 and M2 in series with
+       them: in the review's schematic runs the lowest input supply rose
+       from 840 to 850 mV at tt, 820 to 840 mV at ss and 900 to 910 mV at
+       ss and -40 C.
+     - medium
+     - M2's gate is switched instead of its channel: MG1 on EN passes VDD to
+       it and MG0 on the inverted EN pulls it to VSS. The switch MS stays in
+       series with M1. In schematic runs here (``ngspice -b`` on the
+       schematic with benches/dvf4en_pdp.sp and benches/dvf4en.sp, tt and
+       ss, seed 1) MS at 2 um cost 20 mV of lowest input supply at tt and
+       8 um cost 10 mV, and MG1 at 1 um slowed the fall by 49 % at tt,
+       because M2's source couples its gate down on every fall of X; MG1
+       at 16 um holds it.
+     - Spec row dvf4en_vddl_min and the fall on the paper's bench in
+       ``make signoff`` (extracted): 850 and 840 mV against imshift_dvf4's
+       840 and 830 mV, fall 213.7 and 426.1 ps against 199.7 and 394.6 ps
+       (7.0 % and 8.0 %) at tt and ss. At ss and -40 C (the decks run on
+       the extracted netlists with the ss models at -40 C, outside signoff)
+       920 mV against imshift_dvf4's 910 mV, fall 351.2 against 329.8 ps.
    * - R23
      - An axis of two values has no inside, so a rule that a chosen size
        must lie inside its axis refuses every choice of the 2 x 2 grid in
@@ -455,6 +481,17 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        end. test_grid_raises_the_end_of_axis_flag runs the real 2 x 2 grid
        at tt and checks that every axis of its choice is flagged and that
        the table is left as it is.
+   * - R24
+     - R13's second catch for the enable/data swap does not exist: with VDD
+       at 0 V and both inputs low, the swapped and the correct cell give the
+       same X and VDDH current. With A and EN high the swapped cell leaves X
+       at 0.35 V (tt) and draws tens of uA.
+     - low
+     - The second catch is the named fault dvf4en_swap_static on
+       spec:dvf4en_static, beside dvf4en_swap on logic, both on the one
+       patch.
+     - ``make signoff``: faults 4 of 4 caught, dvf4en_swap and
+       dvf4en_swap_static among them.
 
 Fourth round: the split decks
 -----------------------------

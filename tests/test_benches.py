@@ -24,6 +24,8 @@ def load_script(name, path):
 converter_deck = load_script("converter_deck", SCRIPT)
 vddl_sweep = load_script("vddl_sweep", ROOT / "benches" / "sizing" / "vddl_sweep.py")
 CONVERTERS = decks.load(ROOT / decks.TABLE)
+# the converters without an enable, whose cell has the ports A X VDD VDDH VSS
+PLAIN = sorted(short for short, converter in CONVERTERS.items() if not converter.enable)
 WRITTEN = converter_deck.written()
 
 
@@ -41,7 +43,7 @@ def test_the_generator_writes_both_decks_of_each_converter():
 def test_deck_prints_exactly_the_figures_of_its_kind(path):
     converter = next(converter for converter in CONVERTERS.values() if converter.kind_of(path.stem))
     printed = re.findall(r'^\s*echo "(\w+) = \$&\1"$', WRITTEN[path], re.MULTILINE)
-    assert printed == list(decks.FIGURES[converter.kind_of(path.stem)])
+    assert printed == list(converter.figures(converter.kind_of(path.stem)))
 
 
 def test_paper_bench_holds_the_cell_once_and_its_base():
@@ -108,6 +110,47 @@ def test_reverse_pick_in_either_order(tmp_path, a0, a1, signed, clipped):
     lines = f"let reverse_a0 = {a0}\nlet reverse_a1 = {a1}\n" + pick_lines("dvf4.sp")
     found = run_control(tmp_path, lines, ["reverse_signed_na", "reverse_na"])
     assert found == {"reverse_signed_na": pytest.approx(signed), "reverse_na": pytest.approx(clipped)}
+
+
+STATES = ("00", "01", "10", "11")
+
+
+def enable_state_lines(static, reverse):
+    return "".join(f'set static_{state} = "{value}"\n' for state, value in static.items()) + "".join(
+        f'set reverse_{state} = "{value}"\n' for state, value in reverse.items())
+
+
+@pytest.mark.parametrize("worst", STATES)
+def test_enable_static_max_picks_the_worst_state(tmp_path, worst):
+    # the worst state in each place, the others unequal and in rising, then falling, order
+    for others in ((1.0, 2.0, 3.0), (3.0, 2.0, 1.0)):
+        rest = iter(others)
+        static = {state: 5.0 if state == worst else next(rest) for state in STATES}
+        reverse = {state: -value for state, value in static.items()}
+        lines = enable_state_lines(static, reverse) + pick_lines("dvf4en.sp")
+        found = run_control(tmp_path, lines, ["static_max_na", "reverse_signed_na", "reverse_na"])
+        assert found == {"static_max_na": pytest.approx(5.0), "reverse_signed_na": pytest.approx(-min(others)),
+                         "reverse_na": pytest.approx(0.0)}
+
+
+@pytest.mark.parametrize("worst", STATES)
+def test_enable_reverse_picks_the_worst_state(tmp_path, worst):
+    reverse = {state: 2.0 if state == worst else -1.0 - k for k, state in enumerate(STATES)}
+    lines = enable_state_lines({state: 1.0 for state in STATES}, reverse) + pick_lines("dvf4en.sp")
+    found = run_control(tmp_path, lines, ["reverse_signed_na", "reverse_na"])
+    assert found == {"reverse_signed_na": pytest.approx(2.0), "reverse_na": pytest.approx(2.0)}
+
+
+@pytest.mark.parametrize("state, value", [("10", None), ("10", "abc"), ("01", ""), ("11", None)])
+def test_enable_pick_without_a_state_prints_no_figure(tmp_path, state, value):
+    static = {name: 1.0 + k for k, name in enumerate(STATES)}
+    lines = enable_state_lines(static, {name: -1.0 for name in STATES})
+    wrong = f'set static_{state} = "{static[state]}"\n'
+    lines = lines.replace(wrong, "" if value is None else f'set static_{state} = "{value}"\n')
+    deck = "picks\n.control\n" + lines + pick_lines("dvf4en.sp") + 'echo "value static_max_na $&static_max_na"\n'
+    (tmp_path / "pick.sp").write_text(deck + ".endc\n.end\n")
+    process = subprocess.run(["ngspice", "-b", "pick.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert re.search(r"^value static_max_na\s*$", process.stdout, re.MULTILINE), process.stdout
 
 
 @pytest.mark.parametrize("worst", ["s00", "s01", "s10", "s11"])
@@ -215,7 +258,7 @@ def load(tag, out, node, supply):
                    for k in range(1, 5))
 
 
-@pytest.mark.parametrize("short", sorted(CONVERTERS))
+@pytest.mark.parametrize("short", PLAIN)
 def test_energy_against_two_edges(tmp_path_factory, short):
     # The two agree within 0.2 % at tt for both converters. 1 % catches a factor of 2 and
     # a left-out cell or load supply, each over 4 % of the total, and the driver's part
@@ -275,7 +318,7 @@ def hold(short, folder):
     return HOLDS[short]
 
 
-@pytest.mark.parametrize("short", sorted(CONVERTERS))
+@pytest.mark.parametrize("short", PLAIN)
 def test_static_against_the_end_of_a_hold(tmp_path_factory, short):
     # R8: the operating points against the end of a 200 ns hold. The two input states differ by
     # more than a third at tt on both converters, so 10 % catches them swapped as well as a
@@ -288,7 +331,7 @@ def test_static_against_the_end_of_a_hold(tmp_path_factory, short):
     assert figures["static_a1_na"] == pytest.approx(high, rel=0.1)
 
 
-@pytest.mark.parametrize("short", sorted(CONVERTERS))
+@pytest.mark.parametrize("short", PLAIN)
 def test_reverse_against_the_end_of_a_hold(tmp_path_factory, short):
     # Into the 1.2 V network: the VDD pin with A low, the VDD and A pins with A high.
     # Both converters give a negative worse state at tt (the network delivers
@@ -312,3 +355,36 @@ def test_lowest_supply_against_the_sweep(tmp_path_factory, monkeypatch):
                            netlist=extracted(converter.cell))
     assert row["failures"] == []
     assert figures["vddl_min_mv"] == pytest.approx(row["vddl_min_mv"], abs=20)
+
+
+# imshift_dvf4en powered down: VDD at 0 V, A and EN low, an operating point written apart from the deck
+POWERED_DOWN = """
+Vpl pl 0 0
+Vph ph 0 3.3
+Vpa pa 0 0
+Vpe pe 0 0
+XP pa pe px pl ph 0 {cell}
+Vload load 0 3.3
+{load}
+.control
+set num_threads=1
+op
+let vddh_na = -i(vph) * 1e9
+let x_mv = v(px) * 1000
+echo "vddh_na = $&vddh_na"
+echo "x_mv = $&x_mv"
+.endc
+.end
+"""
+
+
+def test_powered_down_against_an_operating_point(tmp_path_factory):
+    figures = deck_at_tt("dvf4en", "supply", tmp_path_factory.mktemp("dvf4en"))
+    cell = CONVERTERS["dvf4en"].cell
+    text = (HEADER.format(title="powered down", models=MODELS, netlist=extracted(cell))
+            + POWERED_DOWN.format(cell=cell, load=load("L", "y", "px", "load")))
+    found = ngspice(tmp_path_factory.mktemp("dvf4en_off"), "off.sp", text)
+    assert figures["static_off_na"] == pytest.approx(found["vddh_na"], rel=0.1)
+    assert figures["x_off_mv"] == pytest.approx(found["x_mv"], rel=0.1)
+    # both are far under their rows (100 nA, 100 mV), so a sign or a unit off by 1e3 still shows
+    assert 0 < found["vddh_na"] < 1 and abs(found["x_mv"]) < 1

@@ -268,20 +268,70 @@ echo "second down $&down"
 """
 
 
-def test_std_delay_against_a_second_simulation(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "imshift_std.spice"
+def second_delays(tmp_path, deck, cell):
+    """The 50 % delays of the output's rise and fall in ns from a second-simulation deck."""
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert netlist.is_file(), "run make extract (make test does) before the tests"
     models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
-    (tmp_path / "second.sp").write_text(SECOND.format(models=models, netlist=netlist))
+    (tmp_path / "second.sp").write_text(deck.format(models=models, netlist=netlist))
     shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
     process = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True, text=True,
                              env={**os.environ, "PDK": tech.KIT})
     assert process.returncode == 0, process.stdout[-2000:]
     found = dict(re.findall(r"^second (up|down) (\S+)$", process.stdout, re.MULTILINE))
-    up_ns, down_ns = float(found["up"]) * 1e9, float(found["down"]) * 1e9
+    return float(found["up"]) * 1e9, float(found["down"]) * 1e9
+
+
+def test_std_delay_against_a_second_simulation(tmp_path):
+    up_ns, down_ns = second_delays(tmp_path, SECOND, "imshift_std")
 
     library = liberty.read(COMMITTED.read_text())
     timing = library.one("cell", "imshift_std").one("pin", "X").one("timing")
     # 0.1 ns between 10 % and 90 % is a 0.125 ns full ramp
+    assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
+    assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)
+
+
+# an output that a kick lifts over 10 % of its swing before it rises, and pulls under 90 % at the start
+# of the fall's window before it falls; an ideal source stands in for the cell
+KICKED = """.subckt kicked A X VDD VDDH VSS
+VX X 0 pwl(0 0 0.52n 0 0.525n 1.0 0.55n 0.2 0.6n 0.2 0.8n 3.3 3.5n 3.3 3.52n 2.8 3.55n 3.3 3.6n 3.3 3.8n 0)
+.ends
+"""
+
+
+def test_edge_is_the_last_crossing_after_a_kick(tmp_path):
+    netlist = tmp_path / "kicked.spice"
+    netlist.write_text(KICKED)
+    cell = ch.Cell("kicked", ("A", "X", "VDD", "VDDH", "VSS"), {"A": "VDD"}, {"X": ("VDDH", "A")},
+                             "level_shifter")
+    deck, names, _ = ch.point_deck(cell, TT, netlist, "A", "X", "positive_unate", {}, 0.02, 0.002)
+    raw = ch.run(deck, names, tmp_path / "run")
+    # the rise from 0.2 V at 0.6 ns to 3.3 V at 0.8 ns crosses 0.33 V and 2.97 V on that ramp; the
+    # kick's crossing of 0.33 V at 0.5208 ns would give 0.258 ns, and the dip's crossing of 2.97 V at
+    # 3.513 ns 0.267 ns for the fall
+    ramp = lambda volts: 0.6 + 0.2 * (volts - 0.2) / 3.1
+    assert raw["transition_rise"] * 1e9 == pytest.approx(ramp(2.97) - ramp(0.33), abs=1e-4)
+    assert raw["transition_fall"] * 1e9 == pytest.approx(0.2 * 0.8, abs=1e-4)
+
+
+# imshift_dvf4en's EN to X arc against a second simulation, SECOND with A held high and EN pulsed
+SECOND_ENABLE = (SECOND.replace("imshift_std A to X", "imshift_dvf4en EN to X")
+                 .replace("vin in 0 pulse(0 1.2 ", "vdata data 0 1.2\nven en 0 pulse(0 3.3 ")
+                 .replace("xcell in out core io cell_ground imshift_std",
+                          "xcell data en out core io cell_ground imshift_dvf4en")
+                 .replace("v(in)=0.6", "v(en)=1.65"))
+
+
+def test_enable_delay_against_a_second_simulation(tmp_path):
+    assert "ven en 0 pulse(0 3.3 " in SECOND_ENABLE and "imshift_dvf4en\n" in SECOND_ENABLE
+    assert SECOND_ENABLE.count("v(en)=1.65") == 2
+    up_ns, down_ns = second_delays(tmp_path, SECOND_ENABLE, "imshift_dvf4en")
+
+    library = liberty.read(COMMITTED.read_text())
+    pin = library.one("cell", "imshift_dvf4en").one("pin", "X")
+    timing = next(group for group in pin.find("timing") if group.attribute("related_pin") == "EN")
+    # the two edges differ by more than the tolerance, so a swapped edge shows
+    assert abs(up_ns - down_ns) > 0.1 * max(up_ns, down_ns)
     assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
     assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)

@@ -12,7 +12,8 @@ CASES = ROOT / "tests" / "cases" / "decks"
 def test_committed_table():
     table = decks.load(ROOT / decks.TABLE)
     assert {short: converter.cell for short, converter in table.items()} == {
-        "dvf4": "imshift_dvf4", "std": "imshift_std"}
+        "dvf4": "imshift_dvf4", "std": "imshift_std", "dvf4en": "imshift_dvf4en"}
+    assert [converter.enable for converter in table.values()] == [None, None, "EN"]
     dvf4 = table["dvf4"]
     assert dvf4.path("pdp") == Path("benches/dvf4_pdp.sp")
     assert dvf4.path("supply") == Path("benches/dvf4.sp")
@@ -26,7 +27,15 @@ def test_of_cell():
 
 
 def test_no_figure_in_both_kinds():
-    assert not set(decks.FIGURES["pdp"]) & set(decks.FIGURES["supply"])
+    for figures in (decks.FIGURES, decks.ENABLE_FIGURES):
+        assert not set(figures["pdp"]) & set(figures["supply"])
+
+
+def test_enable_cell_prints_its_own_supply_figures():
+    table = decks.load(ROOT / decks.TABLE)
+    assert table["dvf4en"].figures("pdp") == table["dvf4"].figures("pdp")
+    assert "static_max_na" in table["dvf4en"].figures("supply")
+    assert "static_max_na" not in table["dvf4"].figures("supply")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -38,6 +47,7 @@ def test_no_figure_in_both_kinds():
     ("path_name.toml", "pdp = 'benches/dvf4_pdp.sp' is not a lower-case name"),
     ("empty.toml", "names no converter"),
     ("missing.toml", "cannot be read: No such file"),
+    ("enable_lower.toml", "enable = 'en' is not an upper-case pin name"),
 ])
 def test_refused_table(case, message):
     with pytest.raises(decks.DeckError, match=re.escape(message)):

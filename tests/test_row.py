@@ -33,7 +33,7 @@ def test_sequence_covers_every_pair_once():
     order = row.sequence()
     nodes = [(name, mirrored) for name in build.CELLS for mirrored in (False, True)]
     junctions = list(zip(order, order[1:]))
-    assert len(order) == 65
+    assert len(order) == len(nodes) ** 2 + 1
     assert sorted(junctions) == sorted((left, right) for left in nodes for right in nodes)
 
 
@@ -59,7 +59,7 @@ def test_boundary_over_the_whole_row(written):
     layout, cell, _ = written
     numbers = template.load()
     shapes = cell.shapes(layout.layer(*tech.LAYERS["prBoundary"]))
-    assert [shape.dbox for shape in shapes.each()] == [db.DBox(0, 0, 65 * numbers.width, numbers.height)]
+    assert [shape.dbox for shape in shapes.each()] == [db.DBox(0, 0, (4 * len(build.CELLS) ** 2 + 1) * numbers.width, numbers.height)]
 
 
 def test_committed_schematic_is_generated():

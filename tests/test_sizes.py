@@ -29,10 +29,28 @@ def table(name):
     ("stage_no_ratio", "first needs a ratio"),
     ("fold_wrong_fingers", r"1.4 um must be the fewest fingers of at most 1.0 um, not 1"),
     ("fold_off_grid", r"1.005 um in 2 fingers is off the 0.005 um grid a finger"),
+    ("based_repeats", "M3 are fold.toml's devices, read from there"),
+    ("based_grid", "gives only its own \\[device\\] entries, not grid"),
+    ("based_missing", "base nosuch has no sizing table"),
+    ("based_chain", "base based has a base of its own"),
+    ("based_path", "base = '../sizes/fold' is not the short name of another table"),
 ])
 def test_bad_table_refused(case, message):
     with pytest.raises(sizes.SizeError, match=message):
         table(case)
+
+
+def test_table_with_a_base_reads_the_base_devices():
+    found = table("based")
+    assert found.devices == {"M2": {"w": 12.0, "l": 0.45, "nf": 6}, "M3": {"w": 0.8, "l": 0.45, "nf": 1},
+                             "MS": {"w": 4.0, "l": 0.45, "nf": 2}}
+    assert found.grids == {} and found.fold == {"M3": 1.0}
+
+
+def test_enable_cell_shares_the_dvf4_core():
+    dvf4, dvf4en = sizes.load("imshift_dvf4"), sizes.load("imshift_dvf4en")
+    assert {name: dvf4en.devices[name] for name in dvf4.devices} == dvf4.devices
+    assert set(dvf4en.devices) - set(dvf4.devices) == {"MS", "MG1", "MG0", "MEP", "MEN", "MX"}
 
 
 def test_committed_tables_read():

@@ -528,3 +528,22 @@ def test_over_standard_names_both_ratios():
                                                 f"{study.CORE} 1.02.", ""]
     del table[study.CORE]
     assert study.over_standard(table, "tt") == []
+
+
+def test_enable_section_gives_the_cell_beside_its_base():
+    corners = [c for c in characterise.corners() if c.name == "tt"]
+    enable = {"tt": {"imshift_dvf4": {"fall_ps": 200.0, "vddl_min_mv": 840.0, "static_a0_na": 0.8,
+                                      "static_a1_na": 0.6},
+                     "imshift_dvf4en": {"fall_ps": 214.0, "vddl_min_mv": 850.0, "static_max_na": 0.83,
+                                        "static_off_na": 0.0003, "x_off_mv": 2e-7}}}
+    text = "\n".join(study.enable_text(enable, corners))
+    assert "at tt its fall is 7.0 % slower and its lowest input supply 10 mV higher" in text
+    # the base's static current is its worse input state
+    assert "     - 0.8\n" in text and "     - 0.83\n" in text
+
+
+def test_enable_section_leaves_out_a_corner_without_figures():
+    corners = [c for c in characterise.corners() if c.name == "tt"]
+    enable = {"tt": {"imshift_dvf4": {"fall_ps": 200.0}, "imshift_dvf4en": {"fall_ps": 214.0}}}
+    text = "\n".join(study.enable_text(enable, corners))
+    assert "slower" not in text and "missing" in text

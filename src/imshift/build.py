@@ -2,11 +2,13 @@
 from pathlib import Path
 
 from . import checks, draw, template as template_
-from .cells import dvf4, iso, std, tap
+from .cells import dvf4, dvf4en, iso, std, tap
 
-CELLS = {module.NAME: module for module in (tap, dvf4, std, iso)}
-# the cells drawn from a sizing table, whose schematics are written from it
+CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en)}
+# the converters that the sizing loop sweeps
 CONVERTERS = {module.NAME: module for module in (dvf4, std)}
+# the cells drawn from a sizing table, whose schematics are written from it
+SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en)}
 # circuits that the study draws and measures, never library cells
 STUDY = {dvf4.CORE.NAME: dvf4.CORE}
 

@@ -245,19 +245,24 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
         "set num_threads=1",
         f"tran 1p {end:.6g}n 0 {step_ps(slew_ns):.3g}p",
     ]
+    # Each edge is measured inside its own window, and the output's edge is its last crossing of
+    # each level there: a kick that the input's edge couples onto the output first is not taken for
+    # the edge (at tt, a 25 ps EN ramp lifts imshift_dvf4en's X to 0.35 V, over 10 % of VDDH, before
+    # X rises; at ss EN's fall pulls X under 90 % of VDDH for a moment before X falls).
     for edge, (a, b) in (("rise", (start, fall_start)), ("fall", (fall_start, stop))):
-        cross = "rise=1" if edge == "rise" else "fall=1"
         out_edge = first if edge == "rise" else second
-        out_cross = "rise=1" if out_edge == "rise" else "fall=1"
+        window_of = f"from={a:.6g}n to={b:.6g}n"
         low, high = SLEW_LOW * vout, SLEW_HIGH * vout
-        tran = (f"trig v({output}) val={low:g} rise=1 targ v({output}) val={high:g} rise=1" if out_edge == "rise"
-                else f"trig v({output}) val={high:g} fall=1 targ v({output}) val={low:g} fall=1")
+        first_level, last_level = (low, high) if out_edge == "rise" else (high, low)
         lines += [
-            f"meas tran delay_{out_edge} trig v({pin}) val={DELAY_AT * vin:g} {cross} "
-            f"targ v({output}) val={DELAY_AT * vout:g} {out_cross}",
-            f"meas tran transition_{out_edge} {tran}",
-            f"meas tran qvdd_{out_edge} integ i(vvdd) from={a:.6g}n to={b:.6g}n",
-            f"meas tran qvddh_{out_edge} integ i(vvddh) from={a:.6g}n to={b:.6g}n",
+            f"meas tran tin_{out_edge} when v({pin})={DELAY_AT * vin:g} {edge}=1 {window_of}",
+            f"meas tran tmid_{out_edge} when v({output})={DELAY_AT * vout:g} {out_edge}=LAST {window_of}",
+            f"meas tran tfirst_{out_edge} when v({output})={first_level:g} {out_edge}=LAST {window_of}",
+            f"meas tran tlast_{out_edge} when v({output})={last_level:g} {out_edge}=LAST {window_of}",
+            f"let delay_{out_edge} = tmid_{out_edge} - tin_{out_edge}",
+            f"let transition_{out_edge} = tlast_{out_edge} - tfirst_{out_edge}",
+            f"meas tran qvdd_{out_edge} integ i(vvdd) {window_of}",
+            f"meas tran qvddh_{out_edge} integ i(vvddh) {window_of}",
             f"meas tran end_{out_edge} find v({output}) at={b:.6g}n",
         ]
     names = [f"{kind}_{edge}" for edge in ("rise", "fall")

@@ -57,7 +57,7 @@ def main(argv=None):
     gds.add_argument("cells", nargs="*", default=list(build.CELLS))
     gds.add_argument("--out", default="build/gds")
     sch = commands.add_parser("schematic", help="write the converters' schematics from their sizing tables")
-    sch.add_argument("cells", nargs="*", default=list(build.CONVERTERS))
+    sch.add_argument("cells", nargs="*", default=list(build.SCHEMATICS))
     sch.add_argument("--out", default="schematics")
     lef_ = commands.add_parser("lef", help="write the LEF of slices")
     lef_.add_argument("cells", nargs="*", default=list(build.CELLS))
@@ -103,11 +103,11 @@ def main(argv=None):
             folder = Path(args.out)
             folder.mkdir(parents=True, exist_ok=True)
             for name in args.cells:
-                if name not in build.CONVERTERS:
-                    raise sizes.SizeError(f"{name} has no sizing table; the converters are "
-                                          f"{', '.join(build.CONVERTERS)}")
+                if name not in build.SCHEMATICS:
+                    raise sizes.SizeError(f"{name} has no sizing table; the cells drawn from one are "
+                                          f"{', '.join(build.SCHEMATICS)}")
                 path = folder / f"{name}.spice"
-                path.write_text(schematic.write(build.CONVERTERS[name]))
+                path.write_text(schematic.write(build.SCHEMATICS[name]))
                 print(f"imshift: wrote {path}")
         elif args.command == "lef":
             folder = Path(args.out)
@@ -151,14 +151,14 @@ def main(argv=None):
                 raise study.StudyError("--jobs must be at least 1")
             found = study.study(characterise.corners(), build.CELLS["imshift_std"].PORTS, args.jobs,
                                 kit_cell=args.kit_cell)
-            tables, runs, points, chosen, passed_over = found
+            tables, runs, points, chosen, passed_over, enable = found
             plot = Path(args.plot)
             study.plot(points, plot)
             print(f"imshift: wrote {plot}")
             page = Path(args.page)
             page.parent.mkdir(parents=True, exist_ok=True)
             page.write_text(study.page(characterise.corners(), tables, runs, points, chosen, passed_over,
-                                       plot.relative_to(page.parent)))
+                                       plot.relative_to(page.parent), enable))
             print(f"imshift: wrote {page}")
         elif args.command == "size":
             if args.jobs is not None and args.jobs < 1:

@@ -35,6 +35,8 @@ def sheet(cell_name, libraries, about):
         note = pin.attributes.get("function", "")
         if pin.attributes.get("isolation_cell_enable_pin") == "true":
             note = "isolation enable: low holds X low"
+        if pin.attributes.get("level_shifter_enable_pin") == "true":
+            note = "level-shifter enable: low holds X low, also with VDD at 0 V"
         rows.append([pin.args[0], direction, pin.attribute("related_power_pin"), note or "data"])
     for group in first.find("pg_pin"):
         name = group.args[0]

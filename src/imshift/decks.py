@@ -15,6 +15,10 @@ FIGURES = {
     "supply": ("static_a0_na", "static_a1_na", "reverse_na", "reverse_signed_na", "vddl_min_mv"),
 }
 KINDS = tuple(FIGURES)
+# the supply deck of a converter with an enable: the worst of the four (A, EN) states, and the
+# state with VDD at 0 V and EN low
+ENABLE_FIGURES = {**FIGURES, "supply": ("static_max_na", "reverse_na", "reverse_signed_na", "static_off_na",
+                                        "x_off_mv", "vddl_min_mv")}
 
 
 class DeckError(RuntimeError):
@@ -26,6 +30,11 @@ class Converter:
     short: str
     cell: str
     benches: dict
+    enable: str = None
+
+    def figures(self, kind):
+        """What the converter's deck of this kind prints, in order."""
+        return (ENABLE_FIGURES if self.enable else FIGURES)[kind]
 
     def bench(self, kind):
         return self.benches[kind]
@@ -56,7 +65,7 @@ def load(path=TABLE):
         where = f"{path}: converter {short}"
         if not isinstance(entry, dict):
             raise DeckError(f"{where} is not a table")
-        unknown = sorted(set(entry) - {"cell", *KINDS})
+        unknown = sorted(set(entry) - {"cell", "enable", *KINDS})
         if unknown:
             raise DeckError(f"{where} has unknown keys {', '.join(unknown)}")
         for key in ("cell", *KINDS):
@@ -69,7 +78,10 @@ def load(path=TABLE):
             if bench in seen:
                 raise DeckError(f"{where}: deck {bench} is already the {seen[bench]}")
             seen[bench] = f"{kind} deck of {short}"
-        found[short] = Converter(short, entry["cell"], {kind: entry[kind] for kind in KINDS})
+        enable = entry.get("enable")
+        if enable is not None and (not isinstance(enable, str) or not re.fullmatch(r"[A-Z][A-Z0-9]*", enable)):
+            raise DeckError(f"{where}: enable = {enable!r} is not an upper-case pin name")
+        found[short] = Converter(short, entry["cell"], {kind: entry[kind] for kind in KINDS}, enable)
     return found
 
 

@@ -68,7 +68,8 @@ def cell_lines(cell, corner, result, area):
                   f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
                   f"      max_transition : {result['slews_ns'][-1]:g};"]
         if cell.role == "level_shifter":
-            lines += ["      level_shifter_data_pin : true;", f"      input_signal_level : {rail};"]
+            kind = "enable" if pin == cell.enable else "data"
+            lines += [f"      level_shifter_{kind}_pin : true;", f"      input_signal_level : {rail};"]
         if cell.role == "isolation":
             if pin == cell.enable:
                 lines.append("      isolation_cell_enable_pin : true;")

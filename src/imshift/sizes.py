@@ -158,7 +158,7 @@ def load(cell, path=None):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path} cannot be read: {error}") from None
-    unknown = set(data) - {"device", "grid", "stage", "fold"}
+    unknown = set(data) - {"device", "grid", "stage", "fold", "base"}
     if unknown:
         raise SizeError(f"{path}: unknown section {', '.join(sorted(unknown))}")
     if not isinstance(data.get("device"), dict) or not data["device"]:
@@ -171,6 +171,8 @@ def load(cell, path=None):
             raise SizeError(f"{where} must give exactly w, l and nf")
         devices[name] = {"w": microns(entry["w"], f"{where}.w"), "l": microns(entry["l"], f"{where}.l"),
                          "nf": fingers(entry["nf"], where)}
+    if "base" in data:
+        return based(cell, path, data, devices)
     stage = stage_of(data.get("stage"), devices, path)
     fold = fold_of(data.get("fold", {}), devices, path)
     table = Table(cell, path, devices, {}, stage, fold)
@@ -193,6 +195,32 @@ def load(cell, path=None):
             if len(set(table.grids[name][key])) != len(values):
                 raise SizeError(f"{where} repeats a value")
     return table
+
+
+def based(cell, path, data, devices):
+    """A table that adds devices to another converter's: the base's devices are read from its own table,
+    never copied, and the table sweeps nothing of its own."""
+    base = data["base"]
+    if not isinstance(base, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", base):
+        raise SizeError(f"{path}: base = {base!r} is not the short name of another table")
+    if set(data) - {"device", "base"}:
+        raise SizeError(f"{path}: a table with a base gives only its own [device] entries, not "
+                        f"{', '.join(sorted(set(data) - {'device', 'base'}))}")
+    base_path = path.with_name(f"{base}.toml")
+    if base_path == path:
+        raise SizeError(f"{path}: base names the table itself")
+    if not base_path.is_file():
+        raise SizeError(f"{path}: base {base} has no sizing table {base_path}")
+    try:
+        if "base" in tomllib.loads(base_path.read_text()):
+            raise SizeError(f"{path}: base {base} has a base of its own; one level is read")
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{base_path} cannot be read: {error}") from None
+    inherited = load(f"imshift_{base}", base_path)
+    repeated = sorted(set(devices) & set(inherited.devices))
+    if repeated:
+        raise SizeError(f"{path}: {', '.join(repeated)} are {base_path.name}'s devices, read from there")
+    return Table(cell, path, {**inherited.devices, **devices}, {}, inherited.stage, inherited.fold)
 
 
 def apply(table, point):

@@ -32,6 +32,11 @@ KIT_DECKS = "imshift_std"
 # the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 decks, with the driver on A
 CORE = build.dvf4.CORE.NAME
 CORE_DECKS = "imshift_dvf4"
+# imshift_dvf4en, the enable cell beside the converter it is built on, from signoff's figures
+ENABLE = "imshift_dvf4en"
+ENABLE_BASE = "imshift_dvf4"
+ENABLE_FIGURES = ("rise_ps", "fall_ps", "pdp_aj", "static_max_na", "static_a0_na", "static_a1_na",
+                  "static_off_na", "x_off_mv", "vddl_min_mv")
 # the supply sweep needs only delay and energy, so it runs the paper's bench alone
 PLOT_VDD = (0.9, 1.0, 1.1, 1.2, 1.3)
 PLOT_KIND = "pdp"
@@ -164,9 +169,10 @@ def read_deck(path):
     return path.read_text()
 
 
-def kind_of(figure):
-    """The kind of deck that prints a figure."""
-    return next(kind for kind in decks.KINDS if figure in decks.FIGURES[kind])
+def kind_of(figure, converter=None):
+    """The kind of deck that prints a figure; None where no deck of the converter prints it."""
+    return next((kind for kind in decks.KINDS
+                 if figure in (converter.figures(kind) if converter else decks.FIGURES[kind])), None)
 
 
 def kit_cells_in(body):
@@ -331,12 +337,16 @@ def signoff_areas(path):
         raise StudyError(f"{path} cannot be read: {error!r}") from None
 
 
-def bench_figures(converter, corner, rows, values):
+def bench_figures(converter, corner, rows, values, names=FIGURES):
     """A converter's figures at one corner from signoff's values, each from the deck that prints it; None
-    where signoff left none."""
+    where signoff left none or no deck of the converter prints it."""
     found = {}
-    for name in FIGURES:
-        figure = f"{converter.bench(kind_of(name))}.{name}"
+    for name in names:
+        kind = kind_of(name, converter)
+        if kind is None:
+            found[name] = None
+            continue
+        figure = f"{converter.bench(kind)}.{name}"
         measured = {values[(row, corner)] for row, entry in rows.items()
                     if entry["figure"] == figure and (row, corner) in values}
         if len(measured) > 1:
@@ -533,7 +543,7 @@ def recommendation(chosen, passed_over, tables, corners):
     return text
 
 
-def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
+def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name, enable=None):
     """doc/study.rst from the tables {corner: {topology: Row}}, the runs {label: text} and the plot's
     points {topology: {vdd: figures}}."""
     lines = [
@@ -574,6 +584,8 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name):
         lines += over_standard(tables[corner.name], corner.name)
     if any(CORE in table for table in tables.values()):
         lines += [heading("The bare DVF4 core", "-"), "", core_text(tables, corners), ""]
+    if enable:
+        lines += [heading("The enable cell", "-"), "", *enable_text(enable, corners), ""]
     lines += [heading("Runs", "-"), ""]
     lines += [f"{label}\n   {text}" for label, text in runs.items()]
     lines += ["", heading("Recommendation", "-"), "", recommendation(chosen, passed_over, tables, corners), "",
@@ -604,6 +616,47 @@ def over_standard(table, corner):
     if len(ratios) < 2:
         return []
     return [f"PDP over imshift_std at {corner}: " + ", ".join(ratios) + ".", ""]
+
+
+def enable_text(enable, corners):
+    """imshift_dvf4en beside imshift_dvf4 at each corner, {corner: {cell: figures}}, from signoff's run."""
+    text = (f"{ENABLE} is {ENABLE_BASE} with an enable on VDDH, X = A & EN: a switch in series with M1, "
+            "M2's gate switched between VDD and VSS, and a pull-down on X from the EN inverter. EN low holds X "
+            "low, also with VDD at 0 V. It is not a rival converter, so it is not in the tables above; its "
+            "figures come from signoff's run of its decks (runs S-tt and S-ss), with EN high on the paper's bench. "
+            "Its static current is the worst of the four (A, EN) states, and the powered-down figures have "
+            "VDD at 0 V and A and EN low; imshift_dvf4 has no such state.")
+    header = ["Corner", "Cell", "Rise (ps)", "Fall (ps)", "PDP (aJ)", "Static, worst state (nA)",
+              "VDDH current, VDD off (nA)", "X, VDD off (mV)", "Lowest VDD (mV)"]
+    lines = [text, "", ".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - " + "\n     - ".join(header))
+    for corner in corners:
+        for cell in (ENABLE_BASE, ENABLE):
+            figures = enable.get(corner.name, {}).get(cell, {})
+            static = figures.get("static_max_na")
+            if static is None and None not in (figures.get("static_a0_na"), figures.get("static_a1_na")):
+                static = max(figures["static_a0_na"], figures["static_a1_na"])
+            cells = [corner.name, cell, number("rise_ps", figures.get("rise_ps")),
+                     number("fall_ps", figures.get("fall_ps")), number("pdp_aj", figures.get("pdp_aj")),
+                     number("static_na", static)]
+            if cell == ENABLE_BASE:
+                cells += ["no EN", "no EN"]
+            else:
+                cells += [number("static_na", figures.get("static_off_na")),
+                          number("static_na", figures.get("x_off_mv"))]
+            cells += [number("vddl_min_mv", figures.get("vddl_min_mv"))]
+            lines.append("   * - " + "\n     - ".join(cells))
+    lines.append("")
+    notes = []
+    for corner in corners:
+        base, cell = (enable.get(corner.name, {}).get(name, {}) for name in (ENABLE_BASE, ENABLE))
+        if None in (base.get("fall_ps"), cell.get("fall_ps"), base.get("vddl_min_mv"), cell.get("vddl_min_mv")):
+            continue
+        notes.append(f"at {corner.name} its fall is {100 * (cell['fall_ps'] / base['fall_ps'] - 1):.1f} % slower "
+                     f"and its lowest input supply {cell['vddl_min_mv'] - base['vddl_min_mv']:.0f} mV higher")
+    if notes:
+        lines.append(f"Beside {ENABLE_BASE}, " + "; ".join(notes) + ".")
+    return lines
 
 
 def core_text(tables, corners):
@@ -782,4 +835,6 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     limits = {topology: limits_of(table[topology], rows) for topology in TOPOLOGIES}
     limits[kit_cell] = limits_of(table[KIT_DECKS], rows)
     chosen, passed_over = best([*TOPOLOGIES, kit_cell], limits, tables)
-    return tables, run_text, points, chosen, passed_over
+    enable = {corner.name: {cell: bench_figures(converters()[cell], corner.name, rows, values, ENABLE_FIGURES)
+                            for cell in (ENABLE_BASE, ENABLE)} for corner in corners}
+    return tables, run_text, points, chosen, passed_over, enable

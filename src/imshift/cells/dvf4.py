@@ -41,13 +41,18 @@ X_I1 = 4.00
 
 def draw(canvas, template, sizes=None, stage=True):
     """The slice; with stage False, the paper's bare core, whose A drives M1 and M2 directly."""
-    sizes = sizes or sizes_.load(NAME).devices
+    draw_core(canvas, template, sizes or sizes_.load(NAME).devices, stage)
+
+
+def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
+    """The slice's frame, core and stage; the devices and the bus's y, for a cell that adds to them.
+
+    With enable set, M1's source and M2's gate are left for the enable's switches: neither is tied
+    to its rail. stage_at places the first lv inverter, from the X spine."""
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
     vdd_low = template["rails.VDD"][0]
-    vss_low = template["rails.VSS"][0]
-    height = template.height
     x_low = template["pins.X"][0]
     spine = spine_x(template)
 
@@ -106,17 +111,12 @@ def draw(canvas, template, sizes=None, stage=True):
     head_y = head_via(canvas, head, head[0] + PAD / 2)
     canvas.box("Metal2", head[0], head_y - WIRE2 / 2, x_low + 0.01, head_y + WIRE2 / 2)
 
-    # M2 gate on VDD
-    head = m2.head
-    canvas.box("Metal1", head[0], head[3] - 0.01, head[2], vdd_low + 0.01)
-
-    # M1 source to VSS on Metal2, over the VDD rail
-    source = m1.strips[0]
-    via_y = tech.snap(template["rows.hv_nmos_top"] - 0.50)
-    vss_y = tech.snap((vss_low + height) / 2)
-    draw_via1(canvas, source.x, via_y)
-    draw_via1(canvas, source.x, vss_y)
-    canvas.box("Metal2", source.x - WIRE2 / 2, via_y, source.x + WIRE2 / 2, vss_y)
+    if not enable:
+        # M2 gate on VDD
+        head = m2.head
+        canvas.box("Metal1", head[0], head[3] - 0.01, head[2], vdd_low + 0.01)
+        # M1 source to VSS on Metal2, over the VDD rail
+        vss_riser(canvas, template, m1.strips[0])
 
     bus_y = tech.snap((n_bottom + template["rows.hv_nmos_top"]) / 2)
     head = m1.head
@@ -126,12 +126,13 @@ def draw(canvas, template, sizes=None, stage=True):
     for strip in m2.source_strips():
         draw_via1(canvas, strip.x, bus_y)
 
+    core = SimpleNamespace(m1=m1, m2=m2, m3=m3, m4=m4, bus_y=bus_y, x_track_right=m2_drains[-1].x2)
     # the bare core: A straight from the core edge onto the bus of M1's gate and M2's sources
-    x_i1 = tech.snap(spine + X_I1)
+    x_i1 = tech.snap(spine + stage_at)
     if not stage:
         canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, x_i1 + WIRE2 / 2, bus_y + WIRE2 / 2)
         input_pin(canvas, template, "A", x_i1, bus_y - WIRE2 / 2)
-        return
+        return core
 
     # lv input stage
     options = dict(strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
@@ -159,6 +160,17 @@ def draw(canvas, template, sizes=None, stage=True):
     head_x = tech.snap(head[2] - PAD / 2)
     head_y = head_via(canvas, head, head_x)
     input_pin(canvas, template, "A", head_x, head_y)
+    core.bus_x = drains[0].x
+    return core
+
+
+def vss_riser(canvas, template, strip, via_y=None):
+    """An hv NMOS source up to the VSS rail on Metal2, over the VDD rail; via_y, its lower via."""
+    via_y = via_y or tech.snap(template["rows.hv_nmos_top"] - 0.50)
+    vss_y = tech.snap((template["rails.VSS"][0] + template.height) / 2)
+    draw_via1(canvas, strip.x, via_y)
+    draw_via1(canvas, strip.x, vss_y)
+    canvas.box("Metal2", strip.x - WIRE2 / 2, via_y, strip.x + WIRE2 / 2, vss_y)
 
 
 # The paper's bare core (section 3, Figure 4), drawn for the study and never a library cell

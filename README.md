@@ -16,6 +16,7 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean, characterised at tt and ss |
 | imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean, characterised at tt and ss |
 | imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean, characterised at tt and ss |
+| imshift_dvf4en | X = A & EN, imshift_dvf4 with an enable on VDDH that holds X low, also with VDD at 0 V (`doc/dvf4en.rst`) | drawn, DRC and LVS clean, characterised at tt and ss |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
 `lib/` (two supplies, level-shifter and isolation attributes), Verilog models
@@ -23,7 +24,7 @@ in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
 measured.
 
-Benches: each converter has two decks, named in `benches/converters.toml`
+Benches: each converter, imshift_dvf4en included, has two decks, named in `benches/converters.toml`
 and written by `benches/converter_deck.py`. `benches/dvf4_pdp.sp` and
 `benches/std_pdp.sp` hold the paper's bench with its ideal-translator base and
 nothing else, and print the delays, the energy and the power-delay product.
@@ -33,7 +34,10 @@ operating points in each input state and the lowest input supply. The split
 keeps ngspice from re-simulating every copy of the cell in every analysis; the
 figures agree with the combined deck of main 87384a7 (`doc/design_review.rst`,
 finding R28). `benches/iso.sp` gives the clamp's static current in its four
-states. signoff runs them on the extracted netlists at tt and ss. Every locked row is met; the two
+states. imshift_dvf4en's paper's bench holds EN high, and its second deck
+gives the worst static current of the four (A, EN) states, the VDDH current
+and the level of X with VDD at 0 V and A and EN low, and the lowest input
+supply with EN high. signoff runs them on the extracted netlists at tt and ss. Every locked row is met; the two
 goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
 
@@ -63,8 +67,8 @@ overstresses them, and our slices never drive it.
 ## Demonstrator
 
 `make demo` draws and signs off two tiles with `signoff run
-signoff/demo.toml`. imshift_row is the abutment array: the 64 ordered pairs
-of our four slices, each plain or mirrored, in one row of 65 slices. imshift_demo
+signoff/demo.toml`. imshift_row is the abutment array: the 100 ordered pairs
+of our five slices, each plain or mirrored, in one row of 101 slices. imshift_demo
 is the acceptance tile, 800 x 222 um: eight imshift_dvf4 slices on eight
 sg13g2_IOPadAnalog pads with each X over its pad's padres, an imshift_tap
 slice at each end, and a core stub of eight rows of the kit's standard cells
@@ -109,7 +113,7 @@ committed page differs from the one it writes.
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
 given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
-`doc/std.rst` and `doc/iso.rst`, and the design review table in
+`doc/std.rst`, `doc/iso.rst` and `doc/dvf4en.rst`, and the design review table in
 `doc/design_review.rst`.
 
 ## Set-up
