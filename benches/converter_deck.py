@@ -285,27 +285,7 @@ set num_threads=1
 {states}
 * pick: the worst state of each figure, reverse current clipped at zero; every state enters the
 * last sum, so a state whose figure is missing or garbled leaves no figure printed
-let pick_static = $static_00
-if $static_01 gt pick_static
-  let pick_static = $static_01
-end
-if $static_10 gt pick_static
-  let pick_static = $static_10
-end
-if $static_11 gt pick_static
-  let pick_static = $static_11
-end
-let pick_reverse = $reverse_00
-if $reverse_01 gt pick_reverse
-  let pick_reverse = $reverse_01
-end
-if $reverse_10 gt pick_reverse
-  let pick_reverse = $reverse_10
-end
-if $reverse_11 gt pick_reverse
-  let pick_reverse = $reverse_11
-end
-let static_max_na = pick_static + 0 * ($static_00 + $static_01 + $static_10 + $static_11)
+{picks}let static_max_na = pick_static + 0 * ($static_00 + $static_01 + $static_10 + $static_11)
 let reverse_signed_na = pick_reverse + 0 * ($reverse_00 + $reverse_01 + $reverse_10 + $reverse_11)
 let reverse_na = reverse_signed_na
 if reverse_signed_na lt 0
@@ -332,6 +312,14 @@ alter ven dc = $&vddh_c
 
 {search}.endc
 .end
+"""
+
+PICK = """let pick_{name} = ${name}_00
+{chain}"""
+
+PICK_STEP = """if ${name}_{state} gt pick_{name}
+  let pick_{name} = ${name}_{state}
+end
 """
 
 STATE = """alter va dc = {a}
@@ -366,7 +354,11 @@ def supply_deck(cell, enable=None):
     states = "".join(STATE.format(a="0" if a == "0" else "$&vdd_c", en="0" if en == "0" else "$&vddh_c",
                                   tag=a + en, reverse="i(vl)" if a == "0" else "(i(vl) + i(va))")
                      for a in "01" for en in "01")
-    return ENABLE_SUPPLY_DECK.format(cell=cell, enable=enable, load=load, states=states, search=search)
+    picks = "".join(PICK.format(name=name, chain="".join(PICK_STEP.format(name=name, state=state)
+                                                          for state in ("01", "10", "11")))
+                    for name in ("static", "reverse"))
+    return ENABLE_SUPPLY_DECK.format(cell=cell, enable=enable, load=load, states=states, picks=picks,
+                                     search=search)
 
 
 WRITERS = {"pdp": pdp_deck, "supply": supply_deck}

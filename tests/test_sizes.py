@@ -33,6 +33,7 @@ def table(name):
     ("based_grid", "gives only its own \\[device\\] entries, not grid"),
     ("based_missing", "base nosuch has no sizing table"),
     ("based_chain", "base based has a base of its own"),
+    ("based_self", "base names the table itself"),
     ("based_path", "base = '../sizes/fold' is not the short name of another table"),
 ])
 def test_bad_table_refused(case, message):

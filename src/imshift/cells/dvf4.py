@@ -164,9 +164,14 @@ def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
     return core
 
 
+def riser_via_y(template):
+    """y of a VSS riser's lower via, on an hv NMOS source strip."""
+    return tech.snap(template["rows.hv_nmos_top"] - 0.50)
+
+
 def vss_riser(canvas, template, strip, via_y=None):
     """An hv NMOS source up to the VSS rail on Metal2, over the VDD rail; via_y, its lower via."""
-    via_y = via_y or tech.snap(template["rows.hv_nmos_top"] - 0.50)
+    via_y = riser_via_y(template) if via_y is None else via_y
     vss_y = tech.snap((template["rails.VSS"][0] + template.height) / 2)
     draw_via1(canvas, strip.x, via_y)
     draw_via1(canvas, strip.x, vss_y)

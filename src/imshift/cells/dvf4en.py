@@ -34,7 +34,7 @@ CIRCUIT = (
     )),
 )
 
-# lower-left Activ x of MS from M1's, of MG1 from M2's head, and of the columns right of MG1
+# the enable's wiring, in um
 EN_LEFT = 1.00      # the EN input's Metal2 lies this far left of MS's outer source strip
 EN_Y = 3.70         # the EN line on Metal2, between the track and the hv NMOS row
 ENB_Y = 4.25        # the EN inverter's output on Metal2, right of M2
@@ -91,7 +91,7 @@ def draw(canvas, template, sizes=None):
     # MS left of M1: its drains join M1's source on Metal2, its sources rise to VSS
     ms = nmos("MS", placed("MS", "left", left_of=extent(m1)[0]), "left")
     joint_y = tech.snap(n_top - finger_width(sizes["MS"]) / 2 - 0.40)
-    if joint_y - PAD / 2 < core.m1.strips[0].y1 or joint_y + PAD / 2 > dvf4_via_y(template) - PAD / 2 - tech.M2_B:
+    if joint_y - PAD / 2 < core.m1.strips[0].y1 or joint_y + PAD / 2 > dvf4.riser_via_y(template) - PAD / 2 - tech.M2_B:
         raise RuleError("the joint of MS and M1 does not fit below the VSS risers' vias")
     ends = []
     for strip in (*ms.drain_strips(), m1.strips[0]):
@@ -156,7 +156,3 @@ def draw(canvas, template, sizes=None):
     canvas.box("Metal2", min(enb_vias) - PAD / 2, ENB_Y - WIRE2 / 2, max(enb_vias) + PAD / 2, ENB_Y + WIRE2 / 2)
     if max(extent(men)[1], extent(mep)[1]) > template.width - template["ties.edge"] - COLUMN_GAP:
         raise RuleError("the enable's devices run past the slice's right edge")
-
-
-def dvf4_via_y(template):
-    return tech.snap(template["rows.hv_nmos_top"] - 0.50)
