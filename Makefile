@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso imshift_dvf4en
+CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso imshift_dvf4en imshift_pass imshift_halflatch
 APT_PACKAGES = make patch
 
 .PHONY: all setup schematics gds lef extract views lib signoff study size demo test
@@ -52,10 +52,12 @@ signoff: views
 study:
 	$(PYTHON) -m imshift.cli study
 
-# every grid of both converters' tables at tt and ss, then doc/sizing.rst; the loop writes its choices
-# into the tables, from which the schematics are written again
+# every grid of the converters' tables at tt and ss, then doc/sizing.rst for DVF4 and the standard
+# converter and doc/sizing_rivals.rst for the two rivals; the loop writes its choices into the
+# tables, from which the schematics are written again
 size:
 	$(PYTHON) -m imshift.cli size dvf4 std
+	$(PYTHON) -m imshift.cli size pass halflatch --page doc/sizing_rivals.rst
 	$(PYTHON) -m imshift.cli schematic
 
 # the abutment array and the demonstrator tile, drawn, then signed off with density

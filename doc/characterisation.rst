@@ -29,7 +29,11 @@ What is measured
        rail. Input transitions 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns; loads
        0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF. Where several states of the
        other inputs let an input move the output, each table point is the
-       slowest of them.
+       slowest of them. ngspice's step is capped at a fifth of the input's
+       full ramp and at 2 ps for each fF of load, within 2 to 20 ps: the
+       input alone does not bound the output's edge, and with a 20 ps cap
+       imshift_pass's fall at 0.5 ns and 2 fF read 63.4 ps against 56.4 ps
+       at 5 ps, which the arcs check refused.
    * - Between grid points
      - At the five points halfway along the grid's diagonal, every arc's
        delay and transition is simulated again and compared with the bilinear

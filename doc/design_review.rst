@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table follows findings of *the design review of the plan* (R1 to R19 of
-its first two rounds, R20 and R22 to R24 of its third, and R26 to R29 of its fourth) into *the imshift
+its first two rounds, R20 to R25 of its third, and R26 to R29 of its fourth) into *the imshift
 architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -354,11 +354,10 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        At its trial sizes it does not meet ss (X reaches only 2.38 V in
        20 ns, drawing 50 uA from VDDH), and at tt with a 0.9 V input supply
        X stays at 3.07 V with 41 uA.
-       The cell is not built yet, so its own sizing is still to come.
-     - The logic check and the stretch rows of imshift_halflatch, which come
-       with the cell in step 7.
-       The row ``library:imshift_halflatch`` in ``signoff/pending`` carries
-       the fix and the ss result.
+       The cell was then sized by the loop before it was drawn (R21).
+     - The logic check of imshift_halflatch in ``make signoff``, which
+       passes at tt and ss, and its binding rows, all met (R21).
+       ``doc/halflatch.rst`` describes the circuit as built.
    * - R16
      - A tile of analog pads fails LVS in three ways. The kit's CDL netlist
        holds ideal resistors, which signoff refuses. With the SPICE
@@ -436,6 +435,29 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        passed on a clean clone of the landing that copied the lock, with
        the 20 new rows open in the spec check and listed in
        ``signoff/pending``.
+   * - R21
+     - The half-latch converter at its one trial sizing does not fall at
+       ss: 20 ns after A falls X is still at 2.38 V and draws 49.7 uA from
+       VDDH, crossing VDDH/2 only after 31.6 ns. Characterisation stops on
+       an output that misses its level, and it runs before signoff, so
+       adding the cell to the library stops CI instead of leaving its rows
+       open.
+     - high
+     - Both rivals went through the sizing loop before they were drawn
+       into the library, each over a coarse grid and a finer one around
+       the coarse choice; a rival joins the library only once a point of
+       its grid switches at tt and at ss. Where no point meets every
+       binding row, the loop chooses the least PDP among the points that
+       switch and its page says so.
+     - ``doc/sizing_rivals.rst`` (``imshift size pass halflatch``, tt and
+       ss, seed 1): nine points of the half-latch's coarse grid, all with
+       MN2 at 4 um against MP2 at 1.5 um, do not fall at ss and are kept as
+       failures; the chosen point (MN2 16 um, MP2 1.5 um, MP1 at L 0.40 um,
+       the inverter at 8 fingers) switches at both corners and meets every
+       binding row in ``make signoff`` (lowest input supply 830 and 820 mV,
+       fall 151.2 and 314.3 ps at tt and ss). imshift_pass switches at every
+       point and meets no static row at any, so its loop chose the least
+       PDP among the points that switch.
    * - R22
      - imshift_dvf4en with hv switches as wide as M1 and M2 in series with
        them: in the review's schematic runs the lowest input supply rose
@@ -492,6 +514,22 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        patch.
      - ``make signoff``: faults 4 of 4 caught, dvf4en_swap and
        dvf4en_swap_static among them.
+   * - R25
+     - imshift_pass with A on the pass device's source brings R6 back: into
+       10 fF, X falls in 104 ps from a 20 ps ramp but 203 ps from
+       sg13g2_inv_1 (223 and 408 ps at ss), so Liberty from ideal ramps is
+       a factor of 2 fast behind a core gate, and its 2.5 to 28 uA of VDDH
+       current flows out through A.
+     - medium
+     - imshift_pass has the same two-inverter lv input stage as
+       imshift_dvf4: M1 takes its source from the second inverter and M2
+       its gate from the first, so A is a gate input and M2's current flows
+       to VSS through the second inverter.
+     - The arcs check of imshift_pass in ``make signoff``, which sets its
+       Liberty delays, slews and energies against fresh ngspice runs at tt
+       and ss; test_rival_static_against_operating_points in
+       ``tests/test_benches.py`` reads the supply current of the extracted
+       cell with A low and high against the deck's.
 
 Fourth round: the split decks
 -----------------------------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import decks, tech
+from imshift import decks, sizes, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "converter_deck.py"
@@ -258,11 +258,30 @@ def load(tag, out, node, supply):
                    for k in range(1, 5))
 
 
+def static_correction_fj(short, folder):
+    """The static energy a transition carries in the deck beyond the two-edge run, in fJ.
+
+    The two-edge run holds X low for 3 ns and high for 2 ns a transition (2 to 12 ns); the deck holds
+    X low while the vector is high, over 101 periods and its transitions. The static current of the
+    supply deck is taken as drawn from VDDH: imshift_pass's static path runs from VDDH to VSS, and for
+    the other converters the whole correction is under 1e-4 of the figure."""
+    static = deck_at_tt(short, "supply", folder)
+    pattern = converter_deck.bits()
+    period = 4e-9
+    vec_high = (sum(pattern) + pattern[-1]) * period
+    vec_low = 101 * period - vec_high
+    per = converter_deck.transitions(pattern)
+    extra = (static["static_a0_na"] * (vec_high / per - 3e-9) + static["static_a1_na"] * (vec_low / per - 2e-9))
+    return 3.3 * extra * 1e-9 * 1e15
+
+
 @pytest.mark.parametrize("short", PLAIN)
 def test_energy_against_two_edges(tmp_path_factory, short):
-    # The two agree within 0.2 % at tt for both converters. 1 % catches a factor of 2 and
-    # a left-out cell or load supply, each over 4 % of the total, and the driver's part
-    # (1.5 % on DVF4, 3.1 % on std).
+    # Without the static correction the two agreed within 0.2 % at tt for DVF4 and the standard
+    # converter. 1 % catches a factor of 2 and a left-out cell or load supply, each over 4 % of the
+    # total, and the driver's part (1.5 % on DVF4, 3.1 % on std). imshift_pass draws 52 uA with X
+    # low, and the deck holds X low 3.86 ns a transition against the two-edge run's 3 ns: 148 fJ of
+    # its 1030 fJ, which the correction adds.
     figures = deck_at_tt(short, "pdp", tmp_path_factory.mktemp(short))
     cell = CONVERTERS[short].cell
     stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -270,7 +289,8 @@ def test_energy_against_two_edges(tmp_path_factory, short):
             + EDGES.format(stdcells=stdcells, cell=cell, load=load("L", "y", "x", "load"),
                            load_b=load("LB", "yb", "x_b", "load_b")))
     found = ngspice(tmp_path_factory.mktemp(f"{short}_edges"), "edges.sp", text)
-    assert figures["energy_fj"] == pytest.approx(found["edges_fj"], rel=0.01)
+    correction = static_correction_fj(short, tmp_path_factory.mktemp(f"{short}_static"))
+    assert figures["energy_fj"] == pytest.approx(found["edges_fj"] + correction, rel=0.01)
 
 
 # The second simulation of the static and reverse figures: A held by an ideal source at 0 for
@@ -388,3 +408,79 @@ def test_powered_down_against_an_operating_point(tmp_path_factory):
     assert figures["x_off_mv"] == pytest.approx(found["x_mv"], rel=0.1)
     # both are far under their rows (100 nA, 100 mV), so a sign or a unit off by 1e3 still shows
     assert 0 < found["vddh_na"] < 1 and abs(found["x_mv"]) < 1
+
+
+# The rivals' static current against DC operating points written apart from the deck: A held at 0
+# and then at VDD by its own source, every source of the cell counted.
+OPERATING_POINTS = """
+Vol ol 0 1.2
+Voh oh 0 3.3
+Voa oa 0 0
+XO oa ox ol oh 0 {cell}
+Vload load 0 3.3
+{load}
+.control
+set num_threads=1
+op
+let low_na = -(i(vol) + i(voh) + i(voa)) * 1e9
+set low = "$&low_na"
+alter voa dc = 1.2
+op
+let high_na = -(i(vol) + i(voh) + i(voa)) * 1e9
+let low_na = $low
+echo "low_na = $&low_na"
+echo "high_na = $&high_na"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("short", ["pass", "halflatch"])
+def test_rival_static_against_operating_points(tmp_path_factory, short):
+    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
+    cell = CONVERTERS[short].cell
+    text = (HEADER.format(title="static current at two operating points", models=MODELS, netlist=extracted(cell))
+            + OPERATING_POINTS.format(cell=cell, load=load("L", "y", "ox", "load")))
+    found = ngspice(tmp_path_factory.mktemp(f"{short}_op"), "op.sp", text)
+    # the two states differ by far more than a factor of 2 in both cells, so a swap shows
+    assert figures["static_a0_na"] == pytest.approx(found["low_na"], rel=0.1)
+    assert figures["static_a1_na"] == pytest.approx(found["high_na"], rel=0.1)
+    assert abs(found["low_na"] - found["high_na"]) > 0.5 * max(found["low_na"], found["high_na"])
+
+
+# The half-latch with A low holds P at VDDH behind its pass device MN1, whose gate is on VDD and
+# whose source is the input inverter's output at VDD, so its reverse current was expected to be that
+# device's off current. The second simulation is MN1 alone at that bias, at its size in
+# halflatch.toml; current leaving its source flows into the 1.2 V network.
+PASS_DEVICE = """
+Vd d 0 3.3
+Vg g 0 1.2
+Vs s 0 1.2
+XMN1 d g s 0 sg13_hv_nmos w={w}u l={l}u ng={nf}
+.control
+set num_threads=1
+op
+let off_na = i(vs) * 1e9
+echo "off_na = $&off_na"
+.endc
+.end
+"""
+
+
+def halflatch_reverse_pair(tmp_path_factory):
+    figures = deck_at_tt("halflatch", "supply", tmp_path_factory.mktemp("halflatch"))
+    size = sizes.load("imshift_halflatch").devices["MN1"]
+    text = (HEADER.format(title="the pass device alone", models=MODELS, netlist=extracted("imshift_halflatch"))
+            + PASS_DEVICE.format(w=size["w"], l=size["l"], nf=size["nf"]))
+    found = ngspice(tmp_path_factory.mktemp("halflatch_pass"), "pass.sp", text)
+    return figures["reverse_signed_na"], found["off_na"]
+
+
+# A listed miss: at tt the deck gives reverse_signed_na -0.250 nA and MN1 alone 3.5e-7 nA. The deck's
+# figure is the net current of the VDD pin (and of A while it is high), in which the input inverter's
+# own leakage drawn from VDD outweighs MN1's off current by six orders, so the two differ in sign.
+@pytest.mark.xfail(strict=True, reason="listed miss: the VDD pin's net current is the input inverter's "
+                   "leakage, not the pass device's off current")
+def test_halflatch_reverse_against_the_pass_device_alone(tmp_path_factory):
+    deck, alone = halflatch_reverse_pair(tmp_path_factory)
+    assert deck == pytest.approx(alone, rel=0.5)

@@ -335,3 +335,53 @@ def test_enable_delay_against_a_second_simulation(tmp_path):
     assert abs(up_ns - down_ns) > 0.1 * max(up_ns, down_ns)
     assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
     assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)
+
+
+STUCK_LOG = "doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 6.25e-24: trouble with node"
+
+
+@pytest.mark.parametrize("time, stuck", [("3.1e-08", True), ("3.09e-08", False), ("garbled", False)])
+def test_stuck_only_at_the_stop(time, stuck):
+    deck = "* x\n.control\ntran 1p 31n 0 5p\n.endc\n"
+    assert ch.stuck_at_stop(deck, STUCK_LOG.format(time=time)) is stuck
+
+
+def test_not_stuck_without_the_message_or_a_transient():
+    assert not ch.stuck_at_stop("tran 1p 31n 0 5p\n", "Error: something else")
+    assert not ch.stuck_at_stop("op\n", STUCK_LOG.format(time="3.1e-08"))
+
+
+def test_a_run_stuck_at_its_stop_is_made_once_more(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, kit=None):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(decks) == 1:
+            (folder / "deck.log").write_text(STUCK_LOG.format(time="3.1e-08"))
+            raise ch.CharError("ngspice exited with status 1")
+        return "result a 1\nresult done 1\n", "log"
+
+    monkeypatch.setattr(ch, "simulate", fake)
+    assert ch.run("tran 1p 31n 0 5p\n", ["a"], tmp_path / "run") == {"a": 1.0}
+    assert decks[1].startswith("tran 1p 31.0137n 0 5p")
+
+
+def test_a_run_stuck_twice_fails(tmp_path, monkeypatch):
+    def fake(deck, folder, kit=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = re.search(r"tran 1p (\S+)n", deck).group(1)
+        (folder / "deck.log").write_text(STUCK_LOG.format(time=f"{float(stop) * 1e-9:g}"))
+        raise ch.CharError("ngspice exited with status 1")
+
+    monkeypatch.setattr(ch, "simulate", fake)
+    with pytest.raises(ch.CharError):
+        ch.run("tran 1p 31n 0 5p\n", ["a"], tmp_path / "run")
+
+
+@pytest.mark.parametrize("slew_ns, load_pf, cap_ps", [(0.5, 0.002, 4), (0.5, 0.005, 10), (0.5, 0.01, 20),
+                                                     (0.5, 0.1, 20), (0.02, 0.1, 5), (0.02, 0.002, 4),
+                                                     (0.5, 0.0005, 2)])
+def test_step_cap_follows_the_input_and_the_load(slew_ns, load_pf, cap_ps):
+    # the smaller of a fifth of the input's full ramp and 2 ps a fF of load, within 2 to 20 ps
+    assert ch.step_ps(slew_ns, load_pf) == pytest.approx(cap_ps)

@@ -12,8 +12,9 @@ CASES = ROOT / "tests" / "cases" / "decks"
 def test_committed_table():
     table = decks.load(ROOT / decks.TABLE)
     assert {short: converter.cell for short, converter in table.items()} == {
-        "dvf4": "imshift_dvf4", "std": "imshift_std", "dvf4en": "imshift_dvf4en"}
-    assert [converter.enable for converter in table.values()] == [None, None, "EN"]
+        "dvf4": "imshift_dvf4", "std": "imshift_std", "dvf4en": "imshift_dvf4en", "pass": "imshift_pass",
+        "halflatch": "imshift_halflatch"}
+    assert [converter.enable for converter in table.values()] == [None, None, "EN", None, None]
     dvf4 = table["dvf4"]
     assert dvf4.path("pdp") == Path("benches/dvf4_pdp.sp")
     assert dvf4.path("supply") == Path("benches/dvf4.sp")

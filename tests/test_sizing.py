@@ -101,8 +101,29 @@ def test_failed_and_rejected_points_are_never_chosen():
     assert sizing.choose(rows, ["tt", "ss"])["label"] == "kept"
 
 
-def test_no_kept_point_no_choice():
-    assert sizing.choose([row("a", "rejected", 10.0), row("b", "failed", None)], ["tt", "ss"]) is None
+@pytest.mark.parametrize("first, second", [(30.0, 20.0), (20.0, 30.0)])
+def test_without_a_kept_point_the_least_pdp_that_switched_is_chosen(first, second):
+    # a rival that breaks a row at every point is still sized: the rejected points switched
+    rows = [row("a", "rejected", first), row("failed_fast", "failed", 10.0), row("b", "rejected", second)]
+    assert sizing.choose(rows, ["tt", "ss"])["label"] == ("a" if first < second else "b")
+
+
+def test_only_failed_points_no_choice():
+    assert sizing.choose([row("a", "failed", None), row("b", "failed", 10.0)], ["tt", "ss"]) is None
+
+
+def test_decide_records_whether_the_choice_met_the_rows(tmp_path):
+    table = sizes.load(CELL)
+    name = next(iter(table.grids))
+    point = {key: values[0] for key, values in table.grids[name].items()}
+    rejected = {"label": "a", "point": point, "verdict": "rejected", "reason": "dvf4_static_a0 at tt",
+                "figures": {"tt": {"pdp_aj": 10.0}}, "devices": sizes.apply(table, point)}
+    corners = [characterise.corners()[0]]
+    record, chosen = sizing.decide(table, {name: {"rows": [rejected]}}, corners, False, tmp_path)
+    assert chosen["label"] == "a" and record["met"] is False
+    record, chosen = sizing.decide(table, {name: {"rows": [dict(rejected, verdict="kept")]}}, corners, False,
+                                   tmp_path)
+    assert record["met"] is True
 
 
 def test_no_choice_without_tt():
@@ -246,6 +267,13 @@ def test_choice_at_0p45_of_an_hv_pmos_is_no_bound(order):
 def test_choice_on_the_kits_least_length_passes(key, least):
     rows = on_axis(key, (least, 0.9), {least: 20000.0, 0.9: 30000.0})
     assert chosen_edges(rows) == []
+
+
+@pytest.mark.parametrize("width, edges", [(0.30, []), (0.305, [{"axis": "M4.w", "value": 0.305, "side": "below"}])])
+def test_least_width_is_one_contact_inside_the_activ(width, edges):
+    # the kit's Act.a allows 0.15 um, but no contacted device is narrower than Cnt.a + 2 Cnt.c
+    rows = on_axis("M4.w", (width, 0.6), {width: 20000.0, 0.6: 30000.0})
+    assert chosen_edges(rows) == edges
 
 
 @pytest.mark.parametrize("key, past", [("M3.l", 0.405), ("M2.l", 0.455)])
@@ -440,7 +468,7 @@ def test_command_refuses_an_unknown_axis(tmp_path):
 
 
 def test_unknown_converter_is_refused():
-    with pytest.raises(sizing.SizingError, match="no converter 'iso'; the converters are dvf4, std"):
+    with pytest.raises(sizing.SizingError, match="no converter 'iso'; the converters are dvf4, std, pass, halflatch"):
         sizing.converters(["iso"])
 
 
@@ -502,9 +530,26 @@ def test_page_without_tt_chooses_nothing(tmp_path):
 
 
 def test_page_without_a_kept_point(tmp_path):
-    rows = [page_row(0.4, "rejected", "lowest input supply 860 mV at tt, above 850 mV", ["tt"])]
+    rows = [page_row(0.4, "failed", "DRC: M1.d", ["tt"])]
     text = sizing.page({CELL: results_of(["tt"], rows)}, tmp_path)
     assert "No point was kept, so none is chosen." in text
+
+
+def test_page_says_that_no_point_met_the_rows(tmp_path):
+    rows = [page_row(0.4, "rejected", "dvf4_static_a0 at tt: static_a0_na 5000, over its max 100", ["tt"])]
+    results = results_of(["tt"], rows, "M3w0.4")
+    results["choice"]["met"] = False
+    text = sizing.page({CELL: results}, tmp_path)
+    assert "of the points that switched at every corner of grid coarse" in text
+    assert "No point of these grids met every binding row and the 850 mV bar. The chosen point was rejected " \
+           "because: dvf4_static_a0 at tt: static_a0_na 5000, over its max 100." in text
+    valid_rst(text)
+
+
+def test_page_of_named_converters_leaves_out_the_others(tmp_path):
+    text = sizing.page({CELL: results_of(["tt"], [page_row(0.4, "kept", "", ["tt"])], "M3w0.4")}, tmp_path,
+                       cells=[CELL])
+    assert "imshift_dvf4\n------------" in text and "imshift_std" not in text and "imshift_pass" not in text
 
 
 def test_page_keeps_the_other_converters_saved_results(tmp_path):

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from imshift import build, cells, draw, lef, schematic, sizes, tech, template
-from imshift.cells import dvf4, iso, std  # noqa: F401, loaded for monkeypatch
+from imshift.cells import dvf4, halflatch, iso, pass_, std  # noqa: F401, loaded for monkeypatch
 from imshift.pcells.mos import draw_mos
 from imshift.pcells.ties import draw_tie
 
@@ -240,10 +240,23 @@ def test_std_hv_side_thick_oxide():
     assert all(gate.bbox().bottom * layout.dbu > lv_low for gate in outside)
 
 
+@pytest.mark.parametrize("name", ["imshift_pass", "imshift_halflatch"])
+def test_rivals_hv_side_thick_oxide(name):
+    layout, cell = build.layout_of(name)
+    inside, outside = channels(layout, cell)
+    assert len(inside) == fingers(name, True)
+    # only the lv input stage lies outside the oxide, at the lv rows
+    assert len(outside) == fingers(name, False)
+    lv_low = template.load()["wells.vdd_nwell"][0]
+    assert all(gate.bbox().bottom * layout.dbu > lv_low for gate in outside)
+
+
 # the cells' sizing tables: at the rule minimum, one step past it, and garbled
 SIZES = [("std", "MP1", "l", 0.40, "Gat.a4"), ("std", "MN1", "l", 0.45, "Gat.a3"),
          ("dvf4", "M3", "l", 0.40, "Gat.a4"), ("dvf4", "M2", "l", 0.45, "Gat.a3"),
-         ("iso", "MNA", "l", 0.45, "Gat.a3"), ("iso", "MPI", "l", 0.40, "Gat.a4")]
+         ("iso", "MNA", "l", 0.45, "Gat.a3"), ("iso", "MPI", "l", 0.40, "Gat.a4"),
+         ("pass_", "M2", "l", 0.40, "Gat.a4"), ("pass_", "M1", "l", 0.45, "Gat.a3"),
+         ("halflatch", "MP1", "l", 0.40, "Gat.a4"), ("halflatch", "MN1", "l", 0.45, "Gat.a3")]
 
 
 def draw_with(monkeypatch, module, device, key, value):

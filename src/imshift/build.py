@@ -2,20 +2,20 @@
 from pathlib import Path
 
 from . import checks, draw, template as template_
-from .cells import dvf4, dvf4en, iso, std, tap
+from .cells import dvf4, dvf4en, halflatch, iso, pass_, std, tap
 
-CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en)}
+CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch)}
 # the converters that the sizing loop sweeps
-CONVERTERS = {module.NAME: module for module in (dvf4, std)}
+CONVERTERS = {module.NAME: module for module in (dvf4, std, pass_, halflatch)}
 # the cells drawn from a sizing table, whose schematics are written from it
-SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en)}
+SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en, pass_, halflatch)}
 # circuits that the study draws and measures, never library cells
 STUDY = {dvf4.CORE.NAME: dvf4.CORE}
 
 
 def module(name):
     """The module of a library cell or a study circuit."""
-    found = CELLS.get(name) or STUDY.get(name)
+    found = CELLS.get(name) or CONVERTERS.get(name) or STUDY.get(name)
     if found is None:
         raise draw.RuleError(f"no cell {name!r}; the library has {', '.join(CELLS)} and the study "
                              f"{', '.join(STUDY)}")

@@ -34,6 +34,10 @@ DELAY_AT = 0.5                   # delay thresholds, share of each pin's swing
 SETTLED = 0.02                   # an output within 2 % of its rail at a window's end has settled
 CAP_SLEW_NS = 0.1                # input edge of the capacitance runs
 MAX_STEP_PS = 20
+# The step also resolves the output's edge, which the input's slew does not bound, by the load: at
+# 20 ps, imshift_pass's fall at 0.5 ns input slew measured 63.4 ps into 2 fF against 56.4 ps at
+# 5 ps, and 75.1 against 70.8 ps into 5 fF; 12 ps into 5 fF gave 72.2 ps.
+STEP_PS_PER_FF = 2
 MIN_STEP_PS = 2
 # between grid points the tables must agree with ngspice as the arcs check asks at them
 BETWEEN_SHARE, BETWEEN_NS = 0.05, 0.002
@@ -212,9 +216,16 @@ def window_ns(slew_ns, load_pf):
     return float(math.ceil(2.0 + 2.0 * slew_ns / (SLEW_HIGH - SLEW_LOW) + 250.0 * load_pf))
 
 
-def step_ps(slew_ns):
+def tran(stop_ns, cap_ps):
+    """The transient to stop_ns with its step capped at cap_ps."""
+    return f"tran 1p {stop_ns:.6g}n 0 {cap_ps:.3g}p"
+
+
+def step_ps(slew_ns, load_pf=None):
+    """The step cap of a run: a fifth of the input's full ramp, and with a load, STEP_PS_PER_FF a fF."""
     full_ps = 1000 * slew_ns / (SLEW_HIGH - SLEW_LOW)
-    return max(MIN_STEP_PS, min(MAX_STEP_PS, full_ps / 5))
+    by_load = MAX_STEP_PS if load_pf is None else 1000 * load_pf * STEP_PS_PER_FF
+    return max(MIN_STEP_PS, min(MAX_STEP_PS, full_ps / 5, by_load))
 
 
 def sources(cell, corner, levels, switching=None, waveform=None):
@@ -243,7 +254,7 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
         f"CLOAD {output} 0 {load_pf:g}p",
         ".control",
         "set num_threads=1",
-        f"tran 1p {end:.6g}n 0 {step_ps(slew_ns):.3g}p",
+        tran(end, step_ps(slew_ns, load_pf)),
     ]
     # Each edge is measured inside its own window, and the output's edge is its last crossing of
     # each level there: a kick that the input's edge couples onto the output first is not taken for
@@ -281,7 +292,7 @@ def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT):
                    pin, ramp(start, start + window, vin, CAP_SLEW_NS), kit),
         ".control",
         "set num_threads=1",
-        f"tran 1p {start + 2 * window + 0.1:.6g}n 0 {MAX_STEP_PS}p",
+        tran(start + 2 * window + 0.1, MAX_STEP_PS),
         f"meas tran q_rise integ i(v{pin.lower()}) from={start:.6g}n to={start + window:.6g}n",
         f"meas tran q_fall integ i(v{pin.lower()}) from={start + window:.6g}n to={start + 2 * window:.6g}n",
         'echo "result q_rise $&q_rise"',
@@ -345,9 +356,37 @@ def parse(text, names, where):
     return {name: found[name] for name in names}
 
 
+# ngspice can abort a transient with "timestep too small" on the very point where it stops, after
+# every window of the run has been simulated (seen with step caps of 4 and 5 ps, on imshift_dvf4 at
+# tt, at some stop times and not others). Such a run is made once more with its stop this much later;
+# a second failure, or one before the stop, fails the run.
+STOP_NUDGE_NS = 0.0137
+TRAN = re.compile(r"^tran (\S+) (\S+)n 0 (\S+)$", re.MULTILINE)
+STUCK = re.compile(r"Timestep too small; time = (\S+),")
+
+
+def stuck_at_stop(deck, log_text):
+    """Whether ngspice stopped with "timestep too small" at the transient's stop time."""
+    found, stuck = TRAN.search(deck), STUCK.search(log_text)
+    if not found or not stuck:
+        return False
+    try:
+        return abs(float(stuck.group(1)) - float(found.group(2)) * 1e-9) < 1e-15
+    except ValueError:
+        return False
+
+
 def run(deck, names, folder, kit=tech.KIT):
     """ngspice -b on one deck in its own folder, one thread; the figures it printed."""
-    text, where = simulate(deck, folder, kit)
+    try:
+        text, where = simulate(deck, folder, kit)
+    except CharError:
+        log = Path(folder) / "deck.log"
+        if not (log.is_file() and stuck_at_stop(deck, log.read_text())):
+            raise
+        found = TRAN.search(deck)
+        later = f"tran {found.group(1)} {float(found.group(2)) + STOP_NUDGE_NS:.6g}n 0 {found.group(3)}"
+        text, where = simulate(deck[:found.start()] + later + deck[found.end():], folder, kit)
     return parse(text, names, where)
 
 

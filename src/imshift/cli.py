@@ -77,7 +77,7 @@ def main(argv=None):
     study_.add_argument("--page", default=str(study.PAGE))
     study_.add_argument("--plot", default=str(study.PLOT))
     size = commands.add_parser("size", help="the sizing loop of the converters, then doc/sizing.rst")
-    size.add_argument("cells", nargs="+", help="dvf4, std or both")
+    size.add_argument("cells", nargs="+", help="converters by short name: dvf4, std, pass, halflatch")
     size.add_argument("--axis", action="append", default=[], metavar="KEY=V1,V2",
                       help="sweep only these values of one axis in every grid of the table")
     size.add_argument("--grid", action="append", default=[], metavar="NAME",
@@ -169,7 +169,7 @@ def main(argv=None):
                                   grids=args.grid, full=full)
             page = Path(args.page)
             page.parent.mkdir(parents=True, exist_ok=True)
-            page.write_text(sizing.page(results, args.out))
+            page.write_text(sizing.page(results, args.out, cells=list(results)))
             print(f"imshift: wrote {page}")
             refused = [f"{cell}: {found['choice']['refused']}" for cell, found in results.items()
                        if full and not found["choice"]["written"]]

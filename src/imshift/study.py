@@ -27,7 +27,7 @@ KIT_CELL = "sg13g2_LevelUp"
 
 # our converters, each with its two decks from benches/converters.toml; the kit cell runs on the
 # standard converter's decks
-TOPOLOGIES = ("imshift_std", "imshift_dvf4")
+TOPOLOGIES = ("imshift_std", "imshift_dvf4", "imshift_pass", "imshift_halflatch")
 KIT_DECKS = "imshift_std"
 # the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 decks, with the driver on A
 CORE = build.dvf4.CORE.NAME
@@ -552,8 +552,11 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name, ena
         "",
         heading("Converter study", "="),
         "",
-        "This page sets our two level-up converters beside the kit's own sg13g2_LevelUp, the converter inside "
-        "every digital pad of sg13g2_io. All three are measured on the paper's bench (A Four-Transistor Level "
+        "This page sets our level-up converters beside the kit's own sg13g2_LevelUp, the converter inside "
+        "every digital pad of sg13g2_io: the standard converter and DVF4, and two rivals held to the same rows, "
+        "the pass-transistor converter of the paper's Figure 2 and the pass-transistor half-latch converter of "
+        "Low Power High Speed Voltage Level Shifter for Sub-Threshold Operations (section 2, Figure 3). All "
+        "are measured on the paper's bench (A Four-Transistor Level "
         "Converter for Dual-Voltage Low-Power Design, section 3, Figure 4): an sg13g2_inv_4 driver on VDD, "
         "four unit hv inverters as the load on VDDH, and the same bench with an ideal translator in place of "
         "the converter, which is subtracted. Static and reverse current and the lowest input supply come "

@@ -134,7 +134,17 @@ def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
         input_pin(canvas, template, "A", x_i1, bus_y - WIRE2 / 2)
         return core
 
-    # lv input stage
+    # in: I2 drains, M2 sources and M1 gate on a Metal2 bus
+    _, drains = input_stage(canvas, template, sizes, x_i1, bus_y)
+    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, drains[0].x + WIRE2 / 2, bus_y + WIRE2 / 2)
+    core.bus_x = drains[0].x
+    return core
+
+
+def input_stage(canvas, template, sizes, x_i1, bus_y, pin="A"):
+    """The two-inverter lv input stage, I1 from x_i1 and I2 to its right, with its input pin from the
+    core edge to I1's gate and a Metal2 riser from I2's first drain down to bus_y. Returns I1's P device and I2's
+    drains."""
     options = dict(strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
     first, second = probe("p", False, sizes["I1P"], **options), probe("p", False, sizes["I2P"], **options)
     x_i2 = tech.snap(x_i1 + extent(first)[1] + COLUMN_GAP - extent(second)[0])
@@ -147,21 +157,19 @@ def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
     ab = i1p.drain_strips()[0]
     canvas.box("Metal1", ab.x1, strap_low + 0.02, i2p.head[2], strap_high - 0.02)
 
-    # in: I2 drains, M2 sources and M1 gate on a Metal2 bus
+    # in: I2 drains joined, then down on Metal2
     drains = i2p.drain_strips()
     canvas.box("Metal1", drains[0].x1, strap_low + 0.02, drains[-1].x2, strap_high - 0.02)
     strap_y = tech.snap((strap_low + strap_high) / 2)
     draw_via1(canvas, drains[0].x, strap_y)
     canvas.box("Metal2", drains[0].x - WIRE2 / 2, bus_y, drains[0].x + WIRE2 / 2, strap_y)
-    canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, drains[0].x + WIRE2 / 2, bus_y + WIRE2 / 2)
 
-    # A from the core edge down to the I1 gate
+    # the input from the core edge down to the I1 gate
     head = i1p.head
     head_x = tech.snap(head[2] - PAD / 2)
     head_y = head_via(canvas, head, head_x)
-    input_pin(canvas, template, "A", head_x, head_y)
-    core.bus_x = drains[0].x
-    return core
+    input_pin(canvas, template, pin, head_x, head_y)
+    return i1p, drains
 
 
 def riser_via_y(template):

@@ -1,5 +1,7 @@
 """imshift_std: the standard cross-coupled converter, an lv input inverter on VDD and the
 hv pull-downs and cross-coupled PMOS pair on VDDH."""
+from types import SimpleNamespace
+
 from .. import sizes as sizes_, tech
 from ..draw import RuleError
 from ..pcells.ties import draw_via1
@@ -35,11 +37,29 @@ MN2_REACH = 0.60
 
 def draw(canvas, template, sizes=None):
     sizes = sizes or sizes_.load(NAME).devices
+    core = draw_core(canvas, template, sizes)
+    mn1, mn2 = core.mn1, core.mn2
+
+    # VSS: a Metal2 bus over every NMOS source, up to the VSS rail at the right end of MN2
+    vss_bus(canvas, template, sizes, mn1.source_strips() + mn2.source_strips())
+
+    # A: pin at the core edge, down through the inverter's head to the head of MN1
+    mn1_y = head_via(canvas, mn1.head, core.a_x)
+    input_pin(canvas, template, "A", core.a_x, mn1_y - PAD / 2)
+    if core.inverter_y <= mn1_y:
+        raise RuleError("the inverter's head lies below the head of MN1")
+
+    # ab: inverter drain down to the head of MN2, which sits between MN1 and MN2
+    ab_to_gate(canvas, core.ip, mn2)
+
+
+def draw_core(canvas, template, sizes):
+    """The frame, the four hv devices with the xb and X track, MP1's gate on X, and the lv inverter
+    with its head above MN1's head; what the two cells add is left to them. Returns the devices, the
+    x of the inverter's head column and the y of its head via."""
     draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
-    vss_low = template["rails.VSS"][0]
-    height = template.height
     x_low = template["pins.X"][0]
     spine = spine_x(template)
 
@@ -104,17 +124,6 @@ def draw(canvas, template, sizes=None):
     head_y = head_via(canvas, head, head_x)
     canvas.box("Metal2", head_x - WIRE2 / 2, head_y - WIRE2 / 2, x_low + 0.01, head_y + WIRE2 / 2)
 
-    # VSS: a Metal2 bus over every NMOS source, up to the VSS rail at the right end of MN2
-    sources = mn1.source_strips() + mn2.source_strips()
-    bus_y = tech.snap(n_top - finger_width(sizes["MN2"]) / 2)
-    vss_y = tech.snap((vss_low + height) / 2)
-    for strip in sources:
-        draw_via1(canvas, strip.x, bus_y)
-    canvas.box("Metal2", sources[0].x - WIRE2 / 2, bus_y - WIRE2 / 2, sources[-1].x + WIRE2 / 2, bus_y + WIRE2 / 2)
-    riser = sources[-1].x
-    draw_via1(canvas, riser, vss_y)
-    canvas.box("Metal2", riser - WIRE2 / 2, bus_y, riser + WIRE2 / 2, vss_y)
-
     # lv input inverter, placed so that its gate head sits above the head of MN1
     a_x = tech.snap(mn1.head[0] + PAD / 2)
     shape = probe("p", False, sizes["IP"], strap="top", head="left", y=template["rows.lv_pmos_bottom"], wells=False)
@@ -125,21 +134,35 @@ def draw(canvas, template, sizes=None):
     if len(drains) > 1:
         strap_low, strap_high = template["rows.lv_strap"]
         canvas.box("Metal1", drains[0].x1, strap_low + 0.02, drains[-1].x2, strap_high - 0.02)
-
-    # A: pin at the core edge, down through the inverter's head to the head of MN1
     inverter_y = head_via(canvas, ip.head, a_x)
-    mn1_y = head_via(canvas, mn1.head, a_x)
-    input_pin(canvas, template, "A", a_x, mn1_y - PAD / 2)
-    if inverter_y <= mn1_y:
-        raise RuleError("the inverter's head lies below the head of MN1")
+    return SimpleNamespace(mn1=mn1, mn2=mn2, mp1=mp1, mp2=mp2, ip=ip, a_x=a_x, inverter_y=inverter_y)
 
-    # ab: inverter drain down to the head of MN2, which sits between MN1 and MN2
+
+def vss_bus(canvas, template, sizes, sources):
+    """A Metal2 bus at MN2's middle over the given NMOS sources, up to the VSS rail at the last one."""
+    vss_low, height = template["rails.VSS"][0], template.height
+    bus_y = tech.snap(template["rows.hv_nmos_top"] - finger_width(sizes["MN2"]) / 2)
+    vss_y = tech.snap((vss_low + height) / 2)
+    for strip in sources:
+        draw_via1(canvas, strip.x, bus_y)
+    canvas.box("Metal2", sources[0].x - WIRE2 / 2, bus_y - WIRE2 / 2, sources[-1].x + WIRE2 / 2, bus_y + WIRE2 / 2)
+    riser = sources[-1].x
+    draw_via1(canvas, riser, vss_y)
+    canvas.box("Metal2", riser - WIRE2 / 2, bus_y, riser + WIRE2 / 2, vss_y)
+    return bus_y
+
+
+def ab_to_gate(canvas, ip, mn2, low=None):
+    """ab on Metal2 from the inverter's drain down to MN2's head, or further down to y = low; returns the
+    x of its vertical run."""
     drain = ip.drain_strips()[0]
     drain_y = tech.snap((drain.y1 + drain.y2) / 2)
     draw_via1(canvas, drain.x, drain_y)
     head = mn2.head
     gate_x = tech.snap(head[0] + PAD / 2)
     gate_y = head_via(canvas, head, gate_x)
-    canvas.box("Metal2", drain.x - WIRE2 / 2, gate_y - WIRE2 / 2, drain.x + WIRE2 / 2, drain_y + PAD / 2)
+    bottom = gate_y - WIRE2 / 2 if low is None else min(low, gate_y - WIRE2 / 2)
+    canvas.box("Metal2", drain.x - WIRE2 / 2, bottom, drain.x + WIRE2 / 2, drain_y + PAD / 2)
     canvas.box("Metal2", min(drain.x, gate_x) - WIRE2 / 2, gate_y - WIRE2 / 2,
                max(drain.x, gate_x) + WIRE2 / 2, gate_y + WIRE2 / 2)
+    return drain.x

@@ -17,6 +17,8 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean, characterised at tt and ss |
 | imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean, characterised at tt and ss |
 | imshift_dvf4en | X = A & EN, imshift_dvf4 with an enable on VDDH that holds X low, also with VDD at 0 V (`doc/dvf4en.rst`) | drawn, DRC and LVS clean, characterised at tt and ss |
+| imshift_pass | X = A, a rival: the pass-transistor converter of the paper's Figure 2 behind imshift_dvf4's lv input stage (`doc/pass.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; misses the static row with A low (52 uA at tt, 29 uA at ss; `signoff/pending`) |
+| imshift_halflatch | X = A, a rival: the pass-transistor half-latch converter with an lv input inverter (`doc/halflatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
 `lib/` (two supplies, level-shifter and isolation attributes), Verilog models
@@ -24,8 +26,8 @@ in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
 measured.
 
-Benches: each converter, imshift_dvf4en included, has two decks, named in `benches/converters.toml`
-and written by `benches/converter_deck.py`. `benches/dvf4_pdp.sp` and
+Benches: each converter, imshift_dvf4en and the two rivals included, has two decks, named in
+`benches/converters.toml` and written by `benches/converter_deck.py`. `benches/dvf4_pdp.sp` and
 `benches/std_pdp.sp` hold the paper's bench with its ideal-translator base and
 nothing else, and print the delays, the energy and the power-delay product.
 `benches/dvf4.sp` and `benches/std.sp` hold one copy of the cell with the same
@@ -42,7 +44,7 @@ goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
 
 Sizing: the device sizes of each converter live in one table,
-`src/imshift/cells/dvf4.toml` and `std.toml`, from which both the layout and
+`src/imshift/cells/dvf4.toml`, `std.toml`, `pass.toml` and `halflatch.toml`, from which both the layout and
 the schematic are written, so LVS compares two views of one table. Each table
 also names the lv input stage, swept in fingers, and the grids of the sizing
 loop, a coarse one and finer ones around its choice. `make size` runs every
@@ -55,7 +57,10 @@ point run on both sides of it or lies on the kit's least L, and otherwise names
 the axis to extend; `imshift size dvf4 --grid NAME` runs one new grid and takes
 the others' saved results. `doc/sizing.rst` holds every point and the runs that
 made them (128 points for DVF4 and 124 for the standard converter, about
-2.6 hours in all on eight cores).
+2.6 hours in all on eight cores), and `doc/sizing_rivals.rst` those of the two
+rivals (180 points for imshift_pass and 194 for imshift_halflatch over a coarse grid, a fine one and small grids around the choice, about 1.75 hours of runs on eight cores). Where no point of a rival meets every binding row, the
+loop chooses the least power-delay product among the points that switch at
+both corners and the page says so.
 
 The slices drive loads in the 3.3 V domain: 3.3 V logic and analog blocks, and
 the kit's analog pad sg13g2_IOPadAnalog, whose padres pin X meets by abutment
@@ -67,8 +72,8 @@ overstresses them, and our slices never drive it.
 ## Demonstrator
 
 `make demo` draws and signs off two tiles with `signoff run
-signoff/demo.toml`. imshift_row is the abutment array: the 100 ordered pairs
-of our five slices, each plain or mirrored, in one row of 101 slices. imshift_demo
+signoff/demo.toml`. imshift_row is the abutment array: the 196 ordered pairs
+of our seven slices, each plain or mirrored, in one row of 197 slices. imshift_demo
 is the acceptance tile, 800 x 222 um: eight imshift_dvf4 slices on eight
 sg13g2_IOPadAnalog pads with each X over its pad's padres, an imshift_tap
 slice at each end, and a core stub of eight rows of the kit's standard cells
@@ -86,21 +91,29 @@ no pad-drive figure is measured here.
 
 ## Which converter to tape out
 
-We would tape out imshift_std, the standard cross-coupled converter. It meets
-every locked row at tt and ss, and after the sizing loop its power-delay
-product on the paper's bench is the lowest of the three converters compared:
-0.40 of the kit's sg13g2_LevelUp at tt and 0.34 at ss. imshift_dvf4 meets the
-rows too, but its slower rise puts its power-delay product at 0.44 of the
-kit's at tt and 0.36 at ss, 1.10 and 1.07 times the standard converter's. The
-paper's bare DVF4 core, measured as a study circuit without the input stage
-that a library cell needs, comes to 1.07 and 1.16 times the standard
-converter's, so the stage is not what keeps DVF4 behind here. The kit's
-sg13g2_LevelUp, the converter that the output pads already hold, reaches full
-swing only down to 920 mV of input supply at both corners, over the
-specification's 900 mV, while imshift_std works down to 820 mV. The kit's cell
-is far smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices
-against 108 um2), and its energy per transition at the nominal supply is close
-to ours (519 fJ against 525 fJ at tt).
+We would tape out imshift_halflatch, the pass-transistor half-latch
+converter, by the study's rule: it meets every locked row at tt and ss, and
+after the sizing loop its power-delay product on the paper's bench is the
+lowest of the converters compared, 0.32 of the kit's sg13g2_LevelUp at tt and
+0.27 at ss, and 0.82 and 0.79 times the standard converter's (14859 against
+18207 aJ at tt, 12357 against 15669 aJ at ss). It gains on the fall (151
+against 173 ps at tt) and on energy (447 against 525 fJ per transition),
+while its static current with A high is about twice the standard converter's
+(0.53 against 0.26 nA at tt, 3.7 against 1.9 nA at ss), far under the 100 nA
+row. Both of its edges are ratioed fights, and mismatch has not been run yet
+(`study:monte_carlo` in `signoff/pending`), so that study is owed before a
+tape-out; until then imshift_std, which also meets every row, is the
+fallback. imshift_dvf4 meets the rows too, at 1.10 and 1.07 times the
+standard converter's power-delay product, and the paper's bare DVF4 core, a
+study circuit without the input stage that a library cell needs, at 1.07 and
+1.16 times. imshift_pass, the paper's Figure 2 behind an input stage, draws
+52 uA with A low at tt, because the kit's single-threshold hv PMOS stays on
+with VDD on its gate; it is passed over. The kit's sg13g2_LevelUp, the
+converter that the output pads already hold, reaches full swing only down to
+920 mV of input supply at both corners, over the specification's 900 mV,
+while imshift_halflatch works down to 830 mV at tt and 820 mV at ss. The kit's cell is far
+smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices against
+108 um2).
 
 The figures, the runs that made them and a plot of delay and energy against
 input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
@@ -113,7 +126,7 @@ committed page differs from the one it writes.
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
 given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
-`doc/std.rst`, `doc/iso.rst` and `doc/dvf4en.rst`, and the design review table in
+`doc/std.rst`, `doc/iso.rst`, `doc/dvf4en.rst`, `doc/pass.rst` and `doc/halflatch.rst`, and the design review table in
 `doc/design_review.rst`.
 
 ## Set-up
