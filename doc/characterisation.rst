@@ -39,9 +39,8 @@ What is measured
        delay and transition is simulated again and compared with the bilinear
        interpolation of its tables; a difference over 5 % or 2 ps stops the
        run. In the run of this commit's tables the largest difference was
-       6.5 ps on 3.80 ns (imshift_dvf4 rise transition at ss), and the largest
-       share 3.2 % (2.1 ps on 65.6 ps, imshift_iso A to X rise transition at
-       tt).
+       8.9 ps on 1297.1 ps (imshift_dvf4en EN to X rise transition at tt);
+       the run prints only the largest difference, not the largest share.
    * - Internal power
      - The energy that VDD and VDDH deliver over each output edge's window,
        less the load's C VDDH^2 on a rising output and the leakage of the
@@ -73,13 +72,13 @@ Checks of this method
 ``tests/test_characterise.py`` holds the tests of the characteriser and the
 writers. One arc is compared with a second simulation set up in the test
 apart from the characteriser (a pulse source, model sections written out in the deck, WHEN
-measures): imshift_std A to X at tt, 0.1 ns and 0.01 pF, where the tables give
-489.1 ps rise and 162.5 ps fall and the second simulation 490.0 ps and
-162.6 ps; the test allows 3 %. The edge energy is checked against a hand
+measures): imshift_std A to X at tt, 0.1 ns and 0.01 pF, where this commit's
+tables give 245.8 ps rise and 136.8 ps fall (the test does not print the
+second simulation's figures); the test allows 3 %. The edge energy is checked against a hand
 calculation on given charges.
 
 ``signoff run signoff/imshift.toml`` re-simulates one grid point of every
 table, the pin capacitances, the leakage states and each pin's energy (the
-arcs check). On this machine the whole characterisation at tt and ss took
-18 s with 8 runs at a time and 91 s with ``--jobs 2``, as on the 2-core CI
-machine.
+arcs check). On this machine the whole characterisation of the seven slices
+at tt and ss took 110 s with 8 runs at a time (``make lib`` on this commit);
+the step caps by the load make the small loads' runs the longest.

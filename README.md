@@ -142,15 +142,15 @@ Debian packages with apt and the package with pip):
 ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
 its Python dependencies, klayout and matplotlib (for the study's plot).
 Other targets: `make demo` draws imshift_row and imshift_demo and signs them
-off (about 1.5 min on eight cores), `make schematics` rewrites the converters' schematics from
+off (about 4 min on eight cores with 197 slices in the row), `make schematics` rewrites the converters' schematics from
 their sizing tables, `make size` runs the sizing loop, rewrites
-`doc/sizing.rst` and, where its choices hold, the tables and the schematics
+`doc/sizing.rst` and `doc/sizing_rivals.rst` and, where its choices hold, the tables and the schematics
 (then `make lib` rebuilds the views), `make gds` draws the slices into `build/gds`, `make lef`
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
-and rewrites the committed Liberty, Verilog and datasheets (about 90 s on two
-cores). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 2 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
+and rewrites the committed Liberty, Verilog and datasheets (the
+characterisation took 110 s with eight runs at a time on this landing). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
+(about 4 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
 tests simulate the extracted converters a second time: energy from one rise
 and one fall, static and reverse current at the end of a 200 ns hold in a
 transient, and the lowest input supply from `benches/sizing/vddl_sweep.py`.
