@@ -263,8 +263,9 @@ def static_correction_fj(short, folder):
 
     The two-edge run holds X low for 3 ns and high for 2 ns a transition (2 to 12 ns); the deck holds
     X low while the vector is high, over 101 periods and its transitions. The static current of the
-    supply deck is taken as drawn from VDDH: imshift_pass's static path runs from VDDH to VSS, and for
-    the other converters the whole correction is under 1e-4 of the figure."""
+    supply deck is taken as drawn from VDDH: imshift_pass's static path runs from VDDH to VSS, and the
+    other converters' static figures at tt (at most 0.84 nA) make the whole correction under 1e-4 of
+    their energy figures."""
     static = deck_at_tt(short, "supply", folder)
     pattern = converter_deck.bits()
     period = 4e-9

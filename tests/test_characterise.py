@@ -340,7 +340,8 @@ def test_enable_delay_against_a_second_simulation(tmp_path):
 STUCK_LOG = "doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 6.25e-24: trouble with node"
 
 
-@pytest.mark.parametrize("time, stuck", [("3.1e-08", True), ("3.09e-08", False), ("garbled", False)])
+@pytest.mark.parametrize("time, stuck", [("3.1e-08", True), ("3.10000001e-08", True), ("3.100001e-08", False),
+                                         ("3.09e-08", False), ("garbled", False)])
 def test_stuck_only_at_the_stop(time, stuck):
     deck = "* x\n.control\ntran 1p 31n 0 5p\n.endc\n"
     assert ch.stuck_at_stop(deck, STUCK_LOG.format(time=time)) is stuck

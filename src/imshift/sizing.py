@@ -415,7 +415,8 @@ LEAST_W = tech.snap(mos.MIN_WIDTH[0])
 
 
 def bounds_of(cell):
-    """The least L and W that the kit allows each device of a converter: {device: {"l": um, "w": um}}."""
+    """The least L that the kit allows each device of a converter, and the least W of a contacted device:
+    {device: {"l": um, "w": um}}."""
     module = build.module(cell)
     found = {}
     for _, group in module.CIRCUIT:
@@ -877,7 +878,7 @@ def page(results, out=OUT, cells=None):
         "",
     ]
     for cell in build.CONVERTERS:
-        if cells is not None and cell not in cells and cell not in results and not (Path(out) / short_of(cell)).is_dir():
+        if cells is not None and cell not in cells and not (Path(out) / short_of(cell)).is_dir():
             continue
         table = sizes.load(cell)
         just_run = results.get(cell, {"grids": {}, "choice": None})
