@@ -33,7 +33,10 @@ What is measured
        full ramp and at 2 ps for each fF of load, within 2 to 20 ps: the
        input alone does not bound the output's edge, and with a 20 ps cap
        imshift_pass's fall at 0.5 ns and 2 fF read 63.4 ps against 56.4 ps
-       at 5 ps, which the arcs check refused.
+       at 5 ps, which the arcs check refused. A delay may be negative, as
+       long as the output crosses after the input's ramp began: imshift_down
+       switches while A is still far below VDDH/2, so at 1.0 ns input
+       transition and 2 fF its X rises 105 ps before A crosses VDDH/2 at tt.
    * - Between grid points
      - At the five points halfway along the grid's diagonal, every arc's
        delay and transition is simulated again and compared with the bilinear

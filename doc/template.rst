@@ -8,7 +8,8 @@ kit standard cells placed R0 above a slice shares its VSS rail.
 The numbers below are read by the generators from ``src/imshift/template.toml``,
 which is the single copy; ``tests/test_slices.py`` draws imshift_tap and
 imshift_dvf4 and reads every outline, rail, well, tie row and pin value back
-from the layout, and reads the rails and pins back from every other slice.
+from the layout, and reads the rails and pins back from every other slice,
+imshift_down's A at the pad edge and X at the core edge among them.
 All values are in um, with y = 0 on the pad edge and y = 11.34 on the core edge.
 
 Outline
@@ -162,6 +163,14 @@ Signal pins are Metal2, 1.00 tall, and touch the slice edge.
    * - X
      - Pad edge, x 57.355 to 57.855, y 0.00 to 1.00
      - Pin padres of sg13g2_IOPadAnalog, so X meets padres by abutment.
+   * - A of imshift_down
+     - Pad edge, x 57.355 to 57.855, y 0.00 to 1.00
+     - The level-down shifter's signal runs the other way: A takes X's place
+       over padres, so its thick-oxide gates reach the bond pad through the
+       pad's secondary protection.
+   * - X of imshift_down
+     - Core edge, 0.40 wide, y 10.34 to 11.34
+     - x follows the lv output inverter's drain; the core stub routes to it.
        In the kit's ``sg13g2_io.lef`` the padres rectangles that reach the
        pad's core edge (y = 180) are Metal2 57.460 to 57.750 and Metal3
        57.355 to 57.855; ``sg13g2_io.gds`` draws Metal2 over 57.355 to 57.855
@@ -189,7 +198,8 @@ no gate of ours faces the bare pad (finding R17).
 Metal at the pad edge
 ---------------------
 
-Only X may meet the pad's metal. Every other Metal2 shape of a slice keeps
+Only the pin over padres (X, or A of imshift_down) may meet the pad's metal.
+Every other Metal2 shape of a slice keeps
 M2.b (0.21) from the pad's Metal2 at its core edge, which ``sg13g2_io.gds``
 draws over x = 26.105 to 50.875 (pin pad) and 57.355 to 57.855 (padres). A slice
 may also be placed mirrored about its vertical axis, where these spans fall on

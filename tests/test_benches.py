@@ -24,8 +24,9 @@ def load_script(name, path):
 converter_deck = load_script("converter_deck", SCRIPT)
 vddl_sweep = load_script("vddl_sweep", ROOT / "benches" / "sizing" / "vddl_sweep.py")
 CONVERTERS = decks.load(ROOT / decks.TABLE)
-# the converters without an enable, whose cell has the ports A X VDD VDDH VSS
-PLAIN = sorted(short for short, converter in CONVERTERS.items() if not converter.enable)
+# the up-converters without an enable, whose cell has the ports A X VDD VDDH VSS
+PLAIN = sorted(short for short, converter in CONVERTERS.items()
+               if not converter.enable and converter.direction == "up")
 WRITTEN = converter_deck.written()
 
 

@@ -119,9 +119,25 @@ def test_edge_settled_limit(end, settled):
             ch.edge_figures(raw, "rise", TT, 0.01, 5.0, 3.3)
 
 
-def test_edge_negative_delay():
-    with pytest.raises(ch.CharError, match="not positive"):
+def test_edge_negative_delay_without_a_lead():
+    with pytest.raises(ch.CharError, match="before the input's ramp"):
         ch.edge_figures({**RAW, "delay_fall": -1e-12}, "fall", TT, 0.01, 5.0, 3.3)
+
+
+@pytest.mark.parametrize("delay, kept", [(-0.599e-9, True), (-0.601e-9, False)])
+def test_edge_negative_delay_against_the_lead(delay, kept):
+    # an input whose threshold lies 0.6 ns into its ramp
+    raw = {**RAW, "delay_fall": delay}
+    if kept:
+        assert ch.edge_figures(raw, "fall", TT, 0.01, 5.0, 3.3, 0.6)[0] == pytest.approx(delay * 1e9)
+    else:
+        with pytest.raises(ch.CharError, match="before the input's ramp"):
+            ch.edge_figures(raw, "fall", TT, 0.01, 5.0, 3.3, 0.6)
+
+
+def test_edge_transition_not_positive():
+    with pytest.raises(ch.CharError, match="transition of the fall edge"):
+        ch.edge_figures({**RAW, "transition_fall": 0.0}, "fall", TT, 0.01, 5.0, 3.3)
 
 
 # picks of a worst or greatest value

@@ -112,7 +112,9 @@ def test_pad_of_nokit_refused():
 def test_slices_clear_the_pad_edge(pad_metal, name):
     # every drawn slice, plain and mirrored, against the analog pad
     layout, cell = build.layout_of(name)
-    pin = "X" if "X" in build.CELLS[name].PORTS else None
+    module = build.CELLS[name]
+    pin = getattr(module, "PAD_PIN", "X")
+    pin = pin if pin in module.PORTS else None
     assert checks.pad_edge_clearance(layout, cell, pad_metal, PADRES, pin=pin) == []
 
 

@@ -13,8 +13,9 @@ def test_committed_table():
     table = decks.load(ROOT / decks.TABLE)
     assert {short: converter.cell for short, converter in table.items()} == {
         "dvf4": "imshift_dvf4", "std": "imshift_std", "dvf4en": "imshift_dvf4en", "pass": "imshift_pass",
-        "halflatch": "imshift_halflatch"}
-    assert [converter.enable for converter in table.values()] == [None, None, "EN", None, None]
+        "halflatch": "imshift_halflatch", "down": "imshift_down"}
+    assert [converter.enable for converter in table.values()] == [None, None, "EN", None, None, None]
+    assert [converter.direction for converter in table.values()] == ["up"] * 5 + ["down"]
     dvf4 = table["dvf4"]
     assert dvf4.path("pdp") == Path("benches/dvf4_pdp.sp")
     assert dvf4.path("supply") == Path("benches/dvf4.sp")
@@ -28,7 +29,7 @@ def test_of_cell():
 
 
 def test_no_figure_in_both_kinds():
-    for figures in (decks.FIGURES, decks.ENABLE_FIGURES):
+    for figures in (decks.FIGURES, decks.ENABLE_FIGURES, decks.DOWN_FIGURES):
         assert not set(figures["pdp"]) & set(figures["supply"])
 
 
@@ -37,6 +38,13 @@ def test_enable_cell_prints_its_own_supply_figures():
     assert table["dvf4en"].figures("pdp") == table["dvf4"].figures("pdp")
     assert "static_max_na" in table["dvf4en"].figures("supply")
     assert "static_max_na" not in table["dvf4"].figures("supply")
+
+
+def test_down_shifter_searches_the_core_supply():
+    table = decks.load(ROOT / decks.TABLE)
+    assert table["down"].figures("pdp") == table["dvf4"].figures("pdp")
+    assert "vdd_min_mv" in table["down"].figures("supply")
+    assert "vddl_min_mv" not in table["down"].figures("supply")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -49,6 +57,8 @@ def test_enable_cell_prints_its_own_supply_figures():
     ("empty.toml", "names no converter"),
     ("missing.toml", "cannot be read: No such file"),
     ("enable_lower.toml", "enable = 'en' is not an upper-case pin name"),
+    ("direction_sideways.toml", "direction = 'sideways' is not one of up, down"),
+    ("down_with_enable.toml", "a level-down shifter with an enable has no deck"),
 ])
 def test_refused_table(case, message):
     with pytest.raises(decks.DeckError, match=re.escape(message)):

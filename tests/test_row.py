@@ -41,25 +41,64 @@ def test_sequence_is_the_same_every_time():
     assert row.sequence() == row.sequence()
 
 
+def test_lines_cover_every_junction_once():
+    order = row.sequence()
+    parts = row.lines(order)
+    junctions = [pair for part in parts for pair in zip(part, part[1:])]
+    assert junctions == list(zip(order, order[1:]))
+    assert all(len(part) == row.LINE_JUNCTIONS + 1 for part in parts[:-1])
+    assert all(left[-1] == right[0] for left, right in zip(parts, parts[1:]))
+
+
+@pytest.mark.parametrize("length, count", [(row.LINE_JUNCTIONS + 1, 1), (row.LINE_JUNCTIONS + 2, 2), (1, 1)])
+def test_lines_at_and_past_one_line(length, count):
+    order = [("imshift_tap", k % 2 == 1) for k in range(length)]
+    parts = row.lines(order)
+    assert len(parts) == count
+    assert sum(len(part) - 1 for part in parts) == length - 1
+
+
 def test_instances_at_pitch_with_their_flips(written):
     _, cell, _ = written
-    pitch = template.load().width
-    instances = sorted(cell.each_inst(), key=lambda instance: instance.dbbox().left)
-    order = row.sequence()
-    assert len(instances) == len(order)
-    for position, (instance, (name, mirrored)) in enumerate(zip(instances, order)):
+    numbers = template.load()
+    pitch, step = numbers.width, numbers.height + row.LINE_GAP
+    instances = sorted(cell.each_inst(), key=lambda instance: (instance.dbbox().bottom, instance.dbbox().left))
+    parts = row.lines(row.sequence())
+    placed = [(line, position, entry) for line, part in enumerate(parts) for position, entry in enumerate(part)]
+    assert len(instances) == len(placed)
+    for instance, (line, position, (name, mirrored)) in zip(instances, placed):
         box = instance.dbbox()
         assert instance.cell.name == name
         assert (box.left, box.right) == pytest.approx((position * pitch, (position + 1) * pitch))
+        assert (box.bottom, box.top) == pytest.approx((line * step, line * step + numbers.height))
         assert instance.dcplx_trans.is_mirror() == mirrored
         assert instance.dcplx_trans.angle == pytest.approx(180.0 if mirrored else 0.0)
 
 
-def test_boundary_over_the_whole_row(written):
+def test_boundary_over_every_line(written):
     layout, cell, _ = written
     numbers = template.load()
+    count = len(row.lines(row.sequence()))
     shapes = cell.shapes(layout.layer(*tech.LAYERS["prBoundary"]))
-    assert [shape.dbox for shape in shapes.each()] == [db.DBox(0, 0, (4 * len(build.CELLS) ** 2 + 1) * numbers.width, numbers.height)]
+    height = (count - 1) * (numbers.height + row.LINE_GAP) + numbers.height
+    assert [shape.dbox for shape in shapes.each()] == [
+        db.DBox(row.STRAP[0], 0, (row.LINE_JUNCTIONS + 1) * numbers.width, height)]
+
+
+def test_strap_joins_every_line_on_metal(written):
+    layout, cell, _ = written
+    numbers = template.load()
+    metal = (db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal1"])))
+             + db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Metal2"])))).merged()
+    vias = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["Via1"])))
+    strap = db.Region(db.DBox(row.STRAP[0], 0, row.STRAP[1], 1e3).to_itype(layout.dbu))
+    count = len(row.lines(row.sequence()))
+    assert (vias & strap).count() == count
+    low, high = numbers["rails.VSS"]
+    rails = [db.Region(db.DBox(1.0, line * (numbers.height + row.LINE_GAP) + low, 2.0,
+                               line * (numbers.height + row.LINE_GAP) + high).to_itype(layout.dbu))
+             for line in range(count)]
+    assert all(not (metal & rail).is_empty() for rail in rails)
 
 
 def test_committed_schematic_is_generated():

@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from imshift import build, cells, draw, lef, schematic, sizes, tech, template
-from imshift.cells import dvf4, halflatch, iso, pass_, std  # noqa: F401, loaded for monkeypatch
+from imshift.cells import down, dvf4, halflatch, iso, pass_, std  # noqa: F401, loaded for monkeypatch
 from imshift.pcells.mos import draw_mos
 from imshift.pcells.ties import draw_tie
 
@@ -147,15 +147,31 @@ PAD_LEF = tech.kit_root() / template.PAD_LEF
 
 
 CONVERTERS = [name for name, module in build.CELLS.items() if "X" in module.PORTS]
+# the signal pin at the pad edge: X of the up-converters, A of the level-down shifter
+PAD_PINS = {name: getattr(build.CELLS[name], "PAD_PIN", "X") for name in CONVERTERS}
 
 
 @pytest.mark.parametrize("name", CONVERTERS)
-def test_x_read_back_over_padres(name):
+def test_pad_pin_read_back_over_padres(name):
+    numbers = template.load()
     _, _, padres = template.pad_geometry(PAD_LEF.read_text(), "sg13g2_IOPadAnalog", "padres")
     layout, cell = build.layout_of(name)
-    x_pin = pin_box(layout, cell, "Metal2", "X")
-    assert (x_pin[0], x_pin[2]) == pytest.approx(padres)
+    box = pin_box(layout, cell, "Metal2", PAD_PINS[name])
+    assert (box[0], box[2]) == pytest.approx(padres)
+    assert (box[1], box[3]) == pytest.approx((0.0, numbers["pins.X_height"]))
     assert padres == pytest.approx((57.355, 57.855))
+
+
+def test_down_pins_read_back():
+    # A meets padres at the pad edge and X leaves at the core edge, the other way round from the
+    # up-converters
+    numbers = template.load()
+    layout, cell = build.layout_of("imshift_down", numbers)
+    a_pin, x_pin = pin_box(layout, cell, "Metal2", "A"), pin_box(layout, cell, "Metal2", "X")
+    assert (a_pin[0], a_pin[1], a_pin[2], a_pin[3]) == pytest.approx(
+        (*numbers["pins.X"][:1], 0.0, numbers["pins.X"][1], numbers["pins.X_height"]))
+    assert x_pin[2] - x_pin[0] == pytest.approx(numbers["pins.A_width"])
+    assert (x_pin[1], x_pin[3]) == pytest.approx((numbers.height - numbers["pins.A_height"], numbers.height))
 
 
 @pytest.mark.parametrize("span", ["[57.345, 57.845]", "[57.365, 57.865]", "[57.345, 57.855]",
@@ -195,10 +211,10 @@ def test_pad_lef_unknown_pin():
 
 
 @pytest.mark.parametrize("name", [name for name in CONVERTERS if name != "imshift_dvf4"])
-def test_inputs_on_the_core_edge(name):
+def test_signal_pins_on_the_core_edge(name):
     numbers = template.load()
     layout, cell = build.layout_of(name, numbers)
-    inputs = [port for port in build.CELLS[name].PORTS if port not in ("X", "VDD", "VDDH", "VSS")]
+    inputs = [port for port in build.CELLS[name].PORTS if port not in (PAD_PINS[name], "VDD", "VDDH", "VSS")]
     for port in inputs:
         box = pin_box(layout, cell, "Metal2", port)
         assert box[2] - box[0] == pytest.approx(numbers["pins.A_width"])
@@ -251,18 +267,43 @@ def test_rivals_hv_side_thick_oxide(name):
     assert all(gate.bbox().bottom * layout.dbu > lv_low for gate in outside)
 
 
+def test_down_hv_side_thick_oxide_and_its_own_well():
+    layout, cell = build.layout_of("imshift_down")
+    inside, outside = channels(layout, cell)
+    assert len(inside) == fingers("imshift_down", True) == 5
+    assert len(outside) == fingers("imshift_down", False) == 4
+    # MP's body is VDD: the well over its channels must not be the VDDH band's
+    wells = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["NWell"]))).merged()
+    band = wells.interacting(db.Region(db.Box(0, 0, 1, 1)))
+    p_channels = db.Region(inside).interacting(wells)
+    assert p_channels.count() == 4
+    assert (p_channels & band).is_empty()
+
+
+@pytest.mark.parametrize("device", ["MN", "MP"])
+def test_down_finger_wider_than_its_well(device):
+    devices = sizes.load("imshift_down").devices
+    fingers = devices[device]["nf"]
+    devices[device] = {**devices[device], "w": tech.snap(down.HV_WIDTH * fingers)}
+    build.layout_of("imshift_down", sizes=devices)
+    devices[device] = {**devices[device], "w": tech.snap((down.HV_WIDTH + tech.GRID) * fingers)}
+    with pytest.raises(draw.RuleError, match="its well allows"):
+        build.layout_of("imshift_down", sizes=devices)
+
+
 # the cells' sizing tables: at the rule minimum, one step past it, and garbled
 SIZES = [("std", "MP1", "l", 0.40, "Gat.a4"), ("std", "MN1", "l", 0.45, "Gat.a3"),
          ("dvf4", "M3", "l", 0.40, "Gat.a4"), ("dvf4", "M2", "l", 0.45, "Gat.a3"),
          ("iso", "MNA", "l", 0.45, "Gat.a3"), ("iso", "MPI", "l", 0.40, "Gat.a4"),
          ("pass_", "M2", "l", 0.40, "Gat.a4"), ("pass_", "M1", "l", 0.45, "Gat.a3"),
-         ("halflatch", "MP1", "l", 0.40, "Gat.a4"), ("halflatch", "MN1", "l", 0.45, "Gat.a3")]
+         ("halflatch", "MP1", "l", 0.40, "Gat.a4"), ("halflatch", "MN1", "l", 0.45, "Gat.a3"),
+         ("down", "MP", "l", 0.40, "Gat.a4"), ("down", "MN", "l", 0.45, "Gat.a3")]
 
 
 def draw_with(monkeypatch, module, device, key, value):
     """The cell drawn with one size changed, in its sizing table or, for iso, in the module."""
     cell = getattr(cells, module)
-    if cell.NAME in build.CONVERTERS:
+    if cell.NAME in build.SCHEMATICS:
         devices = sizes.load(cell.NAME).devices
         devices[device] = {**devices[device], key: value}
         return build.layout_of(cell.NAME, sizes=devices)

@@ -547,3 +547,93 @@ def test_enable_section_leaves_out_a_corner_without_figures():
     enable = {"tt": {"imshift_dvf4": {"fall_ps": 200.0}, "imshift_dvf4en": {"fall_ps": 214.0}}}
     text = "\n".join(study.enable_text(enable, corners))
     assert "slower" not in text and "missing" in text
+
+
+# the level-down shifter's kit rows
+
+EXTRACTED_DOWN = """* wrapper, extracted
+.subckt study_LevelDown vdd vss iovdd pad core
+X0 x1_padres pad vss rppd l=2u w=1u
+X1 vss x1_padres dantenna l=3.1u w=0.64u
+X2 x1_padres_n x1_padres vss vss sg13_hv_nmos w=2.65u l=0.45u
+X3 x1_padres iovdd dpantenna l=0.64u w=4.98u
+X4 x1_padres_n x1_padres vdd vdd sg13_hv_pmos w=4.65u l=0.45u
+Cw0 x1_padres vss 2.9e-15
+Cw1 pad vss 4.3e-16
+.ends study_LevelDown
+"""
+
+
+def test_protection_dropped_and_padres_driven():
+    text = study.without_protection(EXTRACTED_DOWN)
+    assert "rppd" not in text and "antenna" not in text
+    assert "X2 x1_padres_n pad vss vss sg13_hv_nmos" in text
+    assert "X4 x1_padres_n pad vdd vdd sg13_hv_pmos" in text
+    assert "Cw0 pad vss 2.9e-15" in text
+
+
+@pytest.mark.parametrize("change, count", [("X0 x1_padres pad vss rppd l=2u w=1u\n", 0),
+                                           ("X0 x1_padres pad vss rppd l=2u w=1u\n", 2)])
+def test_protection_needs_one_resistor_from_the_pad(change, count):
+    text = EXTRACTED_DOWN.replace(change, change * count)
+    with pytest.raises(study.StudyError, match=f"{count} rppd from pad"):
+        study.without_protection(text)
+
+
+def test_wrapper_ties_iovss_to_vss(tmp_path):
+    kitref = study.kit_reference()
+    config = study.wrapper(kitref, study.DOWN_KIT, study.DOWN_WRAPPER, study.DOWN_JOINED, tmp_path)
+    spice = (tmp_path / f"{study.DOWN_WRAPPER}.spice").read_text()
+    assert study.subckt_ports(spice, study.DOWN_WRAPPER, "wrapper") == ["vdd", "vss", "iovdd", "pad", "core"]
+    assert "X1 vdd vss iovdd vss pad core sg13g2_LevelDown" in spice
+    assert f'cells = ["{study.DOWN_WRAPPER}"]' in config.read_text()
+    assert (tmp_path / f"{study.DOWN_WRAPPER}.gds").is_file()
+
+
+@pytest.mark.parametrize("joined, message", [({"iovdd2": "vss"}, "no ports iovdd2"),
+                                             ({"iovss": "gnd"}, "no ports iovss")])
+def test_wrapper_refuses_an_unknown_tie(tmp_path, joined, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.wrapper(study.kit_reference(), study.DOWN_KIT, study.DOWN_WRAPPER, joined, tmp_path)
+
+
+def test_wrapper_of_a_missing_cell(tmp_path):
+    with pytest.raises(study.StudyError, match="holds no cell sg13g2_LevelSideways"):
+        study.wrapper(study.kit_reference(), "sg13g2_LevelSideways", "wrapped", {}, tmp_path)
+
+
+# Why the kit cell as extracted has no transient figures: its dantenna diode alone, under an ideal
+# 20 ps ramp from 3.3 V to 0 V, stops ngspice. Should a later kit's model run through, this test
+# fails and the study's note on the missing figures must be looked at again.
+DANTENNA = """* the kit's dantenna diode under an ideal ramp
+{header}
+Vp r 0 pulse(0 3.3 1n 20p 20p 3n 8n)
+X1 0 r dantenna l=3.1u w=0.64u
+.control
+set num_threads=1
+tran 10p 20n 0 10p
+.endc
+.end
+"""
+
+
+def test_kit_dantenna_stops_the_transient(tmp_path):
+    tt = next(c for c in characterise.corners() if c.name == "tt")
+    folder = tmp_path / "dantenna"
+    try:
+        characterise.simulate(DANTENNA.format(header=characterise.header(tt)), folder)
+    except characterise.CharError:
+        pass
+    assert "Timestep too small" in (folder / "deck.log").read_text()
+
+
+def test_dc_only_cuts_the_search():
+    body = study.adapt(study.read_deck(ROOT / "benches" / "down.sp"), "imshift_down", PORTS)
+    cut = study.dc_only(body)
+    assert "op\n" in cut and "tran " not in cut and cut.rstrip().endswith(".end")
+    assert "echo \"static_a0_na = $&static_a0_na\"" in cut
+
+
+def test_dc_only_needs_the_search():
+    with pytest.raises(study.StudyError, match="no search"):
+        study.dc_only("op\n.endc\n.end\n")

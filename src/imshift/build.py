@@ -2,13 +2,13 @@
 from pathlib import Path
 
 from . import checks, draw, template as template_
-from .cells import dvf4, dvf4en, halflatch, iso, pass_, std, tap
+from .cells import decap, down, dvf4, dvf4en, halflatch, iso, pass_, std, tap
 
-CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch)}
+CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch, down, decap)}
 # the converters that the sizing loop sweeps
 CONVERTERS = {module.NAME: module for module in (dvf4, std, pass_, halflatch)}
 # the cells drawn from a sizing table, whose schematics are written from it
-SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en, pass_, halflatch)}
+SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en, pass_, halflatch, down, decap)}
 # circuits that the study draws and measures, never library cells
 STUDY = {dvf4.CORE.NAME: dvf4.CORE}
 
@@ -37,7 +37,9 @@ def layout_of(name, template=None, sizes=None):
 
 def check(name, layout, cell, template, pad_metal):
     """Refuses a slice whose metal comes too close to the pad at the pad edge."""
-    pin = "X" if "X" in module(name).PORTS else None
+    drawing = module(name)
+    pad_pin = getattr(drawing, "PAD_PIN", "X")
+    pin = pad_pin if pad_pin in drawing.PORTS else None
     problems = checks.pad_edge_clearance(layout, cell, pad_metal, template["pins.X"], pin=pin)
     if problems:
         raise draw.RuleError("\n".join(problems))

@@ -144,11 +144,12 @@ class Cell:
     outputs: dict   # pin: (rail, function)
     role: str
     enable: str = None
+    direction: str = "LH"   # level_shifter_type: LH up, HL down
 
 
 def cell_of(module):
     return Cell(module.NAME, module.PORTS, dict(module.INPUTS), dict(module.OUTPUTS), module.ROLE,
-                getattr(module, "ENABLE", None))
+                getattr(module, "ENABLE", None), getattr(module, "DIRECTION", "LH"))
 
 
 def states(cell):
@@ -418,16 +419,22 @@ def simulate(deck, folder, kit=tech.KIT, files=None):
 
 # figures from the raw results
 
-def edge_figures(raw, edge, corner, load_pf, window, vout):
+def edge_figures(raw, edge, corner, load_pf, window, vout, lead_ns=0.0):
     """Delay and transition in ns, and the energy in pJ that the supplies deliver over the
-    edge's window less the load's C V^2 on a rising output; leakage is taken off later."""
+    edge's window less the load's C V^2 on a rising output; leakage is taken off later.
+
+    lead_ns is the time the input takes from the start of its ramp to its delay threshold. A delay
+    down to minus that is kept: imshift_down's hv inverter on VDD switches while A, on the VDDH
+    level, is still far below VDDH/2, so on a slow ramp X crosses VDD/2 first."""
     end = raw[f"end_{edge}"]
     target = vout if edge == "rise" else 0.0
     if abs(end - target) > SETTLED * vout:
         raise CharError(f"output at {end:.4g} V, not {target:g} V, {window:.4g} ns after the {edge} edge began")
-    for name in ("delay", "transition"):
-        if raw[f"{name}_{edge}"] <= 0:
-            raise CharError(f"{name} of the {edge} edge is {raw[f'{name}_{edge}']:.4g} s, not positive")
+    if raw[f"transition_{edge}"] <= 0:
+        raise CharError(f"transition of the {edge} edge is {raw[f'transition_{edge}']:.4g} s, not positive")
+    if raw[f"delay_{edge}"] <= -lead_ns * 1e-9:
+        raise CharError(f"delay of the {edge} edge is {raw[f'delay_{edge}']:.4g} s, before the input's ramp "
+                        f"began {lead_ns:.4g} ns ahead of its threshold")
     # sources deliver negative current; charge in C, energy in J
     energy = -(corner.vdd * raw[f"qvdd_{edge}"] + corner.vddh * raw[f"qvddh_{edge}"])
     if edge == "rise":
@@ -560,7 +567,8 @@ def execute(job, kit=tech.KIT):
     figures = {"window_ns": window}
     for edge in ("rise", "fall"):
         try:
-            figures[edge] = edge_figures(raw, edge, corner, load, window, vout)
+            figures[edge] = edge_figures(raw, edge, corner, load, window, vout,
+                                         DELAY_AT * slew / (SLEW_HIGH - SLEW_LOW))
         except CharError as error:
             raise CharError(f"{job.folder}: {error}") from None
     return figures

@@ -151,14 +151,14 @@ def main(argv=None):
                 raise study.StudyError("--jobs must be at least 1")
             found = study.study(characterise.corners(), build.CELLS["imshift_std"].PORTS, args.jobs,
                                 kit_cell=args.kit_cell)
-            tables, runs, points, chosen, passed_over, enable = found
+            tables, runs, points, chosen, passed_over, enable, down = found
             plot = Path(args.plot)
             study.plot(points, plot)
             print(f"imshift: wrote {plot}")
             page = Path(args.page)
             page.parent.mkdir(parents=True, exist_ok=True)
             page.write_text(study.page(characterise.corners(), tables, runs, points, chosen, passed_over,
-                                       plot.relative_to(page.parent), enable))
+                                       plot.relative_to(page.parent), enable, down))
             print(f"imshift: wrote {page}")
         elif args.command == "size":
             if args.jobs is not None and args.jobs < 1:

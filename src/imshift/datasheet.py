@@ -3,8 +3,7 @@ from . import liberty
 from .characterise import CharError
 from .verilog import LOAD_PF, SLEW_NS
 
-SUPPLIES = {"VDD": "1.2 V core supply, input side", "VDDH": "3.3 V I/O supply, output side",
-            "VSS": "common ground"}
+SUPPLIES = {"VDD": "1.2 V core supply", "VDDH": "3.3 V I/O supply", "VSS": "common ground"}
 
 
 def rst_table(header, rows):

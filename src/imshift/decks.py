@@ -19,6 +19,10 @@ KINDS = tuple(FIGURES)
 # state with VDD at 0 V and EN low
 ENABLE_FIGURES = {**FIGURES, "supply": ("static_max_na", "reverse_na", "reverse_signed_na", "static_off_na",
                                         "x_off_mv", "vddl_min_mv")}
+# the supply deck of a level-down shifter searches the core supply, on which X swings
+DOWN_FIGURES = {**FIGURES, "supply": ("static_a0_na", "static_a1_na", "reverse_na", "reverse_signed_na",
+                                      "vdd_min_mv")}
+DIRECTIONS = ("up", "down")
 
 
 class DeckError(RuntimeError):
@@ -31,9 +35,12 @@ class Converter:
     cell: str
     benches: dict
     enable: str = None
+    direction: str = "up"
 
     def figures(self, kind):
         """What the converter's deck of this kind prints, in order."""
+        if self.direction == "down":
+            return DOWN_FIGURES[kind]
         return (ENABLE_FIGURES if self.enable else FIGURES)[kind]
 
     def bench(self, kind):
@@ -65,7 +72,7 @@ def load(path=TABLE):
         where = f"{path}: converter {short}"
         if not isinstance(entry, dict):
             raise DeckError(f"{where} is not a table")
-        unknown = sorted(set(entry) - {"cell", "enable", *KINDS})
+        unknown = sorted(set(entry) - {"cell", "enable", "direction", *KINDS})
         if unknown:
             raise DeckError(f"{where} has unknown keys {', '.join(unknown)}")
         for key in ("cell", *KINDS):
@@ -81,7 +88,12 @@ def load(path=TABLE):
         enable = entry.get("enable")
         if enable is not None and (not isinstance(enable, str) or not re.fullmatch(r"[A-Z][A-Z0-9]*", enable)):
             raise DeckError(f"{where}: enable = {enable!r} is not an upper-case pin name")
-        found[short] = Converter(short, entry["cell"], {kind: entry[kind] for kind in KINDS}, enable)
+        direction = entry.get("direction", "up")
+        if direction not in DIRECTIONS:
+            raise DeckError(f"{where}: direction = {direction!r} is not one of {', '.join(DIRECTIONS)}")
+        if direction == "down" and enable is not None:
+            raise DeckError(f"{where}: a level-down shifter with an enable has no deck")
+        found[short] = Converter(short, entry["cell"], {kind: entry[kind] for kind in KINDS}, enable, direction)
     return found
 
 

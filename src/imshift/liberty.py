@@ -41,11 +41,13 @@ def cell_lines(cell, corner, result, area):
         raise CharError(f"results of {result['cell']} at {result['corner']} given for {cell.name} at {corner.name}")
     lines = [f"  cell ({cell.name}) {{", f"    area : {area:.4f};"]
     if cell.role == "level_shifter":
-        lines += ["    is_level_shifter : true;", "    level_shifter_type : LH;"]
+        lines += ["    is_level_shifter : true;", f"    level_shifter_type : {cell.direction};"]
     elif cell.role == "isolation":
         lines += ["    is_isolation_cell : true;"]
     elif cell.role == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
+    elif cell.role == "decap":
+        lines += ["    is_decap_cell : true;", "    dont_touch : true;", "    dont_use : true;"]
     for name, kind in (("VDD", "primary_power"), ("VDDH", "primary_power"), ("VSS", "primary_ground")):
         lines += [f"    pg_pin ({name}) {{", f"      pg_type : {kind};", f"      voltage_name : {name};", "    }"]
     leakage = result["leakage"]

@@ -1,7 +1,8 @@
 # imshift
 
 Level-up shifters for IHP SG13G2, from the 1.2 V core to 3.3 V I/O, drawn as
-slices at the 80 um pitch of the kit's pad cells. Each slice is extracted,
+slices at the 80 um pitch of the kit's pad cells, with a level-down shifter and
+a decap slice beside them. Each slice is extracted,
 characterised and compared with the kit's own sg13g2_LevelUp, so an I/O team
 can pick the converter to tape out.
 
@@ -19,6 +20,8 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_dvf4en | X = A & EN, imshift_dvf4 with an enable on VDDH that holds X low, also with VDD at 0 V (`doc/dvf4en.rst`) | drawn, DRC and LVS clean, characterised at tt and ss |
 | imshift_pass | X = A, a rival: the pass-transistor converter of the paper's Figure 2 behind imshift_dvf4's lv input stage (`doc/pass.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; misses the static row with A low (52 uA at tt, 29 uA at ss; `signoff/pending`) |
 | imshift_halflatch | X = A, a rival: the pass-transistor half-latch converter with an lv input inverter (`doc/halflatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
+| imshift_down | X = A from 3.3 V to 1.2 V: A over padres at the pad edge, an hv inverter on VDD, an lv inverter, X at the core edge (`doc/down.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
+| imshift_decap | hv MOS capacitors from VDDH and VDD to VSS, no logic (`doc/decap.rst`) | drawn, DRC and LVS clean, Liberty (leakage); 1.29 pF on VDDH and 0.74 pF on VDD at tt |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
 `lib/` (two supplies, level-shifter and isolation attributes), Verilog models
@@ -39,7 +42,12 @@ finding R28). `benches/iso.sp` gives the clamp's static current in its four
 states. imshift_dvf4en's paper's bench holds EN high, and its second deck
 gives the worst static current of the four (A, EN) states, the VDDH current
 and the level of X with VDD at 0 V and A and EN low, and the lowest input
-supply with EN high. signoff runs them on the extracted netlists at tt and ss. Every locked row is met; the two
+supply with EN high. imshift_down has the same two decks turned round
+(`benches/down_pdp.sp` and `benches/down.sp`): four unit hv inverters on VDDH
+drive A, X drives four sg13g2_inv_1 on VDD, and its search lowers the core
+supply. `benches/decap.sp` gives the decap's leakage and the small-signal
+capacitance of each supply. signoff runs them on the extracted netlists at tt and ss. Every locked row is met but
+imshift_pass's static row with A low; the two
 goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
 
@@ -72,8 +80,11 @@ overstresses them, and our slices never drive it.
 ## Demonstrator
 
 `make demo` draws and signs off two tiles with `signoff run
-signoff/demo.toml`. imshift_row is the abutment array: the 196 ordered pairs
-of our seven slices, each plain or mirrored, in one row of 197 slices. imshift_demo
+signoff/demo.toml`. imshift_row is the abutment array: the 324 ordered pairs
+of our nine slices, each plain or mirrored, in nine stacked lines of 37
+slices, each line starting with the slice that ends the one before. Magic's
+extraction of one flat line grows with the square of its length (it had not
+finished after 24 minutes on all 325 slices in one line), hence the lines. imshift_demo
 is the acceptance tile, 800 x 222 um: eight imshift_dvf4 slices on eight
 sg13g2_IOPadAnalog pads with each X over its pad's padres, an imshift_tap
 slice at each end, and a core stub of eight rows of the kit's standard cells
@@ -115,10 +126,23 @@ while imshift_halflatch works down to 830 mV at tt and 820 mV at ss. The kit's c
 smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices against
 108 um2).
 
+imshift_down, the level-down shifter, meets every locked row. On its own
+decks, with the paper's bench turned round, its power-delay product is 0.39
+of the kit's sg13g2_LevelDown at tt and 0.41 at ss (1532 against 3924 aJ,
+1034 against 2551 aJ), with the kit cell's secondary protection dropped and
+padres driven, which is where our slice meets the pad. Its fall is the faster
+(216 against 353 ps at tt), its rise the slower (82 against 68 ps), and it
+swings down to a core supply of 570 mV at tt and 500 mV at ss, against 620
+and 550 mV. The kit's lv output inverter is about twice ours, so ours is for
+loads of a few gates. With its protection, the kit cell stops every ngspice
+transient in a diode model that the kit states for reverse bias only, so only
+its DC figures are given there (`doc/down.rst`).
+
 The figures, the runs that made them and a plot of delay and energy against
 input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
 from the last `make signoff` run and from our own decks, `benches/std_pdp.sp`
-and `benches/std.sp`, run unchanged on the kit's cell as `signoff extract signoff/kitref.toml` gives it
+and `benches/std.sp`, run unchanged on the kit's sg13g2_LevelUp as `signoff extract signoff/kitref.toml`
+gives it, and `benches/down_pdp.sp` and `benches/down.sp` on the kit's sg13g2_LevelDown
 (figures above: `make signoff` then `make study`, corners tt and ss, vectors of
 seed 1). CI runs `make study` on what it has just built and fails when the
 committed page differs from the one it writes.
@@ -126,7 +150,8 @@ committed page differs from the one it writes.
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
 given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
-`doc/std.rst`, `doc/iso.rst`, `doc/dvf4en.rst`, `doc/pass.rst` and `doc/halflatch.rst`, and the design review table in
+`doc/std.rst`, `doc/iso.rst`, `doc/dvf4en.rst`, `doc/pass.rst`, `doc/halflatch.rst`, `doc/down.rst` and
+`doc/decap.rst`, and the design review table in
 `doc/design_review.rst`.
 
 ## Set-up
@@ -142,15 +167,15 @@ Debian packages with apt and the package with pip):
 ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
 its Python dependencies, klayout and matplotlib (for the study's plot).
 Other targets: `make demo` draws imshift_row and imshift_demo and signs them
-off (about 4 min on eight cores with 197 slices in the row), `make schematics` rewrites the converters' schematics from
+off (about 5 min on eight cores), `make schematics` rewrites the converters' schematics from
 their sizing tables, `make size` runs the sizing loop, rewrites
 `doc/sizing.rst` and `doc/sizing_rivals.rst` and, where its choices hold, the tables and the schematics
 (then `make lib` rebuilds the views), `make gds` draws the slices into `build/gds`, `make lef`
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (the
-characterisation took 110 s with eight runs at a time on this landing). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 4 min on eight cores, the bare DVF4 core's extraction and runs included). `make test` extracts first, because the bench
+characterisation took 141 s with eight runs at a time on this landing). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
+(about 5 min on eight cores, the bare DVF4 core's and the kit's sg13g2_LevelDown extractions and runs included). `make test` extracts first, because the bench
 tests simulate the extracted converters a second time: energy from one rise
 and one fall, static and reverse current at the end of a 200 ns hold in a
 transient, and the lowest input supply from `benches/sizing/vddl_sweep.py`.
