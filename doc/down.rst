@@ -132,11 +132,12 @@ load follows VDD in that search.
      - stretch
 
 With A high, X holds the lv gates of the load at VDD, and their gate leakage
-flows through the cell's VDD pin: at tt the static current is 0.147 nA with
-the load and 0.063 nA with X open. Most of the energy is the driver's: A
+flows through the cell's VDD pin: in the runs of
+``tests/test_down_bench.py`` at tt the static current is 0.147 nA with the load
+and 0.063 nA with X open. Most of the energy is the driver's: A
 swings 3.3 V on the thick-oxide gates of MN and MP, which the ideal translator
-of the base does not load. The cell's own supplies take 22.8 fJ a transition
-at tt.
+of the base does not load. The cell's own supplies take 20.8 fJ a transition
+at tt (cell_energy_fj of the same run).
 
 Characterisation and views
 --------------------------
