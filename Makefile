@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso imshift_dvf4en imshift_pass imshift_halflatch imshift_down imshift_decap
 APT_PACKAGES = make patch
 
-.PHONY: all setup schematics gds lef extract views lib signoff study size demo test
+.PHONY: all setup schematics gds lef extract views lib signoff study size converge demo test
 
 # sign-off first, because the study page reads its figures
 all:
@@ -60,12 +60,18 @@ size:
 	$(PYTHON) -m imshift.cli size pass halflatch --page doc/sizing_rivals.rst
 	$(PYTHON) -m imshift.cli schematic
 
+# the convergence table of the decks' and the characteriser's transient settings, doc/benches.rst;
+# the chosen settings are then written into benches/converter_deck.py and src/imshift/characterise.py
+converge: extract
+	$(PYTHON) -m imshift.cli converge
+
 # the abutment array and the demonstrator tile, drawn, then signed off with density
 demo:
 	$(PYTHON) -m imshift.cli row
 	$(PYTHON) -m imshift.cli demo
 	signoff run signoff/demo.toml
 
-# whole files to a worker, so that a module's shared runs are made once; one worker a core
-test: extract
+# after make signoff: the bench tests read its figures and check its netlists against build/extracted.
+# Whole files to a worker, so that a module's shared runs are made once; one worker a core
+test:
 	$(PYTHON) -m pytest -q -n $$(nproc) --dist loadfile tests

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 This table follows findings of *the design review of the plan* (R1 to R19 of
-its first two rounds, R20 to R25 of its third, and R26 to R29 of its fourth) into *the imshift
+its first two rounds, R20 to R25 of its third, R26 to R29 of its fourth, and R30, R31 and R34 of
+its fifth, whose R32 and R33 are not followed here yet) into *the imshift
 architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -601,6 +602,78 @@ and the lowest input supply.
        files to a worker (``--dist loadfile``) on every core.
      - The two-core CI time of the landing that split the decks, in its
        closing note.
+   * - R30
+     - CI runs ``make signoff`` and then ``make test``, but ``make test``
+       extracted again, and extraction rewrites an unchanged netlist with a
+       new file time. A reader that refused a values file older than its
+       netlist would then fail every test on every landing.
+     - high
+     - CI runs ``make signoff`` before ``make test``, and ``make test`` no
+       longer extracts. The tests take each deck's figure from
+       ``build/signoff/imshift/spec/values.csv`` through ``imshift.values``,
+       which compares signoff's copy of each netlist
+       (``build/signoff/imshift/netlists``) with ``build/extracted`` by
+       content, never by file time, and the second simulation runs on that
+       copy. The study's agreement runs use the same copies.
+     - ``tests/test_values.py``: test_netlist_extracted_again_unchanged_passes
+       (same content, newer file), test_netlist_with_a_device_changed_fails,
+       test_missing_netlist_fails; ``.ci/run`` on a clean clone, which runs
+       the tests after signoff.
+   * - R31
+     - signoff writes to values.csv only figures that have a [[spec]] row, so
+       direct_rise_ps, direct_fall_ps, cell_energy_fj and reverse_signed_na
+       existed only in run logs, the half-latch's strict expected failure
+       would pass on a missing figure, and a sigma/mean row writes one value.
+     - high
+     - Ten stretch rows in ``signoff/imshift.toml`` (the direct delays of
+       DVF4 and the down shifter, DVF4's cell energy, and reverse_signed_na of
+       dvf4, std, pass, halflatch and down), so that every figure a test or
+       the study reads has a row. The reader raises ``ValuesError``, which is
+       no AssertionError, on a figure without a row, a row without its value
+       at the corner, a missing, garbled or doubled value and a netlist that
+       differs, each message naming ``make signoff``; every listed miss
+       carries ``raises=AssertionError``, so no expected failure accepts a
+       reader error. The mismatch table's rows come with the Monte Carlo
+       runs (study:monte_carlo in ``signoff/pending``).
+     - ``tests/test_values.py``: test_figure_with_no_row_fails,
+       test_row_without_the_figure_at_the_corner_fails,
+       test_garbled_values_file_fails,
+       test_every_figure_the_study_reads_has_a_row,
+       test_figure_of_a_second_simulation_has_a_stretch_row,
+       test_missing_values_file_under_a_listed_miss (a missing values file
+       under a listed miss fails with ``raises=AssertionError`` and passes
+       as an expected failure without it) and
+       test_every_listed_miss_takes_only_an_assertion.
+   * - R34
+     - The plan's time cut assumed a paper's bench 1.7 to 3.7 times faster,
+       but both of its trials missed their own bounds (a 20 ps cap gave
+       +0.74 % energy at ss; trtol 1 at a 100 ps cap gave +1.56 ps on the
+       fall at tt and +7.6 ps direct rise and +1.4 % energy at ss), and the
+       2 ps cap that met them ran 5 times slower.
+     - high
+     - ``imshift converge`` (``make converge``) writes ``doc/benches.rst``:
+       each deck kind and the characteriser's transients run at the reference
+       (1 ps cap, trtol 1) and at candidates on every converter at tt and ss,
+       and the fastest admissible setting is written into
+       ``benches/converter_deck.py`` and ``src/imshift/characterise.py``.
+       The decks take a 200 ps cap with trtol 1 and chgtol 1e-16 (the
+       paper's bench within 0.70 ps and 0.48 % of the reference, 80 s of one
+       core against 298 s at the old 10 ps cap), except the down shifter's
+       bench, whose 200 ps cap missed by +0.516 % energy at ss and which
+       takes 100 ps. The old 10 ps cap missed by +1.16 % energy (DVF4 at ss).
+       No characteriser candidate with trtol 1 was admissible short of a
+       2 ps cap, three times the old rule's time, because the 10 % and 90 %
+       crossings of the output's tails moved by 1 to 8 ps; a 20 ps cap with
+       trtol 0.1 and chgtol 1e-16 is admissible (0.77 ps, 0.39 %) at half the
+       old rule's time.
+     - ``doc/benches.rst``; ``tests/test_converge.py`` (the pick, with bounds
+       just past and just inside, two admissible settings in both orders, a
+       missing reference and garbled figures; the page's choices are the
+       settings in use; the lowest supply and the static figures against the
+       reference at one point); test_delay_against_the_reference and
+       test_energy_against_two_edges in ``tests/test_benches.py`` and
+       ``tests/test_down_bench.py`` (one rise and one fall at the reference
+       setting); the two-core CI times in the closing note.
 
 Before and after the split
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

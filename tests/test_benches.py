@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import decks, sizes, tech
+from imshift import converge, decks, sizes, tech, values
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "converter_deck.py"
@@ -161,7 +161,7 @@ def test_iso_static_max_picks_the_worst_state(tmp_path, worst):
     assert run_control(tmp_path, lines, ["static_max_na"]) == {"static_max_na": pytest.approx(5.0)}
 
 
-# one run of each converter deck at tt, outside signoff, for the second measurements
+# signoff's figures at tt and the netlists it simulated, for the second measurements
 
 HEADER = """* {title}
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -183,47 +183,32 @@ def ngspice(folder, name, text):
     return {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", process.stdout, re.MULTILINE)}
 
 
-RUNS = {}
 MODELS = tech.kit_root() / "libs.tech" / "ngspice" / "models"
+SIGNOFF = values.Run(ROOT)
 
 
-def extracted(cell):
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert netlist.is_file(), "run make extract (make test does) before the tests"
-    return netlist
+def signed(short, kind, name):
+    """signoff's figure of one of a converter's decks at tt."""
+    return SIGNOFF.figure(f"{CONVERTERS[short].bench(kind)}.{name}", "tt")
 
 
-def deck_at_tt(short, kind, folder):
-    """The figures of one of a converter's decks at tt, run once for the module."""
-    if (short, kind) not in RUNS:
-        converter = CONVERTERS[short]
-        deck = (ROOT / converter.path(kind)).read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-        title, body = deck.split("\n", 1)
-        text = HEADER.format(title=title[2:], models=MODELS, netlist=extracted(converter.cell)) + body
-        RUNS[short, kind] = ngspice(folder, f"{converter.bench(kind)}.sp", text)
-    return RUNS[short, kind]
-
-
-@pytest.fixture(scope="module")
-def dvf4_tt(tmp_path_factory):
-    return deck_at_tt("dvf4", "pdp", tmp_path_factory.mktemp("dvf4_tt"))
-
-
-def test_direct_and_subtracted_delay_agree(dvf4_tt):
+def test_direct_and_subtracted_delay_agree():
     # the two measurements differ by the driver and the load, not by a factor of 2 or a swap
-    assert dvf4_tt["rise_ps"] == pytest.approx(dvf4_tt["direct_rise_ps"], rel=0.25)
-    assert dvf4_tt["fall_ps"] == pytest.approx(dvf4_tt["direct_fall_ps"], rel=0.25)
+    assert signed("dvf4", "pdp", "rise_ps") == pytest.approx(signed("dvf4", "pdp", "direct_rise_ps"), rel=0.25)
+    assert signed("dvf4", "pdp", "fall_ps") == pytest.approx(signed("dvf4", "pdp", "direct_fall_ps"), rel=0.25)
 
 
 # Until the sizing loop this was a listed miss (2.2 times at the first sizing, whose slow rise drew
 # crowbar current through the load); at the chosen sizing it passes.
-def test_cell_energy_within_a_factor_of_two_thirds(dvf4_tt):
-    assert dvf4_tt["cell_energy_fj"] == pytest.approx(dvf4_tt["energy_fj"], rel=0.33)
+def test_cell_energy_within_a_factor_of_two_thirds():
+    assert signed("dvf4", "pdp", "cell_energy_fj") == pytest.approx(signed("dvf4", "pdp", "energy_fj"), rel=0.33)
 
 
-# one rise and one fall of A on the paper's bench, base subtracted, written apart from the deck
+# One rise and one fall of A on the paper's bench, base subtracted, written apart from the deck and run
+# at the convergence table's reference setting. The driver is signoff's extraction of sg13g2_inv_4,
+# which its run of the deck used.
 EDGES = """
-.include {stdcells}
+.include {driver}
 Vvec vec 0 pwl(0 1.2 4n 1.2 4.02n 0 8n 0 8.02n 1.2)
 Vdrv drv 0 1.2
 XDRV a vec drv 0 sg13g2_inv_4
@@ -237,9 +222,9 @@ XDRV_B a_b vec drv_b 0 sg13g2_inv_4
 Etrans x_b 0 a_b 0 2.75
 Vload_b load_b 0 3.3
 {load_b}
-.control
+{option}.control
 set num_threads=1
-tran 10p 12n 0 10p
+{tran}
 meas tran q_drv integ i(vdrv) from=2n to=12n
 meas tran q_cell_l integ i(vcell_l) from=2n to=12n
 meas tran q_cell_h integ i(vcell_h) from=2n to=12n
@@ -248,6 +233,15 @@ meas tran q_drv_b integ i(vdrv_b) from=2n to=12n
 meas tran q_load_b integ i(vload_b) from=2n to=12n
 let edges_fj = -(1.2 * (q_drv - q_drv_b + q_cell_l) + 3.3 * (q_cell_h + q_load - q_load_b)) / 2 * 1e15
 echo "edges_fj = $&edges_fj"
+* X rises on the vector's fall at 4 ns and falls on its rise at 8 ns; the load output inverts X
+meas tran t_out_r when v(y1)=1.65 fall=1 from=4n to=8n
+meas tran t_base_r when v(yb1)=1.65 fall=1 from=4n to=8n
+meas tran t_out_f when v(y1)=1.65 rise=1 from=8n to=12n
+meas tran t_base_f when v(yb1)=1.65 rise=1 from=8n to=12n
+let rise_ps = (t_out_r - t_base_r) * 1e12
+let fall_ps = (t_out_f - t_base_f) * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
 .endc
 .end
 """
@@ -259,7 +253,7 @@ def load(tag, out, node, supply):
                    for k in range(1, 5))
 
 
-def static_correction_fj(short, folder):
+def static_correction_fj(short):
     """The static energy a transition carries in the deck beyond the two-edge run, in fJ.
 
     The two-edge run holds X low for 3 ns and high for 2 ns a transition (2 to 12 ns); the deck holds
@@ -267,14 +261,45 @@ def static_correction_fj(short, folder):
     supply deck is taken as drawn from VDDH: imshift_pass's static path runs from VDDH to VSS, and the
     other converters' static figures at tt (at most 0.84 nA) make the whole correction under 1e-4 of
     their energy figures."""
-    static = deck_at_tt(short, "supply", folder)
     pattern = converter_deck.bits()
     period = 4e-9
     vec_high = (sum(pattern) + pattern[-1]) * period
     vec_low = 101 * period - vec_high
     per = converter_deck.transitions(pattern)
-    extra = (static["static_a0_na"] * (vec_high / per - 3e-9) + static["static_a1_na"] * (vec_low / per - 2e-9))
+    extra = (signed(short, "supply", "static_a0_na") * (vec_high / per - 3e-9)
+             + signed(short, "supply", "static_a1_na") * (vec_low / per - 2e-9))
     return 3.3 * extra * 1e-9 * 1e15
+
+
+EDGE_RUNS = {}
+
+
+def reference_control(setting=converge.REFERENCE, stop="12n"):
+    """The option line and the tran line of the convergence table's reference setting."""
+    option = setting.option()
+    return {"option": option + "\n" if option else "", "tran": setting.tran(stop)}
+
+
+def edges(short, folder):
+    if short not in EDGE_RUNS:
+        cell = CONVERTERS[short].cell
+        text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=SIGNOFF.netlist(cell))
+                + EDGES.format(driver=SIGNOFF.netlist("sg13g2_inv_4"), cell=cell, load=load("L", "y", "x", "load"),
+                               load_b=load("LB", "yb", "x_b", "load_b"), **reference_control()))
+        EDGE_RUNS[short] = ngspice(folder, "edges.sp", text)
+    return EDGE_RUNS[short]
+
+
+@pytest.mark.parametrize("short", PLAIN)
+def test_delay_against_the_reference(tmp_path_factory, short):
+    # signoff's delays at the chosen setting against one edge of each at the reference. The convergence
+    # table holds the two within 1 ps on the whole deck; the edges here follow 4 ns of steady input
+    # where the deck's follow its vectors, hence 2 ps. Rise and fall differ by over 50 ps on every
+    # converter, so a swapped edge shows, as does a factor of 2.
+    found = edges(short, tmp_path_factory.mktemp(f"{short}_edges"))
+    assert abs(found["rise_ps"] - found["fall_ps"]) > 50
+    assert signed(short, "pdp", "rise_ps") == pytest.approx(found["rise_ps"], abs=2.0)
+    assert signed(short, "pdp", "fall_ps") == pytest.approx(found["fall_ps"], abs=2.0)
 
 
 @pytest.mark.parametrize("short", PLAIN)
@@ -284,15 +309,9 @@ def test_energy_against_two_edges(tmp_path_factory, short):
     # total, and the driver's part (1.5 % on DVF4, 3.1 % on std). imshift_pass draws 52 uA with X
     # low, and the deck holds X low 3.86 ns a transition against the two-edge run's 3 ns: 148 fJ of
     # its 1030 fJ, which the correction adds.
-    figures = deck_at_tt(short, "pdp", tmp_path_factory.mktemp(short))
-    cell = CONVERTERS[short].cell
-    stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=extracted(cell))
-            + EDGES.format(stdcells=stdcells, cell=cell, load=load("L", "y", "x", "load"),
-                           load_b=load("LB", "yb", "x_b", "load_b")))
-    found = ngspice(tmp_path_factory.mktemp(f"{short}_edges"), "edges.sp", text)
-    correction = static_correction_fj(short, tmp_path_factory.mktemp(f"{short}_static"))
-    assert figures["energy_fj"] == pytest.approx(found["edges_fj"] + correction, rel=0.01)
+    found = edges(short, tmp_path_factory.mktemp(f"{short}_edges"))
+    correction = static_correction_fj(short)
+    assert signed(short, "pdp", "energy_fj") == pytest.approx(found["edges_fj"] + correction, rel=0.01)
 
 
 # The second simulation of the static and reverse figures: A held by an ideal source at 0 for
@@ -334,7 +353,7 @@ def hold(short, folder):
     if short not in HOLDS:
         cell = CONVERTERS[short].cell
         text = (HEADER.format(title="static current at the end of each hold", models=MODELS,
-                              netlist=extracted(cell))
+                              netlist=SIGNOFF.netlist(cell))
                 + HOLD.format(cell=cell, load=load("L", "y", "sx", "load")))
         HOLDS[short] = ngspice(folder, "hold.sp", text)
     return HOLDS[short]
@@ -345,12 +364,11 @@ def test_static_against_the_end_of_a_hold(tmp_path_factory, short):
     # R8: the operating points against the end of a 200 ns hold. The two input states differ by
     # more than a third at tt on both converters, so 10 % catches them swapped as well as a
     # factor of 2.
-    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
     found = hold(short, tmp_path_factory.mktemp(f"{short}_hold"))
     low, high = found["static_a0_na"], found["static_a1_na"]
     assert abs(low - high) > 0.25 * max(low, high)
-    assert figures["static_a0_na"] == pytest.approx(low, rel=0.1)
-    assert figures["static_a1_na"] == pytest.approx(high, rel=0.1)
+    assert signed(short, "supply", "static_a0_na") == pytest.approx(low, rel=0.1)
+    assert signed(short, "supply", "static_a1_na") == pytest.approx(high, rel=0.1)
 
 
 @pytest.mark.parametrize("short", PLAIN)
@@ -358,25 +376,23 @@ def test_reverse_against_the_end_of_a_hold(tmp_path_factory, short):
     # Into the 1.2 V network: the VDD pin with A low, the VDD and A pins with A high.
     # Both converters give a negative worse state at tt (the network delivers
     # current), so reverse_na is clipped to zero there.
-    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
     found = hold(short, tmp_path_factory.mktemp(f"{short}_hold"))
     worse = max(found["reverse_a0_na"], found["reverse_a1_na"])
-    assert figures["reverse_signed_na"] == pytest.approx(worse, rel=0.1)
-    assert figures["reverse_na"] == pytest.approx(max(worse, 0.0), rel=0.1, abs=1e-6)
+    assert signed(short, "supply", "reverse_signed_na") == pytest.approx(worse, rel=0.1)
+    assert signed(short, "supply", "reverse_na") == pytest.approx(max(worse, 0.0), rel=0.1, abs=1e-6)
 
 
 # the schematic sweep of benches/sizing, run on the extracted netlist
 def test_lowest_supply_against_the_sweep(tmp_path_factory, monkeypatch):
-    figures = deck_at_tt("dvf4", "supply", tmp_path_factory.mktemp("dvf4"))
     folder = tmp_path_factory.mktemp("sweep")
     monkeypatch.setattr(vddl_sweep, "ROOT", folder)
     monkeypatch.setattr(vddl_sweep, "BUILD", folder / "build" / "sizing")
     monkeypatch.setenv("PDK", tech.KIT)
     converter = vddl_sweep.CONVERTERS["dvf4"]
     row = vddl_sweep.sweep(vddl_sweep.CORNERS["tt"], converter, None, "extracted",
-                           netlist=extracted(converter.cell))
+                           netlist=SIGNOFF.netlist(converter.cell))
     assert row["failures"] == []
-    assert figures["vddl_min_mv"] == pytest.approx(row["vddl_min_mv"], abs=20)
+    assert signed("dvf4", "supply", "vddl_min_mv") == pytest.approx(row["vddl_min_mv"], abs=20)
 
 
 # imshift_dvf4en powered down: VDD at 0 V, A and EN low, an operating point written apart from the deck
@@ -401,13 +417,12 @@ echo "x_mv = $&x_mv"
 
 
 def test_powered_down_against_an_operating_point(tmp_path_factory):
-    figures = deck_at_tt("dvf4en", "supply", tmp_path_factory.mktemp("dvf4en"))
     cell = CONVERTERS["dvf4en"].cell
-    text = (HEADER.format(title="powered down", models=MODELS, netlist=extracted(cell))
+    text = (HEADER.format(title="powered down", models=MODELS, netlist=SIGNOFF.netlist(cell))
             + POWERED_DOWN.format(cell=cell, load=load("L", "y", "px", "load")))
     found = ngspice(tmp_path_factory.mktemp("dvf4en_off"), "off.sp", text)
-    assert figures["static_off_na"] == pytest.approx(found["vddh_na"], rel=0.1)
-    assert figures["x_off_mv"] == pytest.approx(found["x_mv"], rel=0.1)
+    assert signed("dvf4en", "supply", "static_off_na") == pytest.approx(found["vddh_na"], rel=0.1)
+    assert signed("dvf4en", "supply", "x_off_mv") == pytest.approx(found["x_mv"], rel=0.1)
     # both are far under their rows (100 nA, 100 mV), so a sign or a unit off by 1e3 still shows
     assert 0 < found["vddh_na"] < 1 and abs(found["x_mv"]) < 1
 
@@ -439,14 +454,14 @@ echo "high_na = $&high_na"
 
 @pytest.mark.parametrize("short", ["pass", "halflatch"])
 def test_rival_static_against_operating_points(tmp_path_factory, short):
-    figures = deck_at_tt(short, "supply", tmp_path_factory.mktemp(short))
     cell = CONVERTERS[short].cell
-    text = (HEADER.format(title="static current at two operating points", models=MODELS, netlist=extracted(cell))
+    text = (HEADER.format(title="static current at two operating points", models=MODELS,
+                          netlist=SIGNOFF.netlist(cell))
             + OPERATING_POINTS.format(cell=cell, load=load("L", "y", "ox", "load")))
     found = ngspice(tmp_path_factory.mktemp(f"{short}_op"), "op.sp", text)
     # the two states differ by far more than a factor of 2 in both cells, so a swap shows
-    assert figures["static_a0_na"] == pytest.approx(found["low_na"], rel=0.1)
-    assert figures["static_a1_na"] == pytest.approx(found["high_na"], rel=0.1)
+    assert signed(short, "supply", "static_a0_na") == pytest.approx(found["low_na"], rel=0.1)
+    assert signed(short, "supply", "static_a1_na") == pytest.approx(found["high_na"], rel=0.1)
     assert abs(found["low_na"] - found["high_na"]) > 0.5 * max(found["low_na"], found["high_na"])
 
 
@@ -470,19 +485,18 @@ echo "off_na = $&off_na"
 
 
 def halflatch_reverse_pair(tmp_path_factory):
-    figures = deck_at_tt("halflatch", "supply", tmp_path_factory.mktemp("halflatch"))
     size = sizes.load("imshift_halflatch").devices["MN1"]
-    text = (HEADER.format(title="the pass device alone", models=MODELS, netlist=extracted("imshift_halflatch"))
+    text = (HEADER.format(title="the pass device alone", models=MODELS, netlist=SIGNOFF.netlist("imshift_halflatch"))
             + PASS_DEVICE.format(w=size["w"], l=size["l"], nf=size["nf"]))
     found = ngspice(tmp_path_factory.mktemp("halflatch_pass"), "pass.sp", text)
-    return figures["reverse_signed_na"], found["off_na"]
+    return signed("halflatch", "supply", "reverse_signed_na"), found["off_na"]
 
 
 # A listed miss: at tt the deck gives reverse_signed_na -0.250 nA and MN1 alone 3.5e-7 nA. The deck's
 # figure is the net current of the VDD pin (and of A while it is high), in which the input inverter's
 # own leakage drawn from VDD outweighs MN1's off current by six orders, so the two differ in sign.
-@pytest.mark.xfail(strict=True, reason="listed miss: the VDD pin's net current is the input inverter's "
-                   "leakage, not the pass device's off current")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the VDD pin's net current is the "
+                   "input inverter's leakage, not the pass device's off current")
 def test_halflatch_reverse_against_the_pass_device_alone(tmp_path_factory):
     deck, alone = halflatch_reverse_pair(tmp_path_factory)
     assert deck == pytest.approx(alone, rel=0.5)

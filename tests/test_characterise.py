@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import build, characterise as ch, datasheet, liberty, tech, verilog
+from imshift import build, characterise as ch, datasheet, liberty, tech, values, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.limits.toml")}
@@ -157,9 +157,9 @@ def test_worst_refuses_shapes_and_nothing():
         ch.worst([])
 
 
-@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
-def test_greatest_capacitance_in_either_order(values):
-    assert ch.greatest(values, "capacitance") == 2.0
+@pytest.mark.parametrize("capacitances", [[1.0, 2.0], [2.0, 1.0]])
+def test_greatest_capacitance_in_either_order(capacitances):
+    assert ch.greatest(capacitances, "capacitance") == 2.0
 
 
 def test_greatest_of_nothing():
@@ -286,8 +286,7 @@ echo "second down $&down"
 
 def second_delays(tmp_path, deck, cell):
     """The 50 % delays of the output's rise and fall in ns from a second-simulation deck."""
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    assert netlist.is_file(), "run make extract (make test does) before the tests"
+    netlist = values.Run(ROOT).netlist(cell)
     models = tech.kit_root() / "libs.tech" / "ngspice" / "models"
     (tmp_path / "second.sp").write_text(deck.format(models=models, netlist=netlist))
     shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)

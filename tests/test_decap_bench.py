@@ -7,12 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from imshift import build, checks, draw, sizes, tech, template
+from imshift import build, checks, draw, sizes, tech, template, values
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "decap.sp"
 LAYOUT = ROOT / "build" / "gds" / "imshift_decap.gds"
-NETLIST = ROOT / "build" / "extracted" / "imshift_decap.spice"
+SIGNOFF = values.Run(ROOT)
 MODELS = tech.kit_root() / "libs.tech" / "ngspice" / "models"
 LIMIT_NA = 100
 FIGURES = ("leakage_na", "cap_vdd_pf", "cap_vddh_pf")
@@ -183,12 +183,9 @@ def hand_capacitance(areas):
     return found
 
 
-@pytest.fixture(scope="module")
-def extracted_tt(tmp_path_factory):
-    assert NETLIST.is_file(), f"{NETLIST} does not exist: run signoff extract on imshift_decap first"
-    title, body = DECK.read_text().split("\n", 1)
-    text = HEADER.format(title=title, models=MODELS) + f".include {NETLIST}\n" + body
-    return figures_of(*ngspice(tmp_path_factory.mktemp("decap_tt"), "decap.sp", text))
+def signed(name):
+    """signoff's figure of benches/decap.sp at tt."""
+    return SIGNOFF.figure(f"decap.{name}", "tt")
 
 
 def test_gate_areas_follow_the_sizing_table():
@@ -225,14 +222,14 @@ def test_missing_layout_fails(tmp_path):
 
 
 @pytest.mark.parametrize("supply, figure", [("VDD", "cap_vdd_pf"), ("VDDH", "cap_vddh_pf")])
-def test_capacitance_against_the_hand_calculation(extracted_tt, supply, figure):
+def test_capacitance_against_the_hand_calculation(supply, figure):
     hand = hand_capacitance(gate_areas(LAYOUT))
-    assert extracted_tt[figure] == pytest.approx(hand[supply], rel=0.20)
+    assert signed(figure) == pytest.approx(hand[supply], rel=0.20)
 
 
-def test_leakage_against_an_operating_point(extracted_tt, tmp_path):
+def test_leakage_against_an_operating_point(tmp_path):
     text = HEADER.format(title="imshift_decap at a DC operating point", models=MODELS) + f"""\
-.include {NETLIST}
+.include {SIGNOFF.netlist("imshift_decap")}
 Vcore core 0 1.2
 Vio io 0 3.3
 Xcell core io 0 imshift_decap
@@ -248,8 +245,9 @@ print i(vcore) i(vio)
     currents = dict(re.findall(r"^i\((\w+)\) = (\S+)$", run.stdout, re.MULTILINE))
     assert set(currents) == {"vcore", "vio"}, run.stdout[-3000:]
     expected = (abs(float(currents["vcore"])) + abs(float(currents["vio"]))) * 1e9
-    assert extracted_tt["leakage_na"] == pytest.approx(expected, rel=1e-3, abs=1e-9)
-    assert 0 <= extracted_tt["leakage_na"] <= LIMIT_NA
+    leakage = signed("leakage_na")
+    assert leakage == pytest.approx(expected, rel=1e-3, abs=1e-9)
+    assert 0 <= leakage <= LIMIT_NA
 
 
 def test_lv_gate_would_leak_past_the_row(tmp_path):

@@ -3,11 +3,12 @@ import re
 
 import pytest
 
-from imshift import tech
-from test_benches import CONVERTERS, HEADER, MODELS, ROOT, deck_at_tt, extracted, ngspice, pick_lines, run_control
+from test_benches import (CONVERTERS, HEADER, MODELS, ROOT, SIGNOFF, ngspice, pick_lines, reference_control,
+                          run_control, signed)
 
 DOWN = CONVERTERS["down"]
-STDCELLS = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+# the load cell as signoff extracted it for its runs of the down decks
+LOAD = "sg13g2_inv_1"
 
 
 def test_paper_bench_turned_round():
@@ -60,20 +61,21 @@ def test_search_that_never_swings_prints_nothing(tmp_path, level):
     assert search(tmp_path, level) is None
 
 
-# second computations on the extracted netlist at tt
+# signoff's figures at tt against second computations on the netlist it simulated
 
-def test_direct_and_subtracted_delay_agree(tmp_path_factory):
+def test_direct_and_subtracted_delay_agree():
     # the subtracted delays carry the driver and the load: at tt the rise differs from the direct one
     # by 27 % and the fall by 11 %, while a swap of the edges would be a factor of about 2.5
-    figures = deck_at_tt("down", "pdp", tmp_path_factory.mktemp("down"))
+    figures = {name: signed("down", "pdp", name) for name in ("rise_ps", "fall_ps", "direct_rise_ps", "direct_fall_ps")}
     assert figures["rise_ps"] == pytest.approx(figures["direct_rise_ps"], rel=0.35)
     assert figures["fall_ps"] == pytest.approx(figures["direct_fall_ps"], rel=0.35)
     assert figures["fall_ps"] > 1.5 * figures["rise_ps"]
 
 
-# one rise and one fall of A on the turned-round bench, base subtracted, written apart from the deck
+# one rise and one fall of A on the turned-round bench, base subtracted, written apart from the deck and
+# run at the convergence table's reference setting
 EDGES = """
-.include {stdcells}
+.include {load_cell}
 Vvec vec 0 pwl(0 3.3 4n 3.3 4.02n 0 8n 0 8.02n 3.3)
 Vdrv drv 0 3.3
 {driver}
@@ -87,9 +89,9 @@ Vdrv_b drv_b 0 3.3
 Etrans x_b 0 a_b 0 {{1.2/3.3}}
 Vload_b load_b 0 1.2
 {load_b}
-.control
+{option}.control
 set num_threads=1
-tran 10p 12n 0 10p
+{tran}
 meas tran q_drv integ i(vdrv) from=2n to=12n
 meas tran q_cell_l integ i(vcell_l) from=2n to=12n
 meas tran q_cell_h integ i(vcell_h) from=2n to=12n
@@ -98,6 +100,15 @@ meas tran q_drv_b integ i(vdrv_b) from=2n to=12n
 meas tran q_load_b integ i(vload_b) from=2n to=12n
 let edges_fj = -(3.3 * (q_drv - q_drv_b + q_cell_h) + 1.2 * (q_cell_l + q_load - q_load_b)) / 2 * 1e15
 echo "edges_fj = $&edges_fj"
+* A and X rise on the vector's fall at 4 ns and fall on its rise at 8 ns; the load output inverts X
+meas tran t_out_r when v(y1)=0.6 fall=1 from=4n to=8n
+meas tran t_base_r when v(yb1)=0.6 fall=1 from=4n to=8n
+meas tran t_out_f when v(y1)=0.6 rise=1 from=8n to=12n
+meas tran t_base_f when v(yb1)=0.6 rise=1 from=8n to=12n
+let rise_ps = (t_out_r - t_base_r) * 1e12
+let fall_ps = (t_out_f - t_base_f) * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
 .endc
 .end
 """
@@ -113,20 +124,31 @@ def load(tag, out, node, supply):
     return "".join(f"X{tag}{k} {out}{k} {node} {supply} 0 sg13g2_inv_1\n" for k in range(1, 5))
 
 
-def test_energy_against_two_edges(tmp_path_factory):
+@pytest.fixture(scope="module")
+def edges(tmp_path_factory):
+    text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=SIGNOFF.netlist("imshift_down"))
+            + EDGES.format(load_cell=SIGNOFF.netlist(LOAD), driver=driver("DRV", "a", "drv"),
+                           driver_b=driver("DRVB", "a_b", "drv_b"), load=load("L", "y", "x", "load"),
+                           load_b=load("LB", "yb", "x_b", "load_b"), **reference_control()))
+    return ngspice(tmp_path_factory.mktemp("down_edges"), "edges.sp", text)
+
+
+def test_energy_against_two_edges(edges):
     # the static current (0.13 nA at tt) adds under 0.01 fJ a transition, so no correction is made;
     # 2 % catches a factor of 2 and a left-out supply, the load's and the cell's VDD each being over
     # 10 % of the total
-    figures = deck_at_tt("down", "pdp", tmp_path_factory.mktemp("down"))
-    text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=extracted("imshift_down"))
-            + EDGES.format(stdcells=STDCELLS, driver=driver("DRV", "a", "drv"), driver_b=driver("DRVB", "a_b", "drv_b"),
-                           load=load("L", "y", "x", "load"), load_b=load("LB", "yb", "x_b", "load_b")))
-    found = ngspice(tmp_path_factory.mktemp("down_edges"), "edges.sp", text)
-    assert figures["energy_fj"] == pytest.approx(found["edges_fj"], rel=0.02)
+    assert signed("down", "pdp", "energy_fj") == pytest.approx(edges["edges_fj"], rel=0.02)
+
+
+def test_delay_against_the_reference(edges):
+    # as for the up converters: 2 ps, where the fall is over 100 ps slower than the rise
+    assert edges["fall_ps"] - edges["rise_ps"] > 100
+    assert signed("down", "pdp", "rise_ps") == pytest.approx(edges["rise_ps"], abs=2.0)
+    assert signed("down", "pdp", "fall_ps") == pytest.approx(edges["fall_ps"], abs=2.0)
 
 
 OPERATING_POINTS = """
-.include {stdcells}
+.include {load_cell}
 Vol ol 0 1.2
 Voh oh 0 3.3
 Voa oa 0 0
@@ -159,21 +181,20 @@ def test_static_and_reverse_against_operating_points(tmp_path_factory):
     # The load stays on its own source, but with A high X holds the four lv gates of the load at VDD,
     # and their gate leakage comes through the cell: at tt 0.147 nA with the load against 0.063 nA
     # with X open.
-    figures = deck_at_tt("down", "supply", tmp_path_factory.mktemp("down"))
     text = (HEADER.format(title="static current at two operating points", models=MODELS,
-                          netlist=extracted("imshift_down"))
-            + OPERATING_POINTS.format(stdcells=STDCELLS, load=load("L", "y", "ox", "load")))
+                          netlist=SIGNOFF.netlist("imshift_down"))
+            + OPERATING_POINTS.format(load_cell=SIGNOFF.netlist(LOAD), load=load("L", "y", "ox", "load")))
     found = ngspice(tmp_path_factory.mktemp("down_op"), "op.sp", text)
-    assert figures["static_a0_na"] == pytest.approx(found["low_na"], rel=0.1)
-    assert figures["static_a1_na"] == pytest.approx(found["high_na"], rel=0.1)
+    assert signed("down", "supply", "static_a0_na") == pytest.approx(found["low_na"], rel=0.1)
+    assert signed("down", "supply", "static_a1_na") == pytest.approx(found["high_na"], rel=0.1)
     worse = max(found["low_into_vdd_na"], found["high_into_vdd_na"])
-    assert figures["reverse_signed_na"] == pytest.approx(worse, rel=0.1)
+    assert signed("down", "supply", "reverse_signed_na") == pytest.approx(worse, rel=0.1)
 
 
-# the lowest core supply against two direct transients on the extracted netlist: at the deck's figure
-# X swings, and 10 mV below it does not
+# the lowest core supply against two direct transients on the extracted netlist at the convergence
+# table's reference setting: at the deck's figure X swings, and 10 mV below it does not
 SWING = """
-.include {stdcells}
+.include {load_cell}
 Vl l 0 {vdd}
 Vh h 0 3.3
 Va a 0 pulse(0 3.3 1n 20p 20p 25n 100n)
@@ -182,9 +203,9 @@ XL1 y1 x l 0 sg13g2_inv_1
 XL2 y2 x l 0 sg13g2_inv_1
 XL3 y3 x l 0 sg13g2_inv_1
 XL4 y4 x l 0 sg13g2_inv_1
-.control
+{option}.control
 set num_threads=1
-tran 10p 47n 0 10p
+{tran}
 meas tran high max v(x) from=1n to=21n
 meas tran low min v(x) from=26n to=46n
 echo "high = $&high"
@@ -196,9 +217,8 @@ echo "low = $&low"
 
 @pytest.mark.parametrize("below, swings", [(0, True), (10, False)])
 def test_lowest_supply_against_direct_runs(tmp_path_factory, below, swings):
-    figures = deck_at_tt("down", "supply", tmp_path_factory.mktemp("down"))
-    vdd = (figures["vdd_min_mv"] - below) / 1000
-    text = (HEADER.format(title=f"X at VDD {vdd} V", models=MODELS, netlist=extracted("imshift_down"))
-            + SWING.format(stdcells=STDCELLS, vdd=vdd))
+    vdd = (signed("down", "supply", "vdd_min_mv") - below) / 1000
+    text = (HEADER.format(title=f"X at VDD {vdd} V", models=MODELS, netlist=SIGNOFF.netlist("imshift_down"))
+            + SWING.format(load_cell=SIGNOFF.netlist(LOAD), vdd=vdd, **reference_control(stop="47n")))
     found = ngspice(tmp_path_factory.mktemp(f"down_swing_{below}"), "swing.sp", text)
     assert (found["high"] >= 0.9 * vdd and found["low"] <= 0.1 * vdd) == swings

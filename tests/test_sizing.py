@@ -652,3 +652,23 @@ def test_grid_page(grid_run):
     header = next(index for index, line in enumerate(lines) if line.split()[-2:] == ["verdict", "reason"])
     closing = next(index for index in range(header + 2, len(lines)) if lines[index].startswith("===="))
     assert closing - header - 2 == 4
+
+
+# the transient settings that a grid's decks ran with
+
+def test_transient_of_a_deck():
+    body = ".option trtol=1 chgtol=1e-16\n.control\nop\n  tran 1p 47n 0 200p\n  tran 1p 47n 0 200p\n.endc\n"
+    assert sizing.transient_of(body) == ".option trtol=1 chgtol=1e-16; tran 1p 47n 0 200p"
+
+
+def test_deck_without_a_transient_is_refused():
+    with pytest.raises(sizing.SizingError, match="no tran line"):
+        sizing.transient_of(".option trtol=1\n.control\nop\n.endc\n")
+
+
+def test_transient_text_of_the_grids():
+    recorded = {"pdp": "tran 1p $&t_stop 0 200p", "supply": "tran 1p 47n 0 200p"}
+    assert "before the loop recorded" in sizing.transient_text([{}, {}])
+    assert sizing.transient_text([{"transient": recorded}]).startswith("The decks ran with ``tran 1p $&t_stop 0 200p``")
+    mixed = sizing.transient_text([{"transient": recorded}, {"transient": {**recorded, "pdp": "tran 10p $&t_stop 0 10p"}}])
+    assert mixed.startswith("The grids ran with different transient settings")

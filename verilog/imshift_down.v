@@ -13,6 +13,6 @@ module imshift_down (
 );
     assign X = A;
     specify
-        (A => X) = (0.0710, 0.2094);
+        (A => X) = (0.0705, 0.2115);
     endspecify
 endmodule

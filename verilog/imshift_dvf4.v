@@ -13,6 +13,6 @@ module imshift_dvf4 (
 );
     assign X = A;
     specify
-        (A => X) = (0.3185, 0.1695);
+        (A => X) = (0.3180, 0.1688);
     endspecify
 endmodule

@@ -14,7 +14,7 @@ module imshift_dvf4en (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.3438, 0.1814);
-        (EN => X) = (0.2716, 0.2209);
+        (A => X) = (0.3435, 0.1807);
+        (EN => X) = (0.2709, 0.2207);
     endspecify
 endmodule

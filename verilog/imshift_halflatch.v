@@ -13,6 +13,6 @@ module imshift_halflatch (
 );
     assign X = A;
     specify
-        (A => X) = (0.2534, 0.1186);
+        (A => X) = (0.2525, 0.1185);
     endspecify
 endmodule

@@ -14,7 +14,7 @@ module imshift_iso (
 );
     assign X = A & EN;
     specify
-        (A => X) = (0.1157, 0.2621);
-        (EN => X) = (0.1110, 0.2141);
+        (A => X) = (0.1146, 0.2628);
+        (EN => X) = (0.1103, 0.2143);
     endspecify
 endmodule

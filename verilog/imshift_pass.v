@@ -13,6 +13,6 @@ module imshift_pass (
 );
     assign X = A;
     specify
-        (A => X) = (0.2603, 0.1741);
+        (A => X) = (0.2619, 0.1738);
     endspecify
 endmodule

@@ -13,6 +13,6 @@ module imshift_std (
 );
     assign X = A;
     specify
-        (A => X) = (0.2458, 0.1368);
+        (A => X) = (0.2455, 0.1369);
     endspecify
 endmodule

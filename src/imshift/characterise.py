@@ -20,6 +20,7 @@ from itertools import product
 from pathlib import Path
 
 from . import tech
+from .transient import Transient
 
 LIMITS = Path("signoff/imshift.limits.toml")
 EXTRACTED = Path("build/extracted")
@@ -39,6 +40,9 @@ MAX_STEP_PS = 20
 # 5 ps, and 75.1 against 70.8 ps into 5 fF; 12 ps into 5 fF gave 72.2 ps.
 STEP_PS_PER_FF = 2
 MIN_STEP_PS = 2
+# transient settings of every run, chosen by the convergence table in doc/benches.rst (imshift
+# converge); a cap of None is set by step_ps from the input's slew and the load
+TRANSIENT = Transient(1, 20, trtol=0.1, chgtol=1e-16)
 # between grid points the tables must agree with ngspice as the arcs check asks at them
 BETWEEN_SHARE, BETWEEN_NS = 0.05, 0.002
 
@@ -199,10 +203,12 @@ def supplies(corner):
     return "\n".join([f"VVDD VDD 0 {corner.vdd:g}", f"VVDDH VDDH 0 {corner.vddh:g}", "VVSS VSS 0 0"])
 
 
-def deck_head(title, cell, corner, path, levels, switching=None, waveform=None, kit=tech.KIT):
-    """Title, models, the netlist, supplies, input sources and the cell, then the start of .control."""
+def deck_head(title, cell, corner, path, levels, switching=None, waveform=None, kit=tech.KIT, transient=None):
+    """Title, models, the netlist, supplies, input sources, the cell and the transient's options."""
+    option = (transient or TRANSIENT).option()
     return [f"* imshift characterisation: {title}", header(corner, kit), f".include {path}", supplies(corner),
-            *sources(cell, corner, levels, switching, waveform), f"XDUT {' '.join(cell.ports)} {cell.name}"]
+            *sources(cell, corner, levels, switching, waveform), f"XDUT {' '.join(cell.ports)} {cell.name}",
+            *([option] if option else [])]
 
 
 def ramp(rise_start, fall_start, swing, slew_ns):
@@ -217,9 +223,9 @@ def window_ns(slew_ns, load_pf):
     return float(math.ceil(2.0 + 2.0 * slew_ns / (SLEW_HIGH - SLEW_LOW) + 250.0 * load_pf))
 
 
-def tran(stop_ns, cap_ps):
-    """The transient to stop_ns with its step capped at cap_ps."""
-    return f"tran 1p {stop_ns:.6g}n 0 {cap_ps:.3g}p"
+def tran(stop_ns, cap_ps, transient=None):
+    """The transient to stop_ns; cap_ps caps the step where the setting has no cap of its own."""
+    return (transient or TRANSIENT).tran(f"{stop_ns:.6g}n", cap_ps)
 
 
 def step_ps(slew_ns, load_pf=None):
@@ -239,7 +245,7 @@ def sources(cell, corner, levels, switching=None, waveform=None):
     return lines
 
 
-def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, kit=tech.KIT):
+def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, kit=tech.KIT, transient=None):
     """One grid point: the input rises, then falls; delay, transition and supply energy of each output edge."""
     vin = corner.rail(cell.inputs[pin])
     vout = corner.rail(cell.outputs[output][0])
@@ -251,11 +257,12 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
     first, second = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
     lines = [
         *deck_head(f"{cell.name} {pin} to {output} at {corner.name}, side {side}, slew {slew_ns} ns, "
-                   f"load {load_pf} pF", cell, corner, path, side, pin, ramp(start, fall_start, vin, slew_ns), kit),
+                   f"load {load_pf} pF", cell, corner, path, side, pin, ramp(start, fall_start, vin, slew_ns), kit,
+                   transient),
         f"CLOAD {output} 0 {load_pf:g}p",
         ".control",
         "set num_threads=1",
-        tran(end, step_ps(slew_ns, load_pf)),
+        tran(end, step_ps(slew_ns, load_pf), transient),
     ]
     # Each edge is measured inside its own window, and the output's edge is its last crossing of
     # each level there: a kick that the input's edge couples onto the output first is not taken for
@@ -284,16 +291,16 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
     return "\n".join(lines) + "\n", names, window
 
 
-def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT):
+def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT, transient=None):
     """The input rises, then falls, with no load; charge drawn from its source over each edge."""
     vin = corner.rail(cell.inputs[pin])
     start, window = 0.5, 5.0
     lines = [
         *deck_head(f"{cell.name} capacitance of {pin} at {corner.name}, side {side}", cell, corner, path, side,
-                   pin, ramp(start, start + window, vin, CAP_SLEW_NS), kit),
+                   pin, ramp(start, start + window, vin, CAP_SLEW_NS), kit, transient),
         ".control",
         "set num_threads=1",
-        tran(start + 2 * window + 0.1, MAX_STEP_PS),
+        tran(start + 2 * window + 0.1, MAX_STEP_PS, transient),
         f"meas tran q_rise integ i(v{pin.lower()}) from={start:.6g}n to={start + window:.6g}n",
         f"meas tran q_fall integ i(v{pin.lower()}) from={start + window:.6g}n to={start + 2 * window:.6g}n",
         'echo "result q_rise $&q_rise"',
@@ -528,12 +535,14 @@ def side_of(key, cell, pin):
     return {name: int(part[len(name):]) for name, part in zip(others, key)}
 
 
-def execute(job, kit=tech.KIT):
+def execute(job, kit=tech.KIT, transient=None, folder=None):
+    """One job's figures; transient and folder stand in for the library's setting and run folder."""
     path = netlist(job.cell)
+    folder = folder or job.folder
     cell, corner = job.cell, job.corner
     if job.kind == "leakage":
         deck, names, all_states = leakage_deck(cell, corner, path, kit)
-        raw = run(deck, names, job.folder, kit)
+        raw = run(deck, names, folder, kit)
         found = []
         for i, state in enumerate(all_states):
             # every source counts, the inputs' too: a driver pays for the current its pin takes
@@ -545,13 +554,13 @@ def execute(job, kit=tech.KIT):
     if job.kind == "capacitance":
         pin = job.key[1]
         side = side_of(job.key[2:], cell, pin)
-        deck, names = capacitance_deck(cell, corner, path, pin, side, kit)
-        raw = run(deck, names, job.folder, kit)
+        deck, names = capacitance_deck(cell, corner, path, pin, side, kit, transient)
+        raw = run(deck, names, folder, kit)
         swing = corner.rail(cell.inputs[pin])
         rise, fall = -raw["q_rise"] / swing * 1e12, raw["q_fall"] / swing * 1e12
         for name, value in (("rise", rise), ("fall", fall)):
             if value <= 0:
-                raise CharError(f"{job.folder}: {name} capacitance of {pin} is {value:.4g} pF, not positive")
+                raise CharError(f"{folder}: {name} capacitance of {pin} is {value:.4g} pF, not positive")
         return {"rise": rise, "fall": fall}
     pin, output = job.key[1], job.key[2]
     if job.key[0] == "mid":
@@ -561,8 +570,8 @@ def execute(job, kit=tech.KIT):
         slew, load = SLEWS_NS[job.key[-2]], LOADS_PF[job.key[-1]]
         side = side_of(job.key[3:-2], cell, pin)
     sense = next(s for p, o, s, _ in arcs(cell) if p == pin and o == output)
-    deck, names, window = point_deck(cell, corner, path, pin, output, sense, side, slew, load, kit)
-    raw = run(deck, names, job.folder, kit)
+    deck, names, window = point_deck(cell, corner, path, pin, output, sense, side, slew, load, kit, transient)
+    raw = run(deck, names, folder, kit)
     vout = corner.rail(cell.outputs[output][0])
     figures = {"window_ns": window}
     for edge in ("rise", "fall"):
@@ -570,7 +579,7 @@ def execute(job, kit=tech.KIT):
             figures[edge] = edge_figures(raw, edge, corner, load, window, vout,
                                          DELAY_AT * slew / (SLEW_HIGH - SLEW_LOW))
         except CharError as error:
-            raise CharError(f"{job.folder}: {error}") from None
+            raise CharError(f"{folder}: {error}") from None
     return figures
 
 

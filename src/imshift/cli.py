@@ -5,8 +5,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import (build, characterise, checks, datasheet, demo, draw, lef, liberty, row, schematic, sizes, sizing,
-               study, tech, template, verilog)
+from . import (build, characterise, checks, converge, datasheet, demo, draw, lef, liberty, row, schematic, sizes,
+               sizing, study, tech, template, verilog)
 
 
 def corners_named(names):
@@ -86,6 +86,12 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, default=None, help="points in parallel (default: the cores)")
     size.add_argument("--out", default=str(sizing.OUT))
     size.add_argument("--page", default=str(sizing.PAGE))
+    conv = commands.add_parser("converge", help="the transient settings' convergence table, doc/benches.rst")
+    conv.add_argument("--section", action="append", default=[], choices=list(converge.SECTIONS),
+                      help="run only this kind of deck; the page takes the others' saved results")
+    conv.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    conv.add_argument("--saved", action="store_true", help="run nothing; write the page from the saved results")
+    conv.add_argument("--page", default=str(converge.PAGE))
     row_ = commands.add_parser("row", help="the abutment array imshift_row: its GDS and its schematic")
     row_.add_argument("--gds", default="build/gds/imshift_row.gds")
     row_.add_argument("--schematic", default="schematics/imshift_row.spice")
@@ -178,6 +184,17 @@ def main(argv=None):
                     print(f"imshift: wrote the choice of {cell} into {sizes.load(cell).path}")
             if refused:
                 raise sizing.SizingError("the sizing table was not written: " + "; ".join(refused))
+        elif args.command == "converge":
+            if args.jobs is not None and args.jobs < 1:
+                raise converge.ConvergeError("--jobs must be at least 1")
+            corners = characterise.corners()
+            ran = {} if args.saved else converge.converge(args.section or list(converge.SECTIONS), corners, args.jobs)
+            results = {section: ran[section] if section in ran else converge.load(section)
+                       for section in converge.SECTIONS}
+            page = Path(args.page)
+            page.parent.mkdir(parents=True, exist_ok=True)
+            page.write_text(converge.page(results, converge.in_use(), corners))
+            print(f"imshift: wrote {page}")
         elif args.command == "row":
             for path in row.write(args.gds, args.schematic):
                 print(f"imshift: wrote {path}")
@@ -190,8 +207,8 @@ def main(argv=None):
             netlist = Path(args.schematic)
             netlist.write_text(demo.schematic())
             print(f"imshift: wrote {netlist}")
-    except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, tech.KitError,
-            sizes.SizeError, sizing.SizingError, demo.DemoError, ValueError) as error:
+    except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, converge.ConvergeError,
+            tech.KitError, sizes.SizeError, sizing.SizingError, demo.DemoError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 
 

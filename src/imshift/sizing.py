@@ -182,6 +182,14 @@ def decks_of(cell):
     return seed, bodies
 
 
+def transient_of(body):
+    """The tran and .option lines of a deck body, as the loop ran them."""
+    lines = [line.strip() for line in body.splitlines() if re.match(r"\s*(tran|\.option)\s", line)]
+    if not any(line.startswith("tran") for line in lines):
+        raise SizingError("a deck of the loop has no tran line")
+    return "; ".join(dict.fromkeys(lines))
+
+
 def toml_key(key):
     return key if re.fullmatch(r"[A-Za-z0-9_-]+", key) else json.dumps(key)
 
@@ -579,6 +587,7 @@ def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size",
                 "grid": {key: list(values) for key, values in grid.items()}, "seed": seed,
                 "corners": [corner_record(corner) for corner in corners], "bar_mv": VDDL_BAR_MV,
                 "spec_rows": [row["name"] for row in settings[cell].rows], "command": command, "jobs": jobs,
+                "transient": {kind: transient_of(body) for kind, body in bodies.items()},
                 "points": len(points), "rows": labels}
     log(f"imshift: size {', '.join(cells)}: {len(plans)} points at "
         f"{', '.join(corner.name for corner in corners)}, {jobs} jobs", flush=True)
@@ -811,6 +820,22 @@ def choice_section(choice, rows, corners, bar_mv):
     return lines + [chosen_table(table_rows), ""]
 
 
+def transient_text(found):
+    """Which transient settings the grids' decks ran with; grids saved before the loop recorded them ran
+    the decks of that time, whose step was capped at 10 ps with ngspice's default tolerances."""
+    recorded = {json.dumps(result.get("transient"), sort_keys=True) for result in found}
+    if recorded == {"null"}:
+        return ("These grids ran before the loop recorded its decks' transient settings, with the step capped "
+                "at 10 ps and ngspice's default tolerances. The decks have since taken the settings of "
+                "doc/benches.rst, so their figures here differ slightly from signoff's.")
+    if len(recorded) > 1:
+        return "The grids ran with different transient settings of their decks: " + "; or ".join(
+            sorted(" and ".join(f"{kind} deck {lines}" for kind, lines in json.loads(text).items())
+                   for text in recorded if text != "null")) + "."
+    return ("The decks ran with " + " and ".join(f"``{lines}`` ({kind} deck)"
+                                                 for kind, lines in json.loads(recorded.pop()).items()) + ".")
+
+
 def section(cell, grids, choice, out):
     """A converter's part of the page: each grid of its table with its points, then the choice."""
     lines = [heading(cell, "-"), ""]
@@ -834,6 +859,7 @@ def section(cell, grids, choice, out):
             lines += [f"The saved results of grid {name} do not match the table's grid or corners, so the choice "
                       "leaves them out.", ""]
         rows.update({row["label"]: row for row in result["rows"]})
+    lines += [transient_text(found), ""]
     runs = {(result["command"], result["wall_s"]) for result in found}
     lines += [f"The grids hold {len(rows)} distinct points in all, run by {len(runs)} "
               f"{'command' if len(runs) == 1 else 'commands'} that took {duration(sum(wall for _, wall in runs))} "

@@ -1,6 +1,5 @@
 """The study page: our converters beside the kit's sg13g2_LevelUp, from signoff's figures and
 our own deck run on the kit cell as `signoff extract` gives it."""
-import csv
 import json
 import math
 import os
@@ -13,13 +12,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, characterise, checks, decks, sizes, sizing, tech, template as template_
+from . import build, characterise, checks, decks, sizes, sizing, tech, template as template_, values as values_
 
 KITREF = Path("signoff/kitref.toml")
 CONFIG = Path("signoff/imshift.toml")
 SIGNOFF = Path("build/signoff/imshift")
 GDS = Path("build/gds")
-EXTRACTED = Path("build/extracted")
 OUT = Path("build/study")
 PAGE = Path("doc/study.rst")
 PLOT = Path("doc/study/delay_energy.png")
@@ -376,44 +374,18 @@ def runs(jobs, bodies, netlists, folder, kit, workers=None, log=print):
 
 def spec_rows(paths):
     """[[spec]] rows of the configuration and its included limits: {name: row}."""
-    rows = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise StudyError(f"{path} does not exist")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise StudyError(f"{path} cannot be read: {error}") from None
-        for row in data.get("spec", []):
-            if "name" not in row or "figure" not in row:
-                raise StudyError(f"{path}: a [[spec]] row lacks its name or figure")
-            rows[row["name"]] = row
-    return rows
+    try:
+        return values_.spec_rows(paths)
+    except values_.ValuesError as error:
+        raise StudyError(str(error)) from None
 
 
 def signoff_values(path):
     """spec/values.csv of a signoff run: {(row, corner): value}."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} does not exist: run make signoff first")
-    found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise StudyError(f"{path}: the header lacks row, where and value")
-        for number, record in enumerate(reader, start=2):
-            if None in record or None in record.values():
-                raise StudyError(f"{path}: line {number} has {len(record)} fields, not {len(reader.fieldnames)}")
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise StudyError(f"{path}: line {number}: value {record['value']!r} is not a number") from None
-            key = (record["row"], record["where"])
-            if key in found:
-                raise StudyError(f"{path}: line {number}: {key[0]} at {key[1]} is given twice")
-            found[key] = value
-    return found
+    try:
+        return values_.signoff_values(path)
+    except values_.ValuesError as error:
+        raise StudyError(str(error)) from None
 
 
 def signoff_areas(path):
@@ -438,12 +410,10 @@ def bench_figures(converter, corner, rows, values, names=FIGURES):
         if kind is None:
             found[name] = None
             continue
-        figure = f"{converter.bench(kind)}.{name}"
-        measured = {values[(row, corner)] for row, entry in rows.items()
-                    if entry["figure"] == figure and (row, corner) in values}
-        if len(measured) > 1:
-            raise StudyError(f"rows of {figure} at {corner} disagree: {sorted(measured)}")
-        found[name] = measured.pop() if measured else None
+        try:
+            found[name] = values_.lookup(f"{converter.bench(kind)}.{name}", corner, rows, values)
+        except values_.ValuesError as error:
+            raise StudyError(str(error)) from None
     return found
 
 
@@ -901,10 +871,12 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     kit_down = extract(kitref, [DOWN_WRAPPER], down_folder, down_config)[DOWN_WRAPPER]
     netlists[DOWN_KIT] = shared + kit_down
     netlists[DOWN_PADRES] = shared + without_protection(kit_down)
+    # our cells as the last signoff run simulated them, so that the agreement check compares like with like
     for topology in (*TOPOLOGIES, DOWN):
-        path = EXTRACTED / f"{topology}.spice"
-        if not path.is_file():
-            raise StudyError(f"{path} does not exist: run make extract first")
+        try:
+            path = values_.Run().netlist(topology)
+        except values_.ValuesError as error:
+            raise StudyError(str(error)) from None
         netlists[topology] = shared + path.read_text()
     core_netlist = bare_core(folder)
     netlists[CORE] = shared + core_netlist.read_text()
