@@ -7,7 +7,8 @@ import pytest
 from imshift import build, characterise, converge
 from imshift.converge import ConvergeError, Outcome
 from imshift.transient import Transient, TransientError
-from test_benches import HEADER, MODELS, SIGNOFF, load, ngspice, reference_control, signed
+from test_benches import (HEADER, MODELS, OPERATING_POINTS, SIGNOFF, load, ngspice, reference_control,
+                          signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = converge.REFERENCE.label()
@@ -241,36 +242,13 @@ def test_lowest_supply_against_the_reference(tmp_path, below, swings):
     assert (found["high"] >= 0.9 * 3.3 and found["low"] <= 0.1 * 3.3) == swings
 
 
-OPERATING_POINTS = """
-Vol ol 0 1.2
-Voh oh 0 3.3
-Voa oa 0 0
-XO oa ox ol oh 0 imshift_dvf4
-Vload load 0 3.3
-{load}
-.control
-set num_threads=1
-op
-let low_na = -(i(vol) + i(voh) + i(voa)) * 1e9
-set low = "$&low_na"
-alter voa dc = 1.2
-op
-let high_na = -(i(vol) + i(voh) + i(voa)) * 1e9
-let low_na = $low
-echo "low_na = $&low_na"
-echo "high_na = $&high_na"
-.endc
-.end
-"""
-
-
 def test_static_against_the_reference(tmp_path):
     # The deck's static figures are operating points, which no transient setting touches, so the
     # reference is an operating point too, written apart from the deck: equal to the printed digits.
     # The two input states differ by over a third, so a swap shows.
     text = (HEADER.format(title="static current at two operating points", models=MODELS,
                           netlist=SIGNOFF.netlist("imshift_dvf4"))
-            + OPERATING_POINTS.format(load=load("L", "y", "ox", "load")))
+            + OPERATING_POINTS.format(cell="imshift_dvf4", load=load("L", "y", "ox", "load")))
     found = ngspice(tmp_path, "op.sp", text)
     assert abs(found["low_na"] - found["high_na"]) > 0.25 * max(found["low_na"], found["high_na"])
     assert signed("dvf4", "supply", "static_a0_na") == pytest.approx(found["low_na"], rel=1e-4)

@@ -391,6 +391,8 @@ def verdict(label, chosen, outcome, reference):
     found = misses(outcome, reference)
     if not found:
         return "chosen" if label == chosen else "admissible"
+    if len(found) == 1:
+        return f"refused: {found[0]}"
     return f"refused: {len(found)} figures out of bounds, the first {found[0]}"
 
 

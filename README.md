@@ -51,6 +51,19 @@ imshift_pass's static row with A low; the two
 goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
 
+Each kind of deck, and the characteriser, runs with the transient setting
+(first step, step cap, trtol, chgtol) of the convergence table in
+`doc/benches.rst`, which `make converge` writes: every setting is run on every
+converter at tt and ss beside a reference at a 1 ps cap with trtol 1, and the
+fastest one that keeps every delay within 1 ps, every energy and PDP within
+0.5 % and every lowest supply and static figure equal is chosen. The decks
+take a 200 ps cap with trtol 1 and chgtol 1e-16 (100 ps for the level-down
+shifter's bench), and the characteriser a 20 ps cap with trtol 0.1 and
+chgtol 1e-16. The choices are written into `benches/converter_deck.py` and
+`src/imshift/characterise.py`, and a test fails when the page and the
+settings in use differ. The 10 ps cap used before put DVF4's energy 1.1 %
+over the reference at tt and 1.2 % at ss.
+
 Sizing: the device sizes of each converter live in one table,
 `src/imshift/cells/dvf4.toml`, `std.toml`, `pass.toml` and `halflatch.toml`, from which both the layout and
 the schematic are written, so LVS compares two views of one table. Each table
@@ -106,9 +119,9 @@ We would tape out imshift_halflatch, the pass-transistor half-latch
 converter, by the study's rule: it meets every locked row at tt and ss, and
 after the sizing loop its power-delay product on the paper's bench is the
 lowest of the converters compared, 0.32 of the kit's sg13g2_LevelUp at tt and
-0.27 at ss, and 0.82 and 0.79 times the standard converter's (14859 against
-18207 aJ at tt, 12357 against 15669 aJ at ss). It gains on the fall (151
-against 173 ps at tt) and on energy (447 against 525 fJ per transition),
+0.27 at ss, and 0.81 and 0.78 times the standard converter's (14673 against
+18025 aJ at tt, 12163 against 15505 aJ at ss). It gains on the fall (151
+against 173 ps at tt) and on energy (442 against 520 fJ per transition),
 while its static current with A high is about twice the standard converter's
 (0.53 against 0.26 nA at tt, 3.7 against 1.9 nA at ss), far under the 100 nA
 row. Both of its edges are ratioed fights, and mismatch has not been run yet
@@ -128,10 +141,10 @@ smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices against
 
 imshift_down, the level-down shifter, meets every locked row. On its own
 decks, with the paper's bench turned round, its power-delay product is 0.39
-of the kit's sg13g2_LevelDown at tt and 0.41 at ss (1532 against 3924 aJ,
-1034 against 2551 aJ), with the kit cell's secondary protection dropped and
+of the kit's sg13g2_LevelDown at tt and 0.40 at ss (1529 against 3939 aJ,
+1028 against 2563 aJ), with the kit cell's secondary protection dropped and
 padres driven, which is where our slice meets the pad. Its fall is the faster
-(216 against 353 ps at tt), its rise the slower (82 against 68 ps), and it
+(218 against 355 ps at tt), its rise the slower (82 against 69 ps), and it
 swings down to a core supply of 570 mV at tt and 500 mV at ss, against 620
 and 550 mV. The kit's lv output inverter is about twice ours, so ours is for
 loads of a few gates. With its protection, the kit cell stops every ngspice
@@ -159,9 +172,9 @@ given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
 On a fresh machine, from the repository's root, as root (the set-up installs
 Debian packages with apt and the package with pip):
 
-    make setup all     # draw, extract and characterise every slice, run signoff, write the study page,
-                       # then draw and sign off the demonstrator
-    make setup test    # run the tests
+    make setup all            # draw, extract and characterise every slice, run signoff, write the study
+                              # page, then draw and sign off the demonstrator
+    make setup signoff test   # run signoff, then the tests, which read its figures
 
 `make setup` needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and
 ngspice, KLayout, Magic and Netgen on the PATH. It installs the package with
@@ -174,14 +187,26 @@ their sizing tables, `make size` runs the sizing loop, rewrites
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (the
-characterisation took 141 s with eight runs at a time on this landing). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(about 5 min on eight cores, the bare DVF4 core's and the kit's sg13g2_LevelDown extractions and runs included). `make test` extracts first, because the bench
-tests simulate the extracted converters a second time: energy from one rise
-and one fall, static and reverse current at the end of a 200 ns hold in a
-transient, and the lowest input supply from `benches/sizing/vddl_sweep.py`.
-It runs pytest on every core with pytest-xdist (in the test extras), whole
-files to a worker, so that a module's shared runs, such as the sizing loop's
-2 x 2 grid, are made once.
+characterisation took 51 s with eight runs at a time on this landing). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
+(39 s on eight cores on this landing, the bare DVF4 core's and the kit's sg13g2_LevelDown extractions and runs included).
+`make converge` runs the convergence table and rewrites `doc/benches.rst` (about an hour with four runs
+at a time, most of it the reference runs of the decks; `imshift converge --section NAME` runs one kind
+and takes the others' saved results).
+
+`make test` neither extracts nor runs a deck: it reads the figures of the last
+`make signoff` from `build/signoff/imshift/spec/values.csv`, each through its
+`[[spec]]` row in `signoff/imshift.toml` or the file it includes, and runs its
+second simulations on the netlists that run simulated
+(`build/signoff/imshift/netlists`), after checking that signoff's copy of each
+of our cells holds what `build/extracted` holds. The second simulations are
+one rise and one fall at the convergence table's reference setting (delay and
+energy), static and reverse current at the end of a 200 ns hold and at
+operating points, and the lowest input supply from
+`benches/sizing/vddl_sweep.py` and from direct transients. Without a
+signoff run, or after `build/extracted` has changed, the tests fail with a
+message that names `make signoff`. pytest runs on every core with
+pytest-xdist (in the test extras), whole files to a worker, so that a
+module's shared runs, such as the sizing loop's 2 x 2 grid, are made once.
 
 ## PCells in the KLayout GUI
 
