@@ -24,26 +24,39 @@ What is measured
    * - Delay and transition tables
      - The input is a straight ramp, rising and then falling, whose 10 % to
        90 % time is the table's input transition; the output carries a
-       capacitor to ground. Delays run from 50 % of the input's rail to 50 %
-       of the output's rail, transitions from 10 % to 90 % of the output's
-       rail. Input transitions 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns; loads
-       0.002, 0.005, 0.01, 0.02, 0.05 and 0.1 pF. Where several states of the
-       other inputs let an input move the output, each table point is the
-       slowest of them. ngspice's step is capped at a fifth of the input's
-       full ramp and at 2 ps for each fF of load, within 2 to 20 ps: the
-       input alone does not bound the output's edge, and with a 20 ps cap
-       imshift_pass's fall at 0.5 ns and 2 fF read 63.4 ps against 56.4 ps
-       at 5 ps, which the arcs check refused. A delay may be negative, as
-       long as the output crosses after the input's ramp began: imshift_down
-       switches while A is still far below VDDH/2, so at 1.0 ns input
-       transition and 2 fF its X rises 105 ps before A crosses VDDH/2 at tt.
+       capacitor to ground. Delays run from 50 % of the input's rail to 50 % of
+       the output's rail, transitions from 10 % to 90 % of the output's rail.
+       Input transitions 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns; loads 0.002,
+       0.005, 0.01, 0.02, 0.05 and 0.1 pF. Where several states of the other
+       inputs let an input move the output, each table point is the slowest of
+       them. Every transient runs at a 1 ps first step, a 20 ps step cap, trtol
+       0.1 and chgtol 1e-16, the setting that the convergence table chose
+       (``doc/benches.rst``, The characteriser's transients). On the points
+       that table runs, this setting keeps every delay and transition within
+       1 ps and every energy and charge within 0.5 % of a reference run at a
+       1 ps cap (0.77 ps and 0.38 % at most), in half the time of the earlier
+       rule. That rule capped the step at a fifth of the input's full ramp and
+       at 2 ps for each fF of load, within 2 to 20 ps, at ngspice's default
+       tolerances, and it missed by up to 5.15 ps and 3.3 %. With trtol 1, caps
+       of 10 ps and over missed transitions by 1.4 to 7.7 ps, because the 10 %
+       and 90 % crossings lie in the output's curved tails, which trtol 0.1
+       makes ngspice resolve where the output bends. For example,
+       imshift_pass's fall transition at 0.5 ns and 2 fF at tt comes out at
+       63.4 ps with a 20 ps cap and the default tolerances, which the arcs
+       check refused, and at 56.4 ps with a 5 ps cap, 56.1 ps at the present
+       setting and 56.0 ps at the reference (runs of that point alone on the
+       extracted netlist). A delay may be negative, as long as the output
+       crosses after the input's ramp began: imshift_down switches while A is
+       still far below VDDH/2, so at 1.0 ns input transition and 2 fF its X
+       rises 105 ps before A crosses VDDH/2 at tt.
    * - Between grid points
      - At the five points halfway along the grid's diagonal, every arc's
        delay and transition is simulated again and compared with the bilinear
        interpolation of its tables; a difference over 5 % or 2 ps stops the
-       run. In the run of this commit's tables the largest difference was
-       8.9 ps on 1297.1 ps (imshift_dvf4en EN to X rise transition at tt);
-       the run prints only the largest difference, not the largest share.
+       run. In the run of this commit's tables (``make lib``) the largest
+       difference was 9.2 ps, 1305.9 ps interpolated against 1296.7 ps in
+       ngspice (imshift_dvf4en EN to X rise transition at tt); the run
+       prints only the largest difference, not the largest share.
    * - Internal power
      - The energy that VDD and VDDH deliver over each output edge's window,
        less the load's C VDDH^2 on a rising output and the leakage of the
@@ -76,12 +89,16 @@ Checks of this method
 writers. One arc is compared with a second simulation set up in the test
 apart from the characteriser (a pulse source, model sections written out in the deck, WHEN
 measures): imshift_std A to X at tt, 0.1 ns and 0.01 pF, where this commit's
-tables give 245.8 ps rise and 136.8 ps fall (the test does not print the
-second simulation's figures); the test allows 3 %. The edge energy is checked against a hand
-calculation on given charges.
+tables give 245.6 ps rise and 136.9 ps fall against 245.4 and 136.9 ps in the
+second simulation; the test allows 3 %. The second simulation keeps its own
+5 ps step cap and ngspice's default tolerances. The test does not print its
+figures, so these come from the test's deck and helpers run on their own on
+signoff's netlist. The same check of imshift_dvf4en's EN to X arc gives
+270.9 ps rise and 220.7 ps fall in both. The edge energy is checked against a
+hand calculation on given charges.
 
 ``signoff run signoff/imshift.toml`` re-simulates one grid point of every
 table, the pin capacitances, the leakage states and each pin's energy (the
-arcs check). On this machine the whole characterisation of the seven slices
-at tt and ss took 110 s with 8 runs at a time (``make lib`` on this commit);
-the step caps by the load make the small loads' runs the longest.
+arcs check). On this machine the whole characterisation of the nine slices
+at tt and ss took 51 s with eight runs at a time (``make lib`` on
+this commit).

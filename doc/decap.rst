@@ -165,7 +165,7 @@ the layout.
    * - cap_vddh_pf
      - 1.293
      - 1.294
-     - 1.242
+     - 1.241
    * - cap_vdd_pf
      - 0.753
      - 0.736

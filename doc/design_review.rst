@@ -39,20 +39,26 @@ architecture*.
        ``benches/converter_deck.py``) carry the ideal-translator base and
        print no figure unless its load output swings rail to rail;
        ``signoff run signoff/imshift.toml`` runs them at tt and ss. In that
-       run at tt, imshift_dvf4 gives 399 ps subtracted against 383 ps direct
-       rise delay, and 200 against 169 ps fall.
-       test_direct_and_subtracted_delay_agree in ``tests/test_benches.py``
-       runs the DVF4 deck at tt and holds the two within 25 % for each edge,
-       which catches a factor of 2 or a swapped edge.
+       run at tt (``make signoff``, vectors of seed 1, at the transient
+       settings of ``doc/benches.rst``), imshift_dvf4 gives 398 ps
+       subtracted against 383 ps direct rise delay, and 199 against 169 ps
+       fall. test_direct_and_subtracted_delay_agree in
+       ``tests/test_benches.py`` takes the DVF4 deck's figures at tt from
+       that run and holds the two within 25 % for each edge, which catches a
+       factor of 2 or a swapped edge.
        test_energy_against_two_edges sets up the same bench apart from the
        deck, with one rise and one fall of A at tt and the base subtracted,
-       and halves the energy of the two edges (``make test``, one run of
-       each): 484.5 fJ from the two edges against the deck's 483.9 fJ
-       for imshift_dvf4, and 525.4 against 524.7 fJ for imshift_std. It holds the two within 1 %, which catches a factor of 2
-       and a left-out supply of the cell or the load.
+       runs it at the convergence table's reference setting (1 ps cap,
+       trtol 1) and halves the energy of the two edges: 478.8 fJ from the
+       two edges against 479.4 fJ in signoff's run for imshift_dvf4, and
+       519.3 against 519.8 fJ for imshift_std. The test prints no figure,
+       so these come from its deck and helpers run on their own on
+       signoff's netlists at tt; its static correction adds under 0.01 fJ
+       for either cell. It holds the two within 1 %, which catches a factor
+       of 2 and a left-out supply of the cell or the load.
        test_cell_energy_within_a_factor_of_two_thirds holds DVF4's
-       cell_energy_fj within 33 % of energy_fj (371.1 against 483.9 fJ in
-       the same run); only energy_fj counts the load's crowbar current
+       cell_energy_fj within 33 % of energy_fj (371.3 against 479.4 fJ in
+       signoff's run); only energy_fj counts the load's crowbar current
        while X rises.
    * - R2
      - The lowest input supply misses the 900 mV row.
@@ -143,14 +149,15 @@ architecture*.
        test_reverse_pick_in_either_order and
        test_iso_static_max_picks_the_worst_state in ``tests/test_benches.py``
        run the decks' own pick lines in ngspice on unequal values in both
-       orders. test_reverse_against_operating_points takes the current into
-       the 1.2 V network from DC operating points of the extracted cell at
-       tt (the VDD pin with A low, the VDD and A pins with A high) and holds
-       the deck's reverse_signed_na within 10 % of the worse state.
+       orders. test_reverse_against_the_end_of_a_hold takes the current into
+       the 1.2 V network at the end of each 200 ns hold of A in a transient
+       of the extracted cell at tt (the VDD pin with A low, the VDD and A
+       pins with A high) and holds signoff's reverse_signed_na within 10 % of
+       the worse state.
        Both states of both converters are negative, that is, the network
        delivers current: imshift_dvf4 gives -0.571 nA (A high) and
        imshift_std -0.125 nA (A low) in signoff's run of the deck and at the
-       operating point alike, so reverse_na is 0.
+       end of the hold alike, so reverse_na is 0.
    * - R6
      - The input of DVF4 is a pass transistor.
        Into 10 fF the X fall delay is 204 ps from an ideal ramp but 442 ps
@@ -210,10 +217,10 @@ architecture*.
        estimate (*the imshift architecture*, Benches and figures).
      - The pA figures are listed in ``as_printed`` of each ``[[bench]]`` in
        ``signoff/imshift.toml``, with the reason.
-       test_static_against_an_operating_point in ``tests/test_benches.py``
-       holds static_a0_na and static_a1_na of both converter decks at tt
-       within 10 % of a DC operating point, and
-       test_reverse_against_operating_points does the same for
+       test_static_against_the_end_of_a_hold in ``tests/test_benches.py``
+       holds signoff's static_a0_na and static_a1_na of every plain up
+       converter at tt within 10 % of the end of a 200 ns hold in a
+       transient, and test_reverse_against_the_end_of_a_hold does the same for
        reverse_signed_na (R5). The iso deck's figures are
        operating points themselves, and they agree with the leakage
        of the iso Liberty (0.73 pA at tt in the bench, 2.4 pW over 3.3 V in
@@ -254,14 +261,20 @@ architecture*.
        50 minutes of CI, and the latch setup and hold searches add about 10
        more.
      - medium
-     - The benches cap the transient step at 10 ps, which keeps delays
-       within 0.2 ps of the 2 ps result.
+     - The benches first capped the transient step at 10 ps. Finding R34
+       replaced that cap with the settings that ``doc/benches.rst`` chooses
+       against a 1 ps reference: a 200 ps cap with trtol 1 and chgtol 1e-16
+       (100 ps on the down shifter's bench), within 1 ps and 0.5 % of the
+       reference.
        The CI budget has its own lines for the 2 x 2 sizing test and the
        latch searches (*the imshift architecture*, CI budget).
-     - Every ``tran`` of the converter decks caps its step at 10 ps.
+     - Every ``tran`` of the converter decks runs at its kind's setting
+       (test_settings_in_use_are_the_pages_choice and
+       test_decks_carry_their_setting in ``tests/test_converge.py``).
        ``.ci/run`` on a clean clone held to two cores (``taskset -c 0,1``)
        took 41 min 13 s after the sizing loop re-sized both converters
-       with their input stages: the tests in 9 min 57 s (the second
+       with their input stages, with the decks still at the 10 ps cap:
+       the tests in 9 min 57 s (the second
        simulations of the bench figures, the 2 x 2 DVF4 sizing grid at tt
        and the bare DVF4 core against its schematic among them), then the
        characterisation, the three benches at tt and ss, both faults,
@@ -456,7 +469,8 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        failures; the chosen point (MN2 16 um, MP2 1.5 um, MP1 at L 0.40 um,
        the inverter at 8 fingers) switches at both corners and meets every
        binding row in ``make signoff`` (lowest input supply 830 and 820 mV,
-       fall 151.2 and 314.3 ps at tt and ss). imshift_pass switches at every
+       fall 150.9 and 313.8 ps at tt and ss, vectors of seed 1, at the
+       transient settings of ``doc/benches.rst``). imshift_pass switches at every
        point and meets no static row at any, so its loop chose the least
        PDP among the points that switch.
    * - R22
@@ -469,16 +483,20 @@ and 125 C; the low-supply run sets vdd to 0.9 V.
        it and MG0 on the inverted EN pulls it to VSS. The switch MS stays in
        series with M1. In schematic runs here (``ngspice -b`` on the
        schematic with benches/dvf4en_pdp.sp and benches/dvf4en.sp, tt and
-       ss, seed 1) MS at 2 um cost 20 mV of lowest input supply at tt and
-       8 um cost 10 mV, and MG1 at 1 um slowed the fall by 49 % at tt,
-       because M2's source couples its gate down on every fall of X; MG1
-       at 16 um holds it.
+       ss, seed 1, at the decks' earlier 10 ps step cap) MS at 2 um cost
+       20 mV of lowest input supply at tt and 8 um cost 10 mV, and MG1 at
+       1 um slowed the fall by 49 % at tt, because M2's source couples its
+       gate down on every fall of X; MG1 at 16 um holds it. On the present
+       schematic MG1 at 1 um slows the fall by 44 % at tt, at that setting
+       and at the present one alike (``doc/dvf4en.rst``).
      - Spec row dvf4en_vddl_min and the fall on the paper's bench in
-       ``make signoff`` (extracted): 850 and 840 mV against imshift_dvf4's
-       840 and 830 mV, fall 213.7 and 426.1 ps against 199.7 and 394.6 ps
-       (7.0 % and 8.0 %) at tt and ss. At ss and -40 C (the decks run on
-       the extracted netlists with the ss models at -40 C, outside signoff)
-       920 mV against imshift_dvf4's 910 mV, fall 351.2 against 329.8 ps.
+       ``make signoff`` (extracted, vectors of seed 1, at the transient
+       settings of ``doc/benches.rst``): 850 and 840 mV against
+       imshift_dvf4's 840 and 830 mV, fall 213.5 and 425.2 ps against 199.4
+       and 394.0 ps (7.1 % and 7.9 %) at tt and ss. At ss and -40 C (the
+       decks signoff wrote for ss, run on its extracted netlists at -40 C
+       outside signoff, at the same settings) 920 mV against
+       imshift_dvf4's 910 mV, fall 351.3 against 330.1 ps.
    * - R23
      - An axis of two values has no inside, so a rule that a chosen size
        must lie inside its axis refuses every choice of the 2 x 2 grid in
@@ -563,10 +581,11 @@ and the lowest input supply.
        for each goal item, pdp_ratio_tt and pdp_ratio_ss, with its figure.
        The same rows of the cells not drawn yet (pass, halflatch, dvf4en,
        down) stand in ``signoff/pending`` until their decks exist.
-     - ``make signoff`` on the split decks: std_delay 250.355 ps at tt and
-       482.2 ps at ss, dvf4_delay 299.175 ps and 564.725 ps, each passed;
-       the goals open item by item (pdp_ratio_tt 1.1029, pdp_ratio_ss
-       1.0672).
+     - ``make signoff`` on the split decks (vectors of seed 1, at the
+       transient settings of ``doc/benches.rst``): std_delay 250.145 ps at
+       tt and 481.505 ps at ss, dvf4_delay 298.565 ps and 563.67 ps, each
+       passed; the goals open item by item (pdp_ratio_tt 1.1008,
+       pdp_ratio_ss 1.0667).
    * - R27
      - Monte Carlo cannot fit the CI budget on the combined decks: 30 samples
        of DVF4's lowest-supply search alone take 810 s on one core.
@@ -664,7 +683,7 @@ and the lowest input supply.
        No characteriser candidate with trtol 1 was admissible short of a
        2 ps cap, three times the old rule's time, because the 10 % and 90 %
        crossings of the output's tails moved by 1 to 8 ps; a 20 ps cap with
-       trtol 0.1 and chgtol 1e-16 is admissible (0.77 ps, 0.39 %) at half the
+       trtol 0.1 and chgtol 1e-16 is admissible (0.77 ps, 0.38 %) at half the
        old rule's time.
      - ``doc/benches.rst``; ``tests/test_converge.py`` (the pick, with bounds
        just past and just inside, two admissible settings in both orders, a

@@ -48,10 +48,16 @@ the least L that the kit allows for an hv PMOS. X still rises in less than
 half the time it takes to fall. MP's gate sees 2.1 V against its source with A high, and MN's drain 1.2
 V, which the thick oxide takes.
 
-The first sizing came from schematic runs on the turned-round bench: MP at
-2.0 / 0.45 um gave a 382 ps fall at tt, 4.0 / 0.40 um gave 211 ps and 6.0 /
-0.40 um 168 ps. The middle one was kept, because the lv inverter after it sets
-the load that the core sees and a wider MP only adds A's capacitance. The kit's
+The first sizing came from schematic runs on the turned-round bench at its
+earlier 10 ps step cap: MP at 2.0 / 0.45 um gave a 382 ps fall at tt, 4.0 /
+0.40 um gave 211 ps and 6.0 / 0.40 um 168 ps. Those figures were not found
+again. On the present schematic and bench the same three sizes (MP in one,
+four and four fingers) give 426, 227 and 198 ps at tt at the transient
+settings of ``doc/benches.rst``, and 423, 226 and 197 ps at the earlier cap
+(``ngspice -b`` on the deck that signoff wrote for tt, with the schematic in
+place of the extracted cell, vectors of seed 1).
+The middle one was kept, because the lv inverter after it sets the load that
+the core sees and a wider MP only adds A's capacitance. The kit's
 sg13g2_LevelDown uses 2.65 and 4.65 um at L 0.45 um for its hv inverter and a
 much larger lv inverter (2.75 and 4.75 um) to drive the core.
 
@@ -78,9 +84,10 @@ Figures
 
 The rows of the specification come from ``benches/down.sp`` and
 ``benches/down_pdp.sp`` on the extracted netlist (``make signoff``, signoff
-run signoff/imshift.toml, vectors of seed 1). The paper's bench is turned
-round: four unit hv inverters on VDDH drive A, X drives four sg13g2_inv_1 on
-VDD, and the same bench with an ideal translator (gain vdd/vddh) is
+run signoff/imshift.toml, tt and ss, vectors of seed 1, at the transient
+settings of ``doc/benches.rst``, whose cap is 100 ps on the turned-round
+bench). The paper's bench is turned round: four unit hv inverters on VDDH
+drive A, X drives four sg13g2_inv_1 on VDD, and the same bench with an ideal translator (gain vdd/vddh) is
 subtracted. The static current counts the VDD, VDDH and A sources. The reverse
 current is the current into the 1.2 V network, which for this cell is the VDD
 pin alone. The lowest core supply is the lowest VDD, in 10 mV steps, at which X
@@ -99,20 +106,20 @@ load follows VDD in that search.
      - 129
      - stretch
    * - fall, less the base (ps)
-     - 216
-     - 353
+     - 218
+     - 355
      - stretch
    * - delay, mean (ps)
-     - 149
-     - 241
+     - 150
+     - 242
      - at most 2000
    * - energy per transition (fJ)
-     - 74.2
-     - 61.9
+     - 73.5
+     - 61.4
      - stretch
    * - PDP (aJ)
-     - 1532
-     - 1034
+     - 1529
+     - 1028
      - stretch
    * - static, A low (nA)
      - 0.131
@@ -136,7 +143,7 @@ flows through the cell's VDD pin: in the runs of
 ``tests/test_down_bench.py`` at tt the static current is 0.147 nA with the load
 and 0.063 nA with X open. Most of the energy is the driver's: A
 swings 3.3 V on the thick-oxide gates of MN and MP, which the ideal translator
-of the base does not load. The cell's own supplies take 20.8 fJ a transition
+of the base does not load. The cell's own supplies take 20.9 fJ a transition
 at tt (cell_energy_fj of the same run).
 
 Characterisation and views

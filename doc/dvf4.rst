@@ -65,7 +65,9 @@ against four). M3 keeps one finger up to the 1.00 um of its row and folds into
 two past it. The loop drew, extracted and DRC-checked each point and ran
 ``benches/dvf4.sp`` on it at tt and ss, as one deck that held the paper's
 bench and the supply figures, before that deck was split into
-``benches/dvf4_pdp.sp`` and ``benches/dvf4.sp`` (finding R28). A coarse grid of 72 points (M3 0.6 and
+``benches/dvf4_pdp.sp`` and ``benches/dvf4.sp`` (finding R28), and at the
+decks' earlier 10 ps step cap with ngspice's default tolerances. Every PDP in
+this section comes from those runs. A coarse grid of 72 points (M3 0.6 and
 1.0 um wide at L 0.40 and 0.45 um, M4 at L 0.6 and 1.2 um, M2 12, 18 and 24 um,
 the stage at 4, 8 and 12 fingers) chose M3 1.0 / 0.40, M4 at L 0.6, M2 18 um
 and the stage at 12 fingers. A finer grid of 54 points around it (M3 1.0, 1.2
@@ -75,7 +77,9 @@ neighbours that this choice still lacked below it, M3 at 0.8 um and the stage
 at 8 fingers. Over the 128 distinct points the least power-delay product at tt
 of the kept ones is 20062 aJ, with 16750 aJ at ss, and every chosen size has a
 point run on both sides of it, or (M3's L of 0.40 um) lies on the kit's least
-length.
+length. At the present transient settings (``doc/benches.rst``) the chosen
+point gives 19842 aJ at tt and 16539 aJ at ss (``make signoff``, signoff run
+signoff/imshift.toml, vectors of seed 1).
 
 The keeper and the pull-up sit against the 850 mV bar. Every point with M4 at
 L 0.5 um needs 860 mV or more, and M3 at 1.4 um needs 840 to 880 mV, while the

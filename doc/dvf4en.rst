@@ -70,7 +70,12 @@ wide for two reasons measured on the schematic (``ngspice -b`` on
 benches/dvf4en_pdp.sp and benches/dvf4en.sp, tt and ss, seed 1): MS at 2 um
 cost 20 mV of lowest input supply at tt against 10 mV at 8 um, and MG1 at 1 um
 let M2's source couple its gate down on every fall of X, which slowed the
-fall by 49 % at tt.
+fall by 49 % at tt. Those runs were made at the decks' earlier 10 ps step cap
+on the sizes of the time. On the present schematic, with every other size as
+committed, MG1 at 1 um slows the fall from 206.9 to 297.6 ps (44 %) at tt,
+and by the same 44 % at the earlier setting (``ngspice -b`` on the paper's
+bench as signoff wrote it for tt, vectors of seed 1, at the transient
+settings of ``doc/benches.rst``).
 
 Layout
 ------
@@ -87,8 +92,9 @@ Metal2 line, and MX's drain joins X on the track.
 Figures
 -------
 
-From ``make signoff`` (signoff run signoff/imshift.toml, extracted netlist,
-vectors of seed 1), EN high on the paper's bench:
+From ``make signoff`` (signoff run signoff/imshift.toml, tt and ss, extracted
+netlist, vectors of seed 1, at the transient settings of ``doc/benches.rst``),
+EN high on the paper's bench:
 
 .. list-table::
    :header-rows: 1
@@ -97,11 +103,11 @@ vectors of seed 1), EN high on the paper's bench:
      - tt
      - ss
    * - rise, fall (ps)
-     - 424.0, 213.7
-     - 788.2, 426.1
+     - 423.2, 213.5
+     - 786.9, 425.2
    * - PDP (aJ)
-     - 22699
-     - 19116
+     - 22330
+     - 18921
    * - static current, worst (A, EN) state (nA)
      - 0.832
      - 5.73
@@ -118,16 +124,18 @@ vectors of seed 1), EN high on the paper's bench:
      - 850
      - 840
 
-Beside imshift_dvf4 in the same run (fall 199.7 and 394.6 ps, lowest input
-supply 840 and 830 mV) the fall is 7.0 % slower at tt and 8.0 % at ss, and
-the lowest input supply 10 mV higher at both. At ss and -40 C, run outside
-signoff on the extracted netlists with the ss models, the lowest input supply
-is 920 mV against imshift_dvf4's 910 mV and the fall 351.2 against 329.8 ps;
-both are over the 900 mV of the specification's rows, which hold at tt and ss
-only.
+Beside imshift_dvf4 in the same run (fall 199.4 and 394.0 ps, lowest input
+supply 840 and 830 mV) the fall is 7.1 % slower at tt and 7.9 % at ss, and
+the lowest input supply 10 mV higher at both. At ss and -40 C the lowest
+input supply is 920 mV against imshift_dvf4's 910 mV and the fall 351.3
+against 330.1 ps. These come from both cells' decks as signoff wrote them for
+ss in that run, with the temperature set to -40 C and run outside signoff on
+the same extracted netlists, vectors of seed 1, at the transient settings of
+``doc/benches.rst``. Both lowest supplies are over the 900 mV of the
+specification's rows, which hold at tt and ss only.
 
 On the fastest EN edge of the characterisation (25 ps for 3.3 V into 2 fF)
-EN lifts X to 0.35 V for a moment before X rises, over 10 % of VDDH; the
+EN lifts X to 0.44 V for a moment before X rises, over 10 % of VDDH; the
 characteriser takes each edge as the output's last crossing of each level in
 its window, so this kick is not taken for the edge.
 

@@ -78,7 +78,8 @@ and 3 fingers) and a fine one of 81 around its choice (MN2 12, 16 and 20
 um, MP1 0.4, 0.7 and 1.0 um long, the inverter at 3, 4 and 5 fingers) were
 followed by grids past the fine choice and then one axis at a time, until
 every chosen size had a point on both sides of it or sat on the kit's least
-L: 194 distinct points in all.
+L: 194 distinct points in all. The loop ran its decks at their earlier
+10 ps step cap with ngspice's default tolerances.
 
 Nine points of the coarse grid do not switch at ss, every one with MN2 at
 4 um against MP2 at 1.5 um: X does not fall before the vector's next change,
@@ -102,8 +103,8 @@ a riser to the VSS rail.
 Figures
 -------
 
-From ``make signoff`` (signoff run signoff/imshift.toml, extracted netlist,
-vectors of seed 1):
+From ``make signoff`` (signoff run signoff/imshift.toml, tt and ss, extracted
+netlist, vectors of seed 1, at the transient settings of ``doc/benches.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +113,17 @@ vectors of seed 1):
      - tt
      - ss
    * - rise, fall (ps)
-     - 328.7, 151.2
-     - 596.5, 314.3
+     - 328.1, 150.9
+     - 595.7, 313.8
    * - mean delay, the row halflatch_delay (ps)
-     - 239.9
-     - 455.4
+     - 239.5
+     - 454.8
    * - energy per transition (fJ)
-     - 446.8
-     - 391.5
+     - 441.9
+     - 385.9
    * - PDP (aJ)
-     - 14859
-     - 12357
+     - 14673
+     - 12163
    * - static current, A low (nA)
      - 0.124
      - 0.976
@@ -136,11 +137,12 @@ vectors of seed 1):
      - 830
      - 820
 
-imshift_halflatch meets every binding row at tt and ss, and its PDP is 0.82
-times the standard converter's at tt (14859 against 18207 aJ) and 0.79 at ss
-(12357 against 15669 aJ) in the same run. At ss and -40 C (the sizing loop's
-cold run on the chosen point, outside signoff) its lowest input supply is
-890 mV, against 890 mV for the standard converter in its own sizing run.
+imshift_halflatch meets every binding row at tt and ss, and its PDP is 0.81
+times the standard converter's at tt (14673 against 18025 aJ) and 0.78 at ss
+(12163 against 15505 aJ) in the same run. At ss and -40 C (the sizing loop's
+cold run on the chosen point at the decks' earlier 10 ps step cap, outside
+signoff) its lowest input supply is 890 mV, against 890 mV for the standard
+converter in its own sizing run.
 Mismatch has not been run on it (``study:monte_carlo`` in
 ``signoff/pending``); both of its edges are ratioed fights, so that study is
 still owed before a tape-out.

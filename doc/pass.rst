@@ -78,7 +78,9 @@ fingers) and a fine one of 81 around its choice (M1 4, 6 and 8 um, M2 0.8,
 1.0 and 1.2 um by 0.8, 1.0 and 1.2 um, the stage at 8, 12 and 16 fingers)
 were followed by small grids that ran the neighbours the choice still
 lacked, one axis at a time, until every chosen size had a point on both
-sides of it: 180 distinct points in all.
+sides of it: 180 distinct points in all. The loop ran its decks at their
+earlier 10 ps step cap with ngspice's default tolerances, and the figures of
+its points below are from those runs.
 
 The trade is the paper's: a weak M2 draws less static current but rises
 slowly, and a slow rise draws crowbar current through the load's inverters
@@ -104,8 +106,8 @@ at the core edge over the first inverter's gate.
 Figures
 -------
 
-From ``make signoff`` (signoff run signoff/imshift.toml, extracted netlist,
-vectors of seed 1):
+From ``make signoff`` (signoff run signoff/imshift.toml, tt and ss, extracted
+netlist, vectors of seed 1, at the transient settings of ``doc/benches.rst``):
 
 .. list-table::
    :header-rows: 1
@@ -114,17 +116,17 @@ vectors of seed 1):
      - tt
      - ss
    * - rise, fall (ps)
-     - 399.9, 200.3
-     - 653.1, 370.0
+     - 399.2, 200.0
+     - 651.8, 369.4
    * - mean delay, the row pass_delay (ps)
-     - 300.1
-     - 511.6
+     - 299.6
+     - 510.6
    * - energy per transition (fJ)
-     - 1030.4
-     - 971.0
+     - 1024.7
+     - 966.7
    * - PDP (aJ)
-     - 42858
-     - 34426
+     - 42551
+     - 34213
    * - static current, A low (nA)
      - 52300
      - 29466
@@ -141,7 +143,7 @@ vectors of seed 1):
 imshift_pass misses one binding row, pass_static_a0: with A low it draws
 52.3 uA at tt and 29.5 uA at ss against 100 nA, which stands in
 ``signoff/pending``. It meets the other rows. Its PDP is 2.4 times the
-standard converter's at tt (18207 aJ in the same run), most of it the
+standard converter's at tt (18025 aJ in the same run), most of it the
 static current over the half of each period that X is low. At ss and
--40 C (the sizing loop's cold run on the chosen point, outside signoff) its
-lowest input supply is 870 mV.
+-40 C (the sizing loop's cold run on the chosen point at the decks' earlier
+10 ps step cap, outside signoff) its lowest input supply is 870 mV.

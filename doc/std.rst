@@ -66,10 +66,14 @@ points (XMN1 4 and 6 um, XMN2 12, 16 and 20 um, XMP1 at L 0.40 and 0.45 um,
 XMP2 1.0 and 1.5 um, the inverter at 2, 4 and 6 fingers) was followed by a
 finer one of 54 around its choice (XMN1 2, 4 and 6 um, XMN2 14, 16 and 18 um,
 XMP2 1.5 and 2.0 um, the inverter at 3, 4 and 5 fingers, XMP1 at L 0.40 um),
-124 distinct points at tt and ss on the extracted layout. The coarse choice
-held: 18212 aJ at tt and 15709 aJ at ss, with every neighbour run and XMP1 on
-the kit's least L. A wider XMP2 speeds the rise until xb can no longer be
-flipped: at 2.0 um most points need more than 850 mV of input supply. At ss
+124 distinct points at tt and ss on the extracted layout, each run at the
+decks' earlier 10 ps step cap with ngspice's default tolerances. The coarse
+choice held: 18212 aJ at tt and 15709 aJ at ss in those runs, with every
+neighbour run and XMP1 on the kit's least L. At the present transient
+settings (``doc/benches.rst``) the chosen point gives 18025 aJ and 15505 aJ
+(``make signoff``, signoff run signoff/imshift.toml, tt and ss, vectors of
+seed 1). A wider XMP2 speeds the rise until xb can no longer be flipped: at
+2.0 um most points need more than 850 mV of input supply. At ss
 and -40 C the chosen point needs 890 mV, a study condition and no spec row.
 
 Layout

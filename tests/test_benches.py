@@ -308,7 +308,7 @@ def test_energy_against_two_edges(tmp_path_factory, short):
     # converter. 1 % catches a factor of 2 and a left-out cell or load supply, each over 4 % of the
     # total, and the driver's part (1.5 % on DVF4, 3.1 % on std). imshift_pass draws 52 uA with X
     # low, and the deck holds X low 3.86 ns a transition against the two-edge run's 3 ns: 148 fJ of
-    # its 1030 fJ, which the correction adds.
+    # its 1025 fJ, which the correction adds.
     found = edges(short, tmp_path_factory.mktemp(f"{short}_edges"))
     correction = static_correction_fj(short)
     assert signed(short, "pdp", "energy_fj") == pytest.approx(found["edges_fj"] + correction, rel=0.01)

@@ -65,7 +65,7 @@ def test_search_that_never_swings_prints_nothing(tmp_path, level):
 
 def test_direct_and_subtracted_delay_agree():
     # the subtracted delays carry the driver and the load: at tt the rise differs from the direct one
-    # by 27 % and the fall by 11 %, while a swap of the edges would be a factor of about 2.5
+    # by 26 % and the fall by 11 %, while a swap of the edges would be a factor of about 2.5
     figures = {name: signed("down", "pdp", name) for name in ("rise_ps", "fall_ps", "direct_rise_ps", "direct_fall_ps")}
     assert figures["rise_ps"] == pytest.approx(figures["direct_rise_ps"], rel=0.35)
     assert figures["fall_ps"] == pytest.approx(figures["direct_fall_ps"], rel=0.35)

@@ -266,7 +266,7 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
     ]
     # Each edge is measured inside its own window, and the output's edge is its last crossing of
     # each level there: a kick that the input's edge couples onto the output first is not taken for
-    # the edge (at tt, a 25 ps EN ramp lifts imshift_dvf4en's X to 0.35 V, over 10 % of VDDH, before
+    # the edge (at tt, a 25 ps EN ramp lifts imshift_dvf4en's X to 0.44 V, over 10 % of VDDH, before
     # X rises; at ss EN's fall pulls X under 90 % of VDDH for a moment before X falls).
     for edge, (a, b) in (("rise", (start, fall_start)), ("fall", (fall_start, stop))):
         out_edge = first if edge == "rise" else second
