@@ -233,16 +233,7 @@ meas tran q_drv_b integ i(vdrv_b) from=2n to=12n
 meas tran q_load_b integ i(vload_b) from=2n to=12n
 let edges_fj = -(1.2 * (q_drv - q_drv_b + q_cell_l) + 3.3 * (q_cell_h + q_load - q_load_b)) / 2 * 1e15
 echo "edges_fj = $&edges_fj"
-* X rises on the vector's fall at 4 ns and falls on its rise at 8 ns; the load output inverts X
-meas tran t_out_r when v(y1)=1.65 fall=1 from=4n to=8n
-meas tran t_base_r when v(yb1)=1.65 fall=1 from=4n to=8n
-meas tran t_out_f when v(y1)=1.65 rise=1 from=8n to=12n
-meas tran t_base_f when v(yb1)=1.65 rise=1 from=8n to=12n
-let rise_ps = (t_out_r - t_base_r) * 1e12
-let fall_ps = (t_out_f - t_base_f) * 1e12
-echo "rise_ps = $&rise_ps"
-echo "fall_ps = $&fall_ps"
-.endc
+{delays}.endc
 .end
 """
 
@@ -273,6 +264,18 @@ def static_correction_fj(short):
 
 EDGE_RUNS = {}
 
+# X rises on the vector's fall at 4 ns and falls on its rise at 8 ns, and the load output inverts X;
+# the delays of the bench less those of the base
+DELAYS = """meas tran t_out_r when v(y1)={half} fall=1 from=4n to=8n
+meas tran t_base_r when v(yb1)={half} fall=1 from=4n to=8n
+meas tran t_out_f when v(y1)={half} rise=1 from=8n to=12n
+meas tran t_base_f when v(yb1)={half} rise=1 from=8n to=12n
+let rise_ps = (t_out_r - t_base_r) * 1e12
+let fall_ps = (t_out_f - t_base_f) * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+"""
+
 
 def reference_control(setting=converge.REFERENCE, stop="12n"):
     """The option line and the tran line of the convergence table's reference setting."""
@@ -285,7 +288,8 @@ def edges(short, folder):
         cell = CONVERTERS[short].cell
         text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=SIGNOFF.netlist(cell))
                 + EDGES.format(driver=SIGNOFF.netlist("sg13g2_inv_4"), cell=cell, load=load("L", "y", "x", "load"),
-                               load_b=load("LB", "yb", "x_b", "load_b"), **reference_control()))
+                               load_b=load("LB", "yb", "x_b", "load_b"), delays=DELAYS.format(half=1.65),
+                               **reference_control()))
         EDGE_RUNS[short] = ngspice(folder, "edges.sp", text)
     return EDGE_RUNS[short]
 

@@ -3,8 +3,8 @@ import re
 
 import pytest
 
-from test_benches import (CONVERTERS, HEADER, MODELS, ROOT, SIGNOFF, ngspice, pick_lines, reference_control,
-                          run_control, signed)
+from test_benches import (CONVERTERS, DELAYS, HEADER, MODELS, ROOT, SIGNOFF, ngspice, pick_lines,
+                          reference_control, run_control, signed)
 
 DOWN = CONVERTERS["down"]
 # the load cell as signoff extracted it for its runs of the down decks
@@ -100,16 +100,7 @@ meas tran q_drv_b integ i(vdrv_b) from=2n to=12n
 meas tran q_load_b integ i(vload_b) from=2n to=12n
 let edges_fj = -(3.3 * (q_drv - q_drv_b + q_cell_h) + 1.2 * (q_cell_l + q_load - q_load_b)) / 2 * 1e15
 echo "edges_fj = $&edges_fj"
-* A and X rise on the vector's fall at 4 ns and fall on its rise at 8 ns; the load output inverts X
-meas tran t_out_r when v(y1)=0.6 fall=1 from=4n to=8n
-meas tran t_base_r when v(yb1)=0.6 fall=1 from=4n to=8n
-meas tran t_out_f when v(y1)=0.6 rise=1 from=8n to=12n
-meas tran t_base_f when v(yb1)=0.6 rise=1 from=8n to=12n
-let rise_ps = (t_out_r - t_base_r) * 1e12
-let fall_ps = (t_out_f - t_base_f) * 1e12
-echo "rise_ps = $&rise_ps"
-echo "fall_ps = $&fall_ps"
-.endc
+{delays}.endc
 .end
 """
 
@@ -129,7 +120,8 @@ def edges(tmp_path_factory):
     text = (HEADER.format(title="one rise and one fall", models=MODELS, netlist=SIGNOFF.netlist("imshift_down"))
             + EDGES.format(load_cell=SIGNOFF.netlist(LOAD), driver=driver("DRV", "a", "drv"),
                            driver_b=driver("DRVB", "a_b", "drv_b"), load=load("L", "y", "x", "load"),
-                           load_b=load("LB", "yb", "x_b", "load_b"), **reference_control()))
+                           load_b=load("LB", "yb", "x_b", "load_b"), delays=DELAYS.format(half=0.6),
+                           **reference_control()))
     return ngspice(tmp_path_factory.mktemp("down_edges"), "edges.sp", text)
 
 

@@ -207,16 +207,11 @@ def deck_runs(section, settings, corners, writer):
     return found
 
 
-def deck_head(run, corner):
-    return "\n".join([f"* imshift converge: {run.unit} {run.key[0]} deck at {corner.name}, {run.label}",
-                      characterise.header(corner), ".option seed=1", f".param vdd={corner.vdd:g}",
-                      f".param vddh={corner.vddh:g}", ".include cells.spice"]) + "\n"
-
-
 def execute_deck(run, corner, body, cells, converter, kit):
     started = time.monotonic()
     try:
-        text, where = characterise.simulate(deck_head(run, corner) + body, run.folder, kit, {"cells.spice": cells})
+        deck = study.deck_of(study.Job(run.unit, corner, corner.vdd, run.key[0]), body, f"imshift converge {run.label}")
+        text, where = characterise.simulate(deck, run.folder, kit, {"cells.spice": cells})
     except characterise.CharError as error:
         raise ConvergeError(str(error)) from None
     seconds = time.monotonic() - started

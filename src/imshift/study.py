@@ -313,8 +313,9 @@ class Job:
         return f"{self.corner.name}_{self.vdd:.2f}V_{self.kind}".replace(".", "p")
 
 
-def deck_of(job, body):
-    lines = [f"* imshift study: {job.topology} at {job.corner.name}, {job.kind} deck, VDD {job.vdd:.2f} V, "
+def deck_of(job, body, by="imshift study"):
+    """A deck body under its title, the corner's models, seed 1, the supplies and cells.spice."""
+    lines = [f"* {by}: {job.topology} at {job.corner.name}, {job.kind} deck, VDD {job.vdd:.2f} V, "
              f"VDDH {job.corner.vddh:.2f} V, {job.corner.temp:g} C",
              characterise.header(job.corner), ".option seed=1", f".param vdd={job.vdd:g}",
              f".param vddh={job.corner.vddh:g}", ".include cells.spice"]
