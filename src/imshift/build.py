@@ -2,13 +2,13 @@
 from pathlib import Path
 
 from . import checks, draw, template as template_
-from .cells import decap, down, dvf4, dvf4en, halflatch, iso, pass_, std, tap
+from .cells import decap, down, dvf4, dvf4en, halflatch, iso, lclatch, pass_, std, tap
 
 CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch, down, decap)}
 # the converters that the sizing loop sweeps
 CONVERTERS = {module.NAME: module for module in (dvf4, std, pass_, halflatch)}
 # the cells drawn from a sizing table, whose schematics are written from it
-SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en, pass_, halflatch, down, decap)}
+SCHEMATICS = {module.NAME: module for module in (dvf4, std, dvf4en, pass_, halflatch, down, decap, lclatch)}
 # circuits that the study draws and measures, never library cells
 STUDY = {dvf4.CORE.NAME: dvf4.CORE}
 
