@@ -149,11 +149,13 @@ class Cell:
     role: str
     enable: str = None
     direction: str = "LH"   # level_shifter_type: LH up, HL down
+    latch: dict = None      # a latch's enable and data_in pins
 
 
 def cell_of(module):
+    latch = getattr(module, "LATCH", None)
     return Cell(module.NAME, module.PORTS, dict(module.INPUTS), dict(module.OUTPUTS), module.ROLE,
-                getattr(module, "ENABLE", None), getattr(module, "DIRECTION", "LH"))
+                getattr(module, "ENABLE", None), getattr(module, "DIRECTION", "LH"), dict(latch) if latch else None)
 
 
 def states(cell):
@@ -337,8 +339,9 @@ def leakage_deck(cell, corner, path, kit=tech.KIT):
 RESULT = re.compile(r"^result (\w+) ?(.*)$", re.MULTILINE)
 
 
-def parse(text, names, where):
-    """The figures a deck echoed; every name must be there, once, as a number."""
+def parse(text, names, where, optional=()):
+    """The figures a deck echoed; every name must be there, once, as a number, except that a measure
+    named in optional may fail and is then left out."""
     found = {}
     for name, value in RESULT.findall(text):
         value = value.strip()
@@ -350,6 +353,8 @@ def parse(text, names, where):
         try:
             number = float(value)
         except ValueError:
+            if value == "" and name in optional:
+                continue
             if value == "":
                 raise CharError(f"{where}: measure {name} failed") from None
             raise CharError(f"{where}: result {name} = {value!r} is not a number") from None
@@ -358,10 +363,10 @@ def parse(text, names, where):
         found[name] = number
     if found.get("done") != "1":
         raise CharError(f"{where}: the deck did not run to its end")
-    missing = [name for name in names if name not in found]
+    missing = [name for name in names if name not in found and name not in optional]
     if missing:
         raise CharError(f"{where}: measure {', '.join(missing)} failed")
-    return {name: found[name] for name in names}
+    return {name: found[name] for name in names if name in found}
 
 
 # ngspice can abort a transient with "timestep too small" on the very point where it stops, after
@@ -384,7 +389,7 @@ def stuck_at_stop(deck, log_text):
         return False
 
 
-def run(deck, names, folder, kit=tech.KIT):
+def run(deck, names, folder, kit=tech.KIT, optional=()):
     """ngspice -b on one deck in its own folder, one thread; the figures it printed."""
     try:
         text, where = simulate(deck, folder, kit)
@@ -395,7 +400,7 @@ def run(deck, names, folder, kit=tech.KIT):
         found = TRAN.search(deck)
         later = f"tran {found.group(1)} {float(found.group(2)) + STOP_NUDGE_NS:.6g}n 0 {found.group(3)}"
         text, where = simulate(deck[:found.start()] + later + deck[found.end():], folder, kit)
-    return parse(text, names, where)
+    return parse(text, names, where, optional)
 
 
 def simulate(deck, folder, kit=tech.KIT, files=None):
@@ -513,6 +518,9 @@ class Job:
 
 
 def jobs_of(cell, corner):
+    if cell.latch:
+        from . import latch
+        return latch.jobs_of(cell, corner)
     found = [Job("leakage", cell, corner, ("leakage",))]
     for pin in cell.inputs:
         others = [name for name in cell.inputs if name != pin]
@@ -537,6 +545,9 @@ def side_of(key, cell, pin):
 
 def execute(job, kit=tech.KIT, transient=None, folder=None):
     """One job's figures; transient and folder stand in for the library's setting and run folder."""
+    if job.cell.latch and job.kind != "capacitance":
+        from . import latch
+        return latch.execute(job, kit, transient, folder)
     path = netlist(job.cell)
     folder = folder or job.folder
     cell, corner = job.cell, job.corner
@@ -585,6 +596,9 @@ def execute(job, kit=tech.KIT, transient=None, folder=None):
 
 def assemble(cell, corner, done):
     """Liberty-ready figures of one cell at one corner from the finished jobs {key: result}."""
+    if cell.latch:
+        from . import latch
+        return latch.assemble(cell, corner, done)
     result = {"cell": cell.name, "corner": corner.name, "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
               "leakage": done[("leakage",)], "pins": {}, "arcs": [], "between": []}
     for pin in cell.inputs:

@@ -13,6 +13,39 @@ def rst_table(header, rows):
     return [rule, line(header), rule, *(line(row) for row in rows), rule]
 
 
+CONSTRAINTS = {"setup_falling": "setup to G falling", "hold_falling": "hold after G falling",
+               "min_pulse_width": "high pulse width"}
+
+
+def constraint_rows(cell_name, cells):
+    """Setup, hold and pulse width of a latch, at the least input transition of their tables."""
+    rows = []
+    first = cells[0][2]
+    for pin in first.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attribute("timing_type")
+            if kind not in CONSTRAINTS:
+                continue
+            for edge in ("rise", "fall"):
+                if not timing.find(f"{edge}_constraint"):
+                    continue
+                values = []
+                for _, source, cell in cells:
+                    found = [other for other in cell.one("pin", pin.args[0]).find("timing")
+                             if other.attribute("timing_type") == kind]
+                    if len(found) != 1:
+                        raise CharError(f"{source}: {cell_name} has {len(found)} {kind} groups on {pin.args[0]}, not one")
+                    group = found[0].one(f"{edge}_constraint")
+                    first_row = liberty.floats(group.complex["values"][0][0], f"{kind} values")
+                    values.append(f"{first_row[0] * 1000:.0f}")
+                if kind == "min_pulse_width":
+                    label = f"{pin.args[0]} {CONSTRAINTS[kind]} (ps)"
+                else:
+                    label = f"{pin.args[0]} {CONSTRAINTS[kind]}, {pin.args[0]} {'rising' if edge == 'rise' else 'falling'} (ps)"
+                rows.append([label, *values])
+    return rows
+
+
 def sheet(cell_name, libraries, about):
     """RST text for one cell. libraries: list of (corner label, source path, library group)."""
     if not libraries:
@@ -55,6 +88,10 @@ def sheet(cell_name, libraries, about):
               f"Delays and transitions are the Liberty tables at {SLEW_NS} ns input transition and {LOAD_PF} pF "
               "load (10 % to 90 % transitions, 50 % delays). Capacitance is the larger of rise and fall; leakage is "
               "the largest over the input states, from every source, the inputs' drivers included.", ""]
+    if first.find("latch"):
+        lines += ["Setup, hold and pulse width are the Liberty tables at their least input transition of both pins "
+                  "(imshift characterise, bisection on the extracted netlist; doc/lclatch.rst gives the pass "
+                  "criterion).", ""]
     header = ["Figure", *(label for label, _, _ in cells)]
     rows = []
     for pin in pins:
@@ -73,6 +110,7 @@ def sheet(cell_name, libraries, about):
                         raise CharError(f"{cell_name}: {len(timings)} arcs from {related} at one corner")
                     values.append(f"{liberty.lookup(timings[0], name, SLEW_NS, LOAD_PF) * 1000:.0f}")
                 rows.append([f"{related} to {pin.args[0]} {text}", *values])
+    rows += constraint_rows(cell_name, cells)
     for pin in pins:
         if pin.attribute("direction") == "input":
             values = [f"{float(cell.one('pin', pin.args[0]).attribute('capacitance')) * 1000:.2f}"

@@ -9,6 +9,9 @@ TIME = 1e-9         # time_unit 1ns
 LEAKAGE_UNIT = "1pW"
 TEMPLATE = "imshift_template"
 POWER_TEMPLATE = "imshift_power_template"
+CONSTRAINT_TEMPLATE = "imshift_constraint_template"
+PULSE_TEMPLATE = "imshift_pulse_template"
+PASSIVE_TEMPLATE = "imshift_passive_template"
 
 
 def library_name(corner):
@@ -29,6 +32,12 @@ def table(name, template, slews, loads, rows, indent):
     lines += [f'{pad}    "{numbers(row)}"' + (", \\" if k < len(rows) - 1 else " \\") for k, row in enumerate(rows)]
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def vector(name, template, index, values, indent):
+    pad = " " * indent
+    return [f"{pad}{name} ({template}) {{", f'{pad}  index_1 ("{numbers(index)}");',
+            f'{pad}  values ("{numbers(values)}");', f"{pad}}}"]
 
 
 def when(state):
@@ -60,6 +69,9 @@ def cell_lines(cell, corner, result, area):
         if entry["state"]:
             lines.append(f'      when : "{when(entry["state"])}";')
         lines += [f"      value : {entry['power_pw']:.6g};", "    }"]
+
+    if cell.latch:
+        return lines + latch_lines(cell, result) + ["  }"]
 
     for pin, rail in cell.inputs.items():
         caps = result["pins"][pin]
@@ -96,6 +108,61 @@ def cell_lines(cell, corner, result, area):
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def input_pin(pin, rail, result):
+    caps = result["pins"][pin]
+    rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
+    return [f"    pin ({pin}) {{", "      direction : input;",
+            f"      related_power_pin : {rail};", "      related_ground_pin : VSS;",
+            f"      capacitance : {max(rise, fall):.6g};",
+            f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
+            f"      max_transition : {result['slews_ns'][-1]:g};"]
+
+
+def latch_lines(cell, result):
+    """Pins, arcs, constraints and the latch group of a latch whose Q follows data_in while enable is high."""
+    data, enable = cell.latch["data_in"], cell.latch["enable"]
+    slews, loads = result["slews_ns"], result["loads_pf"]
+    constraint_slews = result["constraint_slews_ns"]
+    quiet_when = {data: f"!{enable}", enable: f"{data} & Q | !{data} & !Q"}
+    lines = []
+    for pin, rail in cell.inputs.items():
+        lines += input_pin(pin, rail, result)
+        if pin == enable:
+            lines += ["      clock : true;", "      timing () {", f'        related_pin : "{enable}";',
+                      "        timing_type : min_pulse_width;"]
+            lines += vector("rise_constraint", PULSE_TEMPLATE, constraint_slews, result["constraints"]["pulse"], 8)
+            lines.append("      }")
+        else:
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {", f'        related_pin : "{enable}";', f"        timing_type : {kind}_falling;"]
+                for edge in ("rise", "fall"):
+                    lines += table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, constraint_slews, constraint_slews,
+                                   result["constraints"][kind][edge], 8)
+                lines.append("      }")
+        lines += ["      internal_power () {", f'        when : "{quiet_when[pin]}";']
+        for edge in ("rise", "fall"):
+            lines += vector(f"{edge}_power", PASSIVE_TEMPLATE, slews, result["quiet"][pin][edge], 8)
+        lines += ["      }", "    }"]
+
+    output = "Q"
+    rail, function = cell.outputs[output]
+    lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+              f"      related_power_pin : {rail};", "      related_ground_pin : VSS;",
+              f"      max_capacitance : {loads[-1]:g};"]
+    for arc in result["arcs"]:
+        lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                  f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['timing_type']};"]
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += table(name, TEMPLATE, slews, loads, arc[name], 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+        for name in ("rise_power", "fall_power"):
+            lines += table(name, POWER_TEMPLATE, slews, loads, arc[name], 8)
+        lines.append("      }")
+    lines += ["    }", f"    latch (I{output}, I{output}N) {{", f'      enable : "{enable}";',
+              f'      data_in : "{data}";', "    }"]
     return lines
 
 
@@ -160,6 +227,27 @@ def write(corner, cells, results, areas, kit=tech.KIT, generator="imshift charac
         f'    index_2 ("{numbers(loads)}");',
         "  }",
     ]
+    latches = [result for cell, result in zip(cells, results, strict=True) if cell.latch]
+    if latches:
+        constraint_slews = latches[0]["constraint_slews_ns"]
+        if any(result["constraint_slews_ns"] != constraint_slews for result in latches):
+            raise CharError("the latches' constraints were searched at different transitions")
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{numbers(constraint_slews)}");',
+            f'    index_2 ("{numbers(constraint_slews)}");',
+            "  }",
+            f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f'    index_1 ("{numbers(constraint_slews)}");',
+            "  }",
+            f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{numbers(slews)}");',
+            "  }",
+        ]
     for cell, result in zip(cells, results, strict=True):
         lines += cell_lines(cell, corner, result, areas[cell.name])
     lines.append("}")

@@ -16,6 +16,46 @@ def expression(function):
     return function.replace("!", "~")
 
 
+def table_values(group, name):
+    found = group.one(name)
+    return [value for row in found.complex["values"][0] for value in liberty.floats(row, f"{name} values")]
+
+
+def latch_body(cell, latches, outputs, source):
+    """A latch: the state follows data_in while enable is high; specify delays from the tables at the
+    grid point, setup and hold as the greatest of their tables and the pulse width as the greatest of
+    its table."""
+    if len(latches) != 1 or len(outputs) != 1:
+        raise CharError(f"{source}: {cell.args[0]} must have one latch group and one output")
+    latch = latches[0]
+    state, enable, data = latch.args[0], latch.attribute("enable"), latch.attribute("data_in")
+    output = outputs[0].args[0]
+    if outputs[0].attribute("function") != state:
+        raise CharError(f"{source}: {output} is {outputs[0].attribute('function')}, not the latch state {state}")
+    lines = [f"    reg {state};", f"    always @({data} or {enable})", f"        if ({enable})",
+             f"            {state} = {data};", f"    assign {output} = {state};", "    specify"]
+    for timing in outputs[0].find("timing"):
+        related = timing.attribute("related_pin")
+        rise = liberty.lookup(timing, "cell_rise", SLEW_NS, LOAD_PF)
+        fall = liberty.lookup(timing, "cell_fall", SLEW_NS, LOAD_PF)
+        if timing.attribute("timing_type") == "rising_edge":
+            lines.append(f"        (posedge {related} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});")
+        else:
+            lines.append(f"        ({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    limits = {}
+    for timing in cell.one("pin", data).find("timing"):
+        kind = timing.attribute("timing_type")
+        limits[kind] = max(table_values(timing, "rise_constraint") + table_values(timing, "fall_constraint"))
+    pulses = [timing for timing in cell.one("pin", enable).find("timing")
+              if timing.attribute("timing_type") == "min_pulse_width"]
+    if set(limits) != {"setup_falling", "hold_falling"} or len(pulses) != 1:
+        raise CharError(f"{source}: {cell.args[0]} lacks its setup, hold or pulse width")
+    width = max(table_values(pulses[0], "rise_constraint"))
+    lines += [f"        $setuphold(negedge {enable}, {data}, {limits['setup_falling']:.4f}, {limits['hold_falling']:.4f});",
+              f"        $width(posedge {enable}, {width:.4f});", "    endspecify", "endmodule"]
+    return lines
+
+
 def model(cell_name, library, source):
     """Verilog of one cell from its group in the Liberty library read from source."""
     matches = library.find("cell", cell_name)
@@ -41,6 +81,9 @@ def model(cell_name, library, source):
     lines.append("`endif")
     lines += [port + ("," if k < len(ports) - 1 else "") for k, port in enumerate(ports)]
     lines.append(");")
+    latches = cell.find("latch")
+    if latches:
+        return "\n".join(lines + latch_body(cell, latches, outputs, source)) + "\n"
     specify = []
     for pin in outputs:
         name = pin.args[0]
