@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso imshift_dvf4en imshift_pass imshift_halflatch imshift_down imshift_decap
+CELLS = imshift_tap imshift_dvf4 imshift_std imshift_iso imshift_dvf4en imshift_pass imshift_halflatch imshift_down imshift_lclatch imshift_decap
 APT_PACKAGES = make patch
 
 .PHONY: all setup schematics gds lef extract views lib signoff study size converge demo test

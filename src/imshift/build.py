@@ -4,7 +4,7 @@ from pathlib import Path
 from . import checks, draw, template as template_
 from .cells import decap, down, dvf4, dvf4en, halflatch, iso, lclatch, pass_, std, tap
 
-CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch, down, decap)}
+CELLS = {module.NAME: module for module in (tap, dvf4, std, iso, dvf4en, pass_, halflatch, down, lclatch, decap)}
 # the converters that the sizing loop sweeps
 CONVERTERS = {module.NAME: module for module in (dvf4, std, pass_, halflatch)}
 # the cells drawn from a sizing table, whose schematics are written from it

@@ -44,17 +44,20 @@ def draw(canvas, template, sizes=None, stage=True):
     draw_core(canvas, template, sizes or sizes_.load(NAME).devices, stage)
 
 
-def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
+def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1, shift=0.0, alone=True, pin="A"):
     """The slice's frame, core and stage; the devices and the bus's y, for a cell that adds to them.
 
     With enable set, M1's source and M2's gate are left for the enable's switches: neither is tied
-    to its rail. stage_at places the first lv inverter, from the X spine."""
-    draw_frame(canvas, template)
+    to its rail. stage_at places the first lv inverter, from the X spine. shift moves the converter
+    along x; with alone False it draws no frame and no X pin, and its output ends on the spine's via
+    at the track, for a cell that holds more than one converter."""
+    if alone:
+        draw_frame(canvas, template)
     track_low, track_high = template["rows.track"]
     vddh_top = template["rails.VDDH"][1]
     vdd_low = template["rails.VDD"][0]
-    x_low = template["pins.X"][0]
-    spine = spine_x(template)
+    spine = tech.snap(spine_x(template) + shift)
+    x_low = tech.snap(template["pins.X"][0] + shift)
 
     # columns from the devices' drawn extents: M2 by the spine, M1 to its left, M3 with its head
     # over M1's drain, which node n joins, and M4 to the left of M3
@@ -106,10 +109,11 @@ def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
         canvas.box("Metal1", drain.x1, drain.y2 - 0.01, drain.x2, track_low)
     for drain in m2_drains:
         canvas.box("Metal1", drain.x1, track_high - 0.01, drain.x2, drain.y1 + 0.01)
-    x_pin(canvas, template, m3_drain.x1, m2_drains[-1].x2)
     head = m4.head
     head_y = head_via(canvas, head, head[0] + PAD / 2)
     canvas.box("Metal2", head[0], head_y - WIRE2 / 2, x_low + 0.01, head_y + WIRE2 / 2)
+    track_y = x_pin(canvas, template, m3_drain.x1, m2_drains[-1].x2, x=spine, pin=alone,
+                    bottom=0.0 if alone else head_y - WIRE2 / 2)
 
     if not enable:
         # M2 gate on VDD
@@ -126,16 +130,17 @@ def draw_core(canvas, template, sizes, stage=True, enable=False, stage_at=X_I1):
     for strip in m2.source_strips():
         draw_via1(canvas, strip.x, bus_y)
 
-    core = SimpleNamespace(m1=m1, m2=m2, m3=m3, m4=m4, bus_y=bus_y, x_track_right=m2_drains[-1].x2)
+    core = SimpleNamespace(m1=m1, m2=m2, m3=m3, m4=m4, bus_y=bus_y, x_track_right=m2_drains[-1].x2, spine=spine,
+                           track_y=track_y)
     # the bare core: A straight from the core edge onto the bus of M1's gate and M2's sources
     x_i1 = tech.snap(spine + stage_at)
     if not stage:
         canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, x_i1 + WIRE2 / 2, bus_y + WIRE2 / 2)
-        input_pin(canvas, template, "A", x_i1, bus_y - WIRE2 / 2)
+        input_pin(canvas, template, pin, x_i1, bus_y - WIRE2 / 2)
         return core
 
     # in: I2 drains, M2 sources and M1 gate on a Metal2 bus
-    _, drains = input_stage(canvas, template, sizes, x_i1, bus_y)
+    _, drains = input_stage(canvas, template, sizes, x_i1, bus_y, pin)
     canvas.box("Metal2", head_x - WIRE2 / 2, bus_y - WIRE2 / 2, drains[0].x + WIRE2 / 2, bus_y + WIRE2 / 2)
     core.bus_x = drains[0].x
     return core

@@ -92,18 +92,24 @@ def spine_x(template):
     return tech.snap((low + high) / 2)
 
 
-def x_pin(canvas, template, track_left, track_right):
-    """X at the pad edge: a Via1 on the output's track segment, Metal2 down to the pin over padres."""
+def x_pin(canvas, template, track_left, track_right, x=None, bottom=0.0, pin=True, net="X"):
+    """X at the pad edge: a Via1 on the output's track segment, Metal2 down to the pin over padres.
+
+    With pin False the spine at x reaches down to bottom only, for a converter that drives another
+    stage of its slice."""
     track_low, track_high = template["rows.track"]
     track_y = tech.snap((track_low + track_high) / 2)
-    x = spine_x(template)
+    x = spine_x(template) if x is None else x
     if not track_left + PAD / 2 <= x <= track_right - PAD / 2:
         raise draw.RuleError(f"X spine at x = {x} lies off the output track ({track_left} to {track_right}); "
                              f"move the device columns")
-    low, high = template["pins.X"]
+    half = (template["pins.X"][1] - template["pins.X"][0]) / 2
+    low, high = tech.snap(x - half), tech.snap(x + half)
     draw_via1(canvas, x, track_y)
-    canvas.box("Metal2", low, 0, high, track_y + PAD / 2)
-    draw_rail(canvas, "X", "Metal2", low, 0, high, template["pins.X_height"])
+    canvas.box("Metal2", low, bottom, high, track_y + PAD / 2)
+    if pin:
+        draw_rail(canvas, net, "Metal2", low, 0, high, template["pins.X_height"])
+    return track_y
 
 
 def input_pin(canvas, template, net, x, bottom):
