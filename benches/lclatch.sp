@@ -23,12 +23,13 @@ XL3P y3 q load load sg13_hv_pmos w=1.80u l=0.45u ng=1
 XL4N y4 q 0 0 sg13_hv_nmos w=0.74u l=0.45u ng=1
 XL4P y4 q load load sg13_hv_pmos w=1.80u l=0.45u ng=1
 
-* With G low the latch is bistable, so each operating point starts Q from q_level and is kept only
-* if Q settles within 10 % of VDDH of that level. We tried holding each state in a transient first:
-* on the schematic at tt the supply current was still falling after 200 ns, 5 % over the operating
-* point. The levels take effect at reset, which reloads the deck, so the sources' transient
+* With G low the latch is bistable, so each operating point starts Q from q_level and the storage
+* node s from its inverse (Q alone landed in the other state at tt on the extracted netlist), and
+* is kept only if Q settles within 10 % of VDDH of that level. We tried holding each state in a
+* transient first: on the schematic at tt the supply current was still falling after 200 ns, 5 %
+* over the operating point. The levels take effect at reset, which reloads the deck, so the sources' transient
 * waveforms are altered only after the last reset.
-.nodeset v(q)={q_level*vddh}
+.nodeset v(q)={q_level*vddh} v(xdut.s)={(1-q_level)*vddh}
 
 .option trtol=1 chgtol=1e-16
 .control

@@ -25,7 +25,7 @@ MACRO imshift_lclatch
     END
   END G
   PIN Q
-    DIRECTION INPUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;

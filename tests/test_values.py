@@ -212,7 +212,7 @@ def test_every_figure_the_study_reads_has_a_row():
 @pytest.mark.parametrize("figure", [
     "dvf4_pdp.direct_rise_ps", "dvf4_pdp.direct_fall_ps", "dvf4_pdp.cell_energy_fj", "down_pdp.direct_rise_ps",
     "down_pdp.direct_fall_ps", "dvf4.reverse_signed_na", "std.reverse_signed_na", "pass.reverse_signed_na",
-    "halflatch.reverse_signed_na", "down.reverse_signed_na"])
+    "halflatch.reverse_signed_na", "down.reverse_signed_na", "lclatch.dq_rise_ps", "lclatch.dq_fall_ps"])
 def test_figure_of_a_second_simulation_has_a_stretch_row(figure):
     rows = values.config_rows(root=ROOT)
     names = values.rows_of(figure, rows)

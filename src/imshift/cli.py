@@ -121,7 +121,8 @@ def main(argv=None):
             for name in args.cells:
                 layout, cell = build.layout_of(name)
                 path = folder / f"{name}.lef"
-                path.write_text(lef.write_lef(layout, cell, build.CELLS[name].PORTS))
+                module = build.CELLS[name]
+                path.write_text(lef.write_lef(layout, cell, module.PORTS, tuple(module.OUTPUTS)))
                 print(f"imshift: wrote {path}")
         elif args.command == "characterise":
             chosen = corners_named(args.corner)

@@ -69,6 +69,10 @@ def sheet(cell_name, libraries, about):
             note = "isolation enable: low holds X low"
         if pin.attributes.get("level_shifter_enable_pin") == "true":
             note = "level-shifter enable: low holds X low, also with VDD at 0 V"
+        if pin.attributes.get("clock") == "true":
+            note = "latch enable: high lets Q follow D, low holds Q"
+        if any(latch.args and latch.args[0] == note for latch in first.find("latch")):
+            note = "latch state, at VDDH"
         rows.append([pin.args[0], direction, pin.attribute("related_power_pin"), note or "data"])
     for group in first.find("pg_pin"):
         name = group.args[0]

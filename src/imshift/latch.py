@@ -152,10 +152,11 @@ def quiet_deck(cell, corner, path, pin, slew_ns, kit=tech.KIT, transient=None):
     rise_start = 0.2 + SETTLE_NS
     fall_start = rise_start + window
     edges = [(rise_start + lead(slew_ns), 1, slew_ns), (fall_start + lead(slew_ns), 0, slew_ns)]
+    # G starts high, so that the operating point holds Q low
     if pin == "D":
         waves = {"D": wave(0, edges, vin), "G": wave(1, [(0.2, 0, quick)], vin)}
     else:
-        waves = {"D": wave(0, [], vin), "G": wave(0, edges, vin)}
+        waves = {"D": wave(0, [], vin), "G": wave(1, [(0.2, 0, quick), *edges], vin)}
     measures = []
     for edge, start in (("rise", rise_start), ("fall", fall_start)):
         window_of = f"from={start:.6g}n to={start + window:.6g}n"
@@ -230,7 +231,7 @@ def race(cell, corner, path, kind, edge, offset, slews, kit=tech.KIT, transient=
     else:
         waves = {"D": wave(old, [(d_time, new, d_slew)], vin), "G": wave(1, [(g_time, 0, g_slew)], vin)}
         later = max(d_time, g_time)
-    stop = later + window_ns(max(slews), CONSTRAINT_LOAD_PF) + SETTLE_NS
+    stop = later + 4 * lead(max(slews)) + 2 * SETTLE_NS
     target = (old if kind == "hold" else new) * vout
     measures = [f"meas tran end find v(Q) at={stop:.6g}n"]
     if kind == "hold":

@@ -31,7 +31,7 @@ def pins_of(layout, cell):
     return pins
 
 
-def write_lef(layout, cell, ports):
+def write_lef(layout, cell, ports, outputs=("X",)):
     scale = layout.dbu
     box = cell.bbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
     width, height = box.width() * scale, box.height() * scale
@@ -49,7 +49,7 @@ def write_lef(layout, cell, ports):
              "  SYMMETRY X Y ;"]
     for port in ports:
         use = USE.get(port, "SIGNAL")
-        direction = "OUTPUT" if port == "X" else "INPUT" if use == "SIGNAL" else "INOUT"
+        direction = "OUTPUT" if port in outputs else "INPUT" if use == "SIGNAL" else "INOUT"
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")

@@ -21,6 +21,7 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_pass | X = A, a rival: the pass-transistor converter of the paper's Figure 2 behind imshift_dvf4's lv input stage (`doc/pass.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; misses the static row with A low (52 uA at tt, 29 uA at ss; `signoff/pending`) |
 | imshift_halflatch | X = A, a rival: the pass-transistor half-latch converter with an lv input inverter (`doc/halflatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
 | imshift_down | X = A from 3.3 V to 1.2 V: A over padres at the pad edge, an hv inverter on VDD, an lv inverter, X at the core edge (`doc/down.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
+| imshift_lclatch | Q follows D while G is high and holds while G is low; D and G in the 1.2 V domain, Q in the 3.3 V domain: imshift_dvf4's converter on D and on G, then a static latch on VDDH (`doc/lclatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss with its latch arcs, setup, hold and pulse width; meets every locked row |
 | imshift_decap | hv MOS capacitors from VDDH and VDD to VSS, no logic (`doc/decap.rst`) | drawn, DRC and LVS clean, Liberty (leakage); 1.29 pF on VDDH and 0.74 pF on VDD at tt |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
@@ -46,7 +47,9 @@ supply with EN high. imshift_down has the same two decks turned round
 (`benches/down_pdp.sp` and `benches/down.sp`): four unit hv inverters on VDDH
 drive A, X drives four sg13g2_inv_1 on VDD, and its search lowers the core
 supply. `benches/decap.sp` gives the decap's leakage and the small-signal
-capacitance of each supply. signoff runs them on the extracted netlists at tt and ss. Every locked row is met but
+capacitance of each supply. `benches/lclatch.sp` gives the latch's worst
+static and reverse current over its six (D, G, Q) states, its lowest input
+supply, and its G-to-Q and D-to-Q delays on the paper's load. signoff runs them on the extracted netlists at tt and ss. Every locked row is met but
 imshift_pass's static row with A low; the two
 goals are not: DVF4's power-delay product is 1.10 times the standard
 converter's at tt and 1.07 times at ss (`signoff/pending`).
@@ -163,8 +166,8 @@ committed page differs from the one it writes.
 The cells still to come, and every check that cannot pass yet, are listed with
 their reasons in `signoff/pending`. The slice outline, rails, wells and pins are
 given in `doc/template.rst`, each cell's devices and sizing in `doc/dvf4.rst`,
-`doc/std.rst`, `doc/iso.rst`, `doc/dvf4en.rst`, `doc/pass.rst`, `doc/halflatch.rst`, `doc/down.rst` and
-`doc/decap.rst`, and the design review table in
+`doc/std.rst`, `doc/iso.rst`, `doc/dvf4en.rst`, `doc/pass.rst`, `doc/halflatch.rst`, `doc/down.rst`,
+`doc/lclatch.rst` and `doc/decap.rst`, and the design review table in
 `doc/design_review.rst`.
 
 ## Set-up
