@@ -69,6 +69,23 @@ What is measured
        delivers, the inputs' sources included, since a driver pays for the
        current its pin takes. ``cell_leakage_power`` is the largest state.
 
+The latch
+---------
+
+imshift_lclatch has its own runs (``src/imshift/latch.py``), with the same
+transient setting, thresholds and grid. Its D-to-Q tables are taken with G
+high, and its G-to-Q tables from one run a grid point in which G rises once
+with D high and Q low and once with D low and Q high, each edge in its own
+window. Leakage is an operating point in each of the six states that the
+latch can hold, with Q and the storage node started at the stored level and
+the run refused if Q lands elsewhere. D's and G's energy while they move no
+output comes from a run of each input at each input transition. Setup, hold
+and G's pulse width are searched by bisection at 0.02 and 1 ns of each pin
+(``doc/lclatch.rst`` gives the trials and the pass criterion). The latch's
+124 jobs at tt and ss, 40 of them searches of about eleven runs each, took
+133 s with eight runs at a time (``imshift characterise imshift_lclatch`` on
+this commit).
+
 Each figure that a run prints is required: a missing netlist, a measure that
 failed, a line that cannot be read, ngspice ending with an error or an output
 that has not settled within 2 % of its rail at the end of its window stops the
@@ -78,9 +95,12 @@ The Liberty files carry ``voltage_map`` for VDD, VDDH and VSS, a ``pg_pin``
 for each, ``related_power_pin`` on every signal pin, ``is_level_shifter``,
 ``level_shifter_type : LH``, ``level_shifter_data_pin`` and
 ``input_signal_level`` on the converters, and ``is_isolation_cell``,
-``isolation_cell_enable_pin`` and ``isolation_cell_data_pin`` on imshift_iso.
+``isolation_cell_enable_pin`` and ``isolation_cell_data_pin`` on imshift_iso,
+and the ``latch`` group, ``clock : true`` on G, and the setup, hold and pulse
+width tables on imshift_lclatch, which is not marked as a level shifter.
 The Verilog models' specify delays are read from the tt library at 0.1 ns and
-0.01 pF by ``imshift verilog``.
+0.01 pF by ``imshift verilog``; the latch's ``$setuphold`` and ``$width``
+take the greatest entry of their tables.
 
 Checks of this method
 ---------------------

@@ -82,6 +82,151 @@ not swept by the sizing loop.
 Liberty does not mark the cell as a level shifter. It is a sequential cell
 with its own latch group, and a tool that inserts level shifters must not pick
 it as one.
+Timing views
+------------
+
+Liberty gives Q the function ``IQ`` of a ``latch (IQ, IQN)`` group with
+``enable : "G"`` and ``data_in : "D"``. Q has two arcs: D to Q
+(``combinational``, positive unate, G high) and G to Q (``rising_edge``,
+non-unate, with D set against Q before G rises), each on the library's grid of
+six input transitions and six loads. D carries ``setup_falling`` and
+``hold_falling`` tables against G, for a rising and a falling D, and G carries
+a ``min_pulse_width`` table for its high pulse. D's internal power while G is
+low and G's while D equals Q are the energy of an input that moves no output.
+Leakage is given in the six states that the latch can hold: with G high Q
+equals D, and with G low Q holds either level. The Verilog model is a
+level-sensitive latch whose ``specify`` block takes the arcs at 0.1 ns and
+10 fF, ``$setuphold`` with the greatest setup and hold of the tables, and
+``$width`` with the greatest pulse width.
+
+Setup, hold and pulse width
+---------------------------
+
+Each limit is the least offset at which one trial on the extracted netlist
+passes, found by bisection (``src/imshift/latch.py``). A trial starts from an
+operating point with G high, so Q is defined, and uses straight ramps and the
+lightest load of the delay tables (2 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Limit
+     - Trial
+     - Passes when
+   * - setup
+     - D moves, then G falls the offset later
+     - Q ends within 10 % of VDDH of D's new level, and its D-to-Q delay is
+       at most 5 % over that of a trial with G falling 3 ns after D
+   * - hold
+     - G falls, then D moves the offset later
+     - Q never leaves its old level by more than 10 % of VDDH
+   * - pulse width
+     - D has moved against Q while G was low, then G is high for the offset
+     - Q ends within 10 % of VDDH of D's level, and its G-to-Q delay is at
+       most 5 % over that of a 3 ns pulse
+
+For a latch the delay that a late D pushes out is its D-to-Q delay, since Q
+follows D while G is still high, so the setup criterion takes that delay and
+the pulse width takes G-to-Q. The bisection starts from the bracket -1.5 to
+3 ns for setup, -2 to 2 ns for hold and 0 to 3 ns for the pulse, tries both
+ends first and fails when they do not straddle the boundary, and then halves
+the bracket at most nine times until it is 10 ps wide. It fails rather than
+report a bracket that is still wider, and the limit is the passing end, so
+it never lies on the failing side. A search is one job of the characteriser
+and runs its trials one after another with one ngspice thread; the
+characteriser spreads the searches over the cores with its other runs.
+
+The searches are made at input transitions of 0.02 and 1 ns of D and of G
+only, a 2 by 2 table, where the delay tables have six transitions and six
+loads. A full 6 by 6 search of setup and hold would take nine times as many
+trials, and on two cores the latch's characterisation already takes about
+half of the characterisation step. The datasheet says so.
+
+signoff's arcs check simulates each limit again at one grid point, where the
+cell must work a little past it and be disturbed well short of it. In the run
+below, setup of a rising D at tt (249 ps in the table) worked at 265.8 ps and
+was disturbed at 174.3 ps, and hold of a rising D (-203 ps) worked at
+-186.3 ps and was disturbed at -264.1 ps.
+
+Figures
+-------
+
+Run: ``make signoff`` on this commit (``imshift characterise`` on the
+netlist of ``signoff extract``, then ``signoff run signoff/imshift.toml``),
+the bench with the transient settings of the lean decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - Source
+   * - G to Q delay, Q rising / falling (ps)
+     - 608 / 597
+     - 1038 / 1040
+     - bench
+   * - D to Q delay, Q rising / falling (ps)
+     - 552 / 385
+     - 955 / 688
+     - bench
+   * - setup to G falling, D rising / falling (ps)
+     - 249 / 117
+     - 442 / 214
+     - Liberty
+   * - hold after G falling, D rising / falling (ps)
+     - -203 / -39
+     - -344 / -86
+     - Liberty
+   * - G high pulse width (ps)
+     - 340
+     - 609
+     - Liberty
+   * - static current, worst state (nA)
+     - 1.66
+     - 11.5
+     - bench
+   * - current into the 1.2 V network, worst state (nA)
+     - -1.14
+     - -5.57
+     - bench
+   * - lowest input supply (mV)
+     - 830
+     - 830
+     - bench
+
+The bench delays are on the paper's load of four unit hv inverters, from
+ideal sources with 20 ps edges. The bench runs at the lean decks' transient
+setting (1 ps first step, 200 ps cap, trtol 1, chgtol 1e-16); the convergence
+table of ``doc/benches.rst`` does not run it yet, and at tt its D-to-Q delays
+of 551.71 and 385.01 ps compare with 551.58 and 385.01 ps at the table's
+reference setting (the second simulation of ``tests/test_lclatch_bench.py``
+on the same netlist); setup, hold and pulse width are the Liberty
+tables at 0.02 ns input transition of both pins. Hold is negative for both
+edges of D: G's path through its converter and two inverters closes the
+transmission gate before a change of D reaches db through D's converter and
+one inverter, and D's rise through DVF4 is the slower edge. The worst static
+state is D and G low at both corners. The current into the 1.2 V network is
+negative in every state, so the network delivers it and the reverse figure
+clips to zero.
+
+Checks
+------
+
+``tests/test_latch.py`` tests the bisection on planted boundaries and on a
+bracket that holds none or needs more steps than it is given, the pass
+criterion just inside and just past each limit, and the search itself on
+stand-in netlists whose setup and hold boundaries are set by delay lines; it
+then compares setup and hold at tt at one point (D rising, 0.02 ns) with
+direct transients on the extracted netlist, written apart from the search:
+at the Liberty value the latch passes and one 10 ps step inside it fails.
+``tests/test_lclatch_bench.py`` holds Q with G low for 100 ns at ss on the
+extracted netlist while D toggles, compares the static figure with the end
+of that hold, and compares the D-to-Q delays with a run at the convergence
+table's reference setting.
+
 Layout
 ------
 

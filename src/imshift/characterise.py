@@ -271,26 +271,33 @@ def point_deck(cell, corner, path, pin, output, sense, side, slew_ns, load_pf, k
     # the edge (at tt, a 25 ps EN ramp lifts imshift_dvf4en's X to 0.44 V, over 10 % of VDDH, before
     # X rises; at ss EN's fall pulls X under 90 % of VDDH for a moment before X falls).
     for edge, (a, b) in (("rise", (start, fall_start)), ("fall", (fall_start, stop))):
-        out_edge = first if edge == "rise" else second
-        window_of = f"from={a:.6g}n to={b:.6g}n"
-        low, high = SLEW_LOW * vout, SLEW_HIGH * vout
-        first_level, last_level = (low, high) if out_edge == "rise" else (high, low)
-        lines += [
-            f"meas tran tin_{out_edge} when v({pin})={DELAY_AT * vin:g} {edge}=1 {window_of}",
-            f"meas tran tmid_{out_edge} when v({output})={DELAY_AT * vout:g} {out_edge}=LAST {window_of}",
-            f"meas tran tfirst_{out_edge} when v({output})={first_level:g} {out_edge}=LAST {window_of}",
-            f"meas tran tlast_{out_edge} when v({output})={last_level:g} {out_edge}=LAST {window_of}",
-            f"let delay_{out_edge} = tmid_{out_edge} - tin_{out_edge}",
-            f"let transition_{out_edge} = tlast_{out_edge} - tfirst_{out_edge}",
-            f"meas tran qvdd_{out_edge} integ i(vvdd) {window_of}",
-            f"meas tran qvddh_{out_edge} integ i(vvddh) {window_of}",
-            f"meas tran end_{out_edge} find v({output}) at={b:.6g}n",
-        ]
-    names = [f"{kind}_{edge}" for edge in ("rise", "fall")
-             for kind in ("delay", "transition", "qvdd", "qvddh", "end")]
+        lines += edge_measures(pin, edge, output, first if edge == "rise" else second, vin, vout, a, b)
+    names = EDGE_NAMES
     lines += [f'echo "result {name} $&{name}"' for name in names]
     lines += ['echo "result done 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n", names, window
+
+
+def edge_measures(pin, edge, output, out_edge, vin, vout, begin, end):
+    """Measures of one output edge in its window (ns): delay, transition, supply charge and the
+    output's level at the window's end, each named by the output's edge."""
+    window_of = f"from={begin:.6g}n to={end:.6g}n"
+    low, high = SLEW_LOW * vout, SLEW_HIGH * vout
+    first_level, last_level = (low, high) if out_edge == "rise" else (high, low)
+    return [
+        f"meas tran tin_{out_edge} when v({pin})={DELAY_AT * vin:g} {edge}=1 {window_of}",
+        f"meas tran tmid_{out_edge} when v({output})={DELAY_AT * vout:g} {out_edge}=LAST {window_of}",
+        f"meas tran tfirst_{out_edge} when v({output})={first_level:g} {out_edge}=LAST {window_of}",
+        f"meas tran tlast_{out_edge} when v({output})={last_level:g} {out_edge}=LAST {window_of}",
+        f"let delay_{out_edge} = tmid_{out_edge} - tin_{out_edge}",
+        f"let transition_{out_edge} = tlast_{out_edge} - tfirst_{out_edge}",
+        f"meas tran qvdd_{out_edge} integ i(vvdd) {window_of}",
+        f"meas tran qvddh_{out_edge} integ i(vvddh) {window_of}",
+        f"meas tran end_{out_edge} find v({output}) at={end:.6g}n",
+    ]
+
+
+EDGE_NAMES = [f"{kind}_{edge}" for edge in ("rise", "fall") for kind in ("delay", "transition", "qvdd", "qvddh", "end")]
 
 
 def capacitance_deck(cell, corner, path, pin, side, kit=tech.KIT, transient=None):

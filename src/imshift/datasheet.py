@@ -17,6 +17,21 @@ CONSTRAINTS = {"setup_falling": "setup to G falling", "hold_falling": "hold afte
                "min_pulse_width": "high pulse width"}
 
 
+def constraint_note(cell):
+    """Where the latch's constraints were searched, from the index of its setup table."""
+    setups = [timing for pin in cell.find("pin") for timing in pin.find("timing")
+              if timing.attribute("timing_type") == "setup_falling"]
+    if not setups:
+        raise CharError(f"{cell.args[0]} has a latch group and no setup_falling table")
+    group = setups[0].one("rise_constraint")
+    slews = liberty.floats(group.complex["index_1"][0][0], "setup index_1")
+    return ("Setup, hold and pulse width come from bisection on the extracted netlist (imshift characterise; "
+            "doc/lclatch.rst gives the pass criterion). To keep the searches within CI's time they are made at "
+            f"{' and '.join(f'{slew:g}' for slew in slews)} ns input transition of each pin only, on the lightest "
+            "load of the delay tables, where the delay tables have six transitions and six loads. The rows "
+            f"below are the tables at {slews[0]:g} ns.")
+
+
 def constraint_rows(cell_name, cells):
     """Setup, hold and pulse width of a latch, at the least input transition of their tables."""
     rows = []
@@ -93,9 +108,7 @@ def sheet(cell_name, libraries, about):
               "load (10 % to 90 % transitions, 50 % delays). Capacitance is the larger of rise and fall; leakage is "
               "the largest over the input states, from every source, the inputs' drivers included.", ""]
     if first.find("latch"):
-        lines += ["Setup, hold and pulse width are the Liberty tables at their least input transition of both pins "
-                  "(imshift characterise, bisection on the extracted netlist; doc/lclatch.rst gives the pass "
-                  "criterion).", ""]
+        lines += [constraint_note(first), ""]
     header = ["Figure", *(label for label, _, _ in cells)]
     rows = []
     for pin in pins:

@@ -4,9 +4,9 @@ from dataclasses import dataclass
 from itertools import product
 
 from . import tech
-from .characterise import (DELAY_AT, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, CharError, Job, cell_of, edge_figures,
-                           header, midpoints, netlist, point_deck, run, supplies, tran, window_ns, worst, step_ps,
-                           TRANSIENT)
+from .characterise import (DELAY_AT, EDGE_NAMES, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TRANSIENT, CharError, Job,
+                           edge_figures, edge_measures, header, midpoints, netlist, point_deck, run, step_ps, supplies,
+                           tran, window_ns, worst)
 
 # setup, hold and pulse width are searched at these input transitions of D and G (ns), on the
 # lightest load of the delay tables; fewer than the delay grid, to keep the searches in CI's time
@@ -86,10 +86,12 @@ def lead(slew):
     return slew / (SLEW_HIGH - SLEW_LOW) / 2
 
 
-def trial_deck(cell, corner, path, waves, load_pf, stop_ns, measures, title, kit=tech.KIT, transient=None):
-    """A transient of the latch with a wave on each input, a load on Q, and the measures echoed."""
+def trial_deck(cell, corner, path, waves, load_pf, stop_ns, measures, title, kit=tech.KIT, transient=None,
+               names=None):
+    """A transient of the latch with a wave on each input, a load on Q, and the measures (or the
+    names given) echoed."""
     option = (transient or TRANSIENT).option()
-    names = [line.split()[2] for line in measures if line.startswith("meas ")]
+    names = names or [line.split()[2] for line in measures if line.startswith("meas ")]
     lines = [f"* imshift characterisation: {cell.name} {title} at {corner.name}", header(corner, kit),
              f".include {path}", supplies(corner),
              *(f"V{pin} {pin} 0 {waves[pin]}" for pin in cell.inputs),
@@ -113,33 +115,11 @@ def gate_deck(cell, corner, path, slew_ns, load_pf, kit=tech.KIT, transient=None
                 (rise_start + window + 0.2, 0, quick), (fall_start + lead(slew_ns), 1, slew_ns)]
     d_events = [(0.2 + SETTLE_NS, 1, quick), (rise_start + window + 0.2 + SETTLE_NS, 0, quick)]
     waves = {"D": wave(0, d_events, vin), "G": wave(1, g_events, vin)}
-    measures = []
-    for edge, start in (("rise", rise_start), ("fall", fall_start)):
-        window_of = f"from={start:.6g}n to={start + window:.6g}n"
-        low, high = SLEW_LOW * vout, SLEW_HIGH * vout
-        first, last = (low, high) if edge == "rise" else (high, low)
-        measures += [
-            f"meas tran tin_{edge} when v(G)={DELAY_AT * vin:g} rise=1 {window_of}",
-            f"meas tran tmid_{edge} when v(Q)={DELAY_AT * vout:g} {edge}=LAST {window_of}",
-            f"meas tran tfirst_{edge} when v(Q)={first:g} {edge}=LAST {window_of}",
-            f"meas tran tlast_{edge} when v(Q)={last:g} {edge}=LAST {window_of}",
-            f"meas tran qvdd_{edge} integ i(vvdd) {window_of}",
-            f"meas tran qvddh_{edge} integ i(vvddh) {window_of}",
-            f"meas tran end_{edge} find v(Q) at={start + window:.6g}n",
-        ]
+    measures = [line for edge, start in (("rise", rise_start), ("fall", fall_start))
+                for line in edge_measures("G", "rise", "Q", edge, vin, vout, start, start + window)]
     deck, names = trial_deck(cell, corner, path, waves, load_pf, stop + 0.5, measures,
-                             f"G to Q, slew {slew_ns} ns, load {load_pf} pF", kit, transient)
+                             f"G to Q, slew {slew_ns} ns, load {load_pf} pF", kit, transient, EDGE_NAMES)
     return deck, names, window
-
-
-def edges_of(raw, corner, load_pf, window, slew_ns):
-    """Delay, transition and energy of each Q edge from the raw measures of a G-to-Q or D-to-Q run."""
-    derived = dict(raw)
-    for edge in ("rise", "fall"):
-        derived[f"delay_{edge}"] = raw[f"tmid_{edge}"] - raw[f"tin_{edge}"]
-        derived[f"transition_{edge}"] = raw[f"tlast_{edge}"] - raw[f"tfirst_{edge}"]
-    return {edge: edge_figures(derived, edge, corner, load_pf, window, corner.vddh, lead(slew_ns))
-            for edge in ("rise", "fall")}
 
 
 # an input that moves no output: D while G is low, G while D equals Q
@@ -354,14 +334,9 @@ def execute(job, kit=tech.KIT, transient=None, folder=None):
             slew, load = SLEWS_NS[job.key[-2]], LOADS_PF[job.key[-1]]
         if job.kind == "gate":
             deck, names, window = gate_deck(cell, corner, path, slew, load, kit, transient)
-            raw = run(deck, names, folder, kit)
-            try:
-                return {"window_ns": window, **edges_of(raw, corner, load, window, slew)}
-            except CharError as error:
-                raise CharError(f"{folder}: {error}") from None
-        side = {cell.latch["enable"]: 1}
-        deck, names, window = point_deck(cell, corner, path, cell.latch["data_in"], "Q", "positive_unate", side,
-                                         slew, load, kit, transient)
+        else:
+            deck, names, window = point_deck(cell, corner, path, cell.latch["data_in"], "Q", "positive_unate",
+                                             {cell.latch["enable"]: 1}, slew, load, kit, transient)
         raw = run(deck, names, folder, kit)
         figures = {"window_ns": window}
         for edge in ("rise", "fall"):

@@ -25,7 +25,8 @@ Every layout is generated with klayout.db from our own PCells in
 | imshift_decap | hv MOS capacitors from VDDH and VDD to VSS, no logic (`doc/decap.rst`) | drawn, DRC and LVS clean, Liberty (leakage); 1.29 pF on VDDH and 0.74 pF on VDD at tt |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
-`lib/` (two supplies, level-shifter and isolation attributes), Verilog models
+`lib/` (two supplies, level-shifter and isolation attributes, and the latch's
+`latch` group with its setup, hold and pulse width), Verilog models
 in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
 measured.
