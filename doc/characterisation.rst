@@ -118,7 +118,8 @@ signoff's netlist. The same check of imshift_dvf4en's EN to X arc gives
 hand calculation on given charges.
 
 ``signoff run signoff/imshift.toml`` re-simulates one grid point of every
-table, the pin capacitances, the leakage states and each pin's energy (the
-arcs check). On this machine the whole characterisation of the nine slices
-at tt and ss took 51 s with eight runs at a time (``make lib`` on
-this commit).
+table, the pin capacitances, the leakage states and each pin's energy, and
+the latch's setup, hold and pulse width at one grid point each (the arcs
+check). On this machine the whole characterisation of the ten slices at tt
+and ss took 629 s on two cores, about 430 s of it the latch's
+(``taskset -c 0,1 bash .ci/run`` on this commit).

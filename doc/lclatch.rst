@@ -140,8 +140,11 @@ characteriser spreads the searches over the cores with its other runs.
 The searches are made at input transitions of 0.02 and 1 ns of D and of G
 only, a 2 by 2 table, where the delay tables have six transitions and six
 loads. A full 6 by 6 search of setup and hold would take nine times as many
-trials, and on two cores the latch's characterisation already takes about
-half of the characterisation step. The datasheet says so.
+trials. As it is, the latch's characterisation took about 860 s of run time
+at tt and ss in CI (``taskset -c 0,1 bash .ci/run`` on this commit), 460 s
+of it the searches, so about 430 s of the 630 s characterisation on two
+cores. The datasheet says that the constraints were searched on the smaller
+grid.
 
 signoff's arcs check simulates each limit again at one grid point, where the
 cell must work a little past it and be disturbed well short of it. In the run
