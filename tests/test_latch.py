@@ -26,6 +26,17 @@ def test_bisection_finds_a_planted_boundary_within_one_step(boundary):
     assert boundary <= found <= boundary + latch.RESOLUTION_NS
 
 
+@pytest.mark.parametrize("steps, narrows", [(9, True), (8, False)])
+def test_bisection_just_at_and_one_step_short_of_its_width(steps, narrows):
+    # 4.5 ns halved nine times is 8.8 ps, under the 10 ps width; eight times is 17.6 ps
+    search = latch.Search(-1.5, 3.0, steps=steps)
+    if narrows:
+        assert latch.bisect(search, planted(0.3)) - 0.3 <= latch.RESOLUTION_NS
+    else:
+        with pytest.raises(latch.SearchError, match="wider than"):
+            latch.bisect(search, planted(0.3))
+
+
 def test_bisection_stops_at_its_count_and_fails_short_of_its_width():
     calls = []
 
@@ -73,6 +84,12 @@ def test_hold_trial_swing_limit(share, passes):
     assert latch.outcome("hold", raw, 0.0, VDDH)[0] is passes
 
 
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_hold_trial_end_limit(share, passes):
+    raw = {"end": share * VDDH, "swing": share * VDDH}
+    assert latch.outcome("hold", raw, 0.0, VDDH)[0] is passes
+
+
 def test_a_settled_trial_without_its_delay_fails():
     with pytest.raises(ch.CharError, match="delay could not be measured"):
         latch.outcome("setup", {"end": VDDH}, VDDH, VDDH, far_delay=0.4)
@@ -103,6 +120,42 @@ def test_hold_search_finds_the_planted_boundary(tmp_path):
 def test_search_on_a_latch_that_never_captures_fails(tmp_path):
     with pytest.raises(latch.SearchError, match="passing end of the bracket, fails"):
         latch.constraint(CELL, TT, CASES / "latch_standin_never_open.spice", "setup", "rise", FAST, tmp_path)
+
+
+# measures that a trial may lose: a Q that never crosses leaves tq unprinted
+
+def echoed(*lines):
+    return "\n".join([*lines, "result done 1"])
+
+
+def test_an_optional_measure_that_failed_is_left_out():
+    assert ch.parse(echoed("result end 3.3", "result tq "), ["end", "tq"], "deck", optional=("tq",)) == {"end": 3.3}
+    assert ch.parse(echoed("result end 3.3"), ["end", "tq"], "deck", optional=("tq",)) == {"end": 3.3}
+
+
+@pytest.mark.parametrize("text, optional, message", [
+    (echoed("result end 3.3", "result tq "), (), "measure tq failed"),
+    (echoed("result end 3.3"), (), "measure tq failed"),
+    (echoed("result end 3.3", "result tq soon"), ("tq",), "is not a number"),
+    (echoed("result tq 1e-9"), ("tq",), "measure end failed"),
+])
+def test_a_required_or_garbled_measure_still_fails(text, optional, message):
+    with pytest.raises(ch.CharError, match=message):
+        ch.parse(text, ["end", "tq"], "deck", optional=optional)
+
+
+# leakage in a stored state: the stand-in's switch is open with G low and its node follows D, so Q
+# low is the one state it can hold with D low
+
+def test_stored_state_that_the_latch_holds(tmp_path):
+    found = latch.stored_power(CELL, TT, CASES / "latch_standin_late_data.spice", {"D": 0, "G": 0, "Q": 0},
+                               tmp_path)
+    assert abs(found["power_pw"]) < 1.0
+
+
+def test_stored_state_that_the_operating_point_misses_fails(tmp_path):
+    with pytest.raises(ch.CharError, match="not in the state"):
+        latch.stored_power(CELL, TT, CASES / "latch_standin_late_data.spice", {"D": 0, "G": 0, "Q": 1}, tmp_path)
 
 
 # stored states and the views

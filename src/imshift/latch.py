@@ -6,7 +6,7 @@ from itertools import product
 from . import tech
 from .characterise import (DELAY_AT, EDGE_NAMES, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, TRANSIENT, CharError, Job,
                            edge_figures, edge_measures, header, midpoints, netlist, point_deck, run, step_ps, supplies,
-                           tran, window_ns, worst)
+                           tran, window_ns)
 
 # setup, hold and pulse width are searched at these input transitions of D and G (ns), on the
 # lightest load of the delay tables; fewer than the delay grid, to keep the searches in CI's time
@@ -177,6 +177,17 @@ def leakage_deck(cell, corner, path, state, kit=tech.KIT):
     return "\n".join(lines) + "\n", names
 
 
+def stored_power(cell, corner, path, state, folder, kit=tech.KIT):
+    """Leakage power in pW of one stored state; an operating point that lands in another state fails."""
+    deck, names = leakage_deck(cell, corner, path, state, kit)
+    raw = run(deck, names, folder, kit)
+    if abs(raw["vq"] - corner.vddh * state["Q"]) > SETTLED * corner.vddh:
+        raise CharError(f"{folder}: Q is at {raw['vq']:.4g} V in the operating point, not in the state {state}")
+    power = -(corner.vdd * raw["ivdd"] + corner.vddh * raw["ivddh"])
+    power -= sum(corner.vdd * state[pin] * raw[f"i{pin.lower()}"] for pin in cell.inputs)
+    return {"state": state, "power_pw": power * 1e12}
+
+
 # setup, hold and pulse width: one trial a run
 
 def race(cell, corner, path, kind, edge, offset, slews, kit=tech.KIT, transient=None):
@@ -319,14 +330,7 @@ def execute(job, kit=tech.KIT, transient=None, folder=None):
     folder = folder or job.folder
     cell, corner = job.cell, job.corner
     if job.kind == "stored":
-        state = {part[0]: int(part[1:]) for part in job.key[1:]}
-        deck, names = leakage_deck(cell, corner, path, state, kit)
-        raw = run(deck, names, folder, kit)
-        if abs(raw["vq"] - corner.vddh * state["Q"]) > SETTLED * corner.vddh:
-            raise CharError(f"{folder}: Q is at {raw['vq']:.4g} V in the operating point, not in the state {state}")
-        power = -(corner.vdd * raw["ivdd"] + corner.vddh * raw["ivddh"])
-        power -= sum(corner.vdd * state[pin] * raw[f"i{pin.lower()}"] for pin in cell.inputs)
-        return {"state": state, "power_pw": power * 1e12}
+        return stored_power(cell, corner, path, {part[0]: int(part[1:]) for part in job.key[1:]}, folder, kit)
     if job.kind in ("point", "gate"):
         if job.key[0] in ("mid", "gate_mid"):
             slew, load = midpoints()[job.key[-1]]
@@ -395,7 +399,7 @@ def assemble(cell, corner, done):
                 if name.endswith("_power"):
                     table = [[value - leak_pj_per_ns * done[key_of(i, j)]["window_ns"] for j, value in enumerate(row)]
                              for i, row in enumerate(table)]
-                arc[name] = worst([table])
+                arc[name] = table
         result["arcs"].append(arc)
         for k, (slew, load) in enumerate(midpoints()):
             figures = done[mid_of(k)]
