@@ -29,7 +29,13 @@ XL4P y4 q load load sg13_hv_pmos w=1.80u l=0.45u ng=1
 * transient first: on the schematic at tt the supply current was still falling after 200 ns, 5 %
 * over the operating point. The levels take effect at reset, which reloads the deck, so the sources' transient
 * waveforms are altered only after the last reset.
+* The two converters' outputs and keepers start from their inputs' levels too. At ff and 125 C with D
+* high, the direct solution from Q and s alone did not converge, and the gmin stepping that followed
+* lost the start and landed Q high, where a 100 ns transient held Q low.
 .nodeset v(q)={q_level*vddh} v(xdut.s)={(1-q_level)*vddh}
++ v(xdut.dh)={d_level*vddh} v(xdut.dn)={(1-d_level)*vddh} v(xdut.db)={(1-d_level)*vddh}
++ v(xdut.gh)={g_level*vddh} v(xdut.gn)={(1-g_level)*vddh} v(xdut.gb)={(1-g_level)*vddh}
++ v(xdut.gt)={g_level*vddh}
 
 .option trtol=1 chgtol=1e-16
 .control

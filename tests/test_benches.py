@@ -386,6 +386,48 @@ def test_reverse_against_the_end_of_a_hold(tmp_path_factory, short):
     assert signed(short, "supply", "reverse_na") == pytest.approx(max(worse, 0.0), rel=0.1, abs=1e-6)
 
 
+# The hot row's second simulation: DVF4 at ff and 125 C, an operating point in each input state written
+# apart from the deck, the load on its own source
+HOT = """* static current of {cell} at ff and 125 C
+.lib {models}/cornerMOSlv.lib mos_ff
+.lib {models}/cornerMOShv.lib mos_ff
+.temp 125
+.option seed=1
+.include {netlist}
+Vsa sa 0 0
+Vsl sl 0 1.32
+Vsh sh 0 3.6
+XS sa sx sl sh 0 {cell}
+Vload load 0 3.6
+{load}
+.control
+set num_threads=1
+op
+let static_a0_na = -(i(vsl) + i(vsh) + i(vsa)) * 1e9
+echo "static_a0_na = $&static_a0_na"
+alter vsa dc = 1.32
+op
+let static_a1_na = -(i(vsl) + i(vsh) + i(vsa)) * 1e9
+echo "static_a1_na = $&static_a1_na"
+.endc
+.end
+"""
+
+
+def test_hot_static_against_operating_points(tmp_path):
+    # The two states differ by nearly a factor of 2, so 10 % catches them swapped as well as a factor
+    # of 2, and the fast corner at its own -40 C lies far under both, so a wrong temperature shows.
+    cell = CONVERTERS["dvf4"].cell
+    found = ngspice(tmp_path, "hot.sp", HOT.format(cell=cell, models=MODELS, netlist=SIGNOFF.netlist(cell),
+                                                     load=load("L", "y", "sx", "load")))
+    low, high = found["static_a0_na"], found["static_a1_na"]
+    assert abs(low - high) > 0.25 * max(low, high)
+    hot = "ff temp=125"
+    assert SIGNOFF.figure("dvf4.static_a0_na", hot) == pytest.approx(low, rel=0.1)
+    assert SIGNOFF.figure("dvf4.static_a1_na", hot) == pytest.approx(high, rel=0.1)
+    assert SIGNOFF.figure("dvf4.static_a0_na", "ff") < 0.1 * low
+
+
 # the schematic sweep of benches/sizing, run on the extracted netlist
 def test_lowest_supply_against_the_sweep(tmp_path_factory, monkeypatch):
     folder = tmp_path_factory.mktemp("sweep")

@@ -9,7 +9,7 @@ import pytest
 from imshift import build, characterise as ch, datasheet, liberty, tech, values, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.limits.toml")}
+CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.toml", ROOT)}
 TT = CORNERS["tt"]
 ISO = ch.cell_of(build.CELLS["imshift_iso"])
 STD = ch.cell_of(build.CELLS["imshift_std"])
@@ -184,6 +184,28 @@ def test_cell_leakage_is_the_greatest_state(order):
 
 # between grid points
 
+def test_midpoints_of_a_square_grid_follow_the_diagonal():
+    assert ch.midpoints([1.0, 2.0, 4.0], [10.0, 20.0, 40.0]) == [(1.5, 15.0), (3.0, 30.0)]
+
+
+@pytest.mark.parametrize("longer", ["slews", "loads"])
+def test_midpoints_try_every_interval_of_the_longer_and_the_shorter_axis(longer):
+    long_axis, short_axis = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [10.0, 20.0, 30.0]
+    slews, loads = (long_axis, short_axis) if longer == "slews" else (short_axis, long_axis)
+    points = ch.midpoints(slews, loads)
+    assert len(points) == 5
+    assert {slew for slew, _ in points} == {(a + b) / 2 for a, b in zip(slews, slews[1:])}
+    assert {load for _, load in points} == {(a + b) / 2 for a, b in zip(loads, loads[1:])}
+
+
+def test_down_shifter_has_a_grid_of_its_own():
+    down = ch.cell_of(build.CELLS["imshift_down"])
+    assert down.slews == (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0) and down.loads == ch.LOADS_PF
+    assert STD.slews == ch.SLEWS_NS
+    jobs = [job for job in ch.jobs_of(down, TT) if job.key[0] in ("arc", "mid")]
+    assert len(jobs) == 8 * 6 + 7
+
+
 def test_interpolate_at_and_between_points():
     table = [[1.0, 3.0], [5.0, 7.0]]
     assert ch.interpolate([0.1, 0.2], [1.0, 2.0], table, 0.1, 2.0) == pytest.approx(3.0)
@@ -229,6 +251,15 @@ def test_lookup_off_the_grid():
     liberty.lookup(timing, "cell_rise", 0.1, 0.01)
     with pytest.raises(ch.CharError, match="no grid point"):
         liberty.lookup(timing, "cell_rise", 0.15, 0.01)
+
+
+def test_cell_of_its_own_grid_gives_it_in_its_tables():
+    library = liberty.read(COMMITTED.read_text())
+    down = library.one("cell", "imshift_down").one("pin", "X").one("timing")
+    standard = library.one("cell", "imshift_std").one("pin", "X").one("timing")
+    liberty.lookup(down, "cell_rise", 0.35, 0.02)
+    with pytest.raises(ch.CharError, match="no grid point"):
+        liberty.lookup(standard, "cell_rise", 0.35, 0.02)
 
 
 def test_verilog_of_a_missing_cell():
@@ -348,6 +379,34 @@ def test_enable_delay_against_a_second_simulation(tmp_path):
     timing = next(group for group in pin.find("timing") if group.attribute("related_pin") == "EN")
     # the two edges differ by more than the tolerance, so a swapped edge shows
     assert abs(up_ns - down_ns) > 0.1 * max(up_ns, down_ns)
+    assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
+    assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)
+
+
+# imshift_dvf4 at the fast corner, SECOND with the ff models, -40 C and 1.32 V / 3.6 V
+FF = CORNERS["ff"]
+SECOND_FAST = (SECOND.replace("imshift_std A to X at tt", "imshift_dvf4 A to X at ff")
+               .replace("mos_tt", "mos_ff").replace(".temp 25", ".temp -40")
+               .replace("vsupply_core core 0 1.2", "vsupply_core core 0 1.32")
+               .replace("vsupply_io io 0 3.3", "vsupply_io io 0 3.6")
+               .replace("pulse(0 1.2 ", "pulse(0 1.32 ").replace("imshift_std\n", "imshift_dvf4\n")
+               .replace("v(in)=0.6", "v(in)=0.66").replace("v(out)=1.65", "v(out)=1.8"))
+FAST_LIBRARY = ROOT / "lib" / "imshift_ff_1p32V_3p60V_m40C.lib"
+
+
+def test_fast_corner_delay_against_a_second_simulation(tmp_path):
+    assert (FF.process, FF.temp, FF.vdd, FF.vddh) == ("ff", -40, 1.32, 3.6)
+    assert SECOND_FAST.count("mos_ff") == 2 and SECOND_FAST.count("v(in)=0.66") == 2
+    assert SECOND_FAST.count("v(out)=1.8") == 2 and "imshift_dvf4\n" in SECOND_FAST
+    up_ns, down_ns = second_delays(tmp_path, SECOND_FAST, "imshift_dvf4")
+
+    library = liberty.read(FAST_LIBRARY.read_text())
+    timing = library.one("cell", "imshift_dvf4").one("pin", "X").one("timing")
+    # the two edges differ by more than the tolerance, so a swapped edge shows, and the typical
+    # corner's table lies more than the tolerance away, so a wrong corner shows
+    typical = liberty.read(COMMITTED.read_text()).one("cell", "imshift_dvf4").one("pin", "X").one("timing")
+    assert abs(up_ns - down_ns) > 0.1 * max(up_ns, down_ns)
+    assert liberty.lookup(typical, "cell_rise", 0.1, 0.01) > 1.1 * up_ns
     assert liberty.lookup(timing, "cell_rise", 0.1, 0.01) == pytest.approx(up_ns, rel=0.03)
     assert liberty.lookup(timing, "cell_fall", 0.1, 0.01) == pytest.approx(down_ns, rel=0.03)
 

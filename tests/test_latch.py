@@ -8,7 +8,7 @@ from imshift.cells import lclatch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.limits.toml")}
+CORNERS = {corner.name: corner for corner in ch.corners(ROOT / "signoff" / "imshift.toml", ROOT)}
 TT = CORNERS["tt"]
 CELL = ch.cell_of(lclatch)
 FAST = (0.02, 0.02)

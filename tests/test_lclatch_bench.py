@@ -8,7 +8,7 @@ from test_benches import ROOT, SIGNOFF, pick_lines, reference_control, run_contr
 
 CELL = "imshift_lclatch"
 DECK = ROOT / "benches" / "lclatch.sp"
-CORNERS = {corner.name: corner for corner in characterise.corners(ROOT / characterise.LIMITS)}
+CORNERS = {corner.name: corner for corner in characterise.corners(ROOT / "signoff" / "imshift.toml", ROOT)}
 
 
 def signed(name, corner):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import characterise, decks, sizes, sizing
+from imshift import characterise, config, decks, sizes, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -155,7 +155,7 @@ def measured(tmp_path, monkeypatch, netlist=True):
     if netlist:
         path.write_text(f".subckt {CELL} A X VDD VDDH VSS\n.ends\n")
     monkeypatch.setattr(sizing, "prepare", lambda job, setting, template, pad_metal: path)
-    setting = sizing.Setting(BODIES, sizing.spec_rows(CELL), {}, [corner("tt")])
+    setting = sizing.Setting(BODIES, sizing.spec_rows(CELL), {}, [corner("tt")], [])
     job = sizing.Job(CELL, sizes.load(CELL), {"M3.w": 0.4}, tmp_path / "point")
     return sizing.measure(job, setting, None, None)
 
@@ -192,7 +192,7 @@ def test_missing_netlist_is_a_failure_row(tmp_path, monkeypatch, fake_ngspice):
 
 def test_refused_size_is_a_failure_row(tmp_path):
     # M2 has 2 um fingers, so 13 um is refused before anything is drawn
-    setting = sizing.Setting(BODIES, [], {}, [corner("tt")])
+    setting = sizing.Setting(BODIES, [], {}, [corner("tt")], [])
     job = sizing.Job(CELL, sizes.load(CELL), {"M2.w": 13.0}, tmp_path / "point")
     found = sizing.measure(job, setting, None, None)
     assert found["verdict"] == "failed"
@@ -474,9 +474,10 @@ def test_unknown_converter_is_refused():
 
 def test_configuration_reads_back():
     entry = sizing.cell_entry(CELL)
-    data = tomllib.loads(sizing.configuration(CELL, entry, characterise.LIMITS))
+    data = tomllib.loads(sizing.configuration(CELL, entry, config.includes()))
     assert data["cell"] == [entry]
-    assert Path(data["include"]).is_absolute() and Path(data["include"]).is_file()
+    assert [Path(path).name for path in data["include"]] == ["imshift.limits.toml"]
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in data["include"])
     assert data["library"]["cells"] == [CELL]
 
 

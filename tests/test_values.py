@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import decks, study, values
+from imshift import config, decks, study, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "values"
@@ -221,6 +221,6 @@ def test_figure_of_a_second_simulation_has_a_stretch_row(figure):
 
 def test_configuration_rows_follow_the_include():
     rows = values.config_rows(root=ROOT)
-    limits = values.spec_rows([ROOT / "signoff" / "imshift.limits.toml"])
+    limits = config.rows(ROOT / "signoff" / "imshift.limits.toml")
     assert set(limits) < set(rows)
     assert "dvf4_direct_rise" in rows and "dvf4_static_a0" in rows

@@ -13,16 +13,15 @@ import re
 import shutil
 import subprocess
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import tech
+from . import config, tech
+from .config import Corner
 from .transient import Transient
 
-LIMITS = Path("signoff/imshift.limits.toml")
 EXTRACTED = Path("build/extracted")
 RUNS = Path("build/char/runs")
 RESULTS = Path("build/char")
@@ -51,49 +50,13 @@ class CharError(RuntimeError):
     """A characterisation run failed or printed something that cannot be read."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    vddh: float
-    temp: float
-    res: str
-    cap: str
-    hbt: str
-    lib: str
-
-    def rail(self, name):
-        volts = {"VDD": self.vdd, "VDDH": self.vddh, "VSS": 0.0}
-        if name not in volts:
-            raise CharError(f"no rail {name!r}; the slices have VDD, VDDH and VSS")
-        return volts[name]
-
-
-def corners(path=LIMITS):
-    """The corners of the specification, with their supply, temperature and Liberty path."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"{path} does not exist")
+def corners(path=config.CONFIG, root="."):
+    """The corners of the library's configuration and the files it includes, with their supplies,
+    temperature and Liberty path."""
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path} cannot be read: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            libs = entry["lib"]
-            if len(libs) != 1:
-                raise CharError(f"{path}: corner {entry['name']} names {len(libs)} Liberty files, not one")
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["params"]["vddh"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
-                                libs[0]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CharError(f"{path}: a corner lacks or garbles {error}") from None
-    if not found:
-        raise CharError(f"{path} has no [[corner]]")
-    return found
+        return config.corners(path, root)
+    except config.ConfigError as error:
+        raise CharError(str(error)) from None
 
 
 def header(corner, kit=tech.KIT):
@@ -150,12 +113,15 @@ class Cell:
     enable: str = None
     direction: str = "LH"   # level_shifter_type: LH up, HL down
     latch: dict = None      # a latch's enable and data_in pins
+    slews: tuple = SLEWS_NS
+    loads: tuple = LOADS_PF
 
 
 def cell_of(module):
     latch = getattr(module, "LATCH", None)
     return Cell(module.NAME, module.PORTS, dict(module.INPUTS), dict(module.OUTPUTS), module.ROLE,
-                getattr(module, "ENABLE", None), getattr(module, "DIRECTION", "LH"), dict(latch) if latch else None)
+                getattr(module, "ENABLE", None), getattr(module, "DIRECTION", "LH"), dict(latch) if latch else None,
+                tuple(getattr(module, "SLEWS_NS", SLEWS_NS)), tuple(getattr(module, "LOADS_PF", LOADS_PF)))
 
 
 def states(cell):
@@ -485,10 +451,15 @@ def greatest(values, what):
     return max(values)
 
 
-def midpoints():
-    """Points halfway between grid points, along the grid's diagonal."""
-    return [((SLEWS_NS[k] + SLEWS_NS[k + 1]) / 2, (LOADS_PF[k] + LOADS_PF[k + 1]) / 2)
-            for k in range(min(len(SLEWS_NS), len(LOADS_PF)) - 1)]
+def midpoints(slews=SLEWS_NS, loads=LOADS_PF):
+    """Points halfway between grid points, along the grid's diagonal; on a grid longer in one axis, each
+    interval of the longer axis is paired with one of the shorter, so that every interval of both is tried."""
+    steps = max(len(slews), len(loads)) - 1
+    found = []
+    for k in range(steps):
+        i, j = k * (len(slews) - 1) // steps, k * (len(loads) - 1) // steps
+        found.append(((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2))
+    return found
 
 
 def bracket(axis, value, what):
@@ -537,10 +508,10 @@ def jobs_of(cell, corner):
     for pin, output, sense, sides in arcs(cell):
         for side in sides:
             tag = tuple(f"{n}{v}" for n, v in side.items())
-            for i, slew in enumerate(SLEWS_NS):
-                for j, load in enumerate(LOADS_PF):
+            for i in range(len(cell.slews)):
+                for j in range(len(cell.loads)):
                     found.append(Job("point", cell, corner, ("arc", pin, output, *tag, i, j)))
-            for k in range(len(midpoints())):
+            for k in range(len(midpoints(cell.slews, cell.loads))):
                 found.append(Job("point", cell, corner, ("mid", pin, output, *tag, k)))
     return found
 
@@ -582,10 +553,10 @@ def execute(job, kit=tech.KIT, transient=None, folder=None):
         return {"rise": rise, "fall": fall}
     pin, output = job.key[1], job.key[2]
     if job.key[0] == "mid":
-        slew, load = midpoints()[job.key[-1]]
+        slew, load = midpoints(cell.slews, cell.loads)[job.key[-1]]
         side = side_of(job.key[3:-1], cell, pin)
     else:
-        slew, load = SLEWS_NS[job.key[-2]], LOADS_PF[job.key[-1]]
+        slew, load = cell.slews[job.key[-2]], cell.loads[job.key[-1]]
         side = side_of(job.key[3:-2], cell, pin)
     sense = next(s for p, o, s, _ in arcs(cell) if p == pin and o == output)
     deck, names, window = point_deck(cell, corner, path, pin, output, sense, side, slew, load, kit, transient)
@@ -606,7 +577,8 @@ def assemble(cell, corner, done):
     if cell.latch:
         from . import latch
         return latch.assemble(cell, corner, done)
-    result = {"cell": cell.name, "corner": corner.name, "slews_ns": list(SLEWS_NS), "loads_pf": list(LOADS_PF),
+    slews, loads = cell.slews, cell.loads
+    result = {"cell": cell.name, "corner": corner.name, "slews_ns": list(slews), "loads_pf": list(loads),
               "leakage": done[("leakage",)], "pins": {}, "arcs": [], "between": []}
     for pin in cell.inputs:
         runs = [value for key, value in done.items() if key[0] == "cap" and key[1] == pin]
@@ -619,13 +591,13 @@ def assemble(cell, corner, done):
         for side in sides:
             tag = tuple(f"{n}{v}" for n, v in side.items())
             grid = {(i, j): done[("arc", pin, output, *tag, i, j)]
-                    for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))}
+                    for i in range(len(slews)) for j in range(len(loads))}
             for edge in ("rise", "fall"):
                 # edge is the output's; the input ends high after it on a positive rise or a negative fall
                 after = {**side, pin: 1 if (edge == "rise") == (sense == "positive_unate") else 0}
                 leak_pj_per_ns = leakage_of(result["leakage"], after) * 1e-9
                 for index, name in enumerate((f"cell_{edge}", f"{edge}_transition", f"{edge}_power")):
-                    table = [[grid[(i, j)][edge][index] for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
+                    table = [[grid[(i, j)][edge][index] for j in range(len(loads))] for i in range(len(slews))]
                     if name.endswith("_power"):
                         table = [[value - leak_pj_per_ns * grid[(i, j)]["window_ns"] for j, value in enumerate(row)]
                                  for i, row in enumerate(table)]
@@ -634,12 +606,12 @@ def assemble(cell, corner, done):
         for name, candidates in tables.items():
             arc[name] = worst(candidates)
         result["arcs"].append(arc)
-        for k, (slew, load) in enumerate(midpoints()):
+        for k, (slew, load) in enumerate(midpoints(slews, loads)):
             runs = [done[("mid", pin, output, *(f"{n}{v}" for n, v in side.items()), k)] for side in sides]
             for edge in ("rise", "fall"):
                 for index, name in enumerate((f"cell_{edge}", f"{edge}_transition")):
                     simulated = max(figures[edge][index] for figures in runs)
-                    table = interpolate(SLEWS_NS, LOADS_PF, arc[name], slew, load)
+                    table = interpolate(slews, loads, arc[name], slew, load)
                     result["between"].append({"arc": f"{pin}-{output}", "table": name, "slew_ns": slew,
                                               "load_pf": load, "table_ns": table, "ngspice_ns": simulated,
                                               "agrees": agrees(table, simulated)})

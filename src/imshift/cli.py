@@ -5,7 +5,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import (build, characterise, checks, converge, datasheet, demo, draw, lef, liberty, row, schematic, sizes,
+from . import (build, characterise, checks, config, converge, datasheet, demo, draw, lef, liberty, row, schematic, sizes,
                sizing, study, tech, template, verilog)
 
 
@@ -14,7 +14,7 @@ def corners_named(names):
     if names:
         unknown = [name for name in names if name not in {corner.name for corner in found}]
         if unknown:
-            raise characterise.CharError(f"no corner {', '.join(unknown)} in {characterise.LIMITS}")
+            raise characterise.CharError(f"no corner {', '.join(unknown)} in {config.CONFIG} or the files it includes")
         found = [corner for corner in found if corner.name in names]
     return found
 
@@ -136,7 +136,7 @@ def main(argv=None):
             typical = [corner.name for corner in characterise.corners() if corner.process == "tt"]
             found = [entry for entry in libraries() if entry[0] in typical]
             if len(found) != 1:
-                raise characterise.CharError(f"{len(found)} typical corners in {characterise.LIMITS}, not one")
+                raise characterise.CharError(f"{len(found)} typical corners in {config.CONFIG} and its includes, not one")
             _, source, library = found[0]
             folder = Path(args.out)
             folder.mkdir(parents=True, exist_ok=True)
@@ -208,7 +208,7 @@ def main(argv=None):
             netlist = Path(args.schematic)
             netlist.write_text(demo.schematic())
             print(f"imshift: wrote {netlist}")
-    except (draw.RuleError, checks.CheckError, characterise.CharError, study.StudyError, converge.ConvergeError,
+    except (draw.RuleError, checks.CheckError, config.ConfigError, characterise.CharError, study.StudyError, converge.ConvergeError,
             tech.KitError, sizes.SizeError, sizing.SizingError, demo.DemoError, ValueError) as error:
         sys.exit(f"imshift: {error}")
 

@@ -239,7 +239,7 @@ def characteriser_jobs(corner):
 def point_name(job):
     if job.kind == "capacitance":
         return " ".join(["cap", *job.key[1:]])
-    slew, load = characterise.SLEWS_NS[job.key[-2]], characterise.LOADS_PF[job.key[-1]]
+    slew, load = job.cell.slews[job.key[-2]], job.cell.loads[job.key[-1]]
     return " ".join([f"{job.key[1]}-{job.key[2]}", *job.key[3:-2], f"slew {slew:g} ns", f"load {1000 * load:g} fF"])
 
 

@@ -14,10 +14,10 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from . import build, characterise, checks, decks, draw, schematic, sizes, tech, template as template_
+from . import build, characterise, checks, config, decks, draw, schematic, sizes, tech, template as template_
 from .pcells import mos
 
-CONFIG = Path("signoff/imshift.toml")
+CONFIG = config.CONFIG
 OUT = Path("build/size")
 PAGE = Path("doc/sizing.rst")
 
@@ -128,16 +128,16 @@ def converter_decks(cell):
         raise SizingError(str(error)) from None
 
 
-def spec_rows(cell, path=characterise.LIMITS):
-    """The binding [[spec]] rows of one converter in the limits file."""
+def spec_rows(cell, path=CONFIG):
+    """The binding [[spec]] rows of one converter in the library's configuration and the files it
+    includes."""
     converter = converter_decks(cell)
-    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path} cannot be read: {error}") from None
+        found = config.rows(path)
+    except config.ConfigError as error:
+        raise SizingError(str(error)) from None
     rows = []
-    for row in data.get("spec", []):
+    for row in found.values():
         if row.get("cell") != cell or row.get("stretch") or not ({"max", "min"} & set(row)):
             continue
         bench, _, figure = str(row.get("figure", "")).partition(".")
@@ -148,6 +148,12 @@ def spec_rows(cell, path=characterise.LIMITS):
                               f"which is no figure of {names} that the loop reads")
         rows.append(row)
     return rows
+
+
+def judged_at_corner(row):
+    """Whether the loop's run at a corner judges a row: a row with its own conditions (at) is measured
+    apart from the corners themselves, which the loop does not run."""
+    return "at" not in row
 
 
 def cell_entry(cell, path=CONFIG):
@@ -206,8 +212,8 @@ def toml_value(value):
     raise SizingError(f"{value!r} cannot be written to TOML")
 
 
-def configuration(cell, entry, limits):
-    lines = [f"include = {toml_value(str(Path(limits).resolve()))}", "", "[library]",
+def configuration(cell, entry, included):
+    lines = [f"include = {toml_value([str(Path(path).resolve()) for path in included])}", "", "[library]",
              f"cells = {toml_value([cell])}", 'layout = "build/gds/{cell}.gds"',
              'schematic = "schematics/{cell}.spice"', "", "[[cell]]"]
     lines += [f"{toml_key(key)} = {toml_value(value)}" for key, value in entry.items()]
@@ -226,11 +232,13 @@ class Job:
 
 @dataclass(frozen=True)
 class Setting:
-    """What every point of one converter shares; bodies holds each deck by its kind."""
+    """What every point of one converter shares; bodies holds each deck by its kind, and included the
+    specification's files that a point's own configuration includes."""
     bodies: dict
     rows: list
     entry: dict
     corners: list
+    included: list
 
 
 def tail(text, lines=3):
@@ -282,9 +290,9 @@ def prepare(job, setting, template, pad_metal):
         spice.write_text(schematic.write(build.module(cell), devices))
     except sizes.SizeError as error:
         raise PointError(f"no schematic: {error}") from None
-    config = folder / "signoff" / "point.toml"
-    config.parent.mkdir()
-    config.write_text(configuration(cell, setting.entry, characterise.LIMITS))
+    point = folder / "signoff" / "point.toml"
+    point.parent.mkdir()
+    point.write_text(configuration(cell, setting.entry, setting.included))
 
     process = signoff(["extract", "signoff/point.toml", cell], folder, "extract.log")
     if process.returncode != 0:
@@ -357,7 +365,7 @@ def judge(figures, rows):
         if lowest > VDDL_BAR_MV:
             reasons.append(f"lowest input supply {lowest:g} mV at {corner}, above {VDDL_BAR_MV} mV")
         for row in rows:
-            if "corners" in row and corner not in row["corners"]:
+            if "corners" in row and corner not in row["corners"] or not judged_at_corner(row):
                 continue
             figure = row["figure"].partition(".")[2]
             value = found[figure]
@@ -568,12 +576,16 @@ def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size",
     jobs = jobs or len(os.sched_getaffinity(0)) or 1
     template = template_.load()
     pad_metal = checks.pad_edge_metal(template.pad)
+    try:
+        included = config.includes(CONFIG)
+    except config.ConfigError as error:
+        raise SizingError(str(error)) from None
 
     settings, plans, results = {}, {}, {}
     for table in tables:
         cell = table.cell
         seed, bodies = decks_of(cell)
-        settings[cell] = Setting(bodies, spec_rows(cell), cell_entry(cell), list(corners))
+        settings[cell] = Setting(bodies, spec_rows(cell), cell_entry(cell), list(corners), included)
         results[cell] = {}
         for name, grid in grids_of(table, replaced[cell], grids).items():
             points = points_of(grid)
@@ -586,7 +598,9 @@ def size(names, axis_texts, corners, jobs=None, out=OUT, command="imshift size",
                 "cell": cell, "table": table.path.name, "name": name,
                 "grid": {key: list(values) for key, values in grid.items()}, "seed": seed,
                 "corners": [corner_record(corner) for corner in corners], "bar_mv": VDDL_BAR_MV,
-                "spec_rows": [row["name"] for row in settings[cell].rows], "command": command, "jobs": jobs,
+                "spec_rows": [row["name"] for row in settings[cell].rows if judged_at_corner(row)],
+                "rows_apart": [row["name"] for row in settings[cell].rows if not judged_at_corner(row)],
+                "command": command, "jobs": jobs,
                 "transient": {kind: transient_of(body) for kind, body in bodies.items()},
                 "points": len(points), "rows": labels}
     log(f"imshift: size {', '.join(cells)}: {len(plans)} points at "
@@ -849,6 +863,9 @@ def section(cell, grids, choice, out):
         f"{listing(first['spec_rows'])}.",
         "",
     ]
+    if first.get("rows_apart"):
+        lines += [f"The rows {listing(first['rows_apart'])} are measured at conditions of their own, apart from "
+                  "the corners, which the loop does not run, so no point was judged by them.", ""]
     rows = {}
     for name, result in grids.items():
         if result is None:
@@ -889,7 +906,8 @@ def page(results, out=OUT, cells=None):
         "",
         "A point fails when any step fails or the deck leaves a figure missing or unreadable. A point is "
         f"rejected when its lowest input supply is above {VDDL_BAR_MV} mV at a corner, 50 mV inside the "
-        "specification's 900 mV, or when it breaks a spec row of signoff/imshift.limits.toml. Of the kept points "
+        "specification's 900 mV, or when it breaks a spec row of signoff/imshift.toml or the files it includes "
+        "at a corner it ran. Of the kept points "
         f"of every grid the one with the least PDP at {RANK_AT} is chosen; where no point is kept, the rejected "
         f"point with the least PDP at {RANK_AT} is chosen, so that a rival which breaks a row at every point is "
         "still measured at its best, and its section says so. The chosen point is run once more at "

@@ -2,10 +2,11 @@
 the extracted netlists that run simulated."""
 import csv
 import math
-import tomllib
 from pathlib import Path
 
-CONFIG = Path("signoff/imshift.toml")
+from . import config as config_
+
+CONFIG = config_.CONFIG
 RUN = Path("build/signoff/imshift")
 EXTRACTED = Path("build/extracted")
 # the netlist column of a figure simulated on the extracted netlist
@@ -18,66 +19,20 @@ class ValuesError(RuntimeError):
 
 # the rows
 
-def spec_rows(paths):
-    """[[spec]] rows of the given configuration files: {name: row}."""
-    rows = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise ValuesError(f"{path} does not exist, and make signoff reads its rows from it")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise ValuesError(f"{path} cannot be read, so make signoff cannot run from it: {error}") from None
-        for row in data.get("spec", []):
-            if "name" not in row or "figure" not in row:
-                raise ValuesError(f"{path}: a [[spec]] row lacks its name or figure, which make signoff refuses")
-            if row["name"] in rows:
-                raise ValuesError(f"{path}: row {row['name']} is given twice, which make signoff refuses")
-            rows[row["name"]] = row
-    return rows
-
-
-def included(config, root="."):
-    """The configuration and every file it includes, in the order signoff reads them."""
-    root = Path(root)
-    found = []
-    pending = [Path(config)]
-    while pending:
-        path = pending.pop(0)
-        if path in found:
-            raise ValuesError(f"{path} is included twice, which make signoff refuses")
-        found.append(path)
-        full = root / path
-        if not full.is_file():
-            raise ValuesError(f"{full} does not exist, and make signoff reads its rows from it")
-        try:
-            include = tomllib.loads(full.read_text()).get("include", [])
-        except tomllib.TOMLDecodeError as error:
-            raise ValuesError(f"{full} cannot be read, so make signoff cannot run from it: {error}") from None
-        names = [include] if isinstance(include, str) else include
-        if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
-            raise ValuesError(f"{full}: include = {include!r} is neither a path nor a list of paths")
-        pending += [Path(name) for name in names]
-    return [root / path for path in found]
-
-
 def config_rows(config=CONFIG, root="."):
     """[[spec]] rows of a configuration and the files it includes: {name: row}."""
-    return spec_rows(included(config, root))
+    try:
+        return config_.rows(config, root)
+    except config_.ConfigError as error:
+        raise ValuesError(f"{error}, and make signoff reads its rows from it") from None
 
 
 def library_cells(config=CONFIG, root="."):
     """The cells of the library that a configuration and the files it includes list."""
-    found = []
-    for path in included(config, root):
-        library = tomllib.loads(path.read_text()).get("library", {})
-        cells = library.get("cells", []) if isinstance(library, dict) else library
-        if not isinstance(cells, list) or not all(isinstance(cell, str) for cell in cells):
-            raise ValuesError(f"{path}: [library] cells = {cells!r} is not a list of names, which make signoff "
-                              "refuses")
-        found += cells
-    return found
+    try:
+        return config_.cells(config, root)
+    except config_.ConfigError as error:
+        raise ValuesError(f"{error}, and make signoff reads its cells from it") from None
 
 
 # the values

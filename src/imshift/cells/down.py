@@ -16,6 +16,10 @@ INPUTS = {"A": "VDDH"}
 OUTPUTS = {"X": ("VDD", "A")}
 ROLE = "level_shifter"
 DIRECTION = "HL"
+# input transitions of the Liberty tables (ns). X rises when A passes MN's threshold, well under half of
+# VDDH, so the rise delay falls steeply and bends with A's slew; at ff the library's six slews left the
+# tables 2.9 ps off ngspice halfway between 0.2 and 0.5 ns, hence 0.35 and 0.75 ns as well
+SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0)
 # the pin that meets the pad's padres at the pad edge
 PAD_PIN = "A"
 
