@@ -22,7 +22,7 @@ def at_root(monkeypatch):
 
 
 def rows():
-    return study.spec_rows([study.CONFIG, characterise.LIMITS])
+    return study.spec_rows(study.CONFIG)
 
 
 # the kit and its cell
@@ -202,9 +202,9 @@ def test_a_figure_is_read_from_its_own_deck_only():
 
 def test_spec_row_without_a_figure_fails():
     with pytest.raises(study.StudyError, match="lacks its name or figure"):
-        study.spec_rows([CASES / "spec_no_figure.toml"])
+        study.spec_rows(CASES / "spec_no_figure.toml")
     with pytest.raises(study.StudyError, match="does not exist"):
-        study.spec_rows([CASES / "no_such_config.toml"])
+        study.spec_rows(CASES / "no_such_config.toml")
 
 
 def test_limits_are_the_specifications():
@@ -510,7 +510,7 @@ def test_bare_core_is_drc_clean_and_matches_its_schematic(tmp_path):
 def test_bare_core_row_against_its_schematic(tmp_path):
     tt = next(c for c in characterise.corners() if c.name == "tt")
     committed = study_row((ROOT / "doc" / "study.rst").read_text(), "tt", study.CORE)
-    core = study.build.STUDY[study.CORE]
+    core = build.STUDY[study.CORE]
     body = study.adapt(study.read_deck(DVF4.path("pdp")), "imshift_dvf4", PORTS, study.CORE, PORTS)
     stdcells = tech.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     cells = f".include {stdcells}\n" + schematic.write(core)

@@ -2,7 +2,7 @@
 our own deck run on the kit cell as `signoff extract` gives it."""
 from pathlib import Path
 
-from .. import build, characterise, decks, values as values_
+from .. import decks, values as values_
 # Some of these only pass through, for cli, converge and the tests, which reach them as study.NAME.
 from .chart import plot
 from .common import (CONFIG, CORE, CORE_DECKS, DOWN, DOWN_FIGURES, DOWN_JOINED, DOWN_KIT, DOWN_PADRES,
@@ -22,7 +22,6 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     kit_ports = subckt_ports(kitref.spice.read_text(), kit_cell, kitref.spice)
     order = port_order(kit_ports, our_ports, kit_cell)
     table = converters()
-    core = build.STUDY[CORE]
     bodies = {}
     for kind in decks.KINDS:
         bodies[(kit_cell, kind)] = adapt(read_deck(table[KIT_DECKS].path(kind)), KIT_DECKS, our_ports, kit_cell,
@@ -61,7 +60,7 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
     netlists[CORE] = shared + core_netlist.read_text()
     core_gds = core_netlist.parents[1] / "gds" / f"{CORE}.gds"
 
-    rows = spec_rows([CONFIG, characterise.LIMITS])
+    rows = spec_rows(CONFIG)
     values = signoff_values(SIGNOFF / "spec" / "values.csv")
     areas = signoff_areas(SIGNOFF / "report.json")
 

@@ -1,10 +1,10 @@
 """The cells, figures and files of the study, and its error."""
 from pathlib import Path
 
-from .. import build
+from .. import build, config
 
 KITREF = Path("signoff/kitref.toml")
-CONFIG = Path("signoff/imshift.toml")
+CONFIG = config.CONFIG
 SIGNOFF = Path("build/signoff/imshift")
 GDS = Path("build/gds")
 OUT = Path("build/study")

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import build, checks, sizes, sizing, tech, template as template_
+from .. import build, checks, config, sizes, sizing, tech, template as template_
 from .common import CORE, KITREF, StudyError
 
 # the kit's port names and ours
@@ -168,6 +168,7 @@ def bare_core(folder):
     entry = dict(sizing.cell_entry(core.TABLE), name=CORE)
     job = sizing.Job(CORE, sizes.load(core.TABLE), {}, Path(folder) / "core")
     try:
-        return sizing.prepare(job, sizing.Setting({}, [], entry, []), template, checks.pad_edge_metal(template.pad))
-    except (sizing.PointError, sizing.SizingError) as error:
+        return sizing.prepare(job, sizing.Setting({}, [], entry, [], config.includes()), template,
+                              checks.pad_edge_metal(template.pad))
+    except (sizing.PointError, sizing.SizingError, config.ConfigError) as error:
         raise StudyError(f"{CORE}: {error}") from None

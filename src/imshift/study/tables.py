@@ -4,18 +4,18 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import tech, values as values_
-from .common import FIGURES, StudyError
+from .. import config, tech, values as values_
+from .common import CONFIG, FIGURES, StudyError
 from .simulation import kind_of
 
 
 # signoff's figures
 
-def spec_rows(paths):
-    """[[spec]] rows of the configuration and its included limits: {name: row}."""
+def spec_rows(path=CONFIG):
+    """[[spec]] rows of the library's configuration and the files it includes: {name: row}."""
     try:
-        return values_.spec_rows(paths)
-    except values_.ValuesError as error:
+        return config.rows(path)
+    except config.ConfigError as error:
         raise StudyError(str(error)) from None
 
 
