@@ -52,7 +52,7 @@ signoff: views
 study:
 	$(PYTHON) -m imshift.cli study
 
-# every grid of the converters' tables at tt and ss, then doc/sizing.rst for DVF4 and the standard
+# every grid of the converters' tables at every corner, then doc/sizing.rst for DVF4 and the standard
 # converter and doc/sizing_rivals.rst for the two rivals; the loop writes its choices into the
 # tables, from which the schematics are written again
 size:

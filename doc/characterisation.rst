@@ -4,9 +4,11 @@ Characterisation
 ``make lib`` (``imshift characterise``, then ``imshift verilog`` and
 ``imshift datasheets``) writes the timing and power views of every slice from
 ngspice runs on the netlists that ``signoff extract`` writes to
-``build/extracted``, at each corner of the specification (tt: VDD 1.20 V,
-VDDH 3.30 V, 25 C; ss: VDD 1.08 V, VDDH 3.00 V, 125 C, with the kit's mos_ss,
-res_wcs, cap_wcs and hbt_wcs sections). Every run is ``ngspice -b`` with one
+``build/extracted``, at each corner of ``signoff/imshift.toml`` and the
+specification it includes (tt: VDD 1.20 V, VDDH 3.30 V, 25 C; ss: VDD 1.08 V,
+VDDH 3.00 V, 125 C, with the kit's mos_ss, res_wcs, cap_wcs and hbt_wcs
+sections; ff: VDD 1.32 V, VDDH 3.60 V, -40 C, with mos_ff, res_bcs, cap_bcs
+and hbt_bcs, the fast file that a timing run's hold checks need). Every run is ``ngspice -b`` with one
 thread in a folder of its own under ``build/char/runs``; the runs are spread
 over the cores. ``make signoff`` does the same into ``build/`` only, and the
 ``[[rebuilt]]`` entries of ``signoff/imshift.toml`` compare the committed
@@ -27,7 +29,13 @@ What is measured
        capacitor to ground. Delays run from 50 % of the input's rail to 50 % of
        the output's rail, transitions from 10 % to 90 % of the output's rail.
        Input transitions 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns; loads 0.002,
-       0.005, 0.01, 0.02, 0.05 and 0.1 pF. Where several states of the other
+       0.005, 0.01, 0.02, 0.05 and 0.1 pF. imshift_down adds 0.35 and 0.75 ns,
+       because its X rises while A is still well under VDDH/2, so its rise
+       delay bends with A's slew: on the six transitions its ff table lay
+       2.9 ps under ngspice halfway between 0.2 and 0.5 ns at 35 fF (21.0
+       against 23.9 ps), past the check below; with them the same point lies
+       0.4 ps off. Each table gives its own index, so the library's template
+       keeps the six. Where several states of the other
        inputs let an input move the output, each table point is the slowest of
        them. Every transient runs at a 1 ps first step, a 20 ps step cap, trtol
        0.1 and chgtol 1e-16, the setting that the convergence table chose
@@ -50,13 +58,16 @@ What is measured
        still far below VDDH/2, so at 1.0 ns input transition and 2 fF its X
        rises 105 ps before A crosses VDDH/2 at tt.
    * - Between grid points
-     - At the five points halfway along the grid's diagonal, every arc's
-       delay and transition is simulated again and compared with the bilinear
+     - At points halfway along the grid's diagonal, every arc's delay and
+       transition is simulated again and compared with the bilinear
        interpolation of its tables; a difference over 5 % or 2 ps stops the
-       run. In the run of this commit's tables (``make lib``) the largest
-       difference was 9.2 ps, 1305.9 ps interpolated against 1296.7 ps in
-       ngspice (imshift_dvf4en EN to X rise transition at tt); the run
-       prints only the largest difference, not the largest share.
+       run. On a grid longer in one axis, each interval of the longer axis is
+       paired with one of the shorter, so every interval of both is tried
+       (five points on the six by six grid, seven on imshift_down's). In the
+       runs of this commit's tables the largest difference was 9.9 ps,
+       510.8 ps interpolated against 500.9 ps in ngspice (imshift_dvf4en EN
+       to X rise transition at ff); the run prints only the largest
+       difference, not the largest share.
    * - Internal power
      - The energy that VDD and VDDH deliver over each output edge's window,
        less the load's C VDDH^2 on a rising output and the leakage of the
@@ -82,9 +93,10 @@ the run refused if Q lands elsewhere. D's and G's energy while they move no
 output comes from a run of each input at each input transition. Setup, hold
 and G's pulse width are searched by bisection at 0.02 and 1 ns of each pin
 (``doc/lclatch.rst`` gives the trials and the pass criterion). The latch's
-124 jobs at tt and ss, 40 of them searches of about eleven runs each, took
-133 s with eight runs at a time (``imshift characterise imshift_lclatch`` on
-this commit).
+124 jobs a corner, 40 of them searches of about eleven runs each, took
+133 s at tt and ss with eight runs at a time (``imshift characterise
+imshift_lclatch`` when the latch landed) and 89 s at ff with six
+(``imshift characterise --corner ff --jobs 6``).
 
 Each figure that a run prints is required: a missing netlist, a measure that
 failed, a line that cannot be read, ngspice ending with an error or an output
@@ -114,7 +126,10 @@ second simulation; the test allows 3 %. The second simulation keeps its own
 5 ps step cap and ngspice's default tolerances. The test does not print its
 figures, so these come from the test's deck and helpers run on their own on
 signoff's netlist. The same check of imshift_dvf4en's EN to X arc gives
-270.9 ps rise and 220.7 ps fall in both. The edge energy is checked against a
+270.9 ps rise and 220.7 ps fall in both, and of imshift_dvf4's A to X arc at
+ff (mos_ff, -40 C, 1.32 V and 3.6 V) 203.2 ps rise and 110.7 ps fall in the
+fast library against 203.3 and 110.8 ps; the test also checks that the tt
+table lies more than 10 % away, so a file of the wrong corner shows. The edge energy is checked against a
 hand calculation on given charges.
 
 ``signoff run signoff/imshift.toml`` re-simulates one grid point of every

@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table follows findings of *the design review of the plan* (R1 to R19 of
-its first two rounds, R20 to R25 of its third, R26 to R29 of its fourth, and R30, R31 and R34 of
-its fifth, whose R32 and R33 are not followed here yet) into *the imshift
+its first two rounds, R20 to R25 of its third, R26 to R29 of its fourth, and R30 to R32 and R34 of
+its fifth, whose R33 is not followed here yet) into *the imshift
 architecture*, with the failing case, its severity, the fix or
 the reason there is none, and the test or signoff run that covers it.
 Figures in the failing cases are quoted from *the design review of the plan*,
@@ -663,6 +663,31 @@ and the lowest input supply.
        under a listed miss fails with ``raises=AssertionError`` and passes
        as an expected failure without it) and
        test_every_listed_miss_takes_only_an_assertion.
+   * - R32
+     - The fast corner and the cold and hot rows go into
+       ``signoff/imshift.toml``, but the characteriser, the command line and
+       the sizing loop read corners and rows from
+       ``signoff/imshift.limits.toml`` alone, so an ff corner there got no
+       Liberty file and the loop could keep a point that breaks a hot row.
+     - high
+     - ``imshift.config`` reads ``signoff/imshift.toml`` and follows its
+       include as signoff does; the characteriser, the command line, the
+       sizing loop, the figures reader and the study take corners, rows and
+       cells from it. The ff corner and the 30 cold and hot rows stand in
+       the project's file, and signoff runs them: ``make signoff`` writes
+       ``lib/imshift_ff_1p32V_3p60V_m40C.lib``. The sizing loop lists the
+       cold and hot rows but does not run their conditions yet, and its page
+       names them as rows it did not judge. A lock that later takes the rows
+       over needs them deleted from the project's file in the same landing,
+       because signoff refuses two rows of one name (the loader refuses them
+       too).
+     - ``tests/test_config.py`` (a corner and a row only in the project's
+       file are listed by the characteriser and the sizing loop; a missing,
+       garbled or non-path include, a file included twice, a row or corner
+       in both files and a corner without its Liberty file fail; the
+       library's file gives ff and the cold and hot rows); the ``signoff
+       run signoff/imshift.toml`` of CI, whose liberty and arcs checks read
+       the ff file.
    * - R34
      - The plan's time cut assumed a paper's bench 1.7 to 3.7 times faster,
        but both of its trials missed their own bounds (a 20 ps cap gave

@@ -96,9 +96,16 @@ def test_pick_without_a_state_prints_no_figure(tmp_path, kind, state, value):
 # The whole deck on a stand-in latch: Q follows D while G is high and VDD lies above a pass level,
 # and holds otherwise through a keeper on Q, so the latch is bistable with G low as the cell is.
 # The transparent stand-in ignores G, and with G low a drooping one moves Q towards D by a share of
-# the way. Node s only gives the deck's nodeset on the storage node a place to land.
+# the way. Node s and the converters' nodes only give the deck's nodesets a place to land.
 STAND_IN = """.subckt imshift_lclatch D G Q VDD VDDH VSS
 Rs s VSS 1meg
+Rdh dh VSS 1meg
+Rdn dn VSS 1meg
+Rdb db VSS 1meg
+Rgh gh VSS 1meg
+Rgn gn VSS 1meg
+Rgb gb VSS 1meg
+Rgt gt VSS 1meg
 Bm VSS m i = 1m * ({open} ? (v(D) > 0.5 * v(VDD) ? 1 : 0) - v(m) : (v(Q) > 0.5 * v(VDDH) ? 1 : 0) - v(m))
 Cm m VSS 1p
 Bq VSS Q i = 1m * (v(VDDH) * (v(m) + {droop} * (v(G) > 0.5 * v(VDD) ? 0 : (v(D) > 0.5 * v(VDD) ? 1 : 0) - v(m)))

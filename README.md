@@ -14,18 +14,18 @@ Every layout is generated with klayout.db from our own PCells in
 | Cell | Function | State |
 | --- | --- | --- |
 | imshift_tap | tap and fill slice | drawn, DRC and LVS clean, Liberty (leakage) |
-| imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean, characterised at tt and ss |
-| imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean, characterised at tt and ss |
-| imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean, characterised at tt and ss |
-| imshift_dvf4en | X = A & EN, imshift_dvf4 with an enable on VDDH that holds X low, also with VDD at 0 V (`doc/dvf4en.rst`) | drawn, DRC and LVS clean, characterised at tt and ss |
-| imshift_pass | X = A, a rival: the pass-transistor converter of the paper's Figure 2 behind imshift_dvf4's lv input stage (`doc/pass.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; misses the static row with A low (52 uA at tt, 29 uA at ss; `signoff/pending`) |
-| imshift_halflatch | X = A, a rival: the pass-transistor half-latch converter with an lv input inverter (`doc/halflatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
-| imshift_down | X = A from 3.3 V to 1.2 V: A over padres at the pad edge, an hv inverter on VDD, an lv inverter, X at the core edge (`doc/down.rst`) | drawn, DRC and LVS clean, characterised at tt and ss; meets every locked row |
-| imshift_lclatch | Q follows D while G is high and holds while G is low; D and G in the 1.2 V domain, Q in the 3.3 V domain: imshift_dvf4's converter on D and on G, then a static latch on VDDH (`doc/lclatch.rst`) | drawn, DRC and LVS clean, characterised at tt and ss with its latch arcs, setup, hold and pulse width; meets every locked row |
+| imshift_dvf4 | X = A, DVF4 converter with its own lv input stage | drawn, DRC and LVS clean, characterised at tt, ss and ff; misses the cold supply row (910 mV) and both hot static rows (218 and 112 nA; `signoff/pending`) |
+| imshift_std | X = A, standard cross-coupled converter | drawn, DRC and LVS clean, characterised at tt, ss and ff; meets every row, the cold and hot ones included |
+| imshift_iso | X = A & EN, isolation clamp with A and EN in the 3.3 V domain | drawn, DRC and LVS clean, characterised at tt, ss and ff; meets every row |
+| imshift_dvf4en | X = A & EN, imshift_dvf4 with an enable on VDDH that holds X low, also with VDD at 0 V (`doc/dvf4en.rst`) | drawn, DRC and LVS clean, characterised at tt, ss and ff; misses the cold supply row (920 mV) and the hot static row (219 nA), as imshift_dvf4 |
+| imshift_pass | X = A, a rival: the pass-transistor converter of the paper's Figure 2 behind imshift_dvf4's lv input stage (`doc/pass.rst`) | drawn, DRC and LVS clean, characterised at tt, ss and ff; misses the static row with A low (52 uA at tt, 29 uA at ss, 88 uA at ff) and both hot static rows (`signoff/pending`) |
+| imshift_halflatch | X = A, a rival: the pass-transistor half-latch converter with an lv input inverter (`doc/halflatch.rst`) | drawn, DRC and LVS clean, characterised at tt, ss and ff; meets every locked row, misses the hot static row with A high (138 nA) |
+| imshift_down | X = A from 3.3 V to 1.2 V: A over padres at the pad edge, an hv inverter on VDD, an lv inverter, X at the core edge (`doc/down.rst`) | drawn, DRC and LVS clean, characterised at tt, ss and ff; meets every row, the cold and hot ones included |
+| imshift_lclatch | Q follows D while G is high and holds while G is low; D and G in the 1.2 V domain, Q in the 3.3 V domain: imshift_dvf4's converter on D and on G, then a static latch on VDDH (`doc/lclatch.rst`) | drawn, DRC and LVS clean, characterised at tt, ss and ff with its latch arcs, setup, hold and pulse width; meets every locked row, misses the cold supply row (910 mV) and the hot static row (437 nA), as imshift_dvf4 |
 | imshift_decap | hv MOS capacitors from VDDH and VDD to VSS, no logic (`doc/decap.rst`) | drawn, DRC and LVS clean, Liberty (leakage); 1.29 pF on VDDH and 0.74 pF on VDD at tt |
 
 Views: GDS (`make gds`, not committed), LEF in `lef/`, Liberty per corner in
-`lib/` (two supplies, level-shifter and isolation attributes, and the latch's
+`lib/` (tt, ss and ff; two supplies, level-shifter and isolation attributes, and the latch's
 `latch` group with its setup, hold and pulse width), Verilog models
 in `verilog/` with delays read from the tt Liberty, and a datasheet per cell in
 `doc/datasheets/`. `doc/characterisation.rst` says how the Liberty figures are
@@ -50,10 +50,16 @@ drive A, X drives four sg13g2_inv_1 on VDD, and its search lowers the core
 supply. `benches/decap.sp` gives the decap's leakage and the small-signal
 capacitance of each supply. `benches/lclatch.sp` gives the latch's worst
 static and reverse current over its six (D, G, Q) states, its lowest input
-supply, and its G-to-Q and D-to-Q delays on the paper's load. signoff runs them on the extracted netlists at tt and ss. Every locked row is met but
-imshift_pass's static row with A low; the two
-goals are not: DVF4's power-delay product is 1.10 times the standard
-converter's at tt and 1.07 times at ss (`signoff/pending`).
+supply, and its G-to-Q and D-to-Q delays on the paper's load. signoff runs them on the extracted netlists at the corners tt, ss
+and ff, and runs the second decks again at ss and -40 C and at ff and 125 C for the cold and hot rows
+of `signoff/imshift.toml`: every up converter's lowest input supply (and the down shifter's lowest
+core supply) at most 900 mV when cold, every static and powered-down current at most 100 nA and every
+reverse current at most 10 nA when hot. Every locked row is met but imshift_pass's static row with A
+low. Cold, imshift_dvf4 needs 910 mV, and imshift_dvf4en and imshift_lclatch, which share its
+converter, 920 and 910 mV. Hot, every converter with imshift_dvf4's input stage draws 112 to 437 nA,
+nearly all of it from VDD in the stage's least-length lv devices, and imshift_halflatch 138 nA with A
+high. The two goals are not met either: DVF4's power-delay product is 1.10 times the standard
+converter's at tt and 1.07 times at ss. All of these stand in `signoff/pending` with their figures.
 
 Each kind of deck, and the characteriser, runs with the transient setting
 (first step, step cap, trtol, chgtol) of the convergence table in
@@ -75,8 +81,9 @@ also names the lv input stage, swept in fingers, and the grids of the sizing
 loop, a coarse one and finer ones around its choice. `make size` runs every
 grid: each point is drawn, extracted with `signoff extract` and checked by the
 kit's DRC deck in its own folder under `build/size`, and both its decks run at
-tt and ss. Points whose lowest input supply is above 850 mV, or that break a spec
-row, are rejected; of the rest the least power-delay product at tt is chosen.
+every corner (tt, ss and ff). Points whose lowest input supply is above 850 mV, or that break a spec
+row at a corner it ran, are rejected (the loop lists the cold and hot rows but does not run their
+conditions yet); of the rest the least power-delay product at tt is chosen.
 The loop writes the choice into the table only when every chosen size has a
 point run on both sides of it or lies on the kit's least L, and otherwise names
 the axis to extend; `imshift size dvf4 --grid NAME` runs one new grid and takes
