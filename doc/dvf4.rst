@@ -86,9 +86,12 @@ L 0.5 um needs 860 mV or more, and M3 at 1.4 um needs 840 to 880 mV, while the
 chosen point needs 840 mV at tt and 830 mV at ss. The stage gains from 4 to 12
 fingers (20610 aJ at 8 fingers, 20186 aJ at 16 with the other sizes held), so
 the loop's stage is three times the one of the first sizing. At ss and -40 C
-the chosen point needs 910 mV, which is over the specification's 900 mV; it is
-a study condition and no spec row, and the temperature corners are still open
-in ``signoff/pending``.
+the chosen point needs 910 mV, over the 900 mV of the cold row
+dvf4_vddl_min_cold, and at ff and 125 C it draws 217.7 nA with A low and
+112.4 nA with A high, over the hot rows' 100 nA, nearly all of it from VDD
+in the stage's least-length lv devices (``make signoff``, signoff run
+signoff/imshift.toml, vectors of seed 1). The loop chose these sizes at tt
+and ss only, so the three misses stand in ``signoff/pending``.
 
 The first sizing came from ``benches/sizing/vddl_sweep.py``, which runs
 ``benches/sizing/converter_schematic.sp`` on the schematic with the same load

@@ -127,12 +127,13 @@ EN high on the paper's bench:
 Beside imshift_dvf4 in the same run (fall 199.4 and 394.0 ps, lowest input
 supply 840 and 830 mV) the fall is 7.1 % slower at tt and 7.9 % at ss, and
 the lowest input supply 10 mV higher at both. At ss and -40 C the lowest
-input supply is 920 mV against imshift_dvf4's 910 mV and the fall 351.3
-against 330.1 ps. These come from both cells' decks as signoff wrote them for
-ss in that run, with the temperature set to -40 C and run outside signoff on
-the same extracted netlists, vectors of seed 1, at the transient settings of
-``doc/benches.rst``. Both lowest supplies are over the 900 mV of the
-specification's rows, which hold at tt and ss only.
+input supply is 920 mV against imshift_dvf4's 910 mV, both over the 900 mV
+of the cold rows, and at ff and 125 C its worst static current is 218.9 nA,
+over the hot row's 100 nA, as imshift_dvf4's stage draws (``make signoff``,
+signoff run signoff/imshift.toml, vectors of seed 1; ``signoff/pending``).
+The fall at ss and -40 C, 351.3 against 330.1 ps, came from both cells'
+decks as signoff wrote them for ss, with the temperature set to -40 C and run
+outside signoff on the same extracted netlists.
 
 On the fastest EN edge of the characterisation (25 ps for 3.3 V into 2 fF)
 EN lifts X to 0.44 V for a moment before X rises, over 10 % of VDDH; the

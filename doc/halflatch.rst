@@ -139,10 +139,12 @@ netlist, vectors of seed 1, at the transient settings of ``doc/benches.rst``):
 
 imshift_halflatch meets every binding row at tt and ss, and its PDP is 0.81
 times the standard converter's at tt (14673 against 18025 aJ) and 0.78 at ss
-(12163 against 15505 aJ) in the same run. At ss and -40 C (the sizing loop's
-cold run on the chosen point at the decks' earlier 10 ps step cap, outside
-signoff) its lowest input supply is 890 mV, against 890 mV for the standard
-converter in its own sizing run.
+(12163 against 15505 aJ) in the same run. Its lowest input supply at ss and
+-40 C is 890 mV, as the standard converter's, inside the cold row's 900 mV.
+At ff and 125 C it misses the hot row with A high: 137.9 nA against 100 nA,
+of which 132.6 nA flows from VDD in the input inverter of eight least-length
+lv fingers (A low draws 41.0 nA). The study page gives its figures at all
+five conditions, and the miss stands in ``signoff/pending``.
 Mismatch has not been run on it (``study:monte_carlo`` in
 ``signoff/pending``); both of its edges are ratioed fights, so that study is
 still owed before a tape-out.

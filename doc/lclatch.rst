@@ -161,44 +161,61 @@ the bench with the transient settings of the lean decks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 44 12 12 12 20
 
    * - Figure
      - tt
      - ss
+     - ff
      - Source
    * - G to Q delay, Q rising / falling (ps)
      - 608 / 597
      - 1038 / 1040
+     - 409 / 397
      - bench
    * - D to Q delay, Q rising / falling (ps)
      - 552 / 385
      - 955 / 688
+     - 368 / 251
      - bench
    * - setup to G falling, D rising / falling (ps)
      - 249 / 117
      - 442 / 214
+     - 179 / 73
      - Liberty
    * - hold after G falling, D rising / falling (ps)
      - -203 / -39
      - -344 / -86
+     - -141 / -16
      - Liberty
    * - G high pulse width (ps)
      - 340
      - 609
+     - 229
      - Liberty
    * - static current, worst state (nA)
      - 1.66
      - 11.5
+     - 2.78
      - bench
    * - current into the 1.2 V network, worst state (nA)
      - -1.14
      - -5.57
+     - -1.88
      - bench
    * - lowest input supply (mV)
      - 830
      - 830
+     - 790
      - bench
+
+The cold and hot rows run the bench again at ss and -40 C and at ff and
+125 C. Cold, Q follows D down to 910 mV of input supply, over the row's
+900 mV, as imshift_dvf4 needs 910 mV; hot, the worst static state draws
+437.3 nA against 100 nA, two lv input stages of imshift_dvf4's table at
+218 nA each, while the current into the 1.2 V network stays negative
+(-224.7 nA, ``signoff sim signoff/imshift.toml lclatch --corner ff --at
+temp=125``). Both misses stand in ``signoff/pending``.
 
 The bench delays are on the paper's load of four unit hv inverters, from
 ideal sources with 20 ps edges. The bench runs at the lean decks' transient

@@ -145,5 +145,6 @@ imshift_pass misses one binding row, pass_static_a0: with A low it draws
 ``signoff/pending``. It meets the other rows. Its PDP is 2.4 times the
 standard converter's at tt (18025 aJ in the same run), most of it the
 static current over the half of each period that X is low. At ss and
--40 C (the sizing loop's cold run on the chosen point at the decks' earlier
-10 ps step cap, outside signoff) its lowest input supply is 870 mV.
+-40 C its lowest input supply is 870 mV, inside the cold row, and at ff and
+125 C it draws 58.6 uA with A low and 112.4 nA with A high, both over the
+hot rows' 100 nA (``make signoff``, vectors of seed 1; ``signoff/pending``).

@@ -74,7 +74,9 @@ settings (``doc/benches.rst``) the chosen point gives 18025 aJ and 15505 aJ
 (``make signoff``, signoff run signoff/imshift.toml, tt and ss, vectors of
 seed 1). A wider XMP2 speeds the rise until xb can no longer be flipped: at
 2.0 um most points need more than 850 mV of input supply. At ss
-and -40 C the chosen point needs 890 mV, a study condition and no spec row.
+and -40 C the chosen point needs 890 mV, inside the cold row's 900 mV, and at
+ff and 125 C it draws 21.3 nA with A low and 70.6 nA with A high, inside the
+hot rows' 100 nA (``make signoff``, vectors of seed 1).
 
 Layout
 ------
