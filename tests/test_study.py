@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from imshift import build, characterise, decks, schematic, study, tech
+from imshift import build, characterise, config, decks, schematic, study, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -637,3 +637,322 @@ def test_dc_only_cuts_the_search():
 def test_dc_only_needs_the_search():
     with pytest.raises(study.StudyError, match="no search"):
         study.dc_only("op\n.endc\n.end\n")
+
+
+# the corners table
+
+CORNERS_CONFIG = CASES / "corners.toml"
+CORNERS_VALUES = CASES / "corners_values.csv"
+PAIR = ("imshift_std", "imshift_dvf4")
+RUN_VALUES = ROOT / "build" / "signoff" / "imshift" / "spec" / "values.csv"
+
+
+def owners():
+    return study.bench_owners(study.converters())
+
+
+def case_corners():
+    return config.corners(CORNERS_CONFIG)
+
+
+def case_table(path=CORNERS_VALUES, config_path=CORNERS_CONFIG):
+    return study.corner_table(path, study.spec_rows(config_path), case_corners(), owners(), PAIR)
+
+
+def values_with(tmp_path, changes):
+    """The case's values with some lines changed, {(row, where): value}; None drops the line."""
+    lines = CORNERS_VALUES.read_text().splitlines()
+    kept = [lines[0]]
+    for line in lines[1:]:
+        row, where, value, unit, netlist = line.split(",")
+        if (row, where) in changes:
+            if changes[(row, where)] is None:
+                continue
+            value = changes[(row, where)]
+        kept.append(",".join([row, where, str(value), unit, netlist]))
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def pick(path, order, extra=None):
+    """best() over the case's converters, in the order given, as study() calls it."""
+    rows_ = study.spec_rows(CORNERS_CONFIG)
+    corners = case_corners()
+    table = study.converters()
+    values = study.signoff_values(path)
+    tables = {corner.name: {topology: study.Row(topology, study.bench_figures(table[topology], corner.name, rows_,
+                                                                              values), ("S",))
+                            for topology in PAIR} for corner in corners}
+    limits = {topology: study.limits_of(table[topology], rows_) for topology in PAIR}
+    for topology, by_corner in (extra or {}).items():
+        for name, figures in by_corner.items():
+            tables[name][topology] = study.Row(topology, figures, ("K",))
+        limits[topology] = LIMITS
+    by_condition = study.corner_table(path, rows_, corners, owners(), PAIR)
+    compared = study.compared_corners(PAIR, table, rows_, corners)
+    chosen, passed_over = study.best(list(order), limits, tables, by_condition, compared)
+    return chosen, passed_over, study.Tables(tables, by_condition, compared)
+
+
+def test_conditions_as_signoff_names_them():
+    found = case_table().conditions
+    assert [condition.name for condition in found] == ["tt", "ss", "ff", "ss temp=-40", "ff temp=125"]
+    assert [condition.title for condition in found][3:] == ["ss at -40 C", "ff at 125 C"]
+    assert [condition.temp for condition in found] == [25, 125, -40, -40, 125]
+    assert [condition.label for condition in found][3:] == ["S-ss-40C", "S-ff+125C"]
+
+
+def test_corner_table_measures_each_figure_where_its_rows_hold():
+    table = case_table()
+    cold, hot = table.conditions[3:]
+    assert [reading.row for reading in table.readings["imshift_std"][cold.name]] == ["std_vddl_min_cold"]
+    assert {reading.row for reading in table.readings["imshift_std"][hot.name]} == {
+        "std_static_a0_hot", "std_static_a1_hot", "std_reverse_hot"}
+    delay = study.CORNER_COLUMNS[0][2]
+    assert study.corner_figure(table.column("imshift_std", hot, delay)) == ""
+    assert study.corner_figure(table.column("imshift_std", table.conditions[0], delay)) == "250"
+    assert table.misses("imshift_std") == [] and table.misses("imshift_dvf4") == []
+
+
+def test_corner_table_of_a_missing_condition_fails():
+    with pytest.raises(study.StudyError, match="no figure of imshift_dvf4 at ff temp=125: run make signoff"):
+        case_table(CASES / "corners_no_hot.csv")
+
+
+def test_corner_table_of_a_garbled_figure_fails():
+    with pytest.raises(study.StudyError, match="'4O' is not a number"):
+        case_table(CASES / "corners_garbled.csv")
+
+
+def test_corner_table_refuses_a_figure_of_the_wrong_cell():
+    with pytest.raises(study.StudyError, match="row std_static_borrowed is of cell imshift_std, but its bench dvf4 "
+                                               "is a deck of imshift_dvf4"):
+        case_table(config_path=CASES / "corners_wrong_cell.toml")
+
+
+@pytest.mark.parametrize("cell, figure, owner", [
+    ("imshift_dvf4", "lclatch.static_max_na", "a deck of imshift_lclatch"),
+    ("imshift_lclatch", "dvf4.static_a0_na", "a deck of imshift_dvf4"),
+    ("imshift_dvf4", "nobench.static_a0_na", "no deck of any cell"),
+])
+def test_corner_table_refuses_every_crossing(cell, figure, owner):
+    rows_ = {"crossed": {"name": "crossed", "figure": figure, "max": 100, "cell": cell}}
+    with pytest.raises(study.StudyError, match=f"row crossed is of cell {cell}, but .* is {owner}"):
+        study.corner_table(CORNERS_VALUES, rows_, case_corners(), owners())
+
+
+def test_corner_table_refuses_a_value_where_its_row_does_not_hold(tmp_path):
+    path = values_with(tmp_path, {})
+    path.write_text(path.read_text() + "std_vddl_min_cold,ss,880,mV,layout\n")
+    with pytest.raises(study.StudyError, match="holds std_vddl_min_cold at ss, where the configuration"):
+        case_table(path)
+
+
+def test_corner_table_shows_a_lost_figure_as_missing(tmp_path):
+    table = case_table(values_with(tmp_path, {("std_static_a1_hot", "ff temp=125"): None}))
+    hot = table.conditions[4]
+    assert study.corner_figure(table.column("imshift_std", hot, study.CORNER_COLUMNS[1][2])) == "missing"
+    assert [(reading.row, reading.value) for reading in table.misses("imshift_std")] == [("std_static_a1_hot", None)]
+
+
+def test_corner_table_of_the_last_run():
+    # every binding row of the library's converters against its limit, read straight from the files
+    rows_ = study.spec_rows()
+    table = study.corner_table(RUN_VALUES, rows_, config.corners(), owners())
+    assert [condition.name for condition in table.conditions] == ["tt", "ss", "ff", "ss temp=-40", "ff temp=125"]
+    expected = set()
+    for (name, where), value in study.signoff_values(RUN_VALUES).items():
+        row = rows_[name]
+        if row.get("cell") in study.LIBRARY and not row.get("stretch"):
+            if value > row.get("max", math.inf) or value < row.get("min", -math.inf):
+                expected.add((name, where))
+    found = {(reading.row, reading.condition.name) for cell in study.LIBRARY for reading in table.misses(cell)}
+    assert found == expected
+    assert table.misses("imshift_std") == []
+
+
+def test_committed_page_marks_every_miss_of_the_last_run():
+    text = (ROOT / "doc" / "study.rst").read_text()
+    part = text[text.index("These rows are missed:"):]
+    part = part[:part.index("\n\n", part.index(".. list-table::") + 40)]
+    table = study.corner_table(RUN_VALUES, study.spec_rows(), config.corners(), owners())
+    for cell in study.LIBRARY:
+        for reading in table.misses(cell):
+            assert f"   * - {reading.row}\n     - {reading.condition.title}\n" in part, reading.row
+
+
+@pytest.mark.parametrize("row, where, limit, past", [
+    ("std_static_a1_hot", "ff temp=125", 100, 100.001),
+    ("std_reverse_hot", "ff temp=125", 10, 10.001),
+    ("std_vddl_min_cold", "ss temp=-40", 900, 900.001),
+    ("std_delay", "ff", 2000, 2000.001),
+    ("std_reverse_signed", "tt", -10, -10.001),
+])
+def test_corner_table_at_a_limit_and_just_past_it(tmp_path, row, where, limit, past):
+    at = case_table(values_with(tmp_path, {(row, where): limit}))
+    assert at.misses("imshift_std") == []
+    past_table = case_table(values_with(tmp_path, {(row, where): past}))
+    assert [(reading.row, reading.condition.name, reading.value) for reading in past_table.misses("imshift_std")] == [
+        (row, where, past)]
+
+
+@pytest.mark.parametrize("row, value, words", [
+    ("std_reverse_signed", -10.001, "row std_reverse_signed is -10.001 nA at tt (min -10 nA)"),
+    ("std_delay", 2000.001, "row std_delay is 2000.001 ps at tt (max 2000 ps)"),
+])
+def test_a_miss_is_worded_on_its_side_of_the_limit(tmp_path, row, value, words):
+    table = case_table(values_with(tmp_path, {(row, "tt"): value}))
+    assert study.reasons(table.misses("imshift_std")) == [words]
+
+
+@pytest.mark.parametrize("row, where, column, limit, past", [
+    ("std_static_a1_hot", "ff temp=125", 1, 100, 100.001),
+    ("std_delay", "ff", 0, 2000, 2000.001),
+])
+def test_marked_figure_is_not_rounded_onto_its_limit(tmp_path, row, where, column, limit, past):
+    at = case_table(values_with(tmp_path, {(row, where): limit}))
+    condition = next(condition for condition in at.conditions if condition.name == where)
+    figures = study.CORNER_COLUMNS[column][2]
+    assert study.corner_figure(at.column("imshift_std", condition, figures)) == f"{limit}"
+    past_table = case_table(values_with(tmp_path, {(row, where): past}))
+    assert study.corner_figure(past_table.column("imshift_std", condition, figures)) == f"**{past}** (max {limit})"
+
+
+@pytest.mark.parametrize("a0, a1", [(30.0, 60.0), (60.0, 30.0)])
+def test_corner_table_shows_the_worst_state_in_both_orders(tmp_path, a0, a1):
+    table = case_table(values_with(tmp_path, {("std_static_a0_hot", "ff temp=125"): a0,
+                                              ("std_static_a1_hot", "ff temp=125"): a1}))
+    column = table.column("imshift_std", table.conditions[4], study.CORNER_COLUMNS[1][2])
+    assert study.corner_figure(column) == "60"
+    assert study.worst(column).row == ("std_static_a1_hot" if a1 > a0 else "std_static_a0_hot")
+
+
+@pytest.mark.parametrize("a0, a1, marked", [(150.0, 60.0, "**150** (max 100)"), (60.0, 150.0, "**150** (max 100)")])
+def test_corner_table_marks_a_miss_in_either_state(tmp_path, a0, a1, marked):
+    table = case_table(values_with(tmp_path, {("std_static_a0_hot", "ff temp=125"): a0,
+                                              ("std_static_a1_hot", "ff temp=125"): a1}))
+    column = table.column("imshift_std", table.conditions[4], study.CORNER_COLUMNS[1][2])
+    assert study.corner_figure(column) == marked
+
+
+# DVF4 has the lower PDP, so it is chosen unless a row passes it over
+MISSES = {
+    "hot": (("dvf4_static_a1_hot", "ff temp=125"), 100.001,
+            "row dvf4_static_a1_hot is 100.001 nA at ff at 125 C (max 100 nA)"),
+    "cold": (("dvf4_vddl_min_cold", "ss temp=-40"), 900.001,
+             "row dvf4_vddl_min_cold is 900.001 mV at ss at -40 C (max 900 mV)"),
+}
+
+
+@pytest.mark.parametrize("order", [PAIR, PAIR[::-1]])
+def test_lower_pdp_wins_where_every_row_is_met(order):
+    assert pick(CORNERS_VALUES, order)[:2] == ("imshift_dvf4", {})
+
+
+@pytest.mark.parametrize("order", [PAIR, PAIR[::-1]])
+@pytest.mark.parametrize("case", sorted(MISSES))
+def test_a_miss_at_one_condition_passes_over(tmp_path, case, order):
+    key, value, words = MISSES[case]
+    chosen, passed_over, tables = pick(values_with(tmp_path, {key: value}), order)
+    assert chosen == "imshift_std"
+    assert list(passed_over) == ["imshift_dvf4"]
+    assert study.reasons(passed_over["imshift_dvf4"]) == [words]
+    text = study.recommendation(chosen, passed_over, tables, case_corners())
+    assert text.startswith("We would tape out imshift_std. It is the only topology that meets every binding row "
+                           "of the specification at tt, ss, ff, ss at -40 C and ff at 125 C.")
+    assert f"imshift_dvf4 is passed over because {words}." in text
+
+
+@pytest.mark.parametrize("order", [PAIR, PAIR[::-1]])
+def test_the_same_miss_on_the_other_converter(tmp_path, order):
+    # now the standard converter misses at the hot condition alone, and DVF4 stays chosen
+    chosen, passed_over, _ = pick(values_with(tmp_path, {("std_reverse_hot", "ff temp=125"): 10.001}), order)
+    assert chosen == "imshift_dvf4" and list(passed_over) == ["imshift_std"]
+
+
+@pytest.mark.parametrize("order", [PAIR, PAIR[::-1]])
+def test_both_miss_at_different_conditions(tmp_path, order):
+    path = values_with(tmp_path, {("std_reverse_hot", "ff temp=125"): 11.0,
+                                  ("dvf4_vddl_min_cold", "ss temp=-40"): 910.0})
+    chosen, passed_over, tables = pick(path, order)
+    assert chosen is None and set(passed_over) == set(PAIR)
+    assert study.recommendation(chosen, passed_over, tables, case_corners()).startswith(
+        "No topology meets every binding row of the specification at tt, ss, ff, ss at -40 C and ff at 125 C")
+
+
+def test_a_missing_figure_passes_over(tmp_path):
+    chosen, passed_over, _ = pick(values_with(tmp_path, {("dvf4_reverse_hot", "ff temp=125"): None}), PAIR)
+    assert chosen == "imshift_std"
+    assert study.reasons(passed_over["imshift_dvf4"]) == ["row dvf4_reverse_hot has no figure at ff at 125 C"]
+
+
+def test_a_row_missed_at_several_conditions_is_named_once(tmp_path):
+    path = values_with(tmp_path, {("dvf4_static_a0", "tt"): 150.0, ("dvf4_static_a0", "ff"): 170.0})
+    _, passed_over, _ = pick(path, PAIR)
+    assert study.reasons(passed_over["imshift_dvf4"]) == [
+        "row dvf4_static_a0 is 150 nA at tt and 170 nA at ff (max 100 nA)"]
+
+
+@pytest.mark.parametrize("order", [PAIR + ("kit",), ("kit",) + PAIR])
+def test_a_topology_without_rows_is_not_run_at_the_extremes(order):
+    # the kit's cell meets every bound at the corners with the least PDP, and has no figure elsewhere
+    kit = {name: {**GOOD, "pdp_aj": 1000.0} for name in ("tt", "ss", "ff")}
+    chosen, passed_over, tables = pick(CORNERS_VALUES, order, {"kit": kit})
+    assert chosen == "imshift_dvf4"
+    assert study.reasons(passed_over["kit"]) == ["it is not run at ss at -40 C or ff at 125 C"]
+
+
+def test_pdp_is_compared_where_every_topology_has_a_row():
+    table = study.converters()
+    rows_ = study.spec_rows(CORNERS_CONFIG)
+    assert study.compared_corners(PAIR, table, rows_, case_corners()) == ["tt", "ss"]
+    rows_ = {name: row for name, row in rows_.items() if name != "dvf4_pdp_ss"}
+    assert study.compared_corners(PAIR, table, rows_, case_corners()) == ["tt"]
+    rows_ = {name: row for name, row in rows_.items() if name != "std_pdp_tt"}
+    with pytest.raises(study.StudyError, match="no corner has a PDP row of every one"):
+        study.compared_corners(PAIR, table, rows_, case_corners())
+
+
+def test_missing_pdp_at_an_uncompared_corner_passes_nothing_over():
+    chosen, passed_over, tables = pick(CORNERS_VALUES, PAIR)
+    assert tables["ff"]["imshift_std"].figures["pdp_aj"] is None
+    text = study.recommendation(chosen, passed_over, tables, case_corners())
+    assert "The PDP is compared at tt and ss alone, where signoff gives it for every topology." in text
+    assert "at the worse of tt and ss: 16000 aJ (at tt), against 18025 aJ for imshift_std (at tt)." in text
+    page = study.page(case_corners(), tables, {}, {}, chosen, passed_over, "study/plot.png")
+    assert ("Signoff's rows give no PDP of imshift_std and imshift_dvf4 at ff, so it reads missing here, and the "
+            "recommendation compares the PDP at tt and ss alone.") in page
+    assert "no PDP of imshift_std and imshift_dvf4 at tt" not in page
+
+
+@pytest.mark.parametrize("hot, slow, words", [(80.0, 70.0, "at most 80 nA, at ff at 125 C"),
+                                              (70.0, 80.0, "at most 80 nA, at ss")])
+def test_worst_static_over_the_conditions_in_both_orders(tmp_path, hot, slow, words):
+    path = values_with(tmp_path, {("dvf4_static_a1_hot", "ff temp=125"): hot, ("dvf4_static_a0", "ss"): slow})
+    chosen, passed_over, tables = pick(path, PAIR)
+    assert chosen == "imshift_dvf4"
+    assert f"Its static current in the worst input state is {words}." in study.recommendation(
+        chosen, passed_over, tables, case_corners())
+
+
+def test_corners_section_names_each_condition_and_the_kit():
+    corners = case_corners()
+    text = "\n".join(study.corners_text(case_table(), corners))
+    assert "   * - ss at -40 C\n     - ss\n     - 1.08\n     - 3.00\n     - -40\n     - Lowest supply\n" in text
+    assert ("   * - ff at 125 C\n     - ff\n     - 1.32\n     - 3.60\n     - 125\n"
+            "     - Static current and reverse current\n") in text
+    assert "No binding row is missed at any condition." in text
+    assert (f"{study.KIT_CELL} has no rows in signoff's specification, so it is not in this table. The study runs "
+            "it on imshift_std's decks at tt, ss and ff (runs K-tt, K-ss and K-ff) and never at ss at -40 C or "
+            "ff at 125 C") in text
+
+
+def test_page_carries_the_corners_section():
+    corners = case_corners()
+    _, _, tables = pick(CORNERS_VALUES, PAIR)
+    chosen, passed_over = "imshift_dvf4", {}
+    points = {"imshift_std": {1.2: {"delay_ps": 650.0, "energy_fj": 500.0}}}
+    text = study.page(corners, tables, {"S-tt": "a run"}, points, chosen, passed_over, "study/plot.png")
+    assert "Corners and temperature extremes\n--------------------------------" in text
+    assert text.index("Corners and temperature extremes") < text.index("Recommendation")

@@ -7,13 +7,15 @@ from .. import decks, values as values_
 from .chart import plot
 from .common import (CONFIG, CORE, CORE_DECKS, DOWN, DOWN_FIGURES, DOWN_JOINED, DOWN_KIT, DOWN_PADRES,
                      DOWN_WRAPPER, ENABLE, ENABLE_BASE, ENABLE_FIGURES, FIGURES, GDS, KIT_CELL, KIT_DECKS, KITREF,
-                     OUT, PAGE, PLOT, PLOT_KIND, PLOT_VDD, SIGNOFF, TOPOLOGIES, StudyError)
+                     LIBRARY, OUT, PAGE, PLOT, PLOT_KIND, PLOT_VDD, SIGNOFF, TOPOLOGIES, StudyError)
 from .kit import bare_core, extract, kit_reference, port_order, subckt_ports, without_protection, wrapper
 from .simulation import (Job, adapt, agree, converters, dc_only, deck_of, execute, figures_of, kind_of,
                          kit_cells_in, read_deck, runs)
-from .tables import (COLUMNS, Row, bench_figures, best, cell_area, device_area, limits_of, signoff_areas,
-                     signoff_values, spec_rows, verdict, worse_corner, worse_static)
-from .text import deck_names, enable_text, over_standard, page
+from .tables import (COLUMNS, CORNER_COLUMNS, Condition, CornerTable, Reading, Row, Tables, Unrun, bench_figures,
+                     bench_owners, best, cell_area, compared_corners, conditions, corner_table, device_area,
+                     held_at, limits_of, signoff_areas, signoff_values, spec_rows, verdict, worse_corner,
+                     worse_static, worst)
+from .text import corner_figure, corners_text, deck_names, enable_text, over_standard, page, reasons, recommendation
 
 
 def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CELL, folder=OUT, log=print):
@@ -124,6 +126,14 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
         figures["device_area_um2"] = device_area(core_gds, CORE)
         table_rows[CORE] = Row(CORE, figures, (core_label, "L"))
         tables[corner.name] = table_rows
+    values_path = SIGNOFF / "spec" / "values.csv"
+    by_condition = corner_table(values_path, rows, corners, bench_owners(table))
+    for condition in by_condition.conditions:
+        if not condition.plain:
+            run_text[condition.label] = (
+                f"`make signoff` (signoff run signoff/imshift.toml) at {condition.corner.name} and {condition.temp:g} C, "
+                f"the rows with at = {{temp = [{condition.temp:g}]}}, vectors of seed 1: bench figures from "
+                f"{values_path}, lines where '{condition.name}'")
     run_text["L"] = (f"`make study`: device areas and the kit cell's bounding box read from {GDS}/CELL.gds, "
                      f"{core_gds} and {kitref.gds.name} by imshift study")
     supplies = ", ".join(f"{vdd:g}" for vdd in PLOT_VDD)
@@ -136,7 +146,8 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
               for topology in (*TOPOLOGIES, kit_cell)}
     limits = {topology: limits_of(table[topology], rows) for topology in TOPOLOGIES}
     limits[kit_cell] = limits_of(table[KIT_DECKS], rows)
-    chosen, passed_over = best([*TOPOLOGIES, kit_cell], limits, tables)
+    compared = compared_corners(TOPOLOGIES, table, rows, corners)
+    chosen, passed_over = best([*TOPOLOGIES, kit_cell], limits, tables, by_condition, compared)
     enable = {corner.name: {cell: bench_figures(converters()[cell], corner.name, rows, values, ENABLE_FIGURES)
                             for cell in (ENABLE_BASE, ENABLE)} for corner in corners}
 
@@ -164,4 +175,5 @@ def study(corners, our_ports, workers=None, kitref_path=KITREF, kit_cell=KIT_CEL
             figures["device_area_um2"] = device_area(kitref.gds, DOWN_KIT)
             table_rows[name] = Row(name, figures, (down_label, "L"))
         down_tables[corner.name] = table_rows
-    return tables, run_text, points, chosen, passed_over, enable, down_tables
+    # cli hands these on to page() as they are, so the corners table travels with the tables
+    return Tables(tables, by_condition, compared), run_text, points, chosen, passed_over, enable, down_tables

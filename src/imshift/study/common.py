@@ -16,6 +16,9 @@ KIT_CELL = "sg13g2_LevelUp"
 # standard converter's decks
 TOPOLOGIES = ("imshift_std", "imshift_dvf4", "imshift_pass", "imshift_halflatch")
 KIT_DECKS = "imshift_std"
+# every converter of the library, for the corners table
+LIBRARY = ("imshift_std", "imshift_dvf4", "imshift_pass", "imshift_halflatch", "imshift_dvf4en", "imshift_lclatch",
+           "imshift_down")
 # the paper's bare DVF4 core, a study circuit (finding R6): the DVF4 decks, with the driver on A
 CORE = build.dvf4.CORE.NAME
 CORE_DECKS = "imshift_dvf4"

@@ -1,38 +1,125 @@
 """The text of doc/study.rst."""
+import math
+
 from .. import decks
 from .common import (CORE, CORE_DECKS, DOWN, DOWN_KIT, DOWN_PADRES, DOWN_WRAPPER, ENABLE, ENABLE_BASE, KIT_CELL,
                      KIT_DECKS, TOPOLOGIES)
 from .simulation import converters
-from .tables import DOWN_COLUMNS, number, plot_table, table, worse_corner, worse_static
+from .tables import (CORNER_COLUMNS, DOWN_COLUMNS, Unrun, amount, exact, number, plot_table, table, worse_corner,
+                     worse_static, worst)
 
 
 def heading(text, mark):
     return f"{text}\n{mark * len(text)}"
 
 
+def listed(items):
+    """Items as a sentence lists them; a comma before the last where an item holds one."""
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    last = ", and " if any("," in item for item in items) else " and "
+    return ", ".join(items[:-1]) + last + items[-1]
+
+
+def reasons(problems):
+    """Why a topology is passed over: the verdict's words as they are, a row's misses grouped by row and
+    side, and the conditions at which it was not run."""
+    words = []
+    groups = {}
+    for problem in problems:
+        if isinstance(problem, str):
+            words.append(problem)
+        elif isinstance(problem, Unrun):
+            words.append(f"it is not run at {' or '.join(condition.title for condition in problem.conditions)}")
+        else:
+            side = ("missing" if problem.value is None else "over" if problem.value > problem.greatest
+                    else "under")
+            key = (problem.row, side)
+            if key not in groups:
+                groups[key] = []
+                words.append(key)
+            groups[key].append(problem)
+    found = []
+    for word in words:
+        if isinstance(word, str):
+            found.append(word)
+            continue
+        row, side = word
+        readings = groups[word]
+        if side == "missing":
+            found.append(f"row {row} has no figure at {listed(reading.condition.title for reading in readings)}")
+            continue
+        bound = ("max", readings[0].greatest) if side == "over" else ("min", readings[0].least)
+        at = listed(f"{exact(reading.figure, reading.value)} at {reading.condition.title}" for reading in readings)
+        found.append(f"row {row} is {at} ({bound[0]} {exact(readings[0].figure, bound[1])})")
+    return found
+
+
+def worst_static(cell, corner_table):
+    """The worst static current of a cell over every condition, first in the conditions' order on a tie."""
+    figures = CORNER_COLUMNS[1][2]
+    found = [worst(corner_table.column(cell, condition, figures)) for condition in corner_table.conditions]
+    found = [reading for reading in found if reading is not None]
+    if not found:
+        return None
+    return max(found, key=lambda reading: reading.value)
+
+
+def sentence(text):
+    return text[:1].upper() + text[1:]
+
+
+def worse_of(names):
+    if len(names) == 1:
+        return f"at {names[0]}"
+    return f"at the {'worse' if len(names) == 2 else 'worst'} of {listed(names)}"
+
+
 def recommendation(chosen, passed_over, tables, corners):
-    names = " and ".join(corner.name for corner in corners)
-    if chosen is None:
-        text = ("No topology meets every bound of the specification at " + names + ", so none is offered "
-                "for tape-out yet.")
+    corner_table = getattr(tables, "corner_table", None)
+    compared = getattr(tables, "compared", None) or [corner.name for corner in corners]
+    if corner_table is not None:
+        names = listed(condition.title for condition in corner_table.conditions)
     else:
-        corner, pdp = worse_corner(chosen, tables)
-        worst_static = max(worse_static(table[chosen].figures) for table in tables.values())
+        names = listed(corner.name for corner in corners)
+    ranking = {name: tables[name] for name in compared}
+    if chosen is None:
+        text = ("No topology meets every binding row of the specification at " + names + ", so none is "
+                "offered for tape-out yet.")
+    else:
+        corner, pdp = worse_corner(chosen, ranking)
         others = []
         for topology in tables[corners[0].name]:
             if topology in (chosen, CORE):
                 continue
-            worse = worse_corner(topology, tables)
+            worse = worse_corner(topology, ranking)
             if worse is not None:
-                others.append(f"{number('pdp_aj', worse[1])} aJ for {topology} at {worse[0]}")
-        text = (f"We would tape out {chosen}. It meets the specification's static, reverse and lowest input "
-                f"supply rows at {names}, and it has the least power-delay product at its worse corner of "
-                f"the topologies that do: {number('pdp_aj', pdp)} aJ at {corner}")
-        text += (", against " + " and ".join(others) + "." if others else ".")
-        text += (f" Its static current is at most {number('static_na', worst_static)} nA in the worse input "
-                 "state at either corner.")
+                others.append(f"{number('pdp_aj', worse[1])} aJ for {topology} (at {worse[0]})")
+        qualified = [topology for topology in tables[corners[0].name]
+                     if topology not in passed_over and topology != CORE]
+        if len(qualified) == 1:
+            text = (f"We would tape out {chosen}. It is the only topology that meets every binding row of the "
+                    f"specification at {names}. Its power-delay product {worse_of(compared)} is "
+                    f"{number('pdp_aj', pdp)} aJ (at {corner})")
+        else:
+            text = (f"We would tape out {chosen}. It meets every binding row of the specification at {names}, "
+                    f"and of the topologies that do it has the least power-delay product {worse_of(compared)}: "
+                    f"{number('pdp_aj', pdp)} aJ (at {corner})")
+        text += (", against " + listed(others) + "." if others else ".")
+        if any(name not in compared for name in tables):
+            text += f" The PDP is compared at {listed(compared)} alone, where signoff gives it for every topology."
+        if corner_table is not None and chosen in corner_table.readings:
+            static = worst_static(chosen, corner_table)
+            if static is not None:
+                text += (f" Its static current in the worst input state is at most "
+                         f"{amount(static.figure, static.value)}, at {static.condition.title}.")
+        else:
+            worst_state = max(worse_static(table[chosen].figures) for table in tables.values())
+            text += (f" Its static current is at most {number('static_na', worst_state)} nA in the worse input "
+                     f"state at {names}.")
     for topology, problems in passed_over.items():
-        text += f" {topology} is passed over because " + " and ".join(problems) + "."
+        text += f" {topology} is passed over because " + listed(reasons(problems)) + "."
     return text
 
 
@@ -56,7 +143,8 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name, ena
         "from a second deck of each converter, one copy of the cell with the same load. Our rows are the "
         f"figures that signoff left from its runs of {deck_names(TOPOLOGIES)} on our extracted slices. The "
         f"kit's row comes from {deck_names([KIT_DECKS])} run unchanged on sg13g2_LevelUp as `signoff extract` "
-        "gives it from sg13g2_io.gds, with the kit's ports matched to ours by name. The row of "
+        "gives it from sg13g2_io.gds, with the kit's ports matched to ours by name. The kit's cell has no "
+        "rows in signoff's specification, and the study runs it at the corners alone. The row of "
         f"{CORE}, the bare DVF4 core without its input stage, is a study circuit that is never offered for "
         f"tape-out; {deck_names([CORE_DECKS])} run on it as `signoff extract` gives it. Delays are taken at "
         "the load's output, and rise and fall name the edge at X.",
@@ -78,6 +166,16 @@ def page(corners, tables, runs, plot_points, chosen, passed_over, plot_name, ena
         if ratios:
             lines += [f"PDP over the kit's sg13g2_LevelUp at {corner.name}: " + ", ".join(ratios) + ".", ""]
         lines += over_standard(tables[corner.name], corner.name)
+        compared = getattr(tables, "compared", None)
+        if compared and corner.name not in compared:
+            lacking = [topology for topology in TOPOLOGIES if topology in tables[corner.name]
+                       and tables[corner.name][topology].figures.get("pdp_aj") is None]
+            if lacking:
+                lines += [f"Signoff's rows give no PDP of {listed(lacking)} at {corner.name}, so it reads missing "
+                          f"here, and the recommendation compares the PDP at {listed(compared)} alone.", ""]
+    corner_table = getattr(tables, "corner_table", None)
+    if corner_table is not None:
+        lines += [heading("Corners and temperature extremes", "-"), "", *corners_text(corner_table, corners), ""]
     if any(CORE in table for table in tables.values()):
         lines += [heading("The bare DVF4 core", "-"), "", core_text(tables, corners), ""]
     if enable:
@@ -121,7 +219,8 @@ def enable_text(enable, corners):
     text = (f"{ENABLE} is {ENABLE_BASE} with an enable on VDDH, X = A & EN: a switch in series with M1, "
             "M2's gate switched between VDD and VSS, and a pull-down on X from the EN inverter. EN low holds X "
             "low, also with VDD at 0 V. It is not a rival converter, so it is not in the tables above; its "
-            "figures come from signoff's run of its decks (runs S-tt and S-ss), with EN high on the paper's bench. "
+            f"figures come from signoff's run of its decks (runs {listed(f'S-{corner.name}' for corner in corners)}), "
+            "with EN high on the paper's bench. "
             "Its static current is the worst of the four (A, EN) states, and the powered-down figures have "
             "VDD at 0 V and A and EN low; imshift_dvf4 has no such state.")
     header = ["Corner", "Cell", "Rise (ps)", "Fall (ps)", "PDP (aJ)", "Static, worst state (nA)",
@@ -207,3 +306,97 @@ def core_text(tables, corners):
                  f"{number('pdp_aj', values[1][0])} aJ with the stage, and its energy per transition "
                  f"{number('energy_fj', values[0][1])} fJ against {number('energy_fj', values[1][1])} fJ.")
     return text
+
+
+def corners_text(corner_table, corners):
+    """Every converter of the library at each condition, from signoff's run, with the rows it misses."""
+    conditions = corner_table.conditions
+    plain = [condition for condition in conditions if condition.plain]
+    extremes = [condition for condition in conditions if not condition.plain]
+    lines = [
+        f"Signoff holds a row at {listed(condition.title for condition in plain)} unless the row names its own "
+        "corners. The lowest-supply rows add the slow corner when cold, where the hv NMOS threshold is highest, "
+        "and the static, powered-down and reverse current rows add the fast corner when hot, where leakage is "
+        "greatest. Every converter of the library is given here at each of these conditions, from signoff's "
+        "run alone:",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - " + "\n     - ".join(["Condition", "Process", "VDD (V)", "VDDH (V)", "Temperature (C)",
+                                      "Measured", "Run"]),
+    ]
+    for condition in conditions:
+        corner = condition.corner
+        measured = [words for _, words, figures in CORNER_COLUMNS
+                    if any(corner_table.column(cell, condition, figures) for cell in corner_table.readings)]
+        lines.append("   * - " + "\n     - ".join([condition.title, corner.process, f"{corner.vdd:.2f}",
+                                                   f"{corner.vddh:.2f}", f"{condition.temp:g}",
+                                                   sentence(listed(measured)), condition.label]))
+    lines += ["", "Each converter at each condition:", "", ".. list-table::", "   :header-rows: 1", "",
+              "   * - " + "\n     - ".join(["Cell", "Condition", *(title for title, _, _ in CORNER_COLUMNS), "Run"])]
+    for cell in corner_table.readings:
+        for condition in conditions:
+            cells = [cell, condition.title]
+            for _, _, figures in CORNER_COLUMNS:
+                cells.append(corner_figure(corner_table.column(cell, condition, figures)))
+            cells.append(condition.label)
+            lines.append("   * - " + "\n     - ".join(cells))
+    lines += [
+        "",
+        "A blank is a figure that signoff does not measure at that condition. A bold figure misses its binding "
+        "row, whose limit stands beside it, and a figure whose row holds there but which the run did not give "
+        "reads missing. The delay is the mean of rise and fall on the paper's bench. imshift_lclatch has no "
+        "paper's bench, so its G-to-Q and D-to-Q delays are given in doc/lclatch.rst instead. The static current "
+        "is that of the worst input state (of the four (A, EN) states for imshift_dvf4en and of the (D, G, Q) "
+        "states for imshift_lclatch). The VDDH current with VDD off is the powered-down state of imshift_dvf4en, "
+        "the only cell that has one. The lowest supply is the input supply VDD, except for imshift_down, whose "
+        "search lowers its core supply. The hot rows also hold the leakage of the tap and decap slices, which "
+        "are not converters and are left out here.",
+        "",
+    ]
+    misses = [reading for cell in corner_table.readings for reading in corner_table.misses(cell)]
+    if misses:
+        lines += ["These rows are missed:", "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - " + "\n     - ".join(["Row", "Condition", "Figure", "Limit"])]
+        for reading in misses:
+            if reading.value is None:
+                limit = "max" if math.isfinite(reading.greatest) else "min"
+            else:
+                limit = "max" if reading.value > reading.greatest else "min"
+            bound = reading.greatest if limit == "max" else reading.least
+            lines.append("   * - " + "\n     - ".join([
+                reading.row, reading.condition.title,
+                "missing" if reading.value is None else exact(reading.figure, reading.value),
+                f"{limit} {exact(reading.figure, bound)}"]))
+        lines.append("")
+    else:
+        lines += ["No binding row is missed at any condition.", ""]
+    kit_runs = listed(f"K-{corner.name}" for corner in corners)
+    text = (f"{KIT_CELL} has no rows in signoff's specification, so it is not in this table. The study runs it "
+            f"on {KIT_DECKS}'s decks at {listed(corner.name for corner in corners)} (runs {kit_runs})")
+    if extremes:
+        text += (f" and never at {' or '.join(condition.title for condition in extremes)}, so nothing is known "
+                 "of it there and the recommendation counts that against it")
+    lines.append(text + ".")
+    return lines
+
+
+def corner_figure(readings):
+    """One cell of the corners table: blank where nothing is measured, missing where a row has no value,
+    and the worst figure, in bold with its limit where a row behind it misses."""
+    if not readings:
+        return ""
+    if any(reading.value is None for reading in readings):
+        return "missing"
+    shown = worst(readings)
+    missed = [reading for reading in readings if reading.missed]
+    if not missed:
+        return number(shown.figure, shown.value)
+    limits = []
+    for reading in missed:
+        limit = (f"max {exact(reading.figure, reading.greatest, unit=False)}" if reading.value > reading.greatest
+                 else f"min {exact(reading.figure, reading.least, unit=False)}")
+        if limit not in limits:
+            limits.append(limit)
+    return f"**{exact(shown.figure, shown.value, unit=False)}** ({', '.join(limits)})"
