@@ -126,31 +126,33 @@ no pad-drive figure is measured here.
 
 ## Which converter to tape out
 
-We would tape out imshift_halflatch, the pass-transistor half-latch
-converter, by the study's rule: it meets every locked row at tt and ss, and
-after the sizing loop its power-delay product on the paper's bench is the
-lowest of the converters compared, 0.32 of the kit's sg13g2_LevelUp at tt and
-0.27 at ss, and 0.81 and 0.78 times the standard converter's (14673 against
-18025 aJ at tt, 12163 against 15505 aJ at ss). It gains on the fall (151
-against 173 ps at tt) and on energy (442 against 520 fJ per transition),
-while its static current with A high is about twice the standard converter's
-(0.53 against 0.26 nA at tt, 3.7 against 1.9 nA at ss), far under the 100 nA
-row. Both of its edges are ratioed fights, and mismatch has not been run yet
-(`study:monte_carlo` in `signoff/pending`), so that study is owed before a
-tape-out; until then imshift_std, which also meets every row, is the
-fallback. imshift_dvf4 meets the rows too, at 1.10 and 1.07 times the
-standard converter's power-delay product, and the paper's bare DVF4 core, a
-study circuit without the input stage that a library cell needs, at 1.07 and
+We would tape out imshift_std, the standard cross-coupled converter, by the
+study's rule: it is the only topology that meets every binding row at all five
+conditions, tt, ss and ff and the cold and hot rows at ss and -40 C and at ff
+and 125 C. Its power-delay product on the paper's bench is 18025 aJ at tt and
+15505 aJ at ss, 0.39 and 0.34 of the kit's sg13g2_LevelUp. It needs 890 mV of
+input supply at ss and -40 C and draws at most 70.6 nA at ff and 125 C, both
+inside the rows but with little margin. imshift_halflatch has the least
+power-delay product (14673 aJ at tt, 0.81 of the standard converter's) and
+meets every locked row, but draws 137.9 nA with A high at ff and 125 C, nearly
+all of it in its wide input inverter, so it is passed over until it is sized
+again under the hot row. imshift_dvf4 misses the cold row (910 mV) and both
+hot static rows (217.7 and 112.4 nA) and stands at 1.10 and 1.07 times the
+standard converter's power-delay product; the paper's bare DVF4 core, a study
+circuit without the input stage that a library cell needs, stands at 1.07 and
 1.16 times. imshift_pass, the paper's Figure 2 behind an input stage, draws
 52 uA with A low at tt, because the kit's single-threshold hv PMOS stays on
-with VDD on its gate; it is passed over. The kit's sg13g2_LevelUp, the
-converter that the output pads already hold, reaches full swing only down to
-920 mV of input supply at both corners, over the specification's 900 mV,
-while imshift_halflatch works down to 830 mV at tt and 820 mV at ss. The kit's cell is far
-smaller (95 um2 against our 907 um2 slice, and 58 um2 of devices against
-108 um2).
+with VDD on its gate. The kit's sg13g2_LevelUp, the converter that the output
+pads already hold, reaches full swing only down to 920 mV of input supply at
+tt and ss, over the specification's 900 mV; it has no rows of its own, so the
+study runs it at tt, ss and ff only. The kit's cell is far smaller (95 um2
+against our 907 um2 slice, and 58 um2 of devices against 108 um2). Mismatch
+has not been run on any converter yet (`study:monte_carlo` in
+`signoff/pending`), and the cold and hot margins of the standard converter
+make that study the next one owed before a tape-out.
 
-imshift_down, the level-down shifter, meets every locked row. On its own
+imshift_down, the level-down shifter, meets every row, the cold and hot ones
+included. On its own
 decks, with the paper's bench turned round, its power-delay product is 0.39
 of the kit's sg13g2_LevelDown at tt and 0.40 at ss (1529 against 3939 aJ,
 1028 against 2563 aJ), with the kit cell's secondary protection dropped and
@@ -167,7 +169,7 @@ input supply from 0.9 V to 1.3 V are in `doc/study.rst`. `make study` writes it
 from the last `make signoff` run and from our own decks, `benches/std_pdp.sp`
 and `benches/std.sp`, run unchanged on the kit's sg13g2_LevelUp as `signoff extract signoff/kitref.toml`
 gives it, and `benches/down_pdp.sp` and `benches/down.sp` on the kit's sg13g2_LevelDown
-(figures above: `make signoff` then `make study`, corners tt and ss, vectors of
+(figures above: `make signoff` then `make study`, corners tt, ss and ff and the cold and hot rows, vectors of
 seed 1). CI runs `make study` on what it has just built and fails when the
 committed page differs from the one it writes.
 
