@@ -200,9 +200,9 @@ their sizing tables, `make size` runs the sizing loop, rewrites
 rewrites the committed LEF in `lef/`, `make extract` writes the extracted
 netlists to `build/extracted`, and `make lib` characterises them with ngspice
 and rewrites the committed Liberty, Verilog and datasheets (the
-characterisation took 629 s on two cores in CI on this landing, about 430 s of it imshift_lclatch's,
+characterisation of the three corners is most of `make signoff`'s time, about two thirds of it imshift_lclatch's,
 whose setup, hold and pulse width are searched by bisection). `make study` rewrites `doc/study.rst` and its plot after `make signoff`
-(39 s on eight cores on this landing, the bare DVF4 core's and the kit's sg13g2_LevelDown extractions and runs included).
+(43 s on eight cores on this landing, at tt, ss and ff, the bare DVF4 core's and the kit's sg13g2_LevelDown extractions and runs included).
 `make converge` runs the convergence table and rewrites `doc/benches.rst` (about an hour with four runs
 at a time, most of it the reference runs of the decks; `imshift converge --section NAME` runs one kind
 and takes the others' saved results).
