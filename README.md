@@ -37,7 +37,8 @@ Benches: each converter, imshift_dvf4en and the two rivals included, has two dec
 nothing else, and print the delays, the energy and the power-delay product.
 `benches/dvf4.sp` and `benches/std.sp` hold one copy of the cell with the same
 load on a source of its own, and print the static and reverse currents from DC
-operating points in each input state and the lowest input supply. The split
+operating points in each input state and the lowest input supply: the least VDD, on a 10 mV grid,
+at which X reaches 90 % of VDDH within 20 ns after A rises and 10 % within 20 ns after A falls. The split
 keeps ngspice from re-simulating every copy of the cell in every analysis; the
 figures agree with the combined deck of main 87384a7 (`doc/design_review.rst`,
 finding R28). `benches/iso.sp` gives the clamp's static current in its four
@@ -50,7 +51,7 @@ drive A, X drives four sg13g2_inv_1 on VDD, and its search lowers the core
 supply. `benches/decap.sp` gives the decap's leakage and the small-signal
 capacitance of each supply. `benches/lclatch.sp` gives the latch's worst
 static and reverse current over its six (D, G, Q) states, its lowest input
-supply, and its G-to-Q and D-to-Q delays on the paper's load. signoff runs them on the extracted netlists at the corners tt, ss
+supply (the same windows for Q after D with G high, Q holding while G is low), and its G-to-Q and D-to-Q delays on the paper's load. signoff runs them on the extracted netlists at the corners tt, ss
 and ff, and runs the second decks again at ss and -40 C and at ff and 125 C for the cold and hot rows
 of `signoff/imshift.toml`: every up converter's lowest input supply (and the down shifter's lowest
 core supply) at most 900 mV when cold, every static and powered-down current at most 100 nA and every
